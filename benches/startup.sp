@@ -1,0 +1,30 @@
+start-up from a supply ramp, no signal, code 0
+.include benches/lpf_levels.spice
+xdut vdd 0 inp inn outp outn vcm iref trim0 trim1 trim2 tsel0 tsel1 tbus lpf_top
+.param t2=0 vdd_t0=0 vdd_ramp=200n
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save vcm xdut.a1p xdut.a1n xdut.b1p xdut.b1n xdut.a2p xdut.a2n xdut.b2p xdut.b2n xdut.a3p xdut.a3n outp outn
+tran 100p 500n 0 1n
+let last = length(time) - 1
+let cm = vector(6)
+let diff = vector(6)
+let cm[0] = abs((v(xdut.a1p)[last] + v(xdut.a1n)[last])/2 - v(vcm)[last])
+let cm[1] = abs((v(xdut.b1p)[last] + v(xdut.b1n)[last])/2 - v(vcm)[last])
+let cm[2] = abs((v(xdut.a2p)[last] + v(xdut.a2n)[last])/2 - v(vcm)[last])
+let cm[3] = abs((v(xdut.b2p)[last] + v(xdut.b2n)[last])/2 - v(vcm)[last])
+let cm[4] = abs((v(xdut.a3p)[last] + v(xdut.a3n)[last])/2 - v(vcm)[last])
+let cm[5] = abs((v(outp)[last] + v(outn)[last])/2 - v(vcm)[last])
+let diff[0] = abs(v(xdut.a1p)[last] - v(xdut.a1n)[last])
+let diff[1] = abs(v(xdut.b1p)[last] - v(xdut.b1n)[last])
+let diff[2] = abs(v(xdut.a2p)[last] - v(xdut.a2n)[last])
+let diff[3] = abs(v(xdut.b2p)[last] - v(xdut.b2n)[last])
+let diff[4] = abs(v(xdut.a3p)[last] - v(xdut.a3n)[last])
+let diff[5] = abs(v(outp)[last] - v(outn)[last])
+let cm_worst = vecmax(cm)*1e3
+let diff_worst = vecmax(diff)*1e3
+echo "cm_error_mv = $&cm_worst"
+echo "out_diff_mv = $&diff_worst"
+.endc
+.end

@@ -1,0 +1,88 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reading the requirements and the architecture and working
+concrete cases through them by hand. A second reading of the plan later added two cases (10 and 11). The table
+keeps each failing case, how serious it was, what the plan does about it and which test or run now covers it.
+Where the covering run still misses, signoff/pending says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Reading f0 from the (f0/f)^2 asymptote of BQ1 (Q 1.93) errs by +11% at a 500 MHz reading and by +21% at
+       375 MHz, so the trim lands 10 to 20% low.
+     - high
+     - The tester inverts BQ1's exact magnitude with the design Q from readings at 20 and 500 MHz, so x is 1.6
+       or more and a 10% Q error costs under 1% of f0.
+     - tests/test_trim.py known answers (f0 of 200, 250, 310 MHz with Q of 1.6 and 2.5); response.f3db_mhz at
+       every corner
+   * - 2
+     - Q is predistorted at ss_hot, so faster op-amps leave every Q low and the cascade's f-3dB falls below BQ1's
+       f0 (0.94 at 2.5 GHz, 0.89 at 3.1 GHz). A constant reference would spread the gain-bandwidth 1.8 times.
+     - high
+     - PTAT reference with the input pairs in moderate inversion; the tester's target is the BQ1 f0 that centres
+       the cascade's f-3dB; the Q drift is its own budget term.
+     - response.gbw_min_ghz and gbw_max_ghz at every corner; response.f3db_mhz and rejection_db at every corner
+   * - 3
+     - With R_on C at 1/(2 pi 2.5 GHz) the switched units lower BQ1's Q by a code-dependent amount, worst at
+       ss_hot where only the PMOS conducts at vcm.
+     - high
+     - R_on C under 31.8 ps for every branch at ss_hot and 1.08 V; the switch well is tied to its virtual-ground
+       side, which cuts R_on by about 40%.
+     - capbank.ronc_worst_ps at every corner; stability and response at codes 0 and 7 (stability only, so far)
+   * - 4
+     - Noise: the mixer's 200 ohm and the low-Q biquads' resistors would read 428 uV at tt and 459 uV at ss_hot.
+     - high
+     - BQ1's R1 absorbs the mixer's 200 ohm; the source resistors are noiseless in .noise; the whole network runs
+       at 0.76 of the starting impedance (570 ohm); BQ3 at half impedance is the next lever.
+     - response.noise_uvrms at every corner; a noise-source listing of the typical run (design notes)
+   * - 5
+     - The trim range is short at the fast end (ff_cold with bcs passives needs 1.27 of nominal C) and the
+       procedure both errors and clips out of range.
+     - medium
+     - Cmid 5% above the C for 250 MHz; clip and flag within one step, error beyond one step.
+     - tests/test_trim.py clip and range cases; response.trim_code printed at every corner
+   * - 6
+     - The f0 step is 9.5% at the low codes and 6.1% at the high ones, not +-3.5%.
+     - medium
+     - The step is budgeted by code, +-4.3% after centring.
+     - tests/test_trim.py step sizes; response.f3db_mhz at ss_hot and ss_cold
+   * - 7
+     - A test-bus follower at vcm - V_GS keeps 0.15 V on its sink, so the 20 MHz reading compresses more than the
+       500 MHz one and f0 reads high.
+     - medium
+     - Taps are AC-coupled into a follower biased near 0.85 V; each BQ1 reading is divided by the input reading
+       at the same frequency.
+     - testbus.tap_diff_db and tbus_hd3_dbc at every corner
+   * - 8
+     - The phase-margin rows could never see an extracted BQ1, whose flat netlist has no place to break a loop.
+     - medium
+     - Every op-amp output and the node it drives are separate biquad ports, joined in lpf_top; the probes sit
+       between them in lpf_core.
+     - stability.pm_diff_deg and pm_cm_deg at every corner
+   * - 9
+     - 35 dB of DC gain does not fit op-amp A of BQ2 and BQ3 (about 256 ohm per side) within 6.2 mA.
+     - medium
+     - DC gain budgeted by position, 30 dB for op-amp A of the low-Q biquads, its spread in the f0 drift.
+     - response.dc_gain_min_db and opamp_loaded.dc_gain_db at every corner
+   * - 10
+     - The common-mode probe at the loop break would miss the CMFB loop if the CMFB sensed the op-amp side of
+       the break: only the weak path through the feedback resistors would be measured.
+     - high
+     - lpf_opamp has separate sense ports (senp, senn), wired in every biquad to the network side of the break,
+       so each probe pair breaks the CMFB loop and the signal loops together.
+     - stability.pm_cm_deg at every corner
+   * - 11
+     - The tester reads only at code 4 and predicts the other codes from the bank ratio, but the op-amps' loss
+       moves f0 by a code-dependent amount: at slow passives and 2.2 GHz it picks code 1 where code 0 is right.
+     - medium
+     - After choosing a code the procedure applies it, reads again and moves to a neighbour when that one's f0,
+       predicted from the new reading, is nearer the target; no code is read twice.
+     - tests/test_trim.py walk case (204 MHz at code 4, target 259 MHz); response.trim_code at every corner

@@ -1,0 +1,161 @@
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from lpf import trim
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = ROOT / "benches/lpf_levels.spice"
+DUT = "xdut vdd 0 inp inn outp outn vcm iref trim0 trim1 trim2 tsel0 tsel1 tbus lpf_top"
+TESTER_TEMP = 27
+TESTER_VDD = 1.2
+SIM_TIMEOUT_S = 1800
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    header: Path
+    netlist: Path
+    folder: Path
+    vdd: float
+    temp: float
+
+    @classmethod
+    def from_environment(cls):
+        names = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+        missing = [n for n in names if not os.environ.get(n)]
+        if missing:
+            raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+        corner = cls(
+            name=os.environ["SIGNOFF_CORNER"],
+            header=Path(os.environ["SIGNOFF_HEADER"]),
+            netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+            folder=Path(os.environ["SIGNOFF_DIR"]),
+            vdd=float(os.environ["SIGNOFF_VDD"]),
+            temp=float(os.environ["SIGNOFF_TEMP"]),
+        )
+        for path in (corner.header, corner.netlist, corner.folder):
+            if not path.exists():
+                raise SimulationError(f"{path} does not exist")
+        for line in LEVELS.read_text().split("\n"):
+            level = line.split()[1] if line.startswith(".include") else None
+            if level and not (ROOT / level).exists():
+                raise SimulationError(f"{level} is missing (run make first)")
+        return corner
+
+
+# DECKS
+
+def code_bits(code):
+    if code not in range(8):
+        raise SimulationError(f"trim code {code!r} is not 0 to 7")
+    return {"t0": code & 1, "t1": (code >> 1) & 1, "t2": (code >> 2) & 1}
+
+
+def deck(corner, title, control, params=None, tester=False, body=""):
+    """A whole deck around lpf_top: the corner's models, our cells, the levels above them, the fixture."""
+    lines = [title, f".include {corner.header}"]
+    if tester:
+        lines += [f".temp {TESTER_TEMP}", f".param vdd={TESTER_VDD}"]
+    lines.append(f".include {corner.netlist}")
+    lines.append(f".include {LEVELS}")
+    if params:
+        lines.append(".param " + " ".join(f"{k}={v}" for k, v in params.items()))
+    lines += [DUT, body, ".options method=gear reltol=1e-4", ".control", "set num_threads=1", control.strip(),
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def simulate(text, name, folder):
+    """Run one deck in batch mode; any error in the log fails the run."""
+    folder = Path(folder)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=SIM_TIMEOUT_S)
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError(f"{name}: ngspice ran past {SIM_TIMEOUT_S} s") from exc
+    log = done.stdout + done.stderr
+    log_path.write_text(log)
+    bad = [line for line in log.splitlines()
+           if re.search(r"^\s*error|fatal|aborted|timestep too small|singular matrix|no convergence", line, re.I)]
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"{name}: ngspice exit {done.returncode}: {'; '.join(bad[:3]) or 'see ' + str(log_path)}")
+    return log
+
+
+def figures(log, names):
+    """Values echoed as 'name = number', each exactly once."""
+    found = {}
+    for name in names:
+        hits = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.M)
+        if len(hits) != 1:
+            raise SimulationError(f"{name}: printed {len(hits)} times, expected once")
+        if not re.fullmatch(NUMBER, hits[0]):
+            raise SimulationError(f"{name}: '{hits[0]}' is not a number")
+        found[name] = float(hits[0])
+    return found
+
+
+def read_table(path, columns):
+    """A wrdata file with its header line: every row holds exactly `columns` numbers."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    rows = path.read_text().splitlines()[1:]
+    table = []
+    for row in rows:
+        cells = row.split()
+        if len(cells) != columns or not all(re.fullmatch(NUMBER, c) for c in cells):
+            raise SimulationError(f"{path}: garbled row '{row.strip()}'")
+        table.append([float(c) for c in cells])
+    if len(table) < 2:
+        raise SimulationError(f"{path}: fewer than two rows")
+    return np.array(table)
+
+
+# TESTER
+
+TESTER_CONTROL = """
+alter vtsel0 dc={vdd}
+ac lin 1 {lo} {lo}
+let reading = mag(v(tbus))
+echo "input_lo = $&reading"
+ac lin 1 {hi} {hi}
+let reading = mag(v(tbus))
+echo "input_hi = $&reading"
+alter vtsel0 dc=0
+alter vtsel1 dc={vdd}
+ac lin 1 {lo} {lo}
+let reading = mag(v(tbus))
+echo "bq1_lo = $&reading"
+ac lin 1 {hi} {hi}
+let reading = mag(v(tbus))
+echo "bq1_hi = $&reading"
+"""
+
+
+def tester_reading(corner, code):
+    """The tester's four readings of tbus at 27 C and 1.2 V, on the transistor test bus."""
+    control = TESTER_CONTROL.format(vdd=TESTER_VDD, lo=trim.F_LO, hi=trim.F_HI)
+    text = deck(corner, f"tester reading at code {code}", control, params=code_bits(code), tester=True)
+    log = simulate(text, f"tester_code{code}", corner.folder)
+    values = figures(log, ("input_lo", "input_hi", "bq1_lo", "bq1_hi"))
+    return trim.Readings(**values)
+
+
+def tester_trim(corner):
+    return trim.trim(lambda code: tester_reading(corner, code), trim.TARGET_F0)

@@ -1,0 +1,168 @@
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# INPUT CHECKS
+
+def _sweep(freq, values, start_at_zero=False):
+    freq = np.asarray(freq, dtype=float)
+    values = np.asarray(values)
+    if freq.ndim != 1 or freq.size < 2 or values.shape != freq.shape:
+        raise MeasureError(f"sweep needs two or more points with one value each, got {freq.shape} and {values.shape}")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(values))):
+        raise MeasureError("sweep holds a value that is not a finite number")
+    if np.any(np.diff(freq) <= 0) or freq[0] < 0 or (freq[0] == 0 and not start_at_zero):
+        raise MeasureError("sweep points must be positive and rising")
+    return freq, values
+
+
+def _inside(freq, *points):
+    for f in points:
+        if not freq[0] <= f <= freq[-1]:
+            raise MeasureError(f"{f:g} Hz lies outside the sweep, {freq[0]:g} to {freq[-1]:g} Hz")
+
+
+def db(magnitude):
+    magnitude = np.asarray(magnitude, dtype=float)
+    if np.any(magnitude <= 0):
+        raise MeasureError("a magnitude of zero or less has no level in dB")
+    return 20 * np.log10(magnitude)
+
+
+# FREQUENCY RESPONSE
+
+def level_db(freq, magnitude, f):
+    """Level at f, interpolated linearly in dB against log frequency."""
+    freq, magnitude = _sweep(freq, np.abs(magnitude))
+    _inside(freq, f)
+    return float(np.interp(math.log10(f), np.log10(freq), db(magnitude)))
+
+
+def f3db(freq, magnitude, ref=10e6):
+    """First frequency above ref where the level falls 3 dB below the level at ref."""
+    freq, magnitude = _sweep(freq, np.abs(magnitude))
+    _inside(freq, ref)
+    floor = level_db(freq, magnitude, ref) - 3.0
+    levels = db(magnitude)
+    above = freq > ref
+    below = np.nonzero(above & (levels < floor))[0]
+    if below.size == 0:
+        raise MeasureError("the response never falls 3 dB below its reference level inside the sweep")
+    k = below[0]
+    x0, x1 = math.log10(freq[k - 1]), math.log10(freq[k])
+    y0, y1 = levels[k - 1], levels[k]
+    return 10 ** (x0 + (floor - y0) * (x1 - x0) / (y1 - y0))
+
+
+def rejection_db(freq, magnitude, f=499.2e6, ref=10e6):
+    return level_db(freq, magnitude, ref) - level_db(freq, magnitude, f)
+
+
+def ripple_db(freq, magnitude, lo=10e6, hi=200e6):
+    """Peak-to-peak level over the band, band edges included."""
+    freq, magnitude = _sweep(freq, np.abs(magnitude))
+    _inside(freq, lo, hi)
+    inner = (freq > lo) & (freq < hi)
+    levels = np.concatenate(([level_db(freq, magnitude, lo), level_db(freq, magnitude, hi)], db(magnitude[inner])))
+    return float(levels.max() - levels.min())
+
+
+# NOISE
+
+def input_noise_vrms(freq, output_density, gain, lo=10e6, hi=250e6):
+    """Output noise density divided by the gain's magnitude, integrated in power from lo to hi."""
+    freq, output_density = _sweep(freq, output_density)
+    _, gain = _sweep(freq, np.abs(gain))
+    _inside(freq, lo, hi)
+    if np.any(output_density < 0) or np.any(gain <= 0):
+        raise MeasureError("noise density must not be negative and gain must be positive")
+    grid = np.unique(np.concatenate(([lo, hi], freq[(freq > lo) & (freq < hi)])))
+    density = np.interp(grid, freq, output_density ** 2) / np.interp(grid, freq, gain) ** 2
+    return float(math.sqrt(np.trapezoid(density, grid)))
+
+
+# TONES IN A TRANSIENT
+
+def tone_amplitude(time, signal, f, start, stop):
+    """Peak amplitude of the tone at f over [start, stop], which must hold whole periods of f."""
+    time, signal = _sweep(time, signal, start_at_zero=True)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError("the analysis window lies outside the transient")
+    cycles = (stop - start) * f
+    if abs(cycles - round(cycles)) > 1e-6 * max(1.0, cycles) or round(cycles) < 1:
+        raise MeasureError(f"the window holds {cycles:.6f} periods of {f:g} Hz, not a whole number")
+    points = 64 * int(round(cycles)) * 8
+    grid = start + (stop - start) * np.arange(points) / points
+    samples = np.interp(grid, time, signal)
+    phase = 2 * np.pi * f * (grid - start)
+    return float(2 * abs(np.mean(samples * np.exp(-1j * phase))))
+
+
+def im3_dbc(time, signal, f1, f2, start, stop):
+    """Worse of the two third-order products, each against the tone next to it."""
+    if f1 == f2:
+        raise MeasureError("two-tone IM3 needs two different tones")
+    low, high = sorted((f1, f2))
+    lower_product = tone_amplitude(time, signal, 2 * low - high, start, stop)
+    upper_product = tone_amplitude(time, signal, 2 * high - low, start, stop)
+    a_low = tone_amplitude(time, signal, low, start, stop)
+    a_high = tone_amplitude(time, signal, high, start, stop)
+    if min(a_low, a_high) <= 0:
+        raise MeasureError("a fundamental tone is missing from the output")
+    floor = 1e-12
+    return float(max(db(max(lower_product, floor) / a_low), db(max(upper_product, floor) / a_high)))
+
+
+# LOOP GAIN
+
+def return_ratio(v_out1, v_net1, i_net2):
+    """Loop gain T from a two-run probe at a loop break (Middlebrook's double injection).
+
+    Run 1 drives a unit voltage source between the op-amp output (v_out1) and the network (v_net1).
+    Run 2 injects a unit current at the output node, i_net2 being the part that flows into the network.
+    """
+    v_out1, v_net1, i_net2 = (np.asarray(x, dtype=complex) for x in (v_out1, v_net1, i_net2))
+    if np.any(v_net1 == 0) or np.any(i_net2 == 0):
+        raise MeasureError("a probe run returned zero where the loop must carry signal")
+    t_voltage = -v_out1 / v_net1
+    t_current = (1 - i_net2) / i_net2
+    return (t_voltage * t_current - 1) / (t_voltage + t_current + 2)
+
+
+def phase_margin_deg(freq, loop_gain):
+    """Worst margin over every fall of |T| through unity: 180 degrees plus the phase of T, wrapped to +-180.
+
+    A Tow-Thomas op-amp's loop gain need not start at 0 degrees, because the other integrator's loop turns
+    within the break below f0, so the margin is read at each crossing rather than from the low-frequency phase.
+    """
+    freq, loop_gain = _sweep(freq, np.asarray(loop_gain, dtype=complex))
+    levels = db(np.abs(loop_gain))
+    if levels[0] <= 0:
+        raise MeasureError("the loop gain is below unity at the lowest frequency, so no margin can be read")
+    falls = np.nonzero((levels[:-1] > 0) & (levels[1:] <= 0))[0]
+    if falls.size == 0:
+        raise MeasureError("the loop gain never falls through unity inside the sweep")
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    margins = []
+    for k in falls:
+        share = levels[k] / (levels[k] - levels[k + 1])
+        at_crossing = phase[k] + share * (phase[k + 1] - phase[k])
+        margins.append((180 + at_crossing + 180) % 360 - 180)
+    return float(min(margins))
+
+
+def pair_return_ratio(v_p1, v_n1, i_p2, i_n2, common_mode):
+    """Loop gain of one mode from probes on both sides of a differential pair.
+
+    Both sides are driven together, in phase for the common mode and in antiphase for the differential mode,
+    with unit sources on the positive side; the mode's half-sum or half-difference is then a single loop.
+    """
+    sign = 1 if common_mode else -1
+    v_out1 = (np.asarray(v_p1) + sign * np.asarray(v_n1)) / 2
+    i_net2 = (np.asarray(i_p2) + sign * np.asarray(i_n2)) / 2
+    return return_ratio(v_out1, v_out1 - 1, i_net2)

@@ -1,0 +1,57 @@
+.subckt lpf_capbank out vg t0 t1 t2 vdd vss
+
+* FIXED PART
+xcfix vg out cap_cmim w=20.32u l=20.32u    ; code 0 with the off branches
+
+* BIT 0
+xc0 x0 out cap_cmim w=6.78u l=6.78u    ; one unit, 7.1% of Cmid
+xs0 x0 vg te0 tb0 vdd vss lpf_tgate
+
+* BIT 1
+xc1a x1 out cap_cmim w=6.78u l=6.78u
+xc1b x1 out cap_cmim w=6.78u l=6.78u
+xs1a x1 vg te1 tb1 vdd vss lpf_tgate
+xs1b x1 vg te1 tb1 vdd vss lpf_tgate
+
+* BIT 2
+xc2a x2 out cap_cmim w=6.78u l=6.78u
+xc2b x2 out cap_cmim w=6.78u l=6.78u
+xc2c x2 out cap_cmim w=6.78u l=6.78u
+xc2d x2 out cap_cmim w=6.78u l=6.78u
+xs2a x2 vg te2 tb2 vdd vss lpf_tgate
+xs2b x2 vg te2 tb2 vdd vss lpf_tgate
+xs2c x2 vg te2 tb2 vdd vss lpf_tgate
+xs2d x2 vg te2 tb2 vdd vss lpf_tgate
+
+* LOCAL GATE DRIVE
+* Every switch gate is driven from a local inverter scaled with its branch, never from the trim pin.
+* The switch channel and overlap couple the signal into the gates, and a soft gate line shows up as
+* extra loss (on) and as a lossy leak through the off branches (off).
+xmn0b tb0 t0 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmp0b tb0 t0 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.1u pd=13.5u
+xmn0e te0 tb0 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmp0e te0 tb0 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
+
+xmn1b tb1 t1 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
+xmp1b tb1 t1 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.6u pd=27u
+xmn1e te1 tb1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmp1e te1 tb1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
+
+xmn2b tb2 t2 vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u
+xmp2b tb2 t2 vdd vdd sg13_lv_pmos w=48u l=0.13u ng=16 as=10p ad=9.12p ps=60.7u pd=54.1u
+xmn2e te2 tb2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmp2e te2 tb2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
+
+* WIRING
+Cwx0 x0 vss 2f
+Cwx1 x1 vss 3f
+Cwx2 x2 vss 5f
+Cwtb0 tb0 vss 3f
+Cwtb1 tb1 vss 4f
+Cwtb2 tb2 vss 6f
+Cwte0 te0 vss 2f
+Cwte1 te1 vss 3f
+Cwte2 te2 vss 5f
+Cwvg vg vss 30f                                                     ; vg strip and the switch wells
+Cwout out vss 10f                                                   ; bottom plates and out strip
+.ends lpf_capbank

@@ -1,0 +1,187 @@
+import math
+
+import numpy as np
+import pytest
+
+from lpf import measure
+from lpf.measure import MeasureError
+
+
+def butterworth6(freq, fc=250e6):
+    return 1 / np.sqrt(1 + (np.asarray(freq) / fc) ** 12)
+
+
+FREQ = np.logspace(6, 9.3, 800)
+
+
+# FREQUENCY RESPONSE
+
+def test_f3db_of_butterworth():
+    assert measure.f3db(FREQ, butterworth6(FREQ)) == pytest.approx(250e6, rel=2e-3)
+    assert measure.f3db(FREQ, 3.0 * butterworth6(FREQ, 125e6)) == pytest.approx(125e6, rel=2e-3)
+
+
+def test_rejection_and_ripple_of_butterworth():
+    expected = 10 * math.log10(1 + (499.2 / 250) ** 12)
+    assert measure.rejection_db(FREQ, butterworth6(FREQ)) == pytest.approx(expected, abs=0.05)
+    assert measure.ripple_db(FREQ, butterworth6(FREQ)) == pytest.approx(10 * math.log10(1 + 0.8 ** 12), abs=0.01)
+
+
+def test_ripple_picks_peak_to_peak_in_either_order():
+    peak = 1 + 0.4 * np.exp(-((np.log10(FREQ) - 7.5) / 0.05) ** 2)
+    dip = 1 - 0.3 * np.exp(-((np.log10(FREQ) - 8.0) / 0.05) ** 2)
+    expected = 20 * math.log10(1.4 / 0.7)
+    assert measure.ripple_db(FREQ, peak * dip) == pytest.approx(expected, abs=0.05)
+    flipped = 1 + 0.4 * np.exp(-((np.log10(FREQ) - 8.0) / 0.05) ** 2)
+    flipped *= 1 - 0.3 * np.exp(-((np.log10(FREQ) - 7.5) / 0.05) ** 2)
+    assert measure.ripple_db(FREQ, flipped) == pytest.approx(expected, abs=0.05)
+
+
+@pytest.mark.parametrize("freq, magnitude", [
+    ([], []),
+    ([1e6, 1e9], [1.0]),
+    ([1e9, 1e6], [1.0, 1.0]),
+    ([1e6, 1e9], [1.0, float("nan")]),
+])
+def test_response_rejects_garbled_sweeps(freq, magnitude):
+    with pytest.raises(MeasureError):
+        measure.f3db(freq, magnitude, ref=1e6)
+
+
+def test_response_rejects_missing_band_or_edge():
+    flat = np.ones_like(FREQ)
+    with pytest.raises(MeasureError):
+        measure.f3db(FREQ, flat)
+    with pytest.raises(MeasureError):
+        measure.rejection_db(FREQ[FREQ < 400e6], butterworth6(FREQ[FREQ < 400e6]))
+    with pytest.raises(MeasureError):
+        measure.level_db(FREQ, np.zeros_like(FREQ), 10e6)
+
+
+# NOISE
+
+def test_white_noise_integrates_over_the_band():
+    density = np.full_like(FREQ, 10e-9)
+    gain = np.full_like(FREQ, 2.0)
+    assert measure.input_noise_vrms(FREQ, density, gain) == pytest.approx(5e-9 * math.sqrt(240e6), rel=1e-3)
+
+
+def test_noise_rejects_negative_density_and_short_sweep():
+    with pytest.raises(MeasureError):
+        measure.input_noise_vrms(FREQ, -np.ones_like(FREQ), np.ones_like(FREQ))
+    short = FREQ[FREQ < 100e6]
+    with pytest.raises(MeasureError):
+        measure.input_noise_vrms(short, np.ones_like(short), np.ones_like(short))
+
+
+# TONES
+
+TIME = np.linspace(0, 200e-9, 20001)
+
+
+def test_tone_amplitude_known_answer():
+    wave = 0.3 * np.sin(2 * np.pi * 62.4e6 * TIME) + 0.01 * np.cos(2 * np.pi * 499.2e6 * TIME)
+    window = (32.05e-9, 32.05e-9 + 2 / 62.4e6)
+    assert measure.tone_amplitude(TIME, wave, 62.4e6, *window) == pytest.approx(0.3, rel=1e-3)
+    assert measure.tone_amplitude(TIME, wave, 499.2e6, *window) == pytest.approx(0.01, rel=1e-2)
+
+
+def test_tone_window_must_hold_whole_periods():
+    with pytest.raises(MeasureError):
+        measure.tone_amplitude(TIME, np.sin(TIME), 62.4e6, 10e-9, 30e-9)
+    with pytest.raises(MeasureError):
+        measure.tone_amplitude(TIME, np.sin(TIME), 10e6, 150e-9, 250e-9)
+
+
+@pytest.mark.parametrize("lower, upper", [(10 ** (-45 / 20), 10 ** (-60 / 20)), (10 ** (-60 / 20), 10 ** (-45 / 20))])
+def test_im3_picks_the_worse_product_in_either_order(lower, upper):
+    time = np.linspace(0, 200e-9, 40001)
+    wave = (np.sin(2 * np.pi * 90e6 * time) + np.sin(2 * np.pi * 100e6 * time)
+            + lower * np.sin(2 * np.pi * 80e6 * time) + upper * np.sin(2 * np.pi * 110e6 * time))
+    assert measure.im3_dbc(time, wave, 90e6, 100e6, 100e-9, 200e-9) == pytest.approx(-45, abs=0.05)
+    assert measure.im3_dbc(time, wave, 100e6, 90e6, 100e-9, 200e-9) == pytest.approx(-45, abs=0.05)
+
+
+def test_im3_rejects_missing_tones():
+    with pytest.raises(MeasureError):
+        measure.im3_dbc(TIME, np.zeros_like(TIME), 90e6, 100e6, 100e-9, 200e-9)
+    with pytest.raises(MeasureError):
+        measure.im3_dbc(TIME, np.sin(TIME), 90e6, 90e6, 100e-9, 200e-9)
+
+
+# LOOP GAIN
+
+def probe_runs(gm, r_out, r_net):
+    """Two probe runs on a loop of a transconductor into r_out that senses the network node across r_net."""
+    v_net1 = 1 / (-1 - r_net * (gm + 1 / r_out))
+    v_out1 = 1 + v_net1
+    i_net2 = (1 / r_net) / (1 / r_net + 1 / r_out + gm)
+    return v_out1, v_net1, i_net2
+
+
+def test_return_ratio_known_answer():
+    # A transconductance of 10 mS into 1 kohm || 1 kohm gives T = 5; the sign of T marks negative feedback.
+    assert measure.return_ratio(*probe_runs(10e-3, 1e3, 1e3)) == pytest.approx(5.0)
+    assert measure.return_ratio(*probe_runs(-10e-3, 1e3, 1e3)) == pytest.approx(-5.0)
+    assert measure.return_ratio(0.9166667, -0.0833333, 0.0833336) == pytest.approx(5.0, rel=1e-4)
+
+
+def two_pole_loop(freq, dc, p1, p2):
+    s = 2j * np.pi * freq
+    return dc / ((1 + s / (2 * np.pi * p1)) * (1 + s / (2 * np.pi * p2)))
+
+
+def analytic_margin(dc, p1, p2):
+    f = np.logspace(3, 12, 200001)
+    t = two_pole_loop(f, dc, p1, p2)
+    k = np.argmin(np.abs(np.abs(t) - 1))
+    return 180 + math.degrees(np.angle(t[k]))
+
+
+@pytest.mark.parametrize("p2", [1e9, 3e9])
+def test_phase_margin_of_two_pole_loop(p2):
+    f = np.logspace(5, 11, 1200)
+    t = two_pole_loop(f, 100, 10e6, p2)
+    assert measure.phase_margin_deg(f, t) == pytest.approx(analytic_margin(100, 10e6, p2), abs=0.3)
+
+
+def test_phase_margin_of_positive_feedback_is_negative():
+    f = np.logspace(5, 11, 1200)
+    assert measure.phase_margin_deg(f, -two_pole_loop(f, 100, 10e6, 3e9)) == pytest.approx(
+        analytic_margin(100, 10e6, 3e9) - 180, abs=0.3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_phase_margin_takes_the_worst_crossing_in_either_order(order):
+    # |T| falls through unity at 100 MHz with 80 degrees of margin and at 1 GHz with 30, or the other way round.
+    f = np.logspace(6, 10, 4001)
+    x = np.log10(f)
+    level = np.interp(x, [6, 8, 8.25, 8.75, 9, 10], [40, 0, -5, 5, 0, -20])
+    margin = np.interp(x, [6, 8.5, 8.9, 10], [80, 80, 30, 30] if order == 1 else [30, 30, 80, 80])
+    t = 10 ** (level / 20) * np.exp(1j * np.radians(margin - 180))
+    assert measure.phase_margin_deg(f, t) == pytest.approx(30, abs=0.5)
+
+
+def test_phase_margin_rejects_loops_without_a_crossing():
+    f = np.logspace(5, 11, 600)
+    with pytest.raises(MeasureError):
+        measure.phase_margin_deg(f, two_pole_loop(f, 0.5, 10e6, 1e9))
+    with pytest.raises(MeasureError):
+        measure.phase_margin_deg(f[:100], two_pole_loop(f[:100], 100, 10e6, 1e9))
+
+
+def pair_runs(t_dm, t_cm):
+    """Probe readings of a pair whose differential loop is a gm-loop with T = t_dm and common loop t_cm."""
+    dm = probe_runs(t_dm * 2e-3, 1e3, 1e3)
+    cm = probe_runs(t_cm * 2e-3, 1e3, 1e3)
+    return dm, cm
+
+
+@pytest.mark.parametrize("t_dm, t_cm", [(5.0, 40.0), (40.0, 5.0)])
+def test_pair_return_ratio_separates_the_modes(t_dm, t_cm):
+    dm, cm = pair_runs(t_dm, t_cm)
+    # antiphase drive: the positive side reads the differential mode, the negative side its mirror image
+    assert measure.pair_return_ratio(dm[0], -dm[0], dm[2], -dm[2], common_mode=False) == pytest.approx(t_dm)
+    assert measure.pair_return_ratio(cm[0], cm[0], cm[2], cm[2], common_mode=True) == pytest.approx(t_cm)
+    with pytest.raises(MeasureError):
+        measure.pair_return_ratio(dm[0], -dm[0], dm[2], -dm[2], common_mode=True)

@@ -1,0 +1,69 @@
+# Design notes
+
+Each note is a failure met while building the first cut: what failed, why, what we changed and which run showed
+it. Figures are from the schematic unless a note says otherwise.
+
+## Op-amp
+
+- **Phase margin read at the wrong crossing.** The integrator's loop gain rises through unity near 12 MHz before it
+  falls through it again near 2 GHz, and the first margin script took the rising crossing. We now take the falling
+  one. Seen in benches/opamp_loaded.sp at tt.
+- **DC gain of 25 dB.** The input pair's output conductance dominated, and 0.3 um loads on stage 2 had a high gds.
+  We set the pair length to 0.3 um, the stage-2 loads to 0.5 um and a to 0.85, which reached about 31 dB in the
+  block bench. The 35 dB budget is still missed (see signoff/pending). Seen in opamp_loaded at tt.
+- **Gain-bandwidth of 1.2 GHz.** The large stage-2 PMOS gate at stage 1's output and the low stage-2 gain into
+  375 ohm weakened the Miller split. We shortened the PMOS to 0.15 um, cut the Miller capacitor from 0.54 to
+  0.15 pF and raised the nulling resistor to about 400 ohm, which gave 2.47 GHz at tt. Seen in opamp_loaded at tt.
+- **Tail at the edge of saturation.** We widened the tail and bias-unit fingers to 12 um to lower V_DSAT. Seen in
+  the operating point of opamp_loaded at ss_cold.
+- **A tail replica cannot set its own drain.** A plain replica NMOS has no defined V_DS. The replica now carries
+  one bias unit in parallel with an rppd that takes half a unit more, which puts its drain about 0.2 V up, so
+  vcm = V_GS + V_DS,tail. Seen in the first operating points of lpf_bias.
+
+## Trim bank and test bus
+
+- **Switch too large at ss_hot.** With its well at vdd the PMOS needed about 60 um per unit for R_on C under
+  31.8 ps. The well is now tied to the virtual-ground side of each switch, which cuts R_on by about 40%, so 40 um
+  serve. Seen in benches/capbank.sp at ss_hot.
+- **Code step of 59 fF.** Coupling through the off branches shrank the step. We enlarged the unit MIM and shrank
+  the fixed one. Seen in capbank at tt.
+- **The 4-unit branch 15% slower than the 1-unit one.** A weak gate pull-up left the off branch lossy. Each bit now
+  has local inverters sized with its branch, after which all branches agree within 1%. Seen in capbank at ss_hot.
+- **Tap-to-tap difference of 0.071 dB.** The input tap sees about 147 ohm of source, the op-amp taps about 50 ohm.
+  A 100 ohm rppd in series with each op-amp tap and its dummy brings the difference to 0.03 dB. Seen in
+  benches/testbus.sp at tt.
+- **Bus-off current counted the reference.** The testbench's 50 uA reference was on the measured supply. It now
+  has its own supply. Seen in testbus at tt.
+
+## Logic
+
+- **Every output undriven after synthesis.** Yosys had no pin directions for the kit cells. The script now reads
+  the Liberty with read_liberty -lib before synthesis. Seen in make ctrl.
+- **An output tied straight to an input.** The netlist writer named nets in the JSON's port order. It now names
+  the input nets first and buffers any output that would share a net. Seen in make ctrl on a trial decoder.
+
+## Tester procedure
+
+- **Bank law.** f0 goes as 1/C, not 1/sqrt(C), because C1 and C2 scale together. The first draft of the
+  procedure's description had the square root, which breaks the review's own example (204 MHz at code 4 predicts
+  257 MHz at code 1 only with 1/C). tests/test_trim.py checks the step sizes.
+
+## Filter
+
+- **f0 22% low at code 4.** The first cut, with R = 750 ohm, read 194 MHz at code 4 and trimmed to code 1. The
+  op-amps' excess phase, their finite gain and the banks' switch capacitance on the virtual grounds (about 0.5 pF
+  per bank at code 7) lower f0 more than the 5% of Cmid that was planned. Every resistor now runs at 0.76 of its
+  starting value (R3 = R4 = 570 ohm, BQ1's R1 = 370 ohm), which puts the typical run at code 4 with BQ1 at
+  250 MHz. Seen in `signoff sim signoff/lpf.toml response --corner tt`.
+- **Noise 428 uV at tt, first attempt.** The noise-source listing of the typical run shows BQ3 (resistors and
+  op-amp A) as the largest part, then BQ2 and BQ1, with every resistor present among the sources. The impedance
+  scaling above is the first attempt and gave 406 uV, still over 400. Seen in the response bench at tt.
+
+## Benches
+
+- **`ac lin 2 f1 f2` returns one point.** ngspice gives a single row, so every single-frequency reading now uses
+  `ac lin 1 f f`, and sweeps that need both ends use enough points to land on them.
+- **No noise data after `save`.** A noise analysis run after a `save` list has nothing saved. The response bench
+  runs .noise before it restricts the saved vectors.
+- **Control-language variables.** `$&v[0]` does not index, `$name.txt` drops its text, and string tests in `if`
+  failed. The decks use `let` for an element first and `{$name}` inside words.
