@@ -7,7 +7,7 @@ LIBERTY   := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 KIT_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 BUILD     := build
 
-.PHONY: all ctrl cells test clean
+.PHONY: all ctrl cells test clean response
 
 all: ctrl cells
 
@@ -36,3 +36,7 @@ test:
 
 clean:
 	rm -rf $(BUILD)
+
+# FILTER AT THE TYPICAL CORNER
+response: all
+	signoff sim signoff/lpf.toml response --corner tt

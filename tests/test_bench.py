@@ -1,0 +1,84 @@
+from pathlib import Path
+
+import pytest
+
+from lpf import bench
+from lpf.bench import SimulationError
+
+LOG = """Doing analysis at TEMP = 27.000000
+input_lo = 1.2500e-01
+input_hi = 0.0625
+Warning: redefinition of .subckt lpf_tgate, ignored
+"""
+
+
+def test_figures_known_answer():
+    assert bench.figures(LOG, ("input_lo", "input_hi")) == {"input_lo": 0.125, "input_hi": 0.0625}
+
+
+@pytest.mark.parametrize("log", [
+    "input_lo = \n",
+    "input_lo = nan\n",
+    "input_lo = 1.0\ninput_lo = 2.0\n",
+    "input_hi = 1.0\n",
+    "input_lo = 1.0V\n",
+])
+def test_figures_reject_missing_garbled_or_repeated_values(log):
+    with pytest.raises(SimulationError):
+        bench.figures(log, ("input_lo",))
+
+
+def table(tmp_path, text):
+    path = Path(tmp_path) / "table.txt"
+    path.write_text(text)
+    return path
+
+
+def test_read_table_known_answer(tmp_path):
+    path = table(tmp_path, " frequency h h\n 1e6 1.0 -0.5\n 2e6 0.5 0.25\n")
+    assert bench.read_table(path, 3).tolist() == [[1e6, 1.0, -0.5], [2e6, 0.5, 0.25]]
+
+
+@pytest.mark.parametrize("text", [
+    " frequency h h\n 1e6 1.0\n 2e6 0.5 0.25\n",
+    " frequency h h\n 1e6 1.0 x\n 2e6 0.5 0.25\n",
+    " frequency h h\n 1e6 1.0 0.5\n",
+    "",
+])
+def test_read_table_rejects_garbled_or_short_files(tmp_path, text):
+    with pytest.raises(SimulationError):
+        bench.read_table(table(tmp_path, text), 3)
+
+
+def test_read_table_rejects_a_missing_file(tmp_path):
+    with pytest.raises(SimulationError):
+        bench.read_table(Path(tmp_path) / "none.txt", 3)
+
+
+@pytest.mark.parametrize("code, bits", [(0, (0, 0, 0)), (1, (1, 0, 0)), (4, (0, 0, 1)), (6, (0, 1, 1))])
+def test_code_bits_put_the_lsb_on_t0(code, bits):
+    assert tuple(bench.code_bits(code).values()) == bits
+
+
+@pytest.mark.parametrize("code", [-1, 8, 2.5, "4"])
+def test_code_bits_reject_codes_outside_the_bank(code):
+    with pytest.raises(SimulationError):
+        bench.code_bits(code)
+
+
+def test_tester_deck_overrides_temperature_and_supply_after_the_corner(tmp_path):
+    corner = bench.Corner("ss_hot", Path("header.spice"), Path("cells.spice"), Path(tmp_path), 1.08, 85)
+    text = bench.deck(corner, "title", "op", tester=True).splitlines()
+    header = text.index(".include header.spice")
+    assert text[header + 1:header + 3] == [".temp 27", ".param vdd=1.2"]
+    assert text.index(".include cells.spice") > header + 2
+    plain = bench.deck(corner, "title", "op").splitlines()
+    assert ".temp 27" not in plain
+
+
+def test_tester_control_reads_both_taps_at_both_frequencies():
+    control = bench.tester_control()
+    for name in ("input_lo", "input_hi", "bq1_lo", "bq1_hi"):
+        assert f'echo "{name} = $&reading"' in control
+    assert control.index("dc=1.2") < control.index("input_lo")
+    assert control.splitlines()[8:10] == ["alter vtsel0 dc=0.0", "alter vtsel1 dc=1.2"]

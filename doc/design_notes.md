@@ -52,14 +52,36 @@ it. Figures are from the schematic unless a note says otherwise.
 
 - **f0 22% low at code 4.** The first cut, with R = 750 ohm, read 194 MHz at code 4 and trimmed to code 1. The
   op-amps' excess phase, their finite gain and the banks' switch capacitance on the virtual grounds (about 0.5 pF
-  per bank at code 7) lower f0 more than the 5% of Cmid that was planned. Every resistor now runs at 0.76 of its
-  starting value (R3 = R4 = 570 ohm, BQ1's R1 = 370 ohm), which puts the typical run at code 4 with BQ1 at
-  250 MHz. Seen in `signoff sim signoff/lpf.toml response --corner tt`.
+  per bank at code 7) lower f0 more than the 5% of Cmid that was planned. Every resistor was scaled to 0.76 of its
+  starting value (R3 = R4 = 570 ohm), which put the typical run at code 4 with BQ1 at 250 MHz. Seen in
+  `signoff sim signoff/lpf.toml response --corner tt`.
+- **Trim range short at ff_cold.** With R = 570 ohm the whole run trimmed tt to code 5 and ss_hot to code 2, but
+  ff_cold read 256.5 MHz at code 7, more than a step above the 240 MHz target, and the procedure stopped with a range
+  error. The spread from ss_hot to ff_cold is about 1.49 in f0, against 1.67 for the bank, so the bank must be
+  centred. R3 = R4 = 610 ohm (0.81 of the start, BQ1's R1 = 410 ohm) now puts tt at code 4 and ff_cold at code 7.
+  Seen in the first whole `signoff run` and in the response bench at ff_cold.
 - **Noise 428 uV at tt, first attempt.** The noise-source listing of the typical run shows BQ3 (resistors and
   op-amp A) as the largest part, then BQ2 and BQ1, with every resistor present among the sources. The impedance
   scaling above is the first attempt and gave 406 uV, still over 400. Seen in the response bench at tt.
 
 ## Benches
+
+- **Stability probes read with the filter's input driven.** The fixture's input source carries an AC value for the
+  response runs, and the stability deck left it on, so every probe reading held the filter's own response as well.
+  The stability deck now sets both input sources to zero AC before its runs. Seen as B op-amp loop gains of about
+  0.95 in the first stability run at tt.
+- **Op-amp A's loop gain starts at -180 degrees.** Broken at op-amp A's output, the Tow-Thomas loop through the
+  other integrator turns the node's loop gain negative below f0 (an ideal gm-cell Tow-Thomas shows the same), so a
+  margin taken from the low-frequency phase is meaningless there. The margin is now read at every fall of |T|
+  through unity, as 180 degrees plus the phase wrapped to +-180, and the worst crossing is kept.
+  tests/test_measure.py holds both orders of two crossings.
+- **Common-mode margins of 12 to 56 degrees.** With the probes fixed, the differential margins at tt are 67 to
+  87 degrees but the common-mode ones are as low as 12 degrees (op-amp B, code 0). The crossing of R3 inverts the
+  differential loop only, so for the common mode the two-integrator loop is positive, and a CMFB loop gain of about
+  10 dB with a pole near 30 MHz does not dominate it. Seen in the stability bench at tt; the CMFB is being reworked.
+- **A singular-matrix warning counted as a failure.** The deck runner failed every line that named a singular
+  matrix, which ngspice prints during the first Newton steps even when gmin stepping then converges (ff_cold). It
+  now fails on errors, aborts, a failed solution and a too-small timestep only.
 
 - **`ac lin 2 f1 f2` returns one point.** ngspice gives a single row, so every single-frequency reading now uses
   `ac lin 1 f f`, and sweeps that need both ends use enough points to land on them.
