@@ -1,5 +1,4 @@
-lpf_capbank testbench: capacitance and switch time constant per trim code at 250 MHz
-
+lpf_capbank testbench: capacitance, switch time constant and side loads per trim code at 250 MHz
 
 .param vcm=0.65 bit0=0 bit1=0 bit2=0 acout=1 acvg=0
 
@@ -20,13 +19,51 @@ xbank out vg t0 t1 t2 vdd 0 lpf_capbank
 .control
 set num_threads=1
 let omega = 2*pi*250e6
+
+* Common mode of the bias block at this corner
+* The corners differ in supply or temperature, so those two pick the value.
+op
+set opplot = $curplot
+setplot const
+let vsupply = {$opplot}.v(vdd)
+destroy {$opplot}
+let tcorner = $temp
+let vcm_corner = 0.669
+if vsupply > 1.26
+  let vcm_corner = 0.582
+else
+  if tcorner > 50
+    let vcm_corner = 0.743
+  end
+  if tcorner < 0
+    let vcm_corner = 0.709
+  end
+end
+print vcm_corner
+
+* Idle levels of the unit plates at code 0
+alterparam vcm = $&vcm_corner
+reset
+op
+set opplot = $curplot
+setplot const
+foreach b 0 1 2
+  let vplate{$b}_code0_v = {$opplot}.v(xbank.x{$b})
+end
+destroy {$opplot}
+print vplate0_code0_v vplate1_code0_v vplate2_code0_v
+
 let ronc_worst_ps = 0
 let ronc_worst_cm_ps = 0
 let cvg_parasitic_ff = 0
+let cout_shunt_ff = 0
+let gout_shunt_us = 0
 let cvec = vector(8)
 
-* Common mode swept from 0.6 to 0.7 V, figures per code at 0.65 V
-foreach vc 0.6 0.7 0.65
+* Figures at the corner's common mode, and the worst over +-50 mV around it
+let vcm_low = vcm_corner - 0.05
+let vcm_high = vcm_corner + 0.05
+foreach vc $&vcm_low $&vcm_high $&vcm_corner
   alterparam vcm = $vc
   foreach k 0 1 2 3 4 5 6 7
     let code = $k
@@ -41,9 +78,11 @@ foreach vc 0.6 0.7 0.65
     reset
     ac lin 1 250e6 250e6
     let y = i(vvg)/v(out)
+    let yout = -i(vout)/v(out)
     set acplot = $curplot
     setplot const
     let y = {$acplot}.y
+    let yout = {$acplot}.yout
     let y{$k} = y
     destroy {$acplot}
     let c = imag(y)/omega
@@ -51,7 +90,7 @@ foreach vc 0.6 0.7 0.65
     if ronc > ronc_worst_cm_ps/1e12
       let ronc_worst_cm_ps = ronc*1e12
     end
-    if $vc = 0.65
+    if $vc = $&vcm_corner
       let c_code{$k}_ff = c*1e15
       let ronc_code{$k}_ps = ronc*1e12
       if ronc > ronc_worst_ps/1e12
@@ -59,6 +98,14 @@ foreach vc 0.6 0.7 0.65
       end
       let cvec[$k] = c*1e15
       print c_code{$k}_ff ronc_code{$k}_ps
+      let cshunt = (imag(yout) - imag(y))/omega*1e15
+      let gshunt = (real(yout) - real(y))*1e6
+      if cshunt > cout_shunt_ff
+        let cout_shunt_ff = cshunt
+      end
+      if gshunt > gout_shunt_us
+        let gout_shunt_us = gshunt
+      end
       alterparam acout = 0
       alterparam acvg = 1
       reset
@@ -82,7 +129,7 @@ foreach vc 0.6 0.7 0.65
     if roncb > ronc_worst_cm_ps/1e12
       let ronc_worst_cm_ps = roncb*1e12
     end
-    if $vc = 0.65
+    if $vc = $&vcm_corner
       let ronc_branch{$b}_ps = roncb*1e12
       if roncb > ronc_worst_ps/1e12
         let ronc_worst_ps = roncb*1e12
@@ -105,6 +152,6 @@ foreach k 1 2 3 4 5 6 7
   end
 end
 print c_step_min_ff c_step_max_ff
-print ronc_worst_ps ronc_worst_cm_ps cvg_parasitic_ff
+print ronc_worst_ps ronc_worst_cm_ps cvg_parasitic_ff cout_shunt_ff gout_shunt_us
 .endc
 .end

@@ -10,7 +10,7 @@ F_HI = 500e6
 Q_DESIGN = 1.932  # BQ1
 CODE_READ = 4
 CODES = range(8)
-TARGET_F0 = 240e6  # BQ1 f0 that put the cascade's f-3dB at 250 MHz in the typical run
+TARGET_F0 = 258e6  # BQ1 f0 at 27 C and 1.2 V that centres the cascade's f-3dB over the corner runs
 MAX_STEPS = 3
 
 

@@ -1,27 +1,39 @@
 .subckt lpf_capbank out vg t0 t1 t2 vdd vss
 
 * FIXED PART
-xcfix vg out cap_cmim w=20.32u l=20.32u    ; code 0 with the off branches
+xcfix vg out cap_cmim w=20.48u l=20.48u    ; code 0 with the off branches
 
 * BIT 0
-xc0 x0 out cap_cmim w=6.78u l=6.78u    ; one unit, 7.1% of Cmid
+xc0 x0 out cap_cmim w=6.71u l=6.71u    ; one unit, 7.1% of Cmid
 xs0 x0 vg te0 tb0 vdd vss lpf_tgate
 
 * BIT 1
-xc1a x1 out cap_cmim w=6.78u l=6.78u
-xc1b x1 out cap_cmim w=6.78u l=6.78u
+xc1a x1 out cap_cmim w=6.71u l=6.71u
+xc1b x1 out cap_cmim w=6.71u l=6.71u
 xs1a x1 vg te1 tb1 vdd vss lpf_tgate
 xs1b x1 vg te1 tb1 vdd vss lpf_tgate
 
 * BIT 2
-xc2a x2 out cap_cmim w=6.78u l=6.78u
-xc2b x2 out cap_cmim w=6.78u l=6.78u
-xc2c x2 out cap_cmim w=6.78u l=6.78u
-xc2d x2 out cap_cmim w=6.78u l=6.78u
+xc2a x2 out cap_cmim w=6.71u l=6.71u
+xc2b x2 out cap_cmim w=6.71u l=6.71u
+xc2c x2 out cap_cmim w=6.71u l=6.71u
+xc2d x2 out cap_cmim w=6.71u l=6.71u
 xs2a x2 vg te2 tb2 vdd vss lpf_tgate
 xs2b x2 vg te2 tb2 vdd vss lpf_tgate
 xs2c x2 vg te2 tb2 vdd vss lpf_tgate
 xs2d x2 vg te2 tb2 vdd vss lpf_tgate
+
+* PLATE KEEPERS
+* An off branch's plate would otherwise float on junction leakage alone, and at -40 C the filter's DC
+* solution goes singular. A high-value resistor and a small NMOS tie the plate to vss while the bit is low.
+* The resistor is about ten times the unit's reactance at 250 MHz, so the off plate still floats at signal
+* frequencies, and it keeps the NMOS capacitance off the plate.
+xrk0 x0 k0 vss rhigh w=0.5u l=40u    ; about 120 kohm
+xrk1 x1 k1 vss rhigh w=0.5u l=40u
+xrk2 x2 k2 vss rhigh w=0.5u l=40u
+xmk0 k0 tb0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u    ; minimum, in series with the resistor
+xmk1 k1 tb1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmk2 k2 tb2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * LOCAL GATE DRIVE
 * Every switch gate is driven from a local inverter scaled with its branch, never from the trim pin.
@@ -46,6 +58,9 @@ xmp2e te2 tb2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u 
 Cwx0 x0 vss 2f
 Cwx1 x1 vss 3f
 Cwx2 x2 vss 5f
+Cwk0 k0 vss 1f
+Cwk1 k1 vss 1f
+Cwk2 k2 vss 1f
 Cwtb0 tb0 vss 3f
 Cwtb1 tb1 vss 4f
 Cwtb2 tb2 vss 6f

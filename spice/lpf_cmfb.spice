@@ -6,6 +6,12 @@ xsensen senn sense vss rppd w=0.5u l=19.0u ; about 10 kohm, light on the output
 xforwardp senp sense cap_cmim w=3.0u l=3.0u
 xforwardn senn sense cap_cmim w=3.0u l=3.0u
 
+* CONTROL BYPASS
+* The outputs reach the sink gates through these capacitors, so above about 50 MHz the loop no longer
+* waits on the error amplifier. Without them the loop peaks with the other op-amp's loop near f0.
+xbypassp senp cmctl cap_cmim w=9.0u l=9.0u ; 1/9 of the control node capacitance
+xbypassn senn cmctl cap_cmim w=9.0u l=9.0u ; 1/9 of the control node capacitance
+
 * ERROR AMPLIFIER
 xtail tail vbn vss vss sg13_lv_nmos w=24.00u l=0.5u ng=2 as=6.120p ad=6.120p ps=37.02u pd=37.02u ; 2x bias unit
 xsense fold sense tail vss sg13_lv_nmos w=7.20u l=0.3u ng=3 as=1.632p ad=1.632p ps=10.96u pd=10.96u ; input pair density

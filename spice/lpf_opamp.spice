@@ -1,17 +1,17 @@
 .subckt lpf_opamp inp inn outp outn senp senn vcm vbn vdd vss
 
 * INPUT STAGE
-xtail tail vbn vss vss sg13_lv_nmos w=288.00u l=0.5u ng=24 as=51.000p ad=51.000p ps=308.50u pd=308.50u ; 24x bias unit
-xinp s1p inp tail vss sg13_lv_nmos w=96.00u l=0.3u ng=40 as=16.728p ad=16.728p ps=112.34u pd=112.34u ; moderate inversion for gm and noise
-xinn s1n inn tail vss sg13_lv_nmos w=96.00u l=0.3u ng=40 as=16.728p ad=16.728p ps=112.34u pd=112.34u ; moderate inversion for gm and noise
-xdiodep s1p s1p vdd vdd sg13_lv_pmos w=40.00u l=0.15u ng=20 as=7.140p ad=7.140p ps=49.14u pd=49.14u ; short L for a low s1 node load
-xdioden s1n s1n vdd vdd sg13_lv_pmos w=40.00u l=0.15u ng=20 as=7.140p ad=7.140p ps=49.14u pd=49.14u ; short L for a low s1 node load
-xcrossp s1p s1n vdd vdd sg13_lv_pmos w=34.00u l=0.15u ng=17 as=6.120p ad=6.120p ps=42.12u pd=42.12u ; a = 17/20
-xcrossn s1n s1p vdd vdd sg13_lv_pmos w=34.00u l=0.15u ng=17 as=6.120p ad=6.120p ps=42.12u pd=42.12u ; a = 17/20
+xtail tail vbn vss vss sg13_lv_nmos w=348.00u l=0.5u ng=29 as=61.200p ad=61.200p ps=372.80u pd=372.80u ; 29x bias unit, input gm for noise
+xinp s1p inp tail vss sg13_lv_nmos w=128.00u l=0.3u ng=40 as=22.304p ad=22.304p ps=142.68u pd=142.68u ; wide for gm per current
+xinn s1n inn tail vss sg13_lv_nmos w=128.00u l=0.3u ng=40 as=22.304p ad=22.304p ps=142.68u pd=142.68u ; wide for gm per current
+xdiodep s1p s1p vdd vdd sg13_lv_pmos w=48.00u l=0.15u ng=20 as=8.568p ad=8.568p ps=57.94u pd=57.94u ; short L for a low s1 node load
+xdioden s1n s1n vdd vdd sg13_lv_pmos w=48.00u l=0.15u ng=20 as=8.568p ad=8.568p ps=57.94u pd=57.94u ; short L for a low s1 node load
+xcrossp s1p s1n vdd vdd sg13_lv_pmos w=40.80u l=0.15u ng=17 as=7.344p ad=7.344p ps=49.59u pd=49.59u ; a = 17/20
+xcrossn s1n s1p vdd vdd sg13_lv_pmos w=40.80u l=0.15u ng=17 as=7.344p ad=7.344p ps=49.59u pd=49.59u ; a = 17/20
 
 * OUTPUT STAGE
-xoutp outp s1p vdd vdd sg13_lv_pmos w=312.00u l=0.15u ng=156 as=53.380p ad=53.380p ps=367.38u pd=367.38u ; 7.8x diode current
-xoutn outn s1n vdd vdd sg13_lv_pmos w=312.00u l=0.15u ng=156 as=53.380p ad=53.380p ps=367.38u pd=367.38u ; 7.8x diode current
+xoutp outp s1p vdd vdd sg13_lv_pmos w=304.00u l=0.15u ng=152 as=52.020p ad=52.020p ps=358.00u pd=358.00u ; 6.3x diode current
+xoutn outn s1n vdd vdd sg13_lv_pmos w=304.00u l=0.15u ng=152 as=52.020p ad=52.020p ps=358.00u pd=358.00u ; 6.3x diode current
 xsinkp outp cmctl vss vss sg13_lv_nmos w=156.00u l=0.5u ng=26 as=27.540p ad=27.540p ps=171.18u pd=171.18u ; 26x control diode
 xsinkn outn cmctl vss vss sg13_lv_nmos w=156.00u l=0.5u ng=26 as=27.540p ad=27.540p ps=171.18u pd=171.18u ; 26x control diode
 

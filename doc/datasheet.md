@@ -1,0 +1,54 @@
+# gunsharp-lpf datasheet
+
+## Description
+
+gunsharp-lpf is a 6th-order fully differential active-RC low-pass filter for the channel of an IEEE 802.15.4a
+impulse-UWB receiver on IHP SG13G2. Three Tow-Thomas biquads with staggered Q (1.93, 0.71, 0.52) give a maximally
+flat passband to 250 MHz and at least 28 dB of rejection at 499.2 MHz, the adjacent channel's centre. A 3-bit code
+on the trim pins scales every integrating capacitor together, and a production tester chooses it through the test
+bus at 27 C and 1.2 V. The code is then held over supply and temperature.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| inp, inn | input | differential signal from the mixer, common mode at vcm +- 50 mV |
+| outp, outn | output | differential signal into the ADC's sampling capacitors |
+| vcm | output | common-mode reference for the mixer, 1 Mohm or more of load |
+| iref | input | 50 uA PTAT bias reference at 27 C, pulled out of the pin |
+| trim[2:0] | input | trim code, CMOS levels, trim0 is the LSB |
+| tsel[1:0] | input | test-bus select, CMOS levels |
+| tbus | output | test-bus pad, 2 pF |
+
+## Operating conditions
+
+| condition | range |
+|---|---|
+| supply | 1.08 to 1.32 V |
+| temperature | -40 to 85 C |
+| source | 200 ohm per side with 200 fF at each pin (mixer) |
+| load | 100 ohm and 500 fF per side plus 50 fF of wiring (ADC) |
+
+## Characteristics
+
+CHARACTERISTICS_TABLE
+
+## Trim
+
+Each capacitor bank is C(k) = Cmid (1 + (k - 3.5)/14) with Cmid = 890 fF, so f0 moves in steps of 9.5% at the low
+codes and 6.1% at the high ones. The tester reads tbus at 20 MHz and 500 MHz, first on the filter input (tsel = 1)
+and then on BQ1 (tsel = 2), divides the BQ1 readings by the input readings, inverts BQ1's exact magnitude with its
+design Q for f0, and takes the code whose predicted f0 is nearest 240 MHz, the BQ1 f0 that put the cascade's f-3dB
+at 250 MHz in the typical run. It then reads again at that code and moves to a neighbour while that is nearer. A
+reading that is missing, not a number or non-positive, or a target more than one step beyond the bank, stops the
+procedure with an error; within one step the code clips to 0 or 7 and is flagged.
+
+| tsel | test bus |
+|---|---|
+| 0 | off: follower and its bias off, taps open |
+| 1 | filter input (inp) |
+| 2 | BQ1 output (positive side) |
+| 3 | filter output (outp) |
+
+The tester changes tsel only through 0.
