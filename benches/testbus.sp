@@ -23,8 +23,8 @@ rsinp sinp inp {rin}
 rsinn sinn inn {rin}
 cpinp inp 0 200f
 cpinn inn 0 200f
-r1p inp vcmnode 550
-r1n inn vcmnode 550
+r1p inp vcmnode 410
+r1n inn vcmnode 410
 
 * BQ1 AND FILTER OUTPUTS
 vsbq1p sbq1p 0 dc {vcm} ac {acbq1} sin({vcm} {tone} {ftone})

@@ -41,7 +41,7 @@ Where the covering run still misses, signoff/pending says so.
      - Noise: the mixer's 200 ohm and the low-Q biquads' resistors would read 428 uV at tt and 459 uV at ss_hot.
      - high
      - BQ1's R1 absorbs the mixer's 200 ohm; the source resistors are noiseless in .noise; the whole network runs
-       at 0.76 of the starting impedance (570 ohm); BQ3 at half impedance is the next lever.
+       at 0.81 of the starting impedance (610 ohm); BQ3 at half impedance is the next lever.
      - response.noise_uvrms at every corner; a noise-source listing of the typical run (design notes)
    * - 5
      - The trim range is short at the fast end (ff_cold with bcs passives needs 1.27 of nominal C) and the

@@ -11,7 +11,7 @@ xvbndiode vbn vbn vss vss sg13_lv_nmos w=12.00u l=0.5u ng=1 as=4.080p ad=4.080p 
 xvcmsource vcm iref vdd vdd sg13_lv_pmos w=12.00u l=0.5u ng=3 as=2.720p ad=2.720p ps=17.36u pd=17.36u ; 1.5x the reference
 xreplica vcm vcm replicatail vss sg13_lv_nmos w=12.00u l=0.3u ng=5 as=2.448p ad=2.448p ps=16.44u pd=16.44u ; input pair density
 xreplicatail replicatail vbn vss vss sg13_lv_nmos w=12.00u l=0.5u ng=1 as=4.080p ad=4.080p ps=24.68u pd=24.68u ; one bias unit
-xheadroom replicatail vss vss rppd w=0.5u l=16.0u
+xheadroom replicatail vss vss rppd w=0.5u l=16.0u ; about 8 kohm, sets the replica tail's V_DS
 
 * WIRE LOADS
 Cwiref iref vss 5f

@@ -3,8 +3,8 @@
 * SENSE
 xsensep senp sense vss rppd w=0.5u l=19.0u ; about 10 kohm, light on the output
 xsensen senn sense vss rppd w=0.5u l=19.0u ; about 10 kohm, light on the output
-xforwardp senp sense cap_cmim w=3.0u l=3.0u
-xforwardn senn sense cap_cmim w=3.0u l=3.0u
+xforwardp senp sense cap_cmim w=3.0u l=3.0u ; about 13 fF, feed-forward past the sense resistor
+xforwardn senn sense cap_cmim w=3.0u l=3.0u ; about 13 fF, feed-forward past the sense resistor
 
 * CONTROL BYPASS
 * The outputs reach the sink gates through these capacitors, so above about 50 MHz the loop no longer

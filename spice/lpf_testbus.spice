@@ -12,7 +12,7 @@ xmtapoutp outtap sel_out_b tap vdd sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3
 
 * SOURCE MATCHING
 * The op-amp taps get 100 ohm in series, so that they look into about the same source resistance as
-* the input tap (200 ohm of mixer against 550 ohm of R1). The path's pole then moves alike for every tap.
+* the input tap (200 ohm of mixer against the 410 ohm of R1). The path's pole then moves alike for every tap.
 xrbq1 bq1p bq1tap vss rppd w=4u l=1.27u
 xroutp outp outtap vss rppd w=4u l=1.27u
 xrbq1dummy bq1n bq1dummy vss rppd w=4u l=1.27u

@@ -32,7 +32,24 @@ bus at 27 C and 1.2 V. The code is then held over supply and temperature.
 
 ## Characteristics
 
-CHARACTERISTICS_TABLE
+| figure | specification | worst (corner) | typical | status |
+|---|---|---|---|---|
+| rejection of 499.2 MHz against 62.4 MHz, whole circuit in transient | 28 dB or more | 29.9 dB (ff_cold) | 31.3 dB | met |
+| f-3dB after trim | 225 to 275 MHz | 241.3 (ss_hot) to 271.8 MHz (ff_cold) | 262.4 MHz | met |
+| rejection at 499.2 MHz against 10 MHz | 28 dB or more | 29.8 dB (ff_cold) | 31.3 dB | met |
+| passband ripple, 10 to 200 MHz | 3 dB or less | 0.83 dB (ss_cold) | 0.17 dB | met |
+| input-referred noise, 10 to 250 MHz | 400 uVrms or less | 451 uVrms (ss_hot) | 390 uVrms | missed at ss_hot |
+| IM3, 90 and 100 MHz, 150 mVpp each | -40 dBc or less | -62.6 dBc (ss_hot) | -80.3 dBc | met |
+| supply current at 1.2 V, test bus off | 46 mA or less | | 37.4 mA | met |
+| differential loop phase margin, six op-amps, codes 0 and 7 | 45 deg or more | 58.9 deg (ss_cold) | | met |
+| common-mode loop phase margin, six op-amps, codes 0 and 7 | 45 deg or more | 77.0 deg (ff_cold) | | met |
+| op-amp output common-mode error after a supply ramp | 50 mV or less | 17.2 mV (ff_cold) | | met |
+| untrimmed output offset, 10 mismatch samples at tt | reported | 10.8 mV | | reported |
+| trim code chosen by the tester | | 1 (ss_hot, ss_cold), 6 (ff_cold) | 3 | |
+
+The figures come from one whole `signoff run signoff/lpf.toml` over the four corners, on the schematic (no layout is
+drawn yet), after the tester's trim at 27 C and 1.2 V. The noise row is missed at ss_hot and stays open in
+signoff/pending.
 
 ## Trim
 

@@ -20,6 +20,16 @@ it. Figures are from the schematic unless a note says otherwise.
   one bias unit in parallel with an rppd that takes half a unit more, which puts its drain about 0.2 V up, so
   vcm = V_GS + V_DS,tail. Seen in the first operating points of lpf_bias.
 
+- **Common-mode margin of 13 degrees in the filter, 75 in the block bench.** A slow CMFB makes its op-amp's
+  common-mode output look inductive, and it resonates with the other op-amp's loop through C2 and R3 near f0, where
+  the crossing of R3 leaves the common-mode loop positive. Two 0.125 pF MIMs from the sense nodes straight to the
+  sink gates now carry the output common mode past the error amplifier above about 50 MHz, and the worst margin is
+  77 degrees. An integrating CMFB (margins of -56 to -79 degrees) and a smaller mirror ratio (9 to 15 degrees) made it
+  worse. Seen in the stability bench at tt.
+- **Op-amp input noise of 2.9 nV/rtHz.** The tail went from 24 to 29 bias units, the pair from 96 to 128 um and the
+  loads in proportion (a stays at 17/20), with the output PMOS trimmed to stay within 6.2 mA: 2.55 nV/rtHz at tt.
+  A tail at L = 0.3 um carried only 0.47 mA from its threshold shift, so it stays at 0.5 um. Seen in opamp_loaded.
+
 ## Trim bank and test bus
 
 - **Switch too large at ss_hot.** With its well at vdd the PMOS needed about 60 um per unit for R_on C under
@@ -29,6 +39,13 @@ it. Figures are from the schematic unless a note says otherwise.
   the fixed one. Seen in capbank at tt.
 - **The 4-unit branch 15% slower than the 1-unit one.** A weak gate pull-up left the off branch lossy. Each bit now
   has local inverters sized with its branch, after which all branches agree within 1%. Seen in capbank at ss_hot.
+- **No operating point at ss_cold with code 0.** The off units' inner nodes had only junction leakage as a DC
+  path, tiny at -40 C, and gmin and source stepping failed in twelve banks. Each inner node now has a keeper, an
+  rhigh of about 120 kohm and a minimum NMOS to vss driven by the bit's complement; the resistor is ten times the
+  unit's reactance at 250 MHz, so the off unit still floats at signal frequency. The fixed MIM and the unit were
+  re-sized for the changed off junctions. Seen in the stability bench at ss_cold.
+- **R_on C over 31.8 ps at ss_cold.** The bench held vcm at 0.65 V, but the bias block gives 0.709 V there; at
+  that level the branch reads 26 ps. The bench now takes each corner's vcm. Seen in capbank at ss_cold.
 - **Tap-to-tap difference of 0.071 dB.** The input tap sees about 147 ohm of source, the op-amp taps about 50 ohm.
   A 100 ohm rppd in series with each op-amp tap and its dummy brings the difference to 0.03 dB. Seen in
   benches/testbus.sp at tt.
@@ -60,9 +77,19 @@ it. Figures are from the schematic unless a note says otherwise.
   error. The spread from ss_hot to ff_cold is about 1.49 in f0, against 1.67 for the bank, so the bank must be
   centred. R3 = R4 = 610 ohm (0.81 of the start, BQ1's R1 = 410 ohm) now puts tt at code 4 and ff_cold at code 7.
   Seen in the first whole `signoff run` and in the response bench at ff_cold.
+- **f0 at the corner 8 to 12% below the tester's reading.** The tester reads at 27 C and 1.2 V; at 1.08 V and
+  either end of the temperature range BQ1's f0 falls 8 to 12% (fits of each biquad at ss_hot and ss_cold), mostly
+  from the op-amps at the low supply. An attempt to predistort every Q onto its target at ss_hot (BQ1's R2 668 ohm)
+  dropped f-3dB to 130 MHz, because the op-amps' finite gain droops the low-Q biquads' passband, so it was reverted.
+  The tester's target is now the BQ1 f0 that centres the cascade's f-3dB over the four corners, 258 MHz, which puts
+  f-3dB between 241 and 272 MHz. Seen in the response bench at every corner.
 - **Noise 428 uV at tt, first attempt.** The noise-source listing of the typical run shows BQ3 (resistors and
   op-amp A) as the largest part, then BQ2 and BQ1, with every resistor present among the sources. The impedance
-  scaling above is the first attempt and gave 406 uV, still over 400. Seen in the response bench at tt.
+  scaling above is the first attempt and gave 406 uV, still over 400. The second attempt was the op-amp's input
+  noise (2.9 to 2.55 nV/rtHz, see above), which with the centred trim gives 390 uV at tt, 340 at ss_cold and
+  338 at ff_cold, but 451 uV at ss_hot. The thermal noise grows with temperature, so 400 uV at 85 C asks for about
+  366 uV at 27 C. BQ3 at half impedance, tried on the first op-amp, cut 3% of the noise at tt but dropped its op-amps'
+  gain-bandwidth to 1.4 GHz, so it was not kept. Seen in the response bench at every corner.
 
 ## Benches
 
