@@ -49,6 +49,10 @@ xrbias vb replica vss rhigh w=0.5u l=8.5u                                       
 xmreplica replica replica vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; follower width over 64
 
 * BUS OFF
+* With every tap open the tap node and the dummies' node have no DC path but leakage, so they are pulled
+* to vss while the bus is off, when the filter runs in the system.
+xmtapoff tap fol_en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u     ; minimum, off whenever the bus runs
+xmdummyoff dummy fol_en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xmmirroroff mirror fol_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmvboff vb fol_en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

@@ -49,6 +49,11 @@ it. Figures are from the schematic unless a note says otherwise.
 - **Tap-to-tap difference of 0.071 dB.** The input tap sees about 147 ohm of source, the op-amp taps about 50 ohm.
   A 100 ohm rppd in series with each op-amp tap and its dummy brings the difference to 0.03 dB. Seen in
   benches/testbus.sp at tt.
+- **Operating point by the transient fallback with the bus off.** With every tap open, the tap node and the
+  dummies' node had no DC path but leakage, and at ss_cold the testbus bench's bus-off operating point needed
+  ngspice's transient fallback (signoff noted it in the first clean CI run). A minimum NMOS on each node, driven by
+  fol_en_b, now pulls both to vss while the bus is off; the figures of the bench and of the filter at tt did not
+  move. Seen in benches/testbus.sp at ss_cold.
 - **Bus-off current counted the reference.** The testbench's 50 uA reference was on the measured supply. It now
   has its own supply. Seen in testbus at tt.
 
