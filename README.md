@@ -54,7 +54,7 @@ Run the tests:
     make test
 
 `.ci/run` installs the Python packages, builds, runs the tests and then `signoff run signoff/lpf.toml`, the whole
-sign-off at every corner (about 25 minutes on 8 cores).
+sign-off at every corner (about 10 minutes on 8 cores).
 
 ## Tools
 
