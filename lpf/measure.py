@@ -96,7 +96,7 @@ def tone_amplitude(time, signal, f, start, stop):
     cycles = (stop - start) * f
     if abs(cycles - round(cycles)) > 1e-6 * max(1.0, cycles) or round(cycles) < 1:
         raise MeasureError(f"the window holds {cycles:.6f} periods of {f:g} Hz, not a whole number")
-    points = 64 * int(round(cycles)) * 8
+    points = 512 * int(round(cycles))
     grid = start + (stop - start) * np.arange(points) / points
     samples = np.interp(grid, time, signal)
     phase = 2 * np.pi * f * (grid - start)

@@ -11,7 +11,7 @@ xopa xap xan aop aon anp ann vcm vbn vdd vss lpf_opamp
 
 * LOSSLESS INTEGRATOR
 * R3 crosses the pair, so the loop inverts once and the biquad inverts as a whole.
-xr3p anp xbp vss rppd w=2u l=4.45u  $ 610 ohm, f0 predistorted for the op-amps' excess phase and the banks' parasitics
+xr3p anp xbp vss rppd w=2u l=4.45u  $ 610 ohm, centres the bank's range over the corners
 xr3n ann xbn vss rppd w=2u l=4.45u
 xc2p outp xbn t0 t1 t2 vdd vss lpf_capbank
 xc2n outn xbp t0 t1 t2 vdd vss lpf_capbank
