@@ -27,8 +27,9 @@ it. Figures are from the schematic unless a note says otherwise.
   77 degrees. An integrating CMFB (margins of -56 to -79 degrees) and a smaller mirror ratio (9 to 15 degrees) made it
   worse. Seen in the stability bench at tt.
 - **Op-amp input noise of 2.9 nV/rtHz.** The tail went from 24 to 29 bias units, the pair from 96 to 128 um and the
-  loads in proportion (a stays at 17/20), with the output PMOS trimmed to stay within 6.2 mA: 2.55 nV/rtHz at tt.
-  A tail at L = 0.3 um carried only 0.47 mA from its threshold shift, so it stays at 0.5 um. Seen in opamp_loaded.
+  loads in proportion (a stays at 17/20), with the output PMOS trimmed to stay within 6.2 mA: 2.55 nV/rtHz at tt,
+  read in an open-loop noise run of the op-amp outside the project's benches. A tail at L = 0.3 um carried only
+  0.47 mA from its threshold shift, so it stays at 0.5 um. Seen in opamp_loaded at tt.
 
 ## Trim bank and test bus
 
@@ -119,5 +120,10 @@ it. Figures are from the schematic unless a note says otherwise.
   `ac lin 1 f f`, and sweeps that need both ends use enough points to land on them.
 - **No noise data after `save`.** A noise analysis run after a `save` list has nothing saved. The response bench
   runs .noise before it restricts the saved vectors.
+- **Offset deck without a figure.** `meas tran ... avg par('v(outp)-v(outn)')` is not accepted in a control block,
+  so all ten mismatch samples printed nothing. The deck now forms the difference with `let` first. Seen in the first
+  whole `signoff run` (offset at tt, every sample).
+- **pytest missing on a fresh machine.** The test runner had been installed by hand. requirements.txt now pins
+  numpy and pytest, and .ci/run installs them. Seen when the tests were first run.
 - **Control-language variables.** `$&v[0]` does not index, `$name.txt` drops its text, and string tests in `if`
   failed. The decks use `let` for an element first and `{$name}` inside words.
