@@ -27,7 +27,7 @@ switched MIM bank, and a production tester picks the trim code through an on-chi
 | rejection at 499.2 MHz against 10 MHz | 28 dB or more | 29.8 dB (ff_cold) | 31.3 dB | met |
 | passband ripple, 10 to 200 MHz | 3 dB or less | 0.83 dB (ss_cold) | 0.17 dB | met |
 | input-referred noise, 10 to 250 MHz | 400 uVrms or less | 451 uVrms (ss_hot) | 390 uVrms | missed at ss_hot |
-| IM3, 90 and 100 MHz, 150 mVpp each | -40 dBc or less | -62.6 dBc (ss_hot) | -80.3 dBc | met |
+| IM3, 90 and 100 MHz, 150 mVpp each | -40 dBc or less | -62.6 dBc (ss_hot) | -77.2 dBc | met |
 | supply current at 1.2 V, test bus off | 46 mA or less | | 37.4 mA | met |
 | differential loop phase margin, six op-amps, codes 0 and 7 | 45 deg or more | 58.9 deg (ss_cold) | | met |
 | common-mode loop phase margin, six op-amps, codes 0 and 7 | 45 deg or more | 77.0 deg (ff_cold) | | met |
@@ -35,13 +35,13 @@ switched MIM bank, and a production tester picks the trim code through an on-chi
 | untrimmed output offset, 10 mismatch samples at tt | reported | 10.8 mV | | reported |
 | trim code chosen by the tester | | 1 (ss_hot, ss_cold), 6 (ff_cold) | 3 | |
 
-Every figure above comes from one whole `signoff run signoff/lpf.toml` (corners tt, ss_hot, ss_cold and ff_cold)
-on the schematic: kit transistors, rppd and cap_cmim, estimated wire loads, after the tester's trim at 27 C and
+Every figure above comes from the whole `signoff run signoff/lpf.toml` that `.ci/run` makes (corners tt, ss_hot,
+ss_cold and ff_cold, 10 mismatch samples for the offset), on the schematic: kit transistors, rppd and cap_cmim, estimated wire loads, after the tester's trim at 27 C and
 1.2 V. No layout has been drawn yet, so no figure comes from an extracted netlist, and the Python model of the
 cascade is not built yet. The rows that are not met, and the parts not yet built, are listed in `signoff/pending`,
 which CI prints.
 
-![Trimmed response at the four corners](doc/response.png)
+![Trimmed response at the four corners, schematic, from the response bench of the same run](doc/response.png)
 
 ## Use
 

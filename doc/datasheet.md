@@ -39,7 +39,7 @@ bus at 27 C and 1.2 V. The code is then held over supply and temperature.
 | rejection at 499.2 MHz against 10 MHz | 28 dB or more | 29.8 dB (ff_cold) | 31.3 dB | met |
 | passband ripple, 10 to 200 MHz | 3 dB or less | 0.83 dB (ss_cold) | 0.17 dB | met |
 | input-referred noise, 10 to 250 MHz | 400 uVrms or less | 451 uVrms (ss_hot) | 390 uVrms | missed at ss_hot |
-| IM3, 90 and 100 MHz, 150 mVpp each | -40 dBc or less | -62.6 dBc (ss_hot) | -80.3 dBc | met |
+| IM3, 90 and 100 MHz, 150 mVpp each | -40 dBc or less | -62.6 dBc (ss_hot) | -77.2 dBc | met |
 | supply current at 1.2 V, test bus off | 46 mA or less | | 37.4 mA | met |
 | differential loop phase margin, six op-amps, codes 0 and 7 | 45 deg or more | 58.9 deg (ss_cold) | | met |
 | common-mode loop phase margin, six op-amps, codes 0 and 7 | 45 deg or more | 77.0 deg (ff_cold) | | met |
@@ -47,7 +47,7 @@ bus at 27 C and 1.2 V. The code is then held over supply and temperature.
 | untrimmed output offset, 10 mismatch samples at tt | reported | 10.8 mV | | reported |
 | trim code chosen by the tester | | 1 (ss_hot, ss_cold), 6 (ff_cold) | 3 | |
 
-The figures come from one whole `signoff run signoff/lpf.toml` over the four corners, on the schematic (no layout is
+The figures come from the whole `signoff run signoff/lpf.toml` that `.ci/run` makes over the four corners, on the schematic (no layout is
 drawn yet), after the tester's trim at 27 C and 1.2 V. The noise row is missed at ss_hot and stays open in
 signoff/pending.
 
