@@ -32,8 +32,8 @@ def main():
     axis.set_ylim(-60, 6)
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("gain re 10 MHz (dB)")
-    axis.set_title("Trimmed response, schematic, response bench of the whole signoff run in .ci/run "
-                   "(plotted by scripts/plot_response.py)", fontsize=7)
+    axis.set_title("Trimmed response, schematic, response bench of the signoff run in .ci/run\n"
+                   "plotted by scripts/plot_response.py", fontsize=7)
     axis.grid(True, which="both", lw=0.3)
     axis.legend(fontsize=7)
     figure.tight_layout()
