@@ -7,7 +7,7 @@ LIBERTY   := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 KIT_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 BUILD     := build
 
-.PHONY: all ctrl cells test clean response
+.PHONY: all ctrl cells test clean response crossings plots
 
 all: ctrl cells
 
@@ -40,3 +40,14 @@ clean:
 # FILTER AT THE TYPICAL CORNER
 response: all
 	signoff sim signoff/lpf.toml response --corner tt
+
+# CROSSINGS
+# Outside CI: each block's shortest bench at the crossings of the specification's ranges, into doc/crossings.md.
+crossings: all
+	scripts/crossings.sh
+
+# PLOTS
+# From the spec folder of a whole signoff run (RUN) and the drawn biquad 1.
+RUN ?= build/signoff/lpf/spec
+plots:
+	$(PYTHON) scripts/plot_response.py $(RUN) doc/response.png

@@ -1,7 +1,12 @@
-start-up from a supply ramp, no signal, code 0
+start-up from a supply ramp with a differential kick at the input, code 0
 .include benches/lpf_levels.spice
 xdut vdd 0 inp inn outp outn vcm iref trim0 trim1 trim2 tsel0 tsel1 tbus lpf_top
 .param t2=0 vdd_t0=0 vdd_ramp=200n
+
+* DIFFERENTIAL KICK
+* A schematic this symmetric sits on its balanced point even when the load is bistable, so a kick through the
+* input pins during the ramp tips it. The kick ends 330 ns before the reading.
+.param kick_v=0.2 kick_start=150n kick_width=20n
 .options method=gear reltol=1e-4
 .control
 set num_threads=1

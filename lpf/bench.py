@@ -63,8 +63,9 @@ def code_bits(code):
     return {"t0": code & 1, "t1": (code >> 1) & 1, "t2": (code >> 2) & 1}
 
 
-def deck(corner, title, control, params=None, tester=False):
-    """A whole deck around lpf_top: the corner's models, our cells, the levels above them, the fixture."""
+def deck(corner, title, control, params=None, tester=False, dut=DUT):
+    """A whole deck around lpf_top (or the given instance lines): the corner's models, our cells, the levels
+    above them, the fixture."""
     lines = [title, f".include {corner.header}"]
     if tester:
         lines += [f".temp {TESTER_TEMP}", f".param vdd={TESTER_VDD}"]
@@ -72,7 +73,7 @@ def deck(corner, title, control, params=None, tester=False):
     lines.append(f".include {LEVELS}")
     if params:
         lines.append(".param " + " ".join(f"{k}={v}" for k, v in params.items()))
-    lines += [DUT, ".options method=gear reltol=1e-4", ".control", "set num_threads=1", control.strip(),
+    lines += [dut, ".options method=gear reltol=1e-4", ".control", "set num_threads=1", control.strip(),
               ".endc", ".end", ""]
     return "\n".join(lines)
 
