@@ -109,7 +109,7 @@ print tap_diff_db
 * LINEARITY
 * A 25 mV tone on the BQ1 tap. The fundamental is compared with the AC gain and the third harmonic
 * with the fundamental, over the last eight periods.
-let tbus_compression_db = 0
+let tbus_compression_db = 1000
 let tbus_hd3_dbc = -1000
 foreach f 20e6 500e6
   alterparam selin = 0
@@ -184,7 +184,7 @@ foreach tap in bq1 out
     let yin = -i(vs{$tap}{$side})/v({$tap}{$side})
     set acplot = $curplot
     setplot const
-    let coff_{$tap}{$side}_ff = abs(imag({$acplot}.yin))/omega*1e15
+    let coff_{$tap}{$side}_ff = imag({$acplot}.yin)/omega*1e15
     destroy {$acplot}
   end
 end

@@ -2,7 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, by reading the requirements and the architecture and working
-concrete cases through them by hand. A second reading of the plan later added two cases (10 and 11). The table
+concrete cases through them by hand. A second reading of the plan later added two cases (10 and 11). When the
+first cut missed the noise row, 6 dB of gain was trial-run in BQ1 and then in BQ2, and the plan with the gain in
+BQ1 was read once more against the requirements (cases 12 to 15). The placement in BQ2 was trial-run after that
+reading and was not read again. The table
 keeps each failing case, how serious it was, what the plan does about it and which test or run now covers it.
 Where the covering run still misses, signoff/pending says so.
 
@@ -86,3 +89,32 @@ Where the covering run still misses, signoff/pending says so.
      - After choosing a code the procedure applies it, reads again and moves to a neighbour when that one's f0,
        predicted from the new reading, is nearer the target; no code is read twice.
      - tests/test_trim.py walk case (204 MHz at code 4, target 259 MHz); response.trim_code at every corner
+   * - 12
+     - With 6 dB in BQ1 its peaking of 1.93 becomes 3.9 from the input, so two 150 mVpp tones at 230 and 240 MHz
+       take BQ1's outputs to about +-300 mV per side, past the op-amp's +-200 mV swing (-32 dBc of IM3 in the
+       trial at ss_cold).
+     - high
+     - The gain sits in BQ2 (Q 0.71), whose outputs peak at 3.1 times the input, so BQ2's and BQ3's op-amps need
+       +-240 mV at ss_cold and 1.08 V. Where the op-amp cannot hold that, BQ2's gain comes down towards 4 dB while
+       the noise row keeps 10% of margin at ss_hot.
+     - im3_edge.im3_dbc (230 and 240 MHz) at every corner; opamp_loaded.swing_mv at every corner
+   * - 13
+     - Gain by R4 = 2R doubles op-amp B's noise gain at f0 and with it its phase lead, so at 26 dB of DC gain
+       BQ2's Q falls about 6%; predistorting for op-amp A's gain-bandwidth alone moves R2 the wrong way (the
+       trial's f-3dB fell 4% and its ripple doubled).
+     - medium
+     - BQ2's Q is predistorted with both the DC gain and the gain-bandwidth of its op-amps, so R2 goes up.
+     - response.f3db_mhz and ripple_db at every corner; the model's finite-gain term once the model exists
+   * - 14
+     - A change of the tester's target cannot absorb a shift of Q: on the recorded readings tt keeps code 3 for
+       any target from 254 to 270 MHz, and a corner moves only by a whole step of 8 to 9.5%.
+     - medium
+     - The cascade is re-centred by R3, R4 and the predistortion first, and the target is set last.
+     - response.trim_code and f3db_mhz at every corner
+   * - 15
+     - With the gain in BQ1 its tap would carry three times the input tap's level at 20 MHz, so the test path's
+       linearity bench, run at twice the tester's level, would not cover it.
+     - medium
+     - Gone with the gain in BQ2, whose output reaches the output tap only; that tap now carries twice the
+       input's level.
+     - testbus.tbus_hd3_dbc at every corner

@@ -177,13 +177,14 @@ def test_bus_takes_the_worst_tap_difference_in_either_order(tmp_path, gains, sha
     assert figure(log, "tap_diff_db") == pytest.approx(worst, abs=0.01)
 
 
-@pytest.mark.parametrize("shape", [("lp", 300e6), ("hp", 300e6)])
-def test_bus_takes_the_worst_linearity_in_either_order(tmp_path, shape):
-    log = run_bench(tmp_path, "testbus", stub_bus(shapes=(None, shape, None), a3=-64))
+@pytest.mark.parametrize("shape, a3", [(("lp", 300e6), -64), (("hp", 300e6), -64), (("lp", 300e6), 64)])
+def test_bus_takes_the_worst_linearity_in_either_order(tmp_path, shape, a3):
+    # a positive a3 expands, and the expansion must read as a positive compression figure
+    log = run_bench(tmp_path, "testbus", stub_bus(shapes=(None, shape, None), a3=a3))
     compression, hd3 = [], []
     for freq in (20e6, 500e6):
         amplitude = 25e-3 * LOAD * response(shape, freq)
-        gain = 1 - 0.75 * 64 * amplitude ** 2
+        gain = 1 + 0.75 * a3 * amplitude ** 2
         compression.append(20 * np.log10(gain))
         hd3.append(20 * np.log10(64 * amplitude ** 2 / 4 / gain))
     assert figure(log, "tbus_compression_db") == pytest.approx(min(compression), abs=0.02)
@@ -196,6 +197,16 @@ def test_bus_off_loading_in_either_order(tmp_path, coff, imbalance):
     for node, cap in zip(("inp", "inn", "bq1p", "bq1n", "outp", "outn"), coff):
         assert figure(log, f"coff_{node}_ff") == pytest.approx(cap, abs=0.1)
     assert figure(log, "coff_imbalance_ff") == pytest.approx(imbalance, abs=0.1)
+
+
+def test_bus_off_loading_reads_an_inductive_tap_as_negative(tmp_path):
+    # 100 nH in series with 1 nF on bq1p is inductive at 500 MHz: -1/(w^2 L) plus the 1 nF in series
+    stub = stub_bus().replace(".ends lpf_testbus", "lbq1p bq1p lc 100n\nclbq1p lc vss 1n\n.ends lpf_testbus")
+    omega = 2 * np.pi * 500e6
+    reactance = omega * 100e-9 - 1 / (omega * 1e-9)
+    expected = 20 - 1e15 / (omega * reactance)
+    assert expected < -900
+    assert figure(run_bench(tmp_path, "testbus", stub), "coff_bq1p_ff") == pytest.approx(expected, rel=1e-3)
 
 
 def test_bus_off_current(tmp_path):

@@ -1,6 +1,6 @@
 # Design notes
 
-Each note is a failure met while building the first cut: what failed, why, what we changed and which run showed
+Each note is a failure met while building the filter: what failed, why, what we changed and which run showed
 it. Figures are from the schematic unless a note says otherwise.
 
 ## Op-amp
@@ -127,3 +127,19 @@ it. Figures are from the schematic unless a note says otherwise.
   numpy and pytest, and .ci/run installs them. Seen when the tests were first run.
 - **Control-language variables.** `$&v[0]` does not index, `$name.txt` drops its text, and string tests in `if`
   failed. The decks use `let` for an element first and `{$name}` inside words.
+
+- **Start-up check blind to a weak latch.** The healthy schematic read about 1e-8 mV of out_diff_mv at every
+  corner, because it is almost exactly symmetric and sits on its balanced point whether or not the load is
+  bistable. The start-up deck now applies a 200 mV differential kick through the input pins from 150 to 170 ns of
+  the 200 ns ramp, 330 ns before the reading. With the cross-coupled pair ten times too wide (the planted
+  slipped decimal) the deck reads 687 to 1097 mV over the four corners, and the healthy schematic 6.5e-5 mV at
+  tt. Seen in `signoff sim signoff/lpf.toml startup --corner tt` and `signoff run signoff/lpf.toml --only faults`.
+- **Stability deck of 668 s at ff_cold.** Twenty-four probe pairs ran in one ngspice process. The bench is now a
+  command bench with one run per trim code and biquad, three at a time, each holding all six probe pairs so
+  that every loop stays closed. At ff_cold the longest run takes about 2 minutes (code 7, where each AC
+  analysis's operating point needs source stepping) and the bench 3.4 minutes. Seen in
+  `signoff sim signoff/lpf.toml stability --corner ff_cold`.
+- **Test-bus bench floors.** The off capacitance of each tap was read as the magnitude of the admittance's
+  imaginary part, so an inductive tap read as a positive capacitance, and the worst compression started at 0 dB,
+  so an expansion read 0 dB. The bench now keeps the sign of both. tests/test_block_benches.py holds an
+  inductive tap and an expanding path.
