@@ -251,12 +251,13 @@ def draw(layout):
     for s in (-1, 1):
         for edge in (7.4, 15.1):
             column(c, s * (edge - 5.5), taps=sorted(set(source_rails)))
-    bus(c, gate_bus["inp"], -52.0, 14.6)
-    bus(c, gate_bus["inn"], -14.6, 52.0)
+    # Each input leaves on the side of the output that it inverts, where its feedback network lies.
+    bus(c, gate_bus["inp"], -14.6, 52.0)
+    bus(c, gate_bus["inn"], -52.0, 14.6)
     bus(c, drain_bus["inp"], -29.2, 20.7)
     bus(c, drain_bus["inn"], -20.7, 29.2)
-    ports["inp"] = [("Metal4", db.Box(nm(-52.0), nm(18.7), nm(-51.0), nm(19.3)))]
-    ports["inn"] = [("Metal4", db.Box(nm(51.0), nm(13.9), nm(52.0), nm(14.5)))]
+    ports["inp"] = [("Metal4", db.Box(nm(51.0), nm(18.7), nm(52.0), nm(19.3)))]
+    ports["inn"] = [("Metal4", db.Box(nm(-52.0), nm(13.9), nm(-51.0), nm(14.5)))]
 
     # DIODE AND CROSS-COUPLED LOADS
     # One row mirrored about the axis, cross-coupled and diode pieces alternating. The 17 fingers of

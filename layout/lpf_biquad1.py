@@ -1,0 +1,139 @@
+import os
+import re
+import sys
+
+import klayout.db as db
+
+from lpf_opamp import Canvas, label, nm
+import lpf_opamp
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+OPAMP_B = 100.0     # op-amp B above op-amp A, the resistors between them
+BANK_GAP = 10.0     # from an op-amp's side to its banks, for the risers
+RESISTOR_ROWS = ["r1", "r2", "r4", "r3"]
+
+
+def resistor_lengths():
+    """The biquad's rppd lengths in um, as the schematic gives them."""
+    text = open(os.path.join(ROOT, "spice", "lpf_biquad1.spice")).read()
+    lengths = {}
+    for name, width, length in re.findall(r"^x(r\d)[pn]\s.*rppd\s+w=([\d.]+)u\s+l=([\d.]+)u", text, re.M):
+        lengths.setdefault(name, (float(width), float(length)))
+    return lengths
+
+
+def draw(layout):
+    cell = layout.create_cell("lpf_biquad1")
+    c = Canvas(layout, cell)
+    labels = []
+
+    def pin(name, layer, x1, y1, x2, y2):
+        c.box(layer, x1, y1, x2, y2)
+        labels.append((name, layer, db.Box(nm(x1), nm(y1), nm(x2), nm(y2))))
+
+    # OP-AMPS
+    opamp, _ = lpf_opamp.draw(layout)
+    for y in (0.0, OPAMP_B):
+        cell.insert(db.CellInstArray(opamp.cell_index(), db.Trans(0, nm(y))))
+
+    # RISERS
+    # Left of the axis the nets of the p half, right of it their n twins, each on its own M3 column.
+    def riser(x, y1, y2, buses):
+        lpf_opamp.column(c, x, buses=buses, ends=[y1, y2])
+
+    def stub(y, x1, x2):
+        lpf_opamp.bus(c, y, x1, x2)
+
+    b = OPAMP_B
+    for s in (-1, 1):
+        c.box("Metal3", s * 52.0, 0.0, s * 53.2, b + 64.0)
+        riser(s * 54.0, 0.0, b + 64.0, [30.0, b + 30.0])
+        stub(30.0, s * 51.5, s * 54.3)
+        stub(b + 30.0, s * 51.5, s * 54.3)
+    pin("vss", "Metal3", -53.2, 0.0, -52.0, b + 64.0)
+    pin("vdd", "Metal3", -54.19, 0.0, -53.81, b + 64.0)
+
+    tracks = {"xa": 68.0, "an": 70.0, "out": 72.0, "xb": 97.5}
+    for s, an, out in ((-1, "anp", "outp"), (1, "ann", "outn")):
+        opamp_input = 14.2 if s < 0 else 19.0
+        stub(opamp_input, s * 51.5, s * 55.3)
+        riser(s * 55.0, opamp_input, tracks["xa"], [opamp_input, tracks["xa"]])
+        stub(55.5, s * 51.5, s * 56.3)
+        riser(s * 56.0, 55.5, tracks["an"], [55.5, tracks["an"]])
+        stub(b + 55.5, s * 51.5, s * 57.3)
+        riser(s * 57.0, tracks["out"], b + 55.5, [tracks["out"], b + 55.5])
+        stub(b + opamp_input, s * 51.5, s * 58.3)
+        riser(s * 58.0, tracks["xb"], b + opamp_input, [tracks["xb"], b + opamp_input])
+        pin(an, "Metal3", s * 56.0 - 0.19, 60.0, s * 56.0 + 0.19, 61.0)
+        pin(out, "Metal3", s * 57.0 - 0.19, 80.0, s * 57.0 + 0.19, 81.0)
+        pin("aop" if s < 0 else "aon", "Metal4", min(s * 51.0, s * 52.0), 19.7, max(s * 51.0, s * 52.0), 20.3)
+        pin("bop" if s < 0 else "bon", "Metal4", min(s * 51.0, s * 52.0), b + 19.7, max(s * 51.0, s * 52.0), b + 20.3)
+
+    # BIAS AND COMMON-MODE REFERENCE
+    lpf_opamp.column(c, -0.7, buses=[b - 1.0], ends=[b])
+    stub(b - 1.0, -59.3, -0.4)
+    riser(-59.0, -1.5, b - 1.0, [-1.5, b - 1.0])
+    stub(-1.5, -59.3, -0.4)
+    lpf_opamp.column(c, -0.7, buses=[-1.5], ends=[0.0])
+    pin("vbn", "Metal3", -59.19, 40.0, -58.81, 41.0)
+    lpf_opamp.column(c, 2.9, buses=[65.0], ends=[64.0])
+    stub(65.0, 2.6, 59.3)
+    riser(59.0, 65.0, b + 65.0, [65.0, b + 65.0])
+    stub(b + 65.0, 2.6, 59.3)
+    lpf_opamp.column(c, 2.9, buses=[b + 65.0], ends=[b + 64.0])
+    pin("vcm", "Metal3", 58.81, 80.0, 59.19, 81.0)
+
+    # RESISTORS
+    # Every R+/R- pair sits side by side across the axis, the pairs stacked between the op-amps.
+    trunk = {"xan": -4.0, "anp": -5.0, "outp": -6.0, "xbn": -7.0,
+             "xap": 4.0, "ann": 5.0, "outn": 6.0, "xbp": 7.0}
+    ends = {"r1": (("inp", "xan"), ("inn", "xap")), "r2": (("xan", "anp"), ("xap", "ann")),
+            "r4": (("xan", "outp"), ("xap", "outn")), "r3": (("anp", "xbp"), ("ann", "xbn"))}
+    reach = {net: [] for net in trunk}
+    lengths = resistor_lengths()
+    y = 67.0
+    for row in RESISTOR_ROWS:
+        width, length = lengths[row]
+        for s, (bottom, top) in zip((-1, 1), ends[row]):
+            x = -0.5 - width if s < 0 else 0.5
+            c.pcell("rppd", {"w": f"{width:g}u", "l": f"{length:g}u", "b": "0", "ps": "0.18u"}, x, y)
+            for net, (y1, y2) in ((bottom, (y - 0.43, y - 0.13)), (top, (y + length + 0.13, y + length + 0.43))):
+                if net in ("inp", "inn"):
+                    c.stack("Metal1", "Metal3", x + 0.02, y1, x + width - 0.02, y2)
+                    pin(net, "Metal3", x + 0.02, y1, x + width - 0.02, y2)
+                elif (net in ("xan", "anp", "outp", "xbn")) == (s < 0):
+                    c.cuts("Via1", x + 0.07, y1, x + width - 0.07, y2)
+                    c.box("Metal2", trunk[net] + 0.19 * s, y1, x + width - 0.02 if s < 0 else x + 0.02, y2)
+                    c.cuts("Via2", trunk[net] - 0.095, y1 + 0.055, trunk[net] + 0.095, y2 - 0.055)
+                    reach[net].append((y1 + y2) / 2)
+                else:
+                    # R3 crosses the pair: each far end climbs in M3 and crosses over in M4 at its own height.
+                    jog = y2 + (1.0 if s < 0 else 2.0)
+                    c.stack("Metal1", "Metal3", x + 0.02, y1, x + width - 0.02, y2)
+                    lpf_opamp.column(c, x + width / 2, buses=[jog], ends=[y1])
+                    stub(jog, x + width / 2 + 0.3 * s, trunk[net] - 0.3 * s)
+                    c.cuts("Via3", trunk[net] - 0.095, jog - 0.095, trunk[net] + 0.095, jog + 0.095)
+                    reach[net].append(jog)
+        y += length + 2.36
+    for net, x in trunk.items():
+        track = tracks[{"xa": "xa", "an": "an", "ou": "out", "xb": "xb"}[net[:2]]]
+        side = 1 if x > 0 else -1
+        lpf_opamp.column(c, x, buses=[track], ends=reach[net])
+        stub(track, x - 0.3 * side, (55.3 + ["xa", "an", "ou", "xb"].index(net[:2])) * side)
+
+    return cell, labels
+
+
+def main(path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell, labels = draw(layout)
+    for name, layer, box in labels:
+        label(layout, cell, name, layer, box)
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    layout.write(path)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])
