@@ -5,12 +5,13 @@ import sys
 import klayout.db as db
 
 from lpf_opamp import Canvas, label, nm
+import lpf_capbank
 import lpf_opamp
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 OPAMP_B = 100.0     # op-amp B above op-amp A, the resistors between them
-BANK_GAP = 10.0     # from an op-amp's side to its banks, for the risers
+BANK_EDGE = 62.0    # inner side of each bank from the axis, past the risers
 RESISTOR_ROWS = ["r1", "r2", "r4", "r3"]
 
 
@@ -54,21 +55,72 @@ def draw(layout):
     pin("vss", "Metal3", -53.2, 0.0, -52.0, b + 64.0)
     pin("vdd", "Metal3", -54.19, 0.0, -53.81, b + 64.0)
 
+    # TRIM BANKS
+    # Each half's banks are mirror images of the other half's. Every bank is wired on its inner side, in M4
+    # across the risers, and its trim pins reach buses under the biquad and rails outside the banks.
+    bank, bank_ports = lpf_capbank.draw(layout)
+    frame = bank.bbox()
+
+    def bank_at(s, level):
+        if s < 0:
+            trans = db.Trans(0, False, nm(-BANK_EDGE) - frame.right, nm(level) - frame.bottom)
+        else:
+            trans = db.Trans(2, True, nm(BANK_EDGE) + frame.right, nm(level) - frame.bottom)
+        cell.insert(db.CellInstArray(bank.cell_index(), trans))
+        return {net: [box.transformed(trans) for _, box in boxes] for net, boxes in bank_ports.items()}
+
+    def inner(shapes, net):
+        box = min(shapes[net], key=lambda shape: abs(shape.center().x))
+        return box.bottom / 1000, box.top / 1000, box.center().x / 1000, box.center().y / 1000
+
+    banks = {(s, level): bank_at(s, level) for s in (-1, 1) for level in (0.0, b)}
+    vg_y = inner(banks[(-1, 0.0)], "vg")[3]
+    out_y = inner(banks[(-1, 0.0)], "out")[3]
+
+    # SIGNAL RISERS
     tracks = {"xa": 68.0, "an": 70.0, "out": 72.0, "xb": 97.5}
     for s, an, out in ((-1, "anp", "outp"), (1, "ann", "outn")):
         opamp_input = 14.2 if s < 0 else 19.0
         stub(opamp_input, s * 51.5, s * 55.3)
-        riser(s * 55.0, opamp_input, tracks["xa"], [opamp_input, tracks["xa"]])
+        riser(s * 55.0, opamp_input, tracks["xa"], [opamp_input, tracks["xa"], vg_y])
         stub(55.5, s * 51.5, s * 56.3)
-        riser(s * 56.0, 55.5, tracks["an"], [55.5, tracks["an"]])
+        riser(s * 56.0, 55.5, tracks["an"], [55.5, tracks["an"], out_y])
         stub(b + 55.5, s * 51.5, s * 57.3)
-        riser(s * 57.0, tracks["out"], b + 55.5, [tracks["out"], b + 55.5])
+        riser(s * 57.0, tracks["out"], b + 55.5, [tracks["out"], b + 55.5, b + out_y])
         stub(b + opamp_input, s * 51.5, s * 58.3)
-        riser(s * 58.0, tracks["xb"], b + opamp_input, [tracks["xb"], b + opamp_input])
+        riser(s * 58.0, tracks["xb"], b + opamp_input, [tracks["xb"], b + opamp_input, b + vg_y])
         pin(an, "Metal3", s * 56.0 - 0.19, 60.0, s * 56.0 + 0.19, 61.0)
         pin(out, "Metal3", s * 57.0 - 0.19, 80.0, s * 57.0 + 0.19, 81.0)
         pin("aop" if s < 0 else "aon", "Metal4", min(s * 51.0, s * 52.0), 19.7, max(s * 51.0, s * 52.0), 20.3)
         pin("bop" if s < 0 else "bon", "Metal4", min(s * 51.0, s * 52.0), b + 19.7, max(s * 51.0, s * 52.0), b + 20.3)
+
+    # BANK WIRING
+    trim_bus = {"t0": -3.0, "t1": -4.0, "t2": -5.0}
+    outside = BANK_EDGE + frame.width() / 1000 + 2.2
+    for (s, level), shapes in banks.items():
+        riser_x = {"vg": 58.0 if level else 55.0, "vdd": 54.0, "vss": 52.6}
+        for net, x in riser_x.items():
+            y1, y2, _, y = inner(shapes, net)
+            c.box("Metal3", s * BANK_EDGE, y1, s * (BANK_EDGE - 0.8), y2)
+            c.cuts("Via3", s * (BANK_EDGE - 0.5) - 0.095, y - 0.095, s * (BANK_EDGE - 0.5) + 0.095, y + 0.095)
+            stub(y, s * (BANK_EDGE - 0.2), s * (x - 0.3))
+            c.cuts("Via3", s * x - 0.095, y - 0.095, s * x + 0.095, y + 0.095)
+        y = inner(shapes, "out")[3]
+        stub(y, s * BANK_EDGE, s * ((57.0 if level else 56.0) - 0.3))
+
+        for net, y in trim_bus.items():
+            y1, y2, x, _ = inner(shapes, net)
+            if level == 0.0:
+                lpf_opamp.column(c, x, buses=[y], ends=[y2])
+            else:
+                # The upper banks' pins meet short buses below them, fed by rails outside the banks.
+                lpf_opamp.column(c, x, buses=[b - 8.0 - y], ends=[y1 + 0.5])
+                stub(b - 8.0 - y, s * (outside - y + 0.3), x - 0.3 * s)
+    for net, y in trim_bus.items():
+        for s in (-1, 1):
+            riser(s * (outside - y), y, b - 8.0 - y, [y, b - 8.0 - y])
+        stub(y, -(outside - y + 0.3), outside - y + 0.3)
+        pin(net, "Metal4", -(outside - y + 0.3), y - 0.3, -(outside - y - 0.7), y + 0.3)
 
     # BIAS AND COMMON-MODE REFERENCE
     lpf_opamp.column(c, -0.7, buses=[b - 1.0], ends=[b])

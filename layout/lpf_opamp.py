@@ -3,8 +3,8 @@ import sys
 
 import klayout.db as db
 
-_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
-sys.path += [_PYTHON, os.path.join(_PYTHON, "pycell4klayout-api", "source", "python")]
+KIT_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path += [KIT_PYTHON, os.path.join(KIT_PYTHON, "pycell4klayout-api", "source", "python")]
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
 LAYERS = {
@@ -29,7 +29,8 @@ CUT_RULES = {
 
 
 def nm(value):
-    return int(round(value * 1000))
+    """um to dbu on the kit's 5 nm grid."""
+    return 5 * int(round(value * 200))
 
 
 class Canvas:
