@@ -403,7 +403,9 @@ def main(path):
     layout = db.Layout()
     layout.dbu = 0.001
     core, ports = draw(layout)
-    wrapper = layout.create_cell("lpf_opamp_block")
+    # The labelled wrapper takes the subcircuit's name, so that the LVS schematic serves it unchanged.
+    core.name = "lpf_opamp_core"
+    wrapper = layout.create_cell("lpf_opamp")
     wrapper.insert(db.CellInstArray(core.cell_index(), db.Trans()))
     for name, shapes in ports.items():
         for layer, box in shapes:
