@@ -14,6 +14,15 @@ OPAMP_B = 100.0     # op-amp B above op-amp A, the resistors between them
 BANK_EDGE = 62.0    # inner side of each bank from the axis, past the risers
 RESISTOR_ROWS = ["r1", "r2", "r4", "r3"]
 
+# Signal nets that leave the resistor column: p-half net, n-half net, trunk beside the resistors, M4 track
+# towards the risers and riser beside the op-amps (um, x from the axis). The n half mirrors the p half.
+ROUTES = {
+    "a_input": ("xan", "xap", 4.0, 68.0, 55.0),
+    "a_network": ("anp", "ann", 5.0, 70.0, 56.0),
+    "b_network": ("outp", "outn", 6.0, 72.0, 57.0),
+    "b_input": ("xbn", "xbp", 7.0, 97.5, 58.0),
+}
+
 
 def resistor_lengths():
     """The biquad's rppd lengths in um, as the schematic gives them."""
@@ -78,19 +87,21 @@ def draw(layout):
     out_y = inner(banks[(-1, 0.0)], "out")[3]
 
     # SIGNAL RISERS
-    tracks = {"xa": 68.0, "an": 70.0, "out": 72.0, "xb": 97.5}
+    # Each op-amp input leaves on the side of the output that it inverts (14.2 um left, 19.0 um right).
     for s, an, out in ((-1, "anp", "outp"), (1, "ann", "outn")):
+        x = {role: s * route[4] for role, route in ROUTES.items()}
+        track = {role: route[3] for role, route in ROUTES.items()}
         opamp_input = 14.2 if s < 0 else 19.0
-        stub(opamp_input, s * 51.5, s * 55.3)
-        riser(s * 55.0, opamp_input, tracks["xa"], [opamp_input, tracks["xa"], vg_y])
-        stub(55.5, s * 51.5, s * 56.3)
-        riser(s * 56.0, 55.5, tracks["an"], [55.5, tracks["an"], out_y])
-        stub(b + 55.5, s * 51.5, s * 57.3)
-        riser(s * 57.0, tracks["out"], b + 55.5, [tracks["out"], b + 55.5, b + out_y])
-        stub(b + opamp_input, s * 51.5, s * 58.3)
-        riser(s * 58.0, tracks["xb"], b + opamp_input, [tracks["xb"], b + opamp_input, b + vg_y])
-        pin(an, "Metal3", s * 56.0 - 0.19, 60.0, s * 56.0 + 0.19, 61.0)
-        pin(out, "Metal3", s * 57.0 - 0.19, 80.0, s * 57.0 + 0.19, 81.0)
+        stub(opamp_input, s * 51.5, x["a_input"] + 0.3 * s)
+        riser(x["a_input"], opamp_input, track["a_input"], [opamp_input, track["a_input"], vg_y])
+        stub(55.5, s * 51.5, x["a_network"] + 0.3 * s)
+        riser(x["a_network"], 55.5, track["a_network"], [55.5, track["a_network"], out_y])
+        stub(b + 55.5, s * 51.5, x["b_network"] + 0.3 * s)
+        riser(x["b_network"], track["b_network"], b + 55.5, [track["b_network"], b + 55.5, b + out_y])
+        stub(b + opamp_input, s * 51.5, x["b_input"] + 0.3 * s)
+        riser(x["b_input"], track["b_input"], b + opamp_input, [track["b_input"], b + opamp_input, b + vg_y])
+        pin(an, "Metal3", x["a_network"] - 0.19, 60.0, x["a_network"] + 0.19, 61.0)
+        pin(out, "Metal3", x["b_network"] - 0.19, 80.0, x["b_network"] + 0.19, 81.0)
         pin("aop" if s < 0 else "aon", "Metal4", min(s * 51.0, s * 52.0), 19.7, max(s * 51.0, s * 52.0), 20.3)
         pin("bop" if s < 0 else "bon", "Metal4", min(s * 51.0, s * 52.0), b + 19.7, max(s * 51.0, s * 52.0), b + 20.3)
 
@@ -98,15 +109,16 @@ def draw(layout):
     trim_bus = {"t0": -3.0, "t1": -4.0, "t2": -5.0}
     outside = BANK_EDGE + frame.width() / 1000 + 2.2
     for (s, level), shapes in banks.items():
-        riser_x = {"vg": 58.0 if level else 55.0, "vdd": 54.0, "vss": 52.6}
-        for net, x in riser_x.items():
+        vg_route = ROUTES["b_input" if level else "a_input"]
+        out_route = ROUTES["b_network" if level else "a_network"]
+        for net, x in (("vg", vg_route[4]), ("vdd", 54.0), ("vss", 52.6)):
             y1, y2, _, y = inner(shapes, net)
             c.box("Metal3", s * BANK_EDGE, y1, s * (BANK_EDGE - 0.8), y2)
             c.cuts("Via3", s * (BANK_EDGE - 0.5) - 0.095, y - 0.095, s * (BANK_EDGE - 0.5) + 0.095, y + 0.095)
             stub(y, s * (BANK_EDGE - 0.2), s * (x - 0.3))
             c.cuts("Via3", s * x - 0.095, y - 0.095, s * x + 0.095, y + 0.095)
         y = inner(shapes, "out")[3]
-        stub(y, s * BANK_EDGE, s * ((57.0 if level else 56.0) - 0.3))
+        stub(y, s * BANK_EDGE, s * (out_route[4] - 0.3))
 
         for net, y in trim_bus.items():
             y1, y2, x, _ = inner(shapes, net)
@@ -138,8 +150,9 @@ def draw(layout):
 
     # RESISTORS
     # Every R+/R- pair sits side by side across the axis, the pairs stacked between the op-amps.
-    trunk = {"xan": -4.0, "anp": -5.0, "outp": -6.0, "xbn": -7.0,
-             "xap": 4.0, "ann": 5.0, "outn": 6.0, "xbp": 7.0}
+    trunk = {}
+    for p, n, x, track, riser_x in ROUTES.values():
+        trunk[p], trunk[n] = (-x, track, -riser_x), (x, track, riser_x)
     ends = {"r1": (("inp", "xan"), ("inn", "xap")), "r2": (("xan", "anp"), ("xap", "ann")),
             "r4": (("xan", "outp"), ("xap", "outn")), "r3": (("anp", "xbp"), ("ann", "xbn"))}
     reach = {net: [] for net in trunk}
@@ -154,25 +167,26 @@ def draw(layout):
                 if net in ("inp", "inn"):
                     c.stack("Metal1", "Metal3", x + 0.02, y1, x + width - 0.02, y2)
                     pin(net, "Metal3", x + 0.02, y1, x + width - 0.02, y2)
-                elif (net in ("xan", "anp", "outp", "xbn")) == (s < 0):
+                elif (trunk[net][0] < 0) == (s < 0):
                     c.cuts("Via1", x + 0.07, y1, x + width - 0.07, y2)
-                    c.box("Metal2", trunk[net] + 0.19 * s, y1, x + width - 0.02 if s < 0 else x + 0.02, y2)
-                    c.cuts("Via2", trunk[net] - 0.095, y1 + 0.055, trunk[net] + 0.095, y2 - 0.055)
+                    trunk_x = trunk[net][0]
+                    c.box("Metal2", trunk_x + 0.19 * s, y1, x + width - 0.02 if s < 0 else x + 0.02, y2)
+                    c.cuts("Via2", trunk_x - 0.095, y1 + 0.055, trunk_x + 0.095, y2 - 0.055)
                     reach[net].append((y1 + y2) / 2)
                 else:
                     # R3 crosses the pair: each far end climbs in M3 and crosses over in M4 at its own height.
                     jog = y2 + (1.0 if s < 0 else 2.0)
                     c.stack("Metal1", "Metal3", x + 0.02, y1, x + width - 0.02, y2)
                     lpf_opamp.column(c, x + width / 2, buses=[jog], ends=[y1])
-                    stub(jog, x + width / 2 + 0.3 * s, trunk[net] - 0.3 * s)
-                    c.cuts("Via3", trunk[net] - 0.095, jog - 0.095, trunk[net] + 0.095, jog + 0.095)
+                    trunk_x = trunk[net][0]
+                    stub(jog, x + width / 2 + 0.3 * s, trunk_x - 0.3 * s)
+                    c.cuts("Via3", trunk_x - 0.095, jog - 0.095, trunk_x + 0.095, jog + 0.095)
                     reach[net].append(jog)
         y += length + 2.36
-    for net, x in trunk.items():
-        track = tracks[{"xa": "xa", "an": "an", "ou": "out", "xb": "xb"}[net[:2]]]
+    for net, (x, track, riser_x) in trunk.items():
         side = 1 if x > 0 else -1
         lpf_opamp.column(c, x, buses=[track], ends=reach[net])
-        stub(track, x - 0.3 * side, (55.3 + ["xa", "an", "ou", "xb"].index(net[:2])) * side)
+        stub(track, x - 0.3 * side, riser_x + 0.3 * side)
 
     return cell, labels
 
