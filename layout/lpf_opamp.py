@@ -349,7 +349,7 @@ def draw(layout):
     column(c, -2.7, taps=[fold.gate_y, fold_rail, sense_drain])
     column(c, 2.7, taps=[dummy.gate_y, dummy_rail, reference_drain])
     column(c, -6.6, taps=[mirror_rail, control_rail, control.gate_y], buses=[34.6], ends=[53.1])
-    column(c, -0.7, taps=[tail.gate_y, amp_tail.gate_y], ends=[0.0])
+    column(c, -0.7, taps=[tail.gate_y, amp_tail.gate_y], ends=[0.2])
     ports["vbn"] = [("Metal3", db.Box(nm(-0.89), nm(0.0), nm(-0.51), nm(1.0)))]
     column(c, -2.9, taps=[sense.gate_y, 52.2])
     column(c, 2.9, taps=[reference.gate_y], ends=[63.8])
