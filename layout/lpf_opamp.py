@@ -85,9 +85,6 @@ class Canvas:
             inset = max(CUT_RULES[cut][3:])
             self.cuts(cut, x1 + inset, y1 + inset, x2 - inset, y2 - inset)
 
-    def via(self, bottom, top, x, y, width=0.38, height=0.38):
-        self.stack(bottom, top, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
     def pcell(self, name, params, x, y, rotation=0):
         child = self.layout.create_cell(name, "SG13_dev", params)
         self.cell.insert(db.CellInstArray(child.cell_index(), db.Trans(rotation, False, nm(x), nm(y))))
@@ -112,14 +109,13 @@ class Canvas:
         """One PCell, its gates joined by a contacted poly bar on one side and an M1/M2 gate rail."""
         total = round(finger * fingers, 4)
         self.pcell(kind, {"w": f"{total:g}u", "l": f"{length:g}u", "ng": str(fingers)}, x, y)
-        return Device(self, kind, finger, length, fingers, x, y, gate, gate_rail)
+        return Device(self, finger, length, fingers, x, y, gate, gate_rail)
 
 
 class Device:
-    def __init__(self, canvas, kind, finger, length, fingers, x, y, gate, gate_rail):
-        self.canvas, self.kind = canvas, kind
-        self.finger, self.length, self.fingers = finger, length, fingers
-        self.x, self.y = x, y
+    def __init__(self, canvas, finger, length, fingers, x, y, gate, gate_rail):
+        self.canvas = canvas
+        self.finger, self.x, self.y = finger, x, y
         pitch = length + 0.38
         self.width = fingers * pitch + 0.3
         self.stripes = [x + 0.15 + i * pitch for i in range(fingers + 1)]
@@ -143,7 +139,6 @@ class Device:
             canvas.cuts("Via1", bar_x1 + 0.05, rail[0], bar_x2 - 0.05, rail[1])
         self.gate = (bar_x1, rail[0], bar_x2, rail[1])
         self.gate_y = (rail[0] + rail[1]) / 2
-        self.gate_side = gate
 
     @property
     def right(self):
@@ -243,8 +238,8 @@ def draw(layout):
             dummy.extend("S", dummy.gate_y)
             dummy.extend("D", dummy.gate_y)
             c.box("Metal1", s * 15.7, dummy.gate[1], s * 17.9, dummy.gate[3])
-    for row, (s, edge, net, gate_y, drain_y) in enumerate(pieces):
-        upper = row >= 4
+    for index, (s, edge, net, gate_y, drain_y) in enumerate(pieces):
+        upper = index >= 4
         gate_x = s * (edge - (1.6 if upper else 0.7))
         drain_x = s * (edge - (3.4 if upper else 2.5))
         column(c, gate_x, taps=[gate_y], buses=[gate_bus[net]])
