@@ -29,12 +29,12 @@ CHANNEL = 4.51               # gap in the bottom dummies for the vg exit of the 
 ARRAY_X = 5.2
 ARRAY_Y = 40.7
 SWITCH_X = 5.6
-SWITCH_PITCH = 5.5
-SWITCH_Y = 21.5
+SWITCH_PITCH = 4.1
+SWITCH_Y = 17.2
 PMOS_ROW_Y = 1.1             # inverter PMOS, bottom of active
 NMOS_ROW_TOP = 8.3           # inverter NMOS, top of active
 WIDTH = 45.8
-INVERTER_X = [(2.6, 6.34), (11.6, 17.38), (22.5, 33.5)]    # (first, second) inverter of each bit
+INVERTER_START = 2.6
 
 # left and right riser positions of the plate nets
 RISER_LEFT = {"x2": 3.69, "x1": 2.49, "x0": 1.29}
@@ -43,7 +43,7 @@ RISER_RIGHT = {"x2": 43.41, "x1": 44.61}
 # gate buses, bottom to top
 GATE_BUS = {"te0": 9.7, "te1": 10.5, "te2": 11.3, "tb0": 12.1, "tb1": 12.9, "tb2": 13.7}
 BUS_WIDTH = 0.4
-KEEPER_Y = {"x0": 15.1, "x1": 16.5, "x2": 17.9}
+KEEPER_Y = {"x0": 29.0, "x1": 30.4, "x2": 31.8}
 VG_BUS = (32.8, 34.3)
 PLATE_BUS = {"x0": 34.7, "x1": 35.5, "x2": 36.3}
 
@@ -111,10 +111,14 @@ class Canvas:
 
 def static_pcell(layout, name, params):
     """A PCell variant as a plain cell without its text shapes, so that no label reaches the extraction."""
+    before = layout.cells()
     variant = layout.create_cell(name, "SG13_dev", params)
     index = layout.convert_cell_to_static(variant.cell_index())
-    layout.delete_cell(variant.cell_index())
+    # A variant that the calling layout already held stays, since its own instances use it.
+    if layout.cells() > before + 1 and variant.parent_cells() == 0:
+        layout.delete_cell(variant.cell_index())
     cell = layout.cell(index)
+    cell.name = layout.unique_cell_name(f"lpf_capbank_{name}")
     for layer_index in layout.layer_indexes():
         texts = [shape for shape in cell.shapes(layer_index).each() if shape.is_text()]
         for shape in texts:
@@ -132,12 +136,14 @@ def shapes_of(layout, cell, name):
 
 
 # TRANSISTORS
-def mos(layout, name, kind, width, fingers, source="bar", tap=False):
+def mos(layout, name, kind, width, fingers, source="bar", tap=False, drain="middle"):
     """A kit MOS with its wiring: gate bar above the active, sources below, drains on a Metal2 bar.
 
     source "bar" joins the sources on Metal1 below the active; "rail" only extends them to a row's tap
     rail. tap adds the device's own body tie under a source bar (an N+ tap in the NWell for pmos).
-    Returns the cell and its pins in um boxes: g (Metal1), s (Metal1), d (Metal2).
+    drain "end" joins the drains on Metal1 between the active and a gate bar set further out, so that no
+    metal crosses the sources. Returns the cell and its pins in um boxes: g, s (Metal1), d (Metal2, or
+    Metal1 with drain "end").
     """
     device = static_pcell(layout, kind, {"w": f"{width}u", "l": "0.13u", "ng": str(fingers)})
     cell = layout.create_cell(name)
@@ -151,20 +157,28 @@ def mos(layout, name, kind, width, fingers, source="bar", tap=False):
     sources = strips[0::2]
     drains = strips[1::2]
 
-    # drain contacts
-    vias = 1 if finger < 1.0 else 2
-    pad_half = 0.195 if vias == 1 else 0.35
-    centre = finger / 2
-    for strip in drains:
-        x = strip.center().x
-        canvas.rect("Metal1", x - 0.105, centre - pad_half, x + 0.105, centre + pad_half)
-        canvas.via("Metal1", x, centre, 1, vias)
-    drain_bar = canvas.rect("Metal2", drains[0].center().x - 0.15, centre - pad_half - 0.05,
-                            drains[-1].center().x + 0.15, centre + pad_half + 0.05)
+    # drains
+    contacts = [g.center().x for g in gates]
+    if drain == "end":
+        for strip in drains:
+            canvas.rect("Metal1", strip.left, finger, strip.right, finger + 0.46)
+        drain_bar = canvas.rect("Metal1", drains[0].left, finger + 0.2, drains[-1].right, finger + 0.46)
+        bar = finger + 0.86    # clear of the drain bar by twice the minimum, for less coupling to the gate
+        for gate in gates:
+            canvas.rect("GatPoly", gate.left, finger, gate.right, bar)
+    else:
+        vias = 1 if finger < 1.0 else 2
+        pad_half = 0.195 if vias == 1 else 0.35
+        centre = finger / 2
+        for strip in drains:
+            x = strip.center().x
+            canvas.rect("Metal1", x - 0.105, centre - pad_half, x + 0.105, centre + pad_half)
+            canvas.via("Metal1", x, centre, 1, vias)
+        drain_bar = canvas.rect("Metal2", drains[0].center().x - 0.15, centre - pad_half - 0.05,
+                                drains[-1].center().x + 0.15, centre + pad_half + 0.05)
+        bar = max(finger + 0.2, centre + pad_half + 0.2)
 
     # gate bar
-    bar = max(finger + 0.2, centre + pad_half + 0.2)
-    contacts = [g.center().x for g in gates]
     canvas.rect("GatPoly", contacts[0] - 0.15, bar - 0.10, contacts[-1] + 0.15, bar + 0.28)
     for x in contacts:
         canvas.rect("Cont", x - 0.08, bar + 0.05, x + 0.08, bar + 0.21)
@@ -293,8 +307,8 @@ def draw_array(layout, canvas):
 
 
 # SWITCHES
-def draw_switch(layout, canvas, cells, index, net):
-    """One transmission gate: rotated PMOS in its own vg well, NMOS below it, gate risers down to the buses."""
+def draw_switch(canvas, cells, index, net, gate_taps):
+    """One transmission gate: rotated PMOS in the shared vg well, NMOS below it, gate risers to the buses."""
     x0, ys = SWITCH_X + index * SWITCH_PITCH, SWITCH_Y
     pmos_cell, pmos_pins = cells["switch_p"]
     nmos_cell, nmos_pins = cells["switch_n"]
@@ -307,20 +321,24 @@ def draw_switch(layout, canvas, cells, index, net):
     canvas.place(nmos_cell, ntrans)
     n = moved(nmos_pins, ntrans)
 
-    # vg: NMOS drain strip up into the PMOS source bar, source bar up to the bus
+    # vg: NMOS strip up into the PMOS source bar, source bar up to the bus
     source = p["s"]
     canvas.rect("Metal1", x0 - 0.63, ys - 0.72, x0 - 0.47, source.bottom + 0.1)
-    canvas.rect("Metal1", source.left, source.top - 0.1, source.right, VG_BUS[0] + 0.45)
-    canvas.stack("Metal1", "Metal3", source.center().x, VG_BUS[0] + 0.25)
+    top_y = source.top - 0.25
+    canvas.stack("Metal1", "Metal3", source.center().x, top_y)
+    canvas.rect("Metal3", source.center().x - 0.2, top_y, source.center().x + 0.2, VG_BUS[0] + 0.2)
 
-    # plate: NMOS source pad across to the PMOS drain bar, drain bar up to its plate bus
+    # plate: NMOS pad across to the PMOS drain bar, drain bar up to its plate bus
     drain = p["d"]
     pad = n["d"]
-    canvas.rect("Metal2", pad.left, pad.bottom, drain.center().x + 0.15, pad.top)
-    canvas.rect("Metal2", drain.center().x - 0.3, pad.bottom, drain.center().x + 0.3, drain.bottom + 0.2)
+    x_drain = drain.center().x
+    canvas.rect("Metal2", pad.left, pad.bottom, x_drain + 0.15, pad.top)
+    canvas.rect("Metal2", x_drain - 0.15, pad.bottom, x_drain + 0.15, drain.bottom + 0.42)
+    canvas.via("Metal1", x_drain, drain.bottom + 0.22, lower_pad=False)
+    canvas.via("Metal1", x_drain, drain.top - 0.22, lower_pad=False)
     bus_y = PLATE_BUS[net] + BUS_WIDTH / 2
-    canvas.rect("Metal2", drain.center().x - 0.15, drain.top - 0.2, drain.center().x + 0.15, bus_y + 0.2)
-    canvas.via("Metal2", drain.center().x, bus_y)
+    canvas.rect("Metal2", x_drain - 0.15, drain.top - 0.42, x_drain + 0.15, bus_y + 0.2)
+    canvas.via("Metal2", x_drain, bus_y)
 
     # gates
     bit = net[1]
@@ -332,6 +350,7 @@ def draw_switch(layout, canvas, cells, index, net):
     tb_y = GATE_BUS["tb" + bit] + BUS_WIDTH / 2
     canvas.rect("Metal2", riser_x - 0.15, tb_y, riser_x + 0.15, low)
     canvas.via("Metal2", riser_x, tb_y)
+    gate_taps["tb" + bit].append(riser_x)
 
     ngate = n["g"]
     riser_x = ngate.center().x
@@ -339,7 +358,8 @@ def draw_switch(layout, canvas, cells, index, net):
     te_y = GATE_BUS["te" + bit] + BUS_WIDTH / 2
     canvas.rect("Metal2", riser_x - 0.15, te_y, riser_x + 0.15, ngate.center().y)
     canvas.via("Metal2", riser_x, te_y)
-    return drain.center().x
+    gate_taps["te" + bit].append(riser_x)
+    return x_drain
 
 
 # GATE DRIVE
@@ -372,7 +392,14 @@ def draw_inverter(canvas, cells, x, nmos, pmos, input_layer, output_bus):
     return {"in": (x - 0.4, gap_y), "out": (out_x, gap_y), "right": max(p["active"].right, n["active"].right)}
 
 
-def draw_keeper(canvas, cells, x_drain, bit):
+def clear_of(x, risers, offset=0.66, space=0.7):
+    """The first position from x whose output riser (at x + offset) keeps clear of every riser."""
+    while any(abs(x + offset - r) < space for r in risers):
+        x += 0.05
+    return round(x, 3)
+
+
+def draw_keeper(canvas, cells, x_drain, bit, gate_taps):
     cell, pins = cells["keeper"]
     offset = pins["d"].center().x
     trans = db.Trans(0, True, um(x_drain - offset), um(NMOS_ROW_TOP))
@@ -385,6 +412,7 @@ def draw_keeper(canvas, cells, x_drain, bit):
     tb_y = GATE_BUS["tb" + bit] + BUS_WIDTH / 2
     canvas.rect("Metal2", riser_x - 0.15, gate.center().y, riser_x + 0.15, tb_y)
     canvas.via("Metal2", riser_x, tb_y)
+    gate_taps["tb" + bit].append(riser_x)
     net = "x" + bit
     canvas.rect("Metal2", x_drain - 0.15, k["d"].bottom, x_drain + 0.15, KEEPER_Y[net])
     canvas.via("Metal1", x_drain, KEEPER_Y[net])
@@ -392,12 +420,14 @@ def draw_keeper(canvas, cells, x_drain, bit):
 
 def draw(layout):
     """The trim bank in `layout`: returns the cell lpf_capbank and its ports' access shapes (dbu boxes)."""
+    if layout.cells() and abs(layout.dbu - 0.001) > 1e-9:
+        raise ValueError(f"lpf_capbank is drawn on a 1 nm database unit, not {layout.dbu} um")
     layout.dbu = 0.001
     cell = layout.create_cell("lpf_capbank")
     canvas = Canvas(layout, cell)
 
     cells = {
-        "switch_p": mos(layout, "lpf_capbank_switch_p", "pmos", 40, 20, tap=True),
+        "switch_p": mos(layout, "lpf_capbank_switch_p", "pmos", 40, 20, tap=True, drain="end"),
         "switch_n": mos(layout, "lpf_capbank_switch_n", "nmos", 1.5, 1, source="none"),
         "keeper": mos(layout, "lpf_capbank_keeper", "nmos", 0.3, 1, source="rail"),
     }
@@ -410,13 +440,18 @@ def draw(layout):
     array = draw_array(layout, canvas)
     ports = {"out": [("Metal4", array["out"])]}
 
+    # switches in one vg well: the well's edge, not its area, holds most of its junction capacitance
+    gate_taps = {name: [] for name in GATE_BUS}
+    drains = [draw_switch(canvas, cells, i, net, gate_taps) for i, net in enumerate(SWITCHES)]
+    last = SWITCH_X + (len(SWITCHES) - 1) * SWITCH_PITCH
+    canvas.rect("NWell", SWITCH_X - 0.94, SWITCH_Y - 0.31, last + 2.31, SWITCH_Y + 10.81)
+
     # plate risers and buses
     tops = array["tops"]
     for net, x in RISER_LEFT.items():
         canvas.rect("Metal4", x - 0.15, KEEPER_Y[net], x + 0.15, tops[net + "L"])
     for net, x in RISER_RIGHT.items():
         canvas.rect("Metal4", x - 0.15, PLATE_BUS[net], x + 0.15, tops[net + "R"])
-    drains = [draw_switch(layout, canvas, cells, i, net) for i, net in enumerate(SWITCHES)]
     for net, y in PLATE_BUS.items():
         x1 = RISER_LEFT[net]
         x2 = RISER_RIGHT.get(net, max(d for d, n in zip(drains, SWITCHES) if n == net))
@@ -430,36 +465,44 @@ def draw(layout):
     canvas.rect("Metal4", middle - 0.3, VG_BUS[1] - 0.3, middle + 0.3, array["tops"]["vg"])
     canvas.via("Metal3", middle, VG_BUS[1] - 0.35, 2, 1)
     canvas.rect("Metal3", 0.0, VG_BUS[0], WIDTH, VG_BUS[1])
-    ports["vg"] = [("Metal3", box(0.0, VG_BUS[0], 1.0, VG_BUS[1])), ("Metal3", box(WIDTH - 1.0, VG_BUS[0], WIDTH, VG_BUS[1]))]
+    ports["vg"] = [("Metal3", box(0.0, VG_BUS[0], 1.0, VG_BUS[1])),
+                   ("Metal3", box(WIDTH - 1.0, VG_BUS[0], WIDTH, VG_BUS[1]))]
 
-    # keepers: rhigh from the plate to the NMOS
+    # keepers: rhigh from the plate riser to the NMOS in the gate drive row
     for net, y in KEEPER_Y.items():
         resistor = static_pcell(layout, "rhigh", {"w": "0.5u", "l": "40u"})
         pads = shapes_of(layout, resistor, "Metal1")
         far = pads[-1]
-        # rotated a quarter turn: the pad at the far end of the body lands under the plate riser
+        # turned a quarter: the pad at the far end of the body lands under the plate riser
         trans = db.Trans(1, False, um(RISER_LEFT[net] + far.center().y), um(y - 0.25))
         canvas.place(resistor, trans)
-        dtrans = db.DCplxTrans(trans.to_dtype(0.001))
-        near = dtrans * pads[0]
+        near = db.DCplxTrans(trans.to_dtype(0.001)) * pads[0]
         canvas.stack("Metal1", "Metal4", RISER_LEFT[net], y)
-        draw_keeper(canvas, cells, near.center().x, net[1])
-
-    # gate buses
-    for name, y in GATE_BUS.items():
-        canvas.rect("Metal3", 1.6, y, 41.8 if name.startswith("te") else 44.9, y + BUS_WIDTH)
+        draw_keeper(canvas, cells, near.center().x, net[1], gate_taps)
 
     # inverters, placed so that their output risers miss the switches' gate risers
-    for bit, (x_b, x_e) in enumerate(INVERTER_X):
-        b = draw_inverter(canvas, cells, x_b, f"nb{bit}", f"pb{bit}", "Metal3", f"tb{bit}")
-        e = draw_inverter(canvas, cells, x_e, "ne", "pe", "Metal2", f"te{bit}")
+    risers = [x for taps in gate_taps.values() for x in taps]
+    x = INVERTER_START
+    for bit in range(3):
+        x = clear_of(x, risers)
+        b = draw_inverter(canvas, cells, x, f"nb{bit}", f"pb{bit}", "Metal3", f"tb{bit}")
+        gate_taps[f"tb{bit}"].append(b["out"][0])
+        x = clear_of(b["right"] + 1.4, risers)
+        e = draw_inverter(canvas, cells, x, "ne", "pe", "Metal2", f"te{bit}")
+        gate_taps[f"te{bit}"].append(e["out"][0])
         low = min(b["out"][1], e["in"][1]) - 0.2
         high = max(b["out"][1], e["in"][1]) + 0.2
         canvas.rect("Metal2", b["out"][0] - 0.15, low, e["in"][0] + 0.2, high)
         tx, ty = b["in"]
         canvas.rect("Metal3", tx - 0.2, 0.0, tx + 0.2, ty)
         ports[f"t{bit}"] = [("Metal3", box(tx - 0.2, 0.0, tx + 0.2, 1.0))]
+        x = e["right"] + 2.0
     row_end = e["right"] + 1.0
+
+    # gate buses
+    for name, y in GATE_BUS.items():
+        taps = gate_taps[name]
+        canvas.rect("Metal3", min(taps) - 0.3, y, max(taps) + 0.3, y + BUS_WIDTH)
 
     # rails
     vdd = (PMOS_ROW_Y - 1.0, PMOS_ROW_Y - 0.385)
