@@ -113,12 +113,16 @@ def static_pcell(layout, name, params):
     """A PCell variant as a plain cell without its text shapes, so that no label reaches the extraction."""
     before = layout.cells()
     variant = layout.create_cell(name, "SG13_dev", params)
+    held = layout.cells() == before
+    variant_name = variant.name
     index = layout.convert_cell_to_static(variant.cell_index())
-    # A variant that the calling layout already held stays, since its own instances use it.
-    if layout.cells() > before + 1 and variant.parent_cells() == 0:
-        layout.delete_cell(variant.cell_index())
     cell = layout.cell(index)
     cell.name = layout.unique_cell_name(f"lpf_capbank_{name}")
+    # A variant that the calling layout already held stays as it was, since its own instances use it.
+    if held:
+        variant.name = variant_name
+    else:
+        layout.delete_cell(variant.cell_index())
     for layer_index in layout.layer_indexes():
         texts = [shape for shape in cell.shapes(layer_index).each() if shape.is_text()]
         for shape in texts:
