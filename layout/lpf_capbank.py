@@ -27,7 +27,7 @@ MARGIN = 2.6                 # bottom plate beyond the array, for the dummies' t
 CHANNEL = 4.51               # gap in the bottom dummies for the vg exit of the fixed plate
 
 ARRAY_X = 5.2
-ARRAY_Y = 40.7
+ARRAY_Y = 41.7
 SWITCH_X = 5.6
 SWITCH_PITCH = 4.1
 SWITCH_Y = 17.2
@@ -45,7 +45,7 @@ GATE_BUS = {"te0": 9.7, "te1": 10.5, "te2": 11.3, "tb0": 12.1, "tb1": 12.9, "tb2
 BUS_WIDTH = 0.4
 KEEPER_Y = {"x0": 29.0, "x1": 30.4, "x2": 31.8}
 VG_BUS = (32.8, 34.3)
-PLATE_BUS = {"x0": 34.7, "x1": 35.5, "x2": 36.3}
+PLATE_BUS = {"x1": 35.7, "x2": 37.6}    # apart, since their coupling makes the bits interact
 
 # Left column bottom to top, right column bottom to top. Each bit's units are point-symmetric about the
 # centre of the fixed capacitor; the unit that bit 0 lacks a partner for is a dummy tied to out.
@@ -340,9 +340,14 @@ def draw_switch(canvas, cells, index, net, gate_taps):
     canvas.rect("Metal2", x_drain - 0.15, pad.bottom, x_drain + 0.15, drain.bottom + 0.42)
     canvas.via("Metal1", x_drain, drain.bottom + 0.22, lower_pad=False)
     canvas.via("Metal1", x_drain, drain.top - 0.22, lower_pad=False)
-    bus_y = PLATE_BUS[net] + BUS_WIDTH / 2
-    canvas.rect("Metal2", x_drain - 0.15, drain.top - 0.42, x_drain + 0.15, bus_y + 0.2)
-    canvas.via("Metal2", x_drain, bus_y)
+    if net in PLATE_BUS:
+        bus_y = PLATE_BUS[net] + BUS_WIDTH / 2
+        canvas.rect("Metal2", x_drain - 0.15, drain.top - 0.42, x_drain + 0.15, bus_y + 0.2)
+        canvas.via("Metal2", x_drain, bus_y)
+    else:
+        # bit 0 meets its riser and keeper below the buses, on a Metal4 stub
+        canvas.rect("Metal2", x_drain - 0.15, drain.top - 0.42, x_drain + 0.15, KEEPER_Y[net] + 0.2)
+        canvas.stack("Metal2", "Metal4", x_drain, KEEPER_Y[net])
 
     # gates
     bit = net[1]
@@ -457,12 +462,12 @@ def draw(layout):
     for net, x in RISER_RIGHT.items():
         canvas.rect("Metal4", x - 0.15, PLATE_BUS[net], x + 0.15, tops[net + "R"])
     for net, y in PLATE_BUS.items():
-        x1 = RISER_LEFT[net]
-        x2 = RISER_RIGHT.get(net, max(d for d, n in zip(drains, SWITCHES) if n == net))
+        x1, x2 = RISER_LEFT[net], RISER_RIGHT[net]
         canvas.rect("Metal3", x1 - 0.2, y, x2 + 0.2, y + BUS_WIDTH)
         canvas.via("Metal3", x1, y + BUS_WIDTH / 2)
-        if net in RISER_RIGHT:
-            canvas.via("Metal3", x2, y + BUS_WIDTH / 2)
+        canvas.via("Metal3", x2, y + BUS_WIDTH / 2)
+    x0_drain = drains[SWITCHES.index("x0")]
+    canvas.rect("Metal4", RISER_LEFT["x0"] - 0.15, KEEPER_Y["x0"] - 0.15, x0_drain + 0.15, KEEPER_Y["x0"] + 0.15)
 
     # vg bus
     middle = array["middle"]
