@@ -26,19 +26,19 @@ ROW_PITCH = UNIT + GAP
 MARGIN = 2.6                 # bottom plate beyond the array, for the dummies' ties and the out vias
 CHANNEL = 4.51               # gap in the bottom dummies for the vg exit of the fixed plate
 
-ARRAY_X = 5.2
+ARRAY_X = 6.25
 ARRAY_Y = 41.7
-SWITCH_X = 5.6
+SWITCH_X = 6.6
 SWITCH_PITCH = 4.1
 SWITCH_Y = 17.2
 PMOS_ROW_Y = 1.1             # inverter PMOS, bottom of active
 NMOS_ROW_TOP = 8.3           # inverter NMOS, top of active
-WIDTH = 45.8
+WIDTH = 47.4
 INVERTER_START = 2.6
 
-# left and right riser positions of the plate nets
-RISER_LEFT = {"x2": 3.69, "x1": 2.49, "x0": 1.29}
-RISER_RIGHT = {"x2": 43.41, "x1": 44.61}
+# plate risers beside the bottom plate, 1.8 um apart to keep the bits from coupling
+RISER_LEFT = {"x2": 4.74, "x1": 2.94, "x0": 1.14}
+RISER_RIGHT = {"x2": 44.46, "x1": 46.26}
 
 # gate buses, bottom to top
 GATE_BUS = {"te0": 9.7, "te1": 10.5, "te2": 11.3, "tb0": 12.1, "tb1": 12.9, "tb2": 13.7}
