@@ -24,6 +24,7 @@ GAP = 1.4                    # between MIMs, so that neighbouring top plates kee
 STRIP = 3.0                  # dummy strips: the PCell's top plate is too narrow for TM1.a below 3 um
 ROW_PITCH = UNIT + GAP
 MARGIN = 2.6                 # bottom plate beyond the array, for the dummies' ties and the out vias
+ENCLOSURE = 0.6              # bottom plate around a MIM elsewhere (MIM.c)
 CHANNEL = 4.51               # gap in the bottom dummies for the vg exit of the fixed plate
 
 ARRAY_X = 6.25
@@ -64,7 +65,7 @@ def box(x1, y1, x2, y2):
 
 
 class Canvas:
-    """Drawing helpers on one cell, in um."""
+    """Shapes, vias and instances on one cell, in um."""
 
     def __init__(self, layout, cell):
         self.layout = layout
@@ -223,7 +224,7 @@ def moved(pins, trans):
 
 # ARRAY
 def draw_array(layout, canvas):
-    """MIMs, the bottom plate sheet and the plate exits. Returns the out vias' row and the risers' tops."""
+    """MIMs, bottom plate and top plate exits; returns the out port, the exits' heights and the centre."""
     x0, y0 = ARRAY_X, ARRAY_Y
     left = (x0, x0 + UNIT)
     centre = (left[1] + GAP, left[1] + GAP + FIXED)
@@ -235,7 +236,7 @@ def draw_array(layout, canvas):
     fixed_y = (rows[0] + column_top) / 2 - FIXED / 2
     middle = (centre[0] + centre[1]) / 2
 
-    plates = []       # (x1, y1, x2, y2, tie) of every MIM, tie is a net or a direction for a dummy
+    plates = []    # x1, y1, x2, y2 and (exit side, net) of every MIM
 
     def cap(x1, y1, width, height, tie):
         cell = static_pcell(layout, "cmim", {"w": f"{width}u", "l": f"{height}u"})
@@ -256,10 +257,10 @@ def draw_array(layout, canvas):
     cap(centre[0], fixed_y + FIXED + GAP, FIXED, top - (fixed_y + FIXED + GAP), ("up", "out"))
 
     # bottom plate sheet, with a notch under the vg exit
-    sheet = db.Region(box(left[0] - MARGIN + 2.0, y0 - MARGIN, right[1] + 0.6, top + MARGIN))
-    notch = CHANNEL / 2 - 0.6
-    sheet -= db.Region(box(middle - notch, y0 - MARGIN, middle + notch, fixed_y - 0.6))
-    sheet_right = right[1] + 0.6
+    sheet = db.Region(box(left[0] - ENCLOSURE, y0 - MARGIN, right[1] + ENCLOSURE, top + MARGIN))
+    notch = CHANNEL / 2 - ENCLOSURE
+    sheet -= db.Region(box(middle - notch, y0 - MARGIN, middle + notch, fixed_y - ENCLOSURE))
+    sheet_right = right[1] + ENCLOSURE
     tie_tab = None
 
     tops = {}
@@ -301,8 +302,8 @@ def draw_array(layout, canvas):
     # out: Metal4 along the top, vias clear of the dummies' ties
     out_y = (top + MARGIN - 1.6, top + MARGIN)
     ties = [((p[0] + p[2]) / 2) for p in plates if p[4][0] == "up"]
-    x = left[0] - MARGIN + 2.0 + 0.5
-    while x < right[1] + 0.6 - 0.4:
+    x = left[0] - ENCLOSURE + 0.5
+    while x < sheet_right - 0.4:
         if all(abs(x - t) > 1.3 for t in ties):
             canvas.via("Metal4", x, (out_y[0] + out_y[1]) / 2, 1, 2)
         x += 0.6
