@@ -112,13 +112,17 @@ class Canvas:
 
 def static_pcell(layout, name, params):
     """A PCell variant as a plain cell without its text shapes, so that no label reaches the extraction."""
+    label = "_".join(f"{key}{value}" for key, value in sorted(params.items()))
+    static_name = f"lpf_capbank_{name}_{label}".replace(".", "p").replace("u", "")
+    if layout.has_cell(static_name):
+        return layout.cell(static_name)
     before = layout.cells()
     variant = layout.create_cell(name, "SG13_dev", params)
     held = layout.cells() == before
     variant_name = variant.name
     index = layout.convert_cell_to_static(variant.cell_index())
     cell = layout.cell(index)
-    cell.name = layout.unique_cell_name(f"lpf_capbank_{name}")
+    cell.name = static_name
     # A variant that the calling layout already held stays as it was, since its own instances use it.
     if held:
         variant.name = variant_name
@@ -239,7 +243,7 @@ def draw_array(layout, canvas):
     plates = []    # x1, y1, x2, y2 and (exit side, net) of every MIM
 
     def cap(x1, y1, width, height, tie):
-        cell = static_pcell(layout, "cmim", {"w": f"{width}u", "l": f"{height}u"})
+        cell = static_pcell(layout, "cmim", {"w": f"{round(width, 3)}u", "l": f"{round(height, 3)}u"})
         canvas.place(cell, db.Trans(um(x1), um(y1)))
         plates.append((x1, y1, x1 + width, y1 + height, tie))
 
