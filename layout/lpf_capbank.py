@@ -146,13 +146,11 @@ def shapes_of(layout, cell, name):
 
 # TRANSISTORS
 def mos(layout, name, kind, width, fingers, source="bar", tap=False, drain="middle"):
-    """A kit MOS with its wiring: gate bar above the active, sources below, drains on a Metal2 bar.
+    """A kit MOS with its gate bar above the active and its sources joined below it.
 
-    source "bar" joins the sources on Metal1 below the active; "rail" only extends them to a row's tap
-    rail. tap adds the device's own body tie under a source bar (an N+ tap in the NWell for pmos).
-    drain "end" joins the drains on Metal1 between the active and a gate bar set further out, so that no
-    metal crosses the sources. Returns the cell and its pins in um boxes: g, s (Metal1), d (Metal2, or
-    Metal1 with drain "end").
+    Drains meet on a Metal2 bar across the fingers, or with drain "end" on Metal1 beyond the active, so
+    that no metal crosses the sources. source "rail" leaves the sources for a row's tap rail, and tap
+    adds the device's own body tie under its source bar. Pins are um boxes.
     """
     device = static_pcell(layout, kind, {"w": f"{width}u", "l": "0.13u", "ng": str(fingers)})
     cell = layout.create_cell(name)
@@ -160,8 +158,8 @@ def mos(layout, name, kind, width, fingers, source="bar", tap=False, drain="midd
     canvas.place(device, db.Trans())
 
     active = shapes_of(layout, device, "Activ")[0]
-    strips = [b for b in shapes_of(layout, device, "Metal1")]
-    gates = [b for b in shapes_of(layout, device, "GatPoly")]
+    strips = shapes_of(layout, device, "Metal1")
+    gates = shapes_of(layout, device, "GatPoly")
     finger = active.height()
     sources = strips[0::2]
     drains = strips[1::2]
@@ -172,7 +170,7 @@ def mos(layout, name, kind, width, fingers, source="bar", tap=False, drain="midd
         for strip in drains:
             canvas.rect("Metal1", strip.left, finger, strip.right, finger + 0.46)
         drain_bar = canvas.rect("Metal1", drains[0].left, finger + 0.2, drains[-1].right, finger + 0.46)
-        bar = finger + 0.86    # clear of the drain bar by twice the minimum, for less coupling to the gate
+        bar = finger + 0.86    # 0.4 um off the drain bar, for less drain-gate coupling
         for gate in gates:
             canvas.rect("GatPoly", gate.left, finger, gate.right, bar)
     else:
@@ -180,9 +178,7 @@ def mos(layout, name, kind, width, fingers, source="bar", tap=False, drain="midd
         pad_half = 0.195 if vias == 1 else 0.35
         centre = finger / 2
         for strip in drains:
-            x = strip.center().x
-            canvas.rect("Metal1", x - 0.105, centre - pad_half, x + 0.105, centre + pad_half)
-            canvas.via("Metal1", x, centre, 1, vias)
+            canvas.via("Metal1", strip.center().x, centre, 1, vias)
         drain_bar = canvas.rect("Metal2", drains[0].center().x - 0.15, centre - pad_half - 0.05,
                                 drains[-1].center().x + 0.15, centre + pad_half + 0.05)
         bar = max(finger + 0.2, centre + pad_half + 0.2)
