@@ -30,7 +30,8 @@ CHANNEL = 4.51               # gap in the bottom dummies for the vg exit of the 
 ARRAY_X = 6.25
 ARRAY_Y = 41.7
 SWITCH_X = 6.6
-SWITCH_PITCH = 4.1
+SWITCH_GATES = 6.6           # from a pair's first active to its mirrored second one's far edge
+SWITCH_PAIR = 8.3
 SWITCH_Y = 17.2
 PMOS_ROW_Y = 1.1             # inverter PMOS, bottom of active
 NMOS_ROW_TOP = 8.3           # inverter NMOS, top of active
@@ -312,64 +313,80 @@ def draw_array(layout, canvas):
 
 
 # SWITCHES
-def draw_switch(canvas, cells, index, net, gate_taps):
-    """One transmission gate: rotated PMOS in the shared vg well, NMOS below it, gate risers to the buses."""
-    x0, ys = SWITCH_X + index * SWITCH_PITCH, SWITCH_Y
+def make_switch(layout, cells):
+    """One transmission gate with its own wiring: rotated PMOS, NMOS below it. Pins are um points."""
+    cell = layout.create_cell("lpf_capbank_switch")
+    canvas = Canvas(layout, cell)
     pmos_cell, pmos_pins = cells["switch_p"]
     nmos_cell, nmos_pins = cells["switch_n"]
-    length = pmos_pins["active"].width()
-
-    ptrans = db.Trans(3, False, um(x0), um(ys + length))
+    ptrans = db.Trans(3, False, 0, um(pmos_pins["active"].width()))
     canvas.place(pmos_cell, ptrans)
     p = moved(pmos_pins, ptrans)
-    ntrans = db.Trans(0, True, um(x0 - 0.70), um(ys - 0.70))
+    ntrans = db.Trans(0, True, um(-0.70), um(-0.70))
     canvas.place(nmos_cell, ntrans)
     n = moved(nmos_pins, ntrans)
 
-    # vg: NMOS strip up into the PMOS source bar, source bar up to the bus
+    # vg: NMOS strip up into the PMOS source bar
     source = p["s"]
-    canvas.rect("Metal1", x0 - 0.63, ys - 0.72, x0 - 0.47, source.bottom + 0.1)
-    top_y = source.top - 0.25
-    canvas.stack("Metal1", "Metal3", source.center().x, top_y)
-    canvas.rect("Metal3", source.center().x - 0.2, top_y, source.center().x + 0.2, VG_BUS[0] + 0.2)
+    canvas.rect("Metal1", -0.63, -0.72, -0.47, source.bottom + 0.1)
+    vg = (source.center().x, source.top - 0.25)
+    canvas.stack("Metal1", "Metal3", *vg)
 
-    # plate: NMOS pad across to the PMOS drain bar, drain bar up to its plate bus
+    # plate: NMOS pad across to the PMOS drain bar
     drain = p["d"]
     pad = n["d"]
     x_drain = drain.center().x
     canvas.rect("Metal2", pad.left, pad.bottom, x_drain + 0.15, pad.top)
     canvas.rect("Metal2", x_drain - 0.15, pad.bottom, x_drain + 0.15, drain.bottom + 0.42)
     canvas.via("Metal1", x_drain, drain.bottom + 0.22, lower_pad=False)
-    canvas.via("Metal1", x_drain, drain.top - 0.22, lower_pad=False)
-    if net in PLATE_BUS:
-        bus_y = PLATE_BUS[net] + BUS_WIDTH / 2
-        canvas.rect("Metal2", x_drain - 0.15, drain.top - 0.42, x_drain + 0.15, bus_y + 0.2)
-        canvas.via("Metal2", x_drain, bus_y)
-    else:
-        # bit 0 meets its riser and keeper below the buses, on a Metal4 stub
-        canvas.rect("Metal2", x_drain - 0.15, drain.top - 0.42, x_drain + 0.15, KEEPER_Y[net] + 0.2)
-        canvas.stack("Metal2", "Metal4", x_drain, KEEPER_Y[net])
+    plate = (x_drain, drain.top - 0.22)
+    canvas.via("Metal1", *plate, lower_pad=False)
 
     # gates
-    bit = net[1]
     gate = p["g"]
-    low = n["g"].center().y
-    canvas.rect("Metal1", gate.left, low - 0.2, gate.right, gate.bottom + 0.1)
-    riser_x = gate.center().x
-    canvas.via("Metal1", riser_x, low)
-    tb_y = GATE_BUS["tb" + bit] + BUS_WIDTH / 2
-    canvas.rect("Metal2", riser_x - 0.15, tb_y, riser_x + 0.15, low)
-    canvas.via("Metal2", riser_x, tb_y)
-    gate_taps["tb" + bit].append(riser_x)
+    tb = (gate.center().x, n["g"].center().y)
+    canvas.rect("Metal1", gate.left, tb[1] - 0.2, gate.right, gate.bottom + 0.1)
+    canvas.via("Metal1", *tb)
+    te = (n["g"].center().x, n["g"].center().y)
+    canvas.via("Metal1", *te, lower_pad=False)
+    return cell, {"vg": vg, "plate": plate, "tb": tb, "te": te}
 
-    ngate = n["g"]
-    riser_x = ngate.center().x
-    canvas.via("Metal1", riser_x, ngate.center().y, lower_pad=False)
-    te_y = GATE_BUS["te" + bit] + BUS_WIDTH / 2
-    canvas.rect("Metal2", riser_x - 0.15, te_y, riser_x + 0.15, ngate.center().y)
-    canvas.via("Metal2", riser_x, te_y)
-    gate_taps["te" + bit].append(riser_x)
-    return x_drain
+
+def place_switch(canvas, switch, index, net, gate_taps):
+    """A switch of the row, its risers to the vg bus, its plate and its gate buses; returns its plate x."""
+    cell, pins = switch
+    pair, second = divmod(index, 2)
+    x0 = SWITCH_X + pair * SWITCH_PAIR
+    if second:
+        # The second of a pair is mirrored, so that gates face gates and sources face sources: a gate bar
+        # beside the next switch's source bar would couple tb to vg.
+        trans = db.DCplxTrans(1, 0, True, x0 + SWITCH_GATES, SWITCH_Y) * db.DCplxTrans(1, 180, False, 0, 0)
+    else:
+        trans = db.DCplxTrans(1, 0, False, x0, SWITCH_Y)
+    canvas.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
+    at = {k: trans * db.DPoint(*v) for k, v in pins.items()}
+
+    vg = at["vg"]
+    canvas.rect("Metal3", vg.x - 0.2, vg.y, vg.x + 0.2, VG_BUS[0] + 0.2)
+
+    plate = at["plate"]
+    if net in PLATE_BUS:
+        bus_y = PLATE_BUS[net] + BUS_WIDTH / 2
+        canvas.rect("Metal2", plate.x - 0.15, plate.y, plate.x + 0.15, bus_y + 0.2)
+        canvas.via("Metal2", plate.x, bus_y)
+    else:
+        # bit 0 meets its riser and keeper below the buses, on a Metal4 stub
+        canvas.rect("Metal2", plate.x - 0.15, plate.y, plate.x + 0.15, KEEPER_Y[net] + 0.2)
+        canvas.stack("Metal2", "Metal4", plate.x, KEEPER_Y[net])
+
+    bit = net[1]
+    for gate in ("tb", "te"):
+        point = at[gate]
+        line_y = GATE_BUS[gate + bit] + BUS_WIDTH / 2
+        canvas.rect("Metal2", point.x - 0.15, line_y, point.x + 0.15, point.y)
+        canvas.via("Metal2", point.x, line_y)
+        gate_taps[gate + bit].append(point.x)
+    return plate.x
 
 
 # GATE DRIVE
@@ -452,8 +469,9 @@ def draw(layout):
 
     # switches in one vg well: the well's edge, not its area, holds most of its junction capacitance
     gate_taps = {name: [] for name in GATE_BUS}
-    drains = [draw_switch(canvas, cells, i, net, gate_taps) for i, net in enumerate(SWITCHES)]
-    last = SWITCH_X + (len(SWITCHES) - 1) * SWITCH_PITCH
+    switch = make_switch(layout, cells)
+    drains = [place_switch(canvas, switch, i, net, gate_taps) for i, net in enumerate(SWITCHES)]
+    last = SWITCH_X + (len(SWITCHES) - 1) // 2 * SWITCH_PAIR
     canvas.rect("NWell", SWITCH_X - 0.94, SWITCH_Y - 0.31, last + 2.31, SWITCH_Y + 10.81)
 
     # plate risers and buses
