@@ -12,8 +12,8 @@ LAYERS = {
     "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
     "MIM": (36, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "Metal3.pin": (30, 2), "Metal4.pin": (50, 2),
 }
+PIN = 2                      # datatype of the kit's pin shapes
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 
@@ -30,7 +30,7 @@ CHANNEL = 4.51               # gap in the bottom dummies for the vg exit of the 
 ARRAY_X = 6.25
 ARRAY_Y = 41.7
 SWITCH_X = 6.6
-SWITCH_GATES = 6.6           # from a pair's first active to its mirrored second one's far edge
+SWITCH_GATES = 6.6           # offset of a pair's mirrored second switch from its first
 SWITCH_PAIR = 8.3
 SWITCH_Y = 17.2
 PMOS_ROW_Y = 1.1             # inverter PMOS, bottom of active
@@ -50,7 +50,7 @@ VG_BUS = (32.8, 34.3)
 PLATE_BUS = {"x1": 35.7, "x2": 37.6}    # apart, since their coupling makes the bits interact
 
 # Left column bottom to top, right column bottom to top. Each bit's units are point-symmetric about the
-# centre of the fixed capacitor; the unit that bit 0 lacks a partner for is a dummy tied to out.
+# centre of the fixed capacitor, and a dummy tied to out stands opposite bit 0's lone unit.
 LEFT_UNITS = ["x2", "x0", "x1", "x2"]
 RIGHT_UNITS = ["x2", "x1", "dummy", "x2"]
 SWITCHES = ["x0", "x1", "x2", "x2", "x2", "x2", "x1"]
@@ -570,7 +570,7 @@ def main(path):
             drawing = layout.layer(number, datatype)
             wrapper.shapes(drawing).insert(shape)
             wrapper.shapes(drawing).insert(db.Text(net, db.Trans(shape.center().x, shape.center().y)))
-            wrapper.shapes(layout.layer(number, 2)).insert(shape)
+            wrapper.shapes(layout.layer(number, PIN)).insert(shape)
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     layout.write(path)
 
