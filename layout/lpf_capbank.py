@@ -12,8 +12,8 @@ LAYERS = {
     "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
     "MIM": (36, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "Metal3.pin": (30, 2), "Metal4.pin": (50, 2),
 }
+PIN = 2                      # datatype of the kit's pin shapes
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 
@@ -24,31 +24,33 @@ GAP = 1.4                    # between MIMs, so that neighbouring top plates kee
 STRIP = 3.0                  # dummy strips: the PCell's top plate is too narrow for TM1.a below 3 um
 ROW_PITCH = UNIT + GAP
 MARGIN = 2.6                 # bottom plate beyond the array, for the dummies' ties and the out vias
+ENCLOSURE = 0.6              # bottom plate around a MIM elsewhere (MIM.c)
 CHANNEL = 4.51               # gap in the bottom dummies for the vg exit of the fixed plate
 
-ARRAY_X = 5.2
-ARRAY_Y = 40.7
-SWITCH_X = 5.6
-SWITCH_PITCH = 5.5
-SWITCH_Y = 21.5
+ARRAY_X = 6.25
+ARRAY_Y = 41.7
+SWITCH_X = 6.6
+SWITCH_GATES = 6.6           # offset of a pair's mirrored second switch from its first
+SWITCH_PAIR = 8.3
+SWITCH_Y = 17.2
 PMOS_ROW_Y = 1.1             # inverter PMOS, bottom of active
 NMOS_ROW_TOP = 8.3           # inverter NMOS, top of active
-WIDTH = 45.8
-INVERTER_X = [(2.6, 6.34), (11.6, 17.38), (22.5, 33.5)]    # (first, second) inverter of each bit
+WIDTH = 47.4
+INVERTER_START = 2.6
 
-# left and right riser positions of the plate nets
-RISER_LEFT = {"x2": 3.69, "x1": 2.49, "x0": 1.29}
-RISER_RIGHT = {"x2": 43.41, "x1": 44.61}
+# plate risers beside the bottom plate, 1.8 um apart to keep the bits from coupling
+RISER_LEFT = {"x2": 4.74, "x1": 2.94, "x0": 1.14}
+RISER_RIGHT = {"x2": 44.46, "x1": 46.26}
 
 # gate buses, bottom to top
 GATE_BUS = {"te0": 9.7, "te1": 10.5, "te2": 11.3, "tb0": 12.1, "tb1": 12.9, "tb2": 13.7}
 BUS_WIDTH = 0.4
-KEEPER_Y = {"x0": 15.1, "x1": 16.5, "x2": 17.9}
+KEEPER_Y = {"x0": 29.0, "x1": 30.4, "x2": 31.8}
 VG_BUS = (32.8, 34.3)
-PLATE_BUS = {"x0": 34.7, "x1": 35.5, "x2": 36.3}
+PLATE_BUS = {"x1": 35.7, "x2": 37.6}    # apart, since their coupling makes the bits interact
 
 # Left column bottom to top, right column bottom to top. Each bit's units are point-symmetric about the
-# centre of the fixed capacitor; the unit that bit 0 lacks a partner for is a dummy tied to out.
+# centre of the fixed capacitor, and a dummy tied to out stands opposite bit 0's lone unit.
 LEFT_UNITS = ["x2", "x0", "x1", "x2"]
 RIGHT_UNITS = ["x2", "x1", "dummy", "x2"]
 SWITCHES = ["x0", "x1", "x2", "x2", "x2", "x2", "x1"]
@@ -64,7 +66,7 @@ def box(x1, y1, x2, y2):
 
 
 class Canvas:
-    """Drawing helpers on one cell, in um."""
+    """Shapes, vias and instances on one cell, in um."""
 
     def __init__(self, layout, cell):
         self.layout = layout
@@ -111,10 +113,22 @@ class Canvas:
 
 def static_pcell(layout, name, params):
     """A PCell variant as a plain cell without its text shapes, so that no label reaches the extraction."""
+    label = "_".join(f"{key}{value}" for key, value in sorted(params.items()))
+    static_name = f"lpf_capbank_{name}_{label}".replace(".", "p").replace("u", "")
+    if layout.has_cell(static_name):
+        return layout.cell(static_name)
+    before = layout.cells()
     variant = layout.create_cell(name, "SG13_dev", params)
+    held = layout.cells() == before
+    variant_name = variant.name
     index = layout.convert_cell_to_static(variant.cell_index())
-    layout.delete_cell(variant.cell_index())
     cell = layout.cell(index)
+    cell.name = static_name
+    # A variant that the calling layout already held stays as it was, since its own instances use it.
+    if held:
+        variant.name = variant_name
+    else:
+        layout.delete_cell(variant.cell_index())
     for layer_index in layout.layer_indexes():
         texts = [shape for shape in cell.shapes(layer_index).each() if shape.is_text()]
         for shape in texts:
@@ -132,12 +146,12 @@ def shapes_of(layout, cell, name):
 
 
 # TRANSISTORS
-def mos(layout, name, kind, width, fingers, source="bar", tap=False):
-    """A kit MOS with its wiring: gate bar above the active, sources below, drains on a Metal2 bar.
+def mos(layout, name, kind, width, fingers, source="bar", tap=False, drain="middle"):
+    """A kit MOS with its gate bar above the active and its sources joined below it.
 
-    source "bar" joins the sources on Metal1 below the active; "rail" only extends them to a row's tap
-    rail. tap adds the device's own body tie under a source bar (an N+ tap in the NWell for pmos).
-    Returns the cell and its pins in um boxes: g (Metal1), s (Metal1), d (Metal2).
+    Drains meet on a Metal2 bar across the fingers, or with drain "end" on Metal1 beyond the active, so
+    that no metal crosses the sources. source "rail" leaves the sources for a row's tap rail, and tap
+    adds the device's own body tie under its source bar. Pins are um boxes.
     """
     device = static_pcell(layout, kind, {"w": f"{width}u", "l": "0.13u", "ng": str(fingers)})
     cell = layout.create_cell(name)
@@ -145,26 +159,32 @@ def mos(layout, name, kind, width, fingers, source="bar", tap=False):
     canvas.place(device, db.Trans())
 
     active = shapes_of(layout, device, "Activ")[0]
-    strips = [b for b in shapes_of(layout, device, "Metal1")]
-    gates = [b for b in shapes_of(layout, device, "GatPoly")]
+    strips = shapes_of(layout, device, "Metal1")
+    gates = shapes_of(layout, device, "GatPoly")
     finger = active.height()
     sources = strips[0::2]
     drains = strips[1::2]
 
-    # drain contacts
-    vias = 1 if finger < 1.0 else 2
-    pad_half = 0.195 if vias == 1 else 0.35
-    centre = finger / 2
-    for strip in drains:
-        x = strip.center().x
-        canvas.rect("Metal1", x - 0.105, centre - pad_half, x + 0.105, centre + pad_half)
-        canvas.via("Metal1", x, centre, 1, vias)
-    drain_bar = canvas.rect("Metal2", drains[0].center().x - 0.15, centre - pad_half - 0.05,
-                            drains[-1].center().x + 0.15, centre + pad_half + 0.05)
+    # drains
+    contacts = [g.center().x for g in gates]
+    if drain == "end":
+        for strip in drains:
+            canvas.rect("Metal1", strip.left, finger, strip.right, finger + 0.46)
+        drain_bar = canvas.rect("Metal1", drains[0].left, finger + 0.2, drains[-1].right, finger + 0.46)
+        bar = finger + 0.86    # 0.4 um off the drain bar, for less drain-gate coupling
+        for gate in gates:
+            canvas.rect("GatPoly", gate.left, finger, gate.right, bar)
+    else:
+        vias = 1 if finger < 1.0 else 2
+        pad_half = 0.195 if vias == 1 else 0.35
+        centre = finger / 2
+        for strip in drains:
+            canvas.via("Metal1", strip.center().x, centre, 1, vias)
+        drain_bar = canvas.rect("Metal2", drains[0].center().x - 0.15, centre - pad_half - 0.05,
+                                drains[-1].center().x + 0.15, centre + pad_half + 0.05)
+        bar = max(finger + 0.2, centre + pad_half + 0.2)
 
     # gate bar
-    bar = max(finger + 0.2, centre + pad_half + 0.2)
-    contacts = [g.center().x for g in gates]
     canvas.rect("GatPoly", contacts[0] - 0.15, bar - 0.10, contacts[-1] + 0.15, bar + 0.28)
     for x in contacts:
         canvas.rect("Cont", x - 0.08, bar + 0.05, x + 0.08, bar + 0.21)
@@ -205,7 +225,7 @@ def moved(pins, trans):
 
 # ARRAY
 def draw_array(layout, canvas):
-    """MIMs, the bottom plate sheet and the plate exits. Returns the out vias' row and the risers' tops."""
+    """MIMs, bottom plate and top plate exits; returns the out port, the exits' heights and the centre."""
     x0, y0 = ARRAY_X, ARRAY_Y
     left = (x0, x0 + UNIT)
     centre = (left[1] + GAP, left[1] + GAP + FIXED)
@@ -217,10 +237,10 @@ def draw_array(layout, canvas):
     fixed_y = (rows[0] + column_top) / 2 - FIXED / 2
     middle = (centre[0] + centre[1]) / 2
 
-    plates = []       # (x1, y1, x2, y2, tie) of every MIM, tie is a net or a direction for a dummy
+    plates = []    # x1, y1, x2, y2 and (exit side, net) of every MIM
 
     def cap(x1, y1, width, height, tie):
-        cell = static_pcell(layout, "cmim", {"w": f"{width}u", "l": f"{height}u"})
+        cell = static_pcell(layout, "cmim", {"w": f"{round(width, 3)}u", "l": f"{round(height, 3)}u"})
         canvas.place(cell, db.Trans(um(x1), um(y1)))
         plates.append((x1, y1, x1 + width, y1 + height, tie))
 
@@ -238,10 +258,10 @@ def draw_array(layout, canvas):
     cap(centre[0], fixed_y + FIXED + GAP, FIXED, top - (fixed_y + FIXED + GAP), ("up", "out"))
 
     # bottom plate sheet, with a notch under the vg exit
-    sheet = db.Region(box(left[0] - MARGIN + 2.0, y0 - MARGIN, right[1] + 0.6, top + MARGIN))
-    notch = CHANNEL / 2 - 0.6
-    sheet -= db.Region(box(middle - notch, y0 - MARGIN, middle + notch, fixed_y - 0.6))
-    sheet_right = right[1] + 0.6
+    sheet = db.Region(box(left[0] - ENCLOSURE, y0 - MARGIN, right[1] + ENCLOSURE, top + MARGIN))
+    notch = CHANNEL / 2 - ENCLOSURE
+    sheet -= db.Region(box(middle - notch, y0 - MARGIN, middle + notch, fixed_y - ENCLOSURE))
+    sheet_right = right[1] + ENCLOSURE
     tie_tab = None
 
     tops = {}
@@ -283,8 +303,8 @@ def draw_array(layout, canvas):
     # out: Metal4 along the top, vias clear of the dummies' ties
     out_y = (top + MARGIN - 1.6, top + MARGIN)
     ties = [((p[0] + p[2]) / 2) for p in plates if p[4][0] == "up"]
-    x = left[0] - MARGIN + 2.0 + 0.5
-    while x < right[1] + 0.6 - 0.4:
+    x = left[0] - ENCLOSURE + 0.5
+    while x < sheet_right - 0.4:
         if all(abs(x - t) > 1.3 for t in ties):
             canvas.via("Metal4", x, (out_y[0] + out_y[1]) / 2, 1, 2)
         x += 0.6
@@ -293,53 +313,80 @@ def draw_array(layout, canvas):
 
 
 # SWITCHES
-def draw_switch(layout, canvas, cells, index, net):
-    """One transmission gate: rotated PMOS in its own vg well, NMOS below it, gate risers down to the buses."""
-    x0, ys = SWITCH_X + index * SWITCH_PITCH, SWITCH_Y
+def make_switch(layout, cells):
+    """One transmission gate with its own wiring: rotated PMOS, NMOS below it. Pins are um points."""
+    cell = layout.create_cell("lpf_capbank_switch")
+    canvas = Canvas(layout, cell)
     pmos_cell, pmos_pins = cells["switch_p"]
     nmos_cell, nmos_pins = cells["switch_n"]
-    length = pmos_pins["active"].width()
-
-    ptrans = db.Trans(3, False, um(x0), um(ys + length))
+    ptrans = db.Trans(3, False, 0, um(pmos_pins["active"].width()))
     canvas.place(pmos_cell, ptrans)
     p = moved(pmos_pins, ptrans)
-    ntrans = db.Trans(0, True, um(x0 - 0.70), um(ys - 0.70))
+    ntrans = db.Trans(0, True, um(-0.70), um(-0.70))
     canvas.place(nmos_cell, ntrans)
     n = moved(nmos_pins, ntrans)
 
-    # vg: NMOS drain strip up into the PMOS source bar, source bar up to the bus
+    # vg: NMOS strip up into the PMOS source bar
     source = p["s"]
-    canvas.rect("Metal1", x0 - 0.63, ys - 0.72, x0 - 0.47, source.bottom + 0.1)
-    canvas.rect("Metal1", source.left, source.top - 0.1, source.right, VG_BUS[0] + 0.45)
-    canvas.stack("Metal1", "Metal3", source.center().x, VG_BUS[0] + 0.25)
+    canvas.rect("Metal1", -0.63, -0.72, -0.47, source.bottom + 0.1)
+    vg = (source.center().x, source.top - 0.25)
+    canvas.stack("Metal1", "Metal3", *vg)
 
-    # plate: NMOS source pad across to the PMOS drain bar, drain bar up to its plate bus
+    # plate: NMOS pad across to the PMOS drain bar
     drain = p["d"]
     pad = n["d"]
-    canvas.rect("Metal2", pad.left, pad.bottom, drain.center().x + 0.15, pad.top)
-    canvas.rect("Metal2", drain.center().x - 0.3, pad.bottom, drain.center().x + 0.3, drain.bottom + 0.2)
-    bus_y = PLATE_BUS[net] + BUS_WIDTH / 2
-    canvas.rect("Metal2", drain.center().x - 0.15, drain.top - 0.2, drain.center().x + 0.15, bus_y + 0.2)
-    canvas.via("Metal2", drain.center().x, bus_y)
+    x_drain = drain.center().x
+    canvas.rect("Metal2", pad.left, pad.bottom, x_drain + 0.15, pad.top)
+    canvas.rect("Metal2", x_drain - 0.15, pad.bottom, x_drain + 0.15, drain.bottom + 0.42)
+    canvas.via("Metal1", x_drain, drain.bottom + 0.22, lower_pad=False)
+    plate = (x_drain, drain.top - 0.22)
+    canvas.via("Metal1", *plate, lower_pad=False)
 
     # gates
-    bit = net[1]
     gate = p["g"]
-    low = n["g"].center().y
-    canvas.rect("Metal1", gate.left, low - 0.2, gate.right, gate.bottom + 0.1)
-    riser_x = gate.center().x
-    canvas.via("Metal1", riser_x, low)
-    tb_y = GATE_BUS["tb" + bit] + BUS_WIDTH / 2
-    canvas.rect("Metal2", riser_x - 0.15, tb_y, riser_x + 0.15, low)
-    canvas.via("Metal2", riser_x, tb_y)
+    tb = (gate.center().x, n["g"].center().y)
+    canvas.rect("Metal1", gate.left, tb[1] - 0.2, gate.right, gate.bottom + 0.1)
+    canvas.via("Metal1", *tb)
+    te = (n["g"].center().x, n["g"].center().y)
+    canvas.via("Metal1", *te, lower_pad=False)
+    return cell, {"vg": vg, "plate": plate, "tb": tb, "te": te}
 
-    ngate = n["g"]
-    riser_x = ngate.center().x
-    canvas.via("Metal1", riser_x, ngate.center().y, lower_pad=False)
-    te_y = GATE_BUS["te" + bit] + BUS_WIDTH / 2
-    canvas.rect("Metal2", riser_x - 0.15, te_y, riser_x + 0.15, ngate.center().y)
-    canvas.via("Metal2", riser_x, te_y)
-    return drain.center().x
+
+def place_switch(canvas, switch, index, net, gate_taps):
+    """A switch of the row, its risers to the vg bus, its plate and its gate buses; returns its plate x."""
+    cell, pins = switch
+    pair, second = divmod(index, 2)
+    x0 = SWITCH_X + pair * SWITCH_PAIR
+    if second:
+        # The second of a pair is mirrored, so that gates face gates and sources face sources: a gate bar
+        # beside the next switch's source bar would couple tb to vg.
+        trans = db.DCplxTrans(1, 0, True, x0 + SWITCH_GATES, SWITCH_Y) * db.DCplxTrans(1, 180, False, 0, 0)
+    else:
+        trans = db.DCplxTrans(1, 0, False, x0, SWITCH_Y)
+    canvas.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
+    at = {k: trans * db.DPoint(*v) for k, v in pins.items()}
+
+    vg = at["vg"]
+    canvas.rect("Metal3", vg.x - 0.2, vg.y, vg.x + 0.2, VG_BUS[0] + 0.2)
+
+    plate = at["plate"]
+    if net in PLATE_BUS:
+        bus_y = PLATE_BUS[net] + BUS_WIDTH / 2
+        canvas.rect("Metal2", plate.x - 0.15, plate.y, plate.x + 0.15, bus_y + 0.2)
+        canvas.via("Metal2", plate.x, bus_y)
+    else:
+        # bit 0 meets its riser and keeper below the buses, on a Metal4 stub
+        canvas.rect("Metal2", plate.x - 0.15, plate.y, plate.x + 0.15, KEEPER_Y[net] + 0.2)
+        canvas.stack("Metal2", "Metal4", plate.x, KEEPER_Y[net])
+
+    bit = net[1]
+    for gate in ("tb", "te"):
+        point = at[gate]
+        line_y = GATE_BUS[gate + bit] + BUS_WIDTH / 2
+        canvas.rect("Metal2", point.x - 0.15, line_y, point.x + 0.15, point.y)
+        canvas.via("Metal2", point.x, line_y)
+        gate_taps[gate + bit].append(point.x)
+    return plate.x
 
 
 # GATE DRIVE
@@ -372,7 +419,14 @@ def draw_inverter(canvas, cells, x, nmos, pmos, input_layer, output_bus):
     return {"in": (x - 0.4, gap_y), "out": (out_x, gap_y), "right": max(p["active"].right, n["active"].right)}
 
 
-def draw_keeper(canvas, cells, x_drain, bit):
+def clear_of(x, risers, offset=0.66, space=0.7):
+    """The first position from x whose output riser (at x + offset) keeps clear of every riser."""
+    while any(abs(x + offset - r) < space for r in risers):
+        x += 0.05
+    return round(x, 3)
+
+
+def draw_keeper(canvas, cells, x_drain, bit, gate_taps):
     cell, pins = cells["keeper"]
     offset = pins["d"].center().x
     trans = db.Trans(0, True, um(x_drain - offset), um(NMOS_ROW_TOP))
@@ -385,6 +439,7 @@ def draw_keeper(canvas, cells, x_drain, bit):
     tb_y = GATE_BUS["tb" + bit] + BUS_WIDTH / 2
     canvas.rect("Metal2", riser_x - 0.15, gate.center().y, riser_x + 0.15, tb_y)
     canvas.via("Metal2", riser_x, tb_y)
+    gate_taps["tb" + bit].append(riser_x)
     net = "x" + bit
     canvas.rect("Metal2", x_drain - 0.15, k["d"].bottom, x_drain + 0.15, KEEPER_Y[net])
     canvas.via("Metal1", x_drain, KEEPER_Y[net])
@@ -392,12 +447,14 @@ def draw_keeper(canvas, cells, x_drain, bit):
 
 def draw(layout):
     """The trim bank in `layout`: returns the cell lpf_capbank and its ports' access shapes (dbu boxes)."""
+    if layout.cells() and abs(layout.dbu - 0.001) > 1e-9:
+        raise ValueError(f"lpf_capbank is drawn on a 1 nm database unit, not {layout.dbu} um")
     layout.dbu = 0.001
     cell = layout.create_cell("lpf_capbank")
     canvas = Canvas(layout, cell)
 
     cells = {
-        "switch_p": mos(layout, "lpf_capbank_switch_p", "pmos", 40, 20, tap=True),
+        "switch_p": mos(layout, "lpf_capbank_switch_p", "pmos", 40, 20, tap=True, drain="end"),
         "switch_n": mos(layout, "lpf_capbank_switch_n", "nmos", 1.5, 1, source="none"),
         "keeper": mos(layout, "lpf_capbank_keeper", "nmos", 0.3, 1, source="rail"),
     }
@@ -410,56 +467,70 @@ def draw(layout):
     array = draw_array(layout, canvas)
     ports = {"out": [("Metal4", array["out"])]}
 
+    # switches in one vg well: the well's edge, not its area, holds most of its junction capacitance
+    gate_taps = {name: [] for name in GATE_BUS}
+    switch = make_switch(layout, cells)
+    drains = [place_switch(canvas, switch, i, net, gate_taps) for i, net in enumerate(SWITCHES)]
+    last = SWITCH_X + (len(SWITCHES) - 1) // 2 * SWITCH_PAIR
+    canvas.rect("NWell", SWITCH_X - 0.94, SWITCH_Y - 0.31, last + 2.31, SWITCH_Y + 10.81)
+
     # plate risers and buses
     tops = array["tops"]
     for net, x in RISER_LEFT.items():
         canvas.rect("Metal4", x - 0.15, KEEPER_Y[net], x + 0.15, tops[net + "L"])
     for net, x in RISER_RIGHT.items():
         canvas.rect("Metal4", x - 0.15, PLATE_BUS[net], x + 0.15, tops[net + "R"])
-    drains = [draw_switch(layout, canvas, cells, i, net) for i, net in enumerate(SWITCHES)]
     for net, y in PLATE_BUS.items():
-        x1 = RISER_LEFT[net]
-        x2 = RISER_RIGHT.get(net, max(d for d, n in zip(drains, SWITCHES) if n == net))
+        x1, x2 = RISER_LEFT[net], RISER_RIGHT[net]
         canvas.rect("Metal3", x1 - 0.2, y, x2 + 0.2, y + BUS_WIDTH)
         canvas.via("Metal3", x1, y + BUS_WIDTH / 2)
-        if net in RISER_RIGHT:
-            canvas.via("Metal3", x2, y + BUS_WIDTH / 2)
+        canvas.via("Metal3", x2, y + BUS_WIDTH / 2)
+    x0_drain = drains[SWITCHES.index("x0")]
+    canvas.rect("Metal4", RISER_LEFT["x0"] - 0.15, KEEPER_Y["x0"] - 0.15, x0_drain + 0.15, KEEPER_Y["x0"] + 0.15)
 
     # vg bus
     middle = array["middle"]
     canvas.rect("Metal4", middle - 0.3, VG_BUS[1] - 0.3, middle + 0.3, array["tops"]["vg"])
     canvas.via("Metal3", middle, VG_BUS[1] - 0.35, 2, 1)
     canvas.rect("Metal3", 0.0, VG_BUS[0], WIDTH, VG_BUS[1])
-    ports["vg"] = [("Metal3", box(0.0, VG_BUS[0], 1.0, VG_BUS[1])), ("Metal3", box(WIDTH - 1.0, VG_BUS[0], WIDTH, VG_BUS[1]))]
+    ports["vg"] = [("Metal3", box(0.0, VG_BUS[0], 1.0, VG_BUS[1])),
+                   ("Metal3", box(WIDTH - 1.0, VG_BUS[0], WIDTH, VG_BUS[1]))]
 
-    # keepers: rhigh from the plate to the NMOS
+    # keepers: rhigh from the plate riser to the NMOS in the gate drive row
     for net, y in KEEPER_Y.items():
         resistor = static_pcell(layout, "rhigh", {"w": "0.5u", "l": "40u"})
         pads = shapes_of(layout, resistor, "Metal1")
         far = pads[-1]
-        # rotated a quarter turn: the pad at the far end of the body lands under the plate riser
+        # turned a quarter: the pad at the far end of the body lands under the plate riser
         trans = db.Trans(1, False, um(RISER_LEFT[net] + far.center().y), um(y - 0.25))
         canvas.place(resistor, trans)
-        dtrans = db.DCplxTrans(trans.to_dtype(0.001))
-        near = dtrans * pads[0]
+        near = db.DCplxTrans(trans.to_dtype(0.001)) * pads[0]
         canvas.stack("Metal1", "Metal4", RISER_LEFT[net], y)
-        draw_keeper(canvas, cells, near.center().x, net[1])
-
-    # gate buses
-    for name, y in GATE_BUS.items():
-        canvas.rect("Metal3", 1.6, y, 41.8 if name.startswith("te") else 44.9, y + BUS_WIDTH)
+        draw_keeper(canvas, cells, near.center().x, net[1], gate_taps)
 
     # inverters, placed so that their output risers miss the switches' gate risers
-    for bit, (x_b, x_e) in enumerate(INVERTER_X):
-        b = draw_inverter(canvas, cells, x_b, f"nb{bit}", f"pb{bit}", "Metal3", f"tb{bit}")
-        e = draw_inverter(canvas, cells, x_e, "ne", "pe", "Metal2", f"te{bit}")
+    risers = [x for taps in gate_taps.values() for x in taps]
+    x = INVERTER_START
+    for bit in range(3):
+        x = clear_of(x, risers)
+        b = draw_inverter(canvas, cells, x, f"nb{bit}", f"pb{bit}", "Metal3", f"tb{bit}")
+        gate_taps[f"tb{bit}"].append(b["out"][0])
+        x = clear_of(b["right"] + 1.4, risers)
+        e = draw_inverter(canvas, cells, x, "ne", "pe", "Metal2", f"te{bit}")
+        gate_taps[f"te{bit}"].append(e["out"][0])
         low = min(b["out"][1], e["in"][1]) - 0.2
         high = max(b["out"][1], e["in"][1]) + 0.2
         canvas.rect("Metal2", b["out"][0] - 0.15, low, e["in"][0] + 0.2, high)
         tx, ty = b["in"]
         canvas.rect("Metal3", tx - 0.2, 0.0, tx + 0.2, ty)
         ports[f"t{bit}"] = [("Metal3", box(tx - 0.2, 0.0, tx + 0.2, 1.0))]
+        x = e["right"] + 2.0
     row_end = e["right"] + 1.0
+
+    # gate buses
+    for name, y in GATE_BUS.items():
+        taps = gate_taps[name]
+        canvas.rect("Metal3", min(taps) - 0.3, y, max(taps) + 0.3, y + BUS_WIDTH)
 
     # rails
     vdd = (PMOS_ROW_Y - 1.0, PMOS_ROW_Y - 0.385)
@@ -499,7 +570,7 @@ def main(path):
             drawing = layout.layer(number, datatype)
             wrapper.shapes(drawing).insert(shape)
             wrapper.shapes(drawing).insert(db.Text(net, db.Trans(shape.center().x, shape.center().y)))
-            wrapper.shapes(layout.layer(number, 2)).insert(shape)
+            wrapper.shapes(layout.layer(number, PIN)).insert(shape)
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     layout.write(path)
 
