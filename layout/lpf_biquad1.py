@@ -1,0 +1,205 @@
+import os
+import re
+import sys
+
+import klayout.db as db
+
+from lpf_opamp import Canvas, label, nm
+import lpf_capbank
+import lpf_opamp
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+OPAMP_B = 100.0     # op-amp B above op-amp A, the resistors between them
+BANK_EDGE = 62.0    # inner side of each bank from the axis, past the risers
+RESISTOR_ROWS = ["r1", "r2", "r4", "r3"]
+
+# Signal nets that leave the resistor column: p-half net, n-half net, trunk beside the resistors, M4 track
+# towards the risers and riser beside the op-amps (um, x from the axis). The n half mirrors the p half.
+ROUTES = {
+    "a_input": ("xan", "xap", 4.0, 68.0, 55.0),
+    "a_network": ("anp", "ann", 5.0, 70.0, 56.0),
+    "b_network": ("outp", "outn", 6.0, 72.0, 57.0),
+    "b_input": ("xbn", "xbp", 7.0, 97.5, 58.0),
+}
+
+
+def resistor_lengths():
+    """The biquad's rppd lengths in um, as the schematic gives them."""
+    text = open(os.path.join(ROOT, "spice", "lpf_biquad1.spice")).read()
+    lengths = {}
+    for name, width, length in re.findall(r"^x(r\d)[pn]\s.*rppd\s+w=([\d.]+)u\s+l=([\d.]+)u", text, re.M):
+        lengths.setdefault(name, (float(width), float(length)))
+    return lengths
+
+
+def draw(layout):
+    cell = layout.create_cell("lpf_biquad1")
+    c = Canvas(layout, cell)
+    labels = []
+
+    def pin(name, layer, x1, y1, x2, y2):
+        c.box(layer, x1, y1, x2, y2)
+        labels.append((name, layer, db.Box(nm(x1), nm(y1), nm(x2), nm(y2))))
+
+    # OP-AMPS
+    opamp, _ = lpf_opamp.draw(layout)
+    for y in (0.0, OPAMP_B):
+        cell.insert(db.CellInstArray(opamp.cell_index(), db.Trans(0, nm(y))))
+
+    # RISERS
+    # Left of the axis the nets of the p half, right of it their n twins, each on its own M3 column.
+    def riser(x, y1, y2, buses):
+        lpf_opamp.column(c, x, buses=buses, ends=[y1, y2])
+
+    def stub(y, x1, x2):
+        lpf_opamp.bus(c, y, x1, x2)
+
+    b = OPAMP_B
+    for s in (-1, 1):
+        c.box("Metal3", s * 52.0, 0.0, s * 53.2, b + 64.0)
+        riser(s * 54.0, 0.0, b + 64.0, [30.0, b + 30.0])
+        stub(30.0, s * 51.5, s * 54.3)
+        stub(b + 30.0, s * 51.5, s * 54.3)
+    pin("vss", "Metal3", -53.2, 0.0, -52.0, b + 64.0)
+    pin("vdd", "Metal3", -54.19, 0.0, -53.81, b + 64.0)
+
+    # TRIM BANKS
+    # Each half's banks are mirror images of the other half's. Every bank is wired on its inner side, in M4
+    # across the risers, and its trim pins reach buses under the biquad and rails outside the banks.
+    bank, bank_ports = lpf_capbank.draw(layout)
+    frame = bank.bbox()
+
+    def bank_at(s, level):
+        if s < 0:
+            trans = db.Trans(0, False, nm(-BANK_EDGE) - frame.right, nm(level) - frame.bottom)
+        else:
+            trans = db.Trans(2, True, nm(BANK_EDGE) + frame.right, nm(level) - frame.bottom)
+        cell.insert(db.CellInstArray(bank.cell_index(), trans))
+        return {net: [box.transformed(trans) for _, box in boxes] for net, boxes in bank_ports.items()}
+
+    def inner(shapes, net):
+        box = min(shapes[net], key=lambda shape: abs(shape.center().x))
+        return box.bottom / 1000, box.top / 1000, box.center().x / 1000, box.center().y / 1000
+
+    banks = {(s, level): bank_at(s, level) for s in (-1, 1) for level in (0.0, b)}
+    vg_y = inner(banks[(-1, 0.0)], "vg")[3]
+    out_y = inner(banks[(-1, 0.0)], "out")[3]
+
+    # SIGNAL RISERS
+    # Each op-amp input leaves on the side of the output that it inverts (14.2 um left, 19.0 um right).
+    for s, an, out in ((-1, "anp", "outp"), (1, "ann", "outn")):
+        x = {role: s * route[4] for role, route in ROUTES.items()}
+        track = {role: route[3] for role, route in ROUTES.items()}
+        opamp_input = 14.2 if s < 0 else 19.0
+        stub(opamp_input, s * 51.5, x["a_input"] + 0.3 * s)
+        riser(x["a_input"], opamp_input, track["a_input"], [opamp_input, track["a_input"], vg_y])
+        stub(55.5, s * 51.5, x["a_network"] + 0.3 * s)
+        riser(x["a_network"], 55.5, track["a_network"], [55.5, track["a_network"], out_y])
+        stub(b + 55.5, s * 51.5, x["b_network"] + 0.3 * s)
+        riser(x["b_network"], track["b_network"], b + 55.5, [track["b_network"], b + 55.5, b + out_y])
+        stub(b + opamp_input, s * 51.5, x["b_input"] + 0.3 * s)
+        riser(x["b_input"], track["b_input"], b + opamp_input, [track["b_input"], b + opamp_input, b + vg_y])
+        pin(an, "Metal3", x["a_network"] - 0.19, 60.0, x["a_network"] + 0.19, 61.0)
+        pin(out, "Metal3", x["b_network"] - 0.19, 80.0, x["b_network"] + 0.19, 81.0)
+        pin("aop" if s < 0 else "aon", "Metal4", min(s * 51.0, s * 52.0), 19.7, max(s * 51.0, s * 52.0), 20.3)
+        pin("bop" if s < 0 else "bon", "Metal4", min(s * 51.0, s * 52.0), b + 19.7, max(s * 51.0, s * 52.0), b + 20.3)
+
+    # BANK WIRING
+    trim_bus = {"t0": -3.0, "t1": -4.0, "t2": -5.0}
+    outside = BANK_EDGE + frame.width() / 1000 + 2.2
+    for (s, level), shapes in banks.items():
+        vg_route = ROUTES["b_input" if level else "a_input"]
+        out_route = ROUTES["b_network" if level else "a_network"]
+        for net, x in (("vg", vg_route[4]), ("vdd", 54.0), ("vss", 52.6)):
+            y1, y2, _, y = inner(shapes, net)
+            c.box("Metal3", s * BANK_EDGE, y1, s * (BANK_EDGE - 0.8), y2)
+            c.cuts("Via3", s * (BANK_EDGE - 0.5) - 0.095, y - 0.095, s * (BANK_EDGE - 0.5) + 0.095, y + 0.095)
+            stub(y, s * (BANK_EDGE - 0.2), s * (x - 0.3))
+            c.cuts("Via3", s * x - 0.095, y - 0.095, s * x + 0.095, y + 0.095)
+        y = inner(shapes, "out")[3]
+        stub(y, s * BANK_EDGE, s * (out_route[4] - 0.3))
+
+        for net, y in trim_bus.items():
+            y1, y2, x, _ = inner(shapes, net)
+            if level == 0.0:
+                lpf_opamp.column(c, x, buses=[y], ends=[y2])
+            else:
+                # The upper banks' pins meet short buses below them, fed by rails outside the banks.
+                lpf_opamp.column(c, x, buses=[b - 8.0 - y], ends=[y1 + 0.5])
+                stub(b - 8.0 - y, s * (outside - y + 0.3), x - 0.3 * s)
+    for net, y in trim_bus.items():
+        for s in (-1, 1):
+            riser(s * (outside - y), y, b - 8.0 - y, [y, b - 8.0 - y])
+        stub(y, -(outside - y + 0.3), outside - y + 0.3)
+        pin(net, "Metal4", -(outside - y + 0.3), y - 0.3, -(outside - y - 0.7), y + 0.3)
+
+    # BIAS AND COMMON-MODE REFERENCE
+    lpf_opamp.column(c, -0.7, buses=[b - 1.0], ends=[b])
+    stub(b - 1.0, -59.3, -0.4)
+    riser(-59.0, -1.5, b - 1.0, [-1.5, b - 1.0])
+    stub(-1.5, -59.3, -0.4)
+    lpf_opamp.column(c, -0.7, buses=[-1.5], ends=[0.0])
+    pin("vbn", "Metal3", -59.19, 40.0, -58.81, 41.0)
+    lpf_opamp.column(c, 2.9, buses=[65.0], ends=[64.0])
+    stub(65.0, 2.6, 59.3)
+    riser(59.0, 65.0, b + 65.0, [65.0, b + 65.0])
+    stub(b + 65.0, 2.6, 59.3)
+    lpf_opamp.column(c, 2.9, buses=[b + 65.0], ends=[b + 64.0])
+    pin("vcm", "Metal3", 58.81, 80.0, 59.19, 81.0)
+
+    # RESISTORS
+    # Every R+/R- pair sits side by side across the axis, the pairs stacked between the op-amps.
+    trunk = {}
+    for p, n, x, track, riser_x in ROUTES.values():
+        trunk[p], trunk[n] = (-x, track, -riser_x), (x, track, riser_x)
+    ends = {"r1": (("inp", "xan"), ("inn", "xap")), "r2": (("xan", "anp"), ("xap", "ann")),
+            "r4": (("xan", "outp"), ("xap", "outn")), "r3": (("anp", "xbp"), ("ann", "xbn"))}
+    reach = {net: [] for net in trunk}
+    lengths = resistor_lengths()
+    y = 67.0
+    for row in RESISTOR_ROWS:
+        width, length = lengths[row]
+        for s, (bottom, top) in zip((-1, 1), ends[row]):
+            x = -0.5 - width if s < 0 else 0.5
+            c.pcell("rppd", {"w": f"{width:g}u", "l": f"{length:g}u", "b": "0", "ps": "0.18u"}, x, y)
+            for net, (y1, y2) in ((bottom, (y - 0.43, y - 0.13)), (top, (y + length + 0.13, y + length + 0.43))):
+                if net in ("inp", "inn"):
+                    c.stack("Metal1", "Metal3", x + 0.02, y1, x + width - 0.02, y2)
+                    pin(net, "Metal3", x + 0.02, y1, x + width - 0.02, y2)
+                elif (trunk[net][0] < 0) == (s < 0):
+                    c.cuts("Via1", x + 0.07, y1, x + width - 0.07, y2)
+                    trunk_x = trunk[net][0]
+                    c.box("Metal2", trunk_x + 0.19 * s, y1, x + width - 0.02 if s < 0 else x + 0.02, y2)
+                    c.cuts("Via2", trunk_x - 0.095, y1 + 0.055, trunk_x + 0.095, y2 - 0.055)
+                    reach[net].append((y1 + y2) / 2)
+                else:
+                    # R3 crosses the pair: each far end climbs in M3 and crosses over in M4 at its own height.
+                    jog = y2 + (1.0 if s < 0 else 2.0)
+                    c.stack("Metal1", "Metal3", x + 0.02, y1, x + width - 0.02, y2)
+                    lpf_opamp.column(c, x + width / 2, buses=[jog], ends=[y1])
+                    trunk_x = trunk[net][0]
+                    stub(jog, x + width / 2 + 0.3 * s, trunk_x - 0.3 * s)
+                    c.cuts("Via3", trunk_x - 0.095, jog - 0.095, trunk_x + 0.095, jog + 0.095)
+                    reach[net].append(jog)
+        y += length + 2.36
+    for net, (x, track, riser_x) in trunk.items():
+        side = 1 if x > 0 else -1
+        lpf_opamp.column(c, x, buses=[track], ends=reach[net])
+        stub(track, x - 0.3 * side, riser_x + 0.3 * side)
+
+    return cell, labels
+
+
+def main(path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell, labels = draw(layout)
+    for name, layer, box in labels:
+        label(layout, cell, name, layer, box)
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    layout.write(path)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])
