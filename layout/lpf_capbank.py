@@ -19,7 +19,8 @@ VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 
 # GEOMETRY (um)
 UNIT = 6.71                  # one trim unit, as in the schematic
-FIXED = 20.48
+FIXED = 20.48                # width; the height is FIXED_HEIGHT
+FIXED_HEIGHT = 19.47         # as in the schematic
 GAP = 1.4                    # between MIMs, so that neighbouring top plates keep TM1.b
 STRIP = 3.0                  # dummy strips: the PCell's top plate is too narrow for TM1.a below 3 um
 ROW_PITCH = UNIT + GAP
@@ -234,7 +235,7 @@ def draw_array(layout, canvas):
     column_top = rows[-1] + UNIT
     top_strip = column_top + GAP
     top = top_strip + STRIP
-    fixed_y = (rows[0] + column_top) / 2 - FIXED / 2
+    fixed_y = (rows[0] + column_top) / 2 - FIXED_HEIGHT / 2
     middle = (centre[0] + centre[1]) / 2
 
     plates = []    # x1, y1, x2, y2 and (exit side, net) of every MIM
@@ -247,7 +248,7 @@ def draw_array(layout, canvas):
     for r in range(4):
         cap(left[0], rows[r], UNIT, UNIT, ("left", LEFT_UNITS[r]))
         cap(right[0], rows[r], UNIT, UNIT, ("right", RIGHT_UNITS[r]))
-    cap(centre[0], fixed_y, FIXED, FIXED, ("down", "vg"))
+    cap(centre[0], fixed_y, FIXED, FIXED_HEIGHT, ("down", "vg"))
     for column in (left, right):
         cap(column[0], y0, UNIT, STRIP, ("down", "out"))
         cap(column[0], top_strip, UNIT, STRIP, ("up", "out"))
@@ -255,7 +256,7 @@ def draw_array(layout, canvas):
     piece = (FIXED - CHANNEL) / 2
     cap(centre[0], y0, piece, below, ("down", "out"))
     cap(centre[1] - piece, y0, piece, below, ("down", "out"))
-    cap(centre[0], fixed_y + FIXED + GAP, FIXED, top - (fixed_y + FIXED + GAP), ("up", "out"))
+    cap(centre[0], fixed_y + FIXED_HEIGHT + GAP, FIXED, top - (fixed_y + FIXED_HEIGHT + GAP), ("up", "out"))
 
     # bottom plate sheet, with a notch under the vg exit
     sheet = db.Region(box(left[0] - ENCLOSURE, y0 - MARGIN, right[1] + ENCLOSURE, top + MARGIN))

@@ -1,7 +1,7 @@
 .subckt lpf_capbank out vg t0 t1 t2 vdd vss
 
 * FIXED PART
-xcfix vg out cap_cmim w=20.48u l=20.48u    ; code 0 with the off branches
+xcfix vg out cap_cmim w=20.48u l=19.47u    ; code 0 with the off branches and the drawn couplings
 
 * BIT 0
 xc0 x0 out cap_cmim w=6.71u l=6.71u    ; one unit, 7.1% of Cmid
@@ -55,9 +55,18 @@ xmn2e te2 tb2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u 
 xmp2e te2 tb2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
 
 * WIRING
+* From the drawn bank's capacitance-only extraction. The switch well on vg (about 49 fF at 0.67 V from the
+* kit's well diode) is not in that extraction, and Cwvg holds it.
 Cwx0 x0 vss 2f
 Cwx1 x1 vss 3f
 Cwx2 x2 vss 5f
+Cwx0vg x0 vg 6f                                                     ; switch fingers, one per unit
+Cwx1vg x1 vg 13f
+Cwx2vg x2 vg 23f
+Cwx0out x0 out 1f                                                   ; plate risers beside the bottom plate
+Cwx1out x1 out 2f
+Cwx2out x2 out 9f
+Cwvgout vg out 8f                                                   ; vg strip beside the out sheet
 Cwk0 k0 vss 1f
 Cwk1 k1 vss 1f
 Cwk2 k2 vss 1f
@@ -67,6 +76,6 @@ Cwtb2 tb2 vss 6f
 Cwte0 te0 vss 2f
 Cwte1 te1 vss 3f
 Cwte2 te2 vss 5f
-Cwvg vg vss 30f                                                     ; vg strip and the switch wells
-Cwout out vss 10f                                                   ; bottom plates and out strip
+Cwvg vg vss 70f                                                     ; vg strip, gate lines and the switch well
+Cwout out vss 22f                                                   ; bottom plate sheet and out strip
 .ends lpf_capbank
