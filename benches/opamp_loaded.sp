@@ -11,9 +11,13 @@ xbias iref vbn vcm vddb 0 lpf_bias
 rvcmpin vcm 0 1meg
 
 * DRIVER, OP-AMP A OUTPUT
+* vswing moves both sides apart about vcm for the output swing sweep.
 edrive drive 0 vcm 0 1
-vdrivep drivep drive dc 0 ac 0.5
-vdriven driven drive dc 0 ac -0.5
+vswing swing 0 dc 0
+eswingp drivepx drive swing 0 1
+eswingn drivenx drive swing 0 -1
+vdrivep drivep drivepx dc 0 ac 0.5
+vdriven driven drivenx dc 0 ac -0.5
 
 * INTEGRATOR AROUND THE OP-AMP
 xr3p drivep inn 0 rppd w=1u l=2.6u
@@ -22,6 +26,9 @@ xc2p inn netp cap_cmim w=25.2u l=25.2u
 xc2n inp netn cap_cmim w=25.2u l=25.2u
 cwinp inp 0 20f
 cwinn inn 0 20f
+* Open here; the swing sweep lowers them to close the integrator at DC.
+rdcp inn netp 1e12
+rdcn inp netn 1e12
 xopamp inp inn outp outn netp netn vcm vbn vddo 0 lpf_opamp
 
 * LOOP-BREAK PROBES
@@ -51,6 +58,10 @@ let ibias_ma = ibias*1e3
 let vcm_v = v(vcm)
 let idd_ma = idd*1e3
 let cross_ratio = @n.xopamp.xcrossp.nsg13_lv_pmos[gm]/@n.xopamp.xdiodep.nsg13_lv_pmos[gm]
+* differential load factor of stage 1, each side: the cross pair's gm over every conductance at its output
+let load_p = @n.xopamp.xcrossp.nsg13_lv_pmos[gm]/(@n.xopamp.xdiodep.nsg13_lv_pmos[gm] + @n.xopamp.xinp.nsg13_lv_nmos[gds] + @n.xopamp.xdiodep.nsg13_lv_pmos[gds] + @n.xopamp.xcrossp.nsg13_lv_pmos[gds])
+let load_n = @n.xopamp.xcrossn.nsg13_lv_pmos[gm]/(@n.xopamp.xdioden.nsg13_lv_pmos[gm] + @n.xopamp.xinn.nsg13_lv_nmos[gds] + @n.xopamp.xdioden.nsg13_lv_pmos[gds] + @n.xopamp.xcrossn.nsg13_lv_pmos[gds])
+let load_factor = (load_p + load_n + abs(load_p - load_n))/2
 let tail_margin_mv = 1e3*(v(xopamp.tail) - @n.xopamp.xtail.nsg13_lv_nmos[vdss])
 let pair_margin_mv = 1e3*(v(xopamp.s1p) - v(xopamp.tail) - @n.xopamp.xinp.nsg13_lv_nmos[vdss])
 let cm_error_mv = 1e3*(v(outp) - v(vcm))
@@ -128,8 +139,37 @@ echo "cm_loop_gain_db = $&tc1meg"
 echo "ibias_ma = $&op1.ibias_ma"
 echo "vcm_v = $&op1.vcm_v"
 echo "cross_ratio = $&op1.cross_ratio"
+echo "load_factor = $&op1.load_factor"
 echo "tail_margin_mv = $&op1.tail_margin_mv"
 echo "pair_margin_mv = $&op1.pair_margin_mv"
 echo "cm_error_mv = $&op1.cm_error_mv"
+* OUTPUT SWING
+* The integrator is closed at DC and both drives move apart; every device's saturation margin is written
+* for each step, and the post script finds where the first one runs out.
+set wr_singlescale
+set wr_vecnames
+alter rdcp 1k
+alter rdcn 1k
+save outp outn vcm @n.xopamp.xtail.nsg13_lv_nmos[vds] @n.xopamp.xtail.nsg13_lv_nmos[vdss] @n.xopamp.xinp.nsg13_lv_nmos[vds] @n.xopamp.xinp.nsg13_lv_nmos[vdss] @n.xopamp.xinn.nsg13_lv_nmos[vds] @n.xopamp.xinn.nsg13_lv_nmos[vdss] @n.xopamp.xdiodep.nsg13_lv_pmos[vds] @n.xopamp.xdiodep.nsg13_lv_pmos[vdss] @n.xopamp.xdioden.nsg13_lv_pmos[vds] @n.xopamp.xdioden.nsg13_lv_pmos[vdss] @n.xopamp.xcrossp.nsg13_lv_pmos[vds] @n.xopamp.xcrossp.nsg13_lv_pmos[vdss] @n.xopamp.xcrossn.nsg13_lv_pmos[vds] @n.xopamp.xcrossn.nsg13_lv_pmos[vdss] @n.xopamp.xoutp.nsg13_lv_pmos[vds] @n.xopamp.xoutp.nsg13_lv_pmos[vdss] @n.xopamp.xoutn.nsg13_lv_pmos[vds] @n.xopamp.xoutn.nsg13_lv_pmos[vdss] @n.xopamp.xsinkp.nsg13_lv_nmos[vds] @n.xopamp.xsinkp.nsg13_lv_nmos[vdss] @n.xopamp.xsinkn.nsg13_lv_nmos[vds] @n.xopamp.xsinkn.nsg13_lv_nmos[vdss] @n.xopamp.xcmfb.xtail.nsg13_lv_nmos[vds] @n.xopamp.xcmfb.xtail.nsg13_lv_nmos[vdss] @n.xopamp.xcmfb.xsense.nsg13_lv_nmos[vds] @n.xopamp.xcmfb.xsense.nsg13_lv_nmos[vdss] @n.xopamp.xcmfb.xref.nsg13_lv_nmos[vds] @n.xopamp.xcmfb.xref.nsg13_lv_nmos[vdss] @n.xopamp.xcmfb.xfolddiode.nsg13_lv_pmos[vds] @n.xopamp.xcmfb.xfolddiode.nsg13_lv_pmos[vdss] @n.xopamp.xcmfb.xdummydiode.nsg13_lv_pmos[vds] @n.xopamp.xcmfb.xdummydiode.nsg13_lv_pmos[vdss] @n.xopamp.xcmfb.xfoldmirror.nsg13_lv_pmos[vds] @n.xopamp.xcmfb.xfoldmirror.nsg13_lv_pmos[vdss] @n.xopamp.xcmfb.xctldiode.nsg13_lv_nmos[vds] @n.xopamp.xcmfb.xctldiode.nsg13_lv_nmos[vdss]
+dc vswing -0.45 0.45 0.005
+let m_xtail = @n.xopamp.xtail.nsg13_lv_nmos[vds] - @n.xopamp.xtail.nsg13_lv_nmos[vdss]
+let m_xinp = @n.xopamp.xinp.nsg13_lv_nmos[vds] - @n.xopamp.xinp.nsg13_lv_nmos[vdss]
+let m_xinn = @n.xopamp.xinn.nsg13_lv_nmos[vds] - @n.xopamp.xinn.nsg13_lv_nmos[vdss]
+let m_xdiodep = @n.xopamp.xdiodep.nsg13_lv_pmos[vds] - @n.xopamp.xdiodep.nsg13_lv_pmos[vdss]
+let m_xdioden = @n.xopamp.xdioden.nsg13_lv_pmos[vds] - @n.xopamp.xdioden.nsg13_lv_pmos[vdss]
+let m_xcrossp = @n.xopamp.xcrossp.nsg13_lv_pmos[vds] - @n.xopamp.xcrossp.nsg13_lv_pmos[vdss]
+let m_xcrossn = @n.xopamp.xcrossn.nsg13_lv_pmos[vds] - @n.xopamp.xcrossn.nsg13_lv_pmos[vdss]
+let m_xoutp = @n.xopamp.xoutp.nsg13_lv_pmos[vds] - @n.xopamp.xoutp.nsg13_lv_pmos[vdss]
+let m_xoutn = @n.xopamp.xoutn.nsg13_lv_pmos[vds] - @n.xopamp.xoutn.nsg13_lv_pmos[vdss]
+let m_xsinkp = @n.xopamp.xsinkp.nsg13_lv_nmos[vds] - @n.xopamp.xsinkp.nsg13_lv_nmos[vdss]
+let m_xsinkn = @n.xopamp.xsinkn.nsg13_lv_nmos[vds] - @n.xopamp.xsinkn.nsg13_lv_nmos[vdss]
+let m_cmfb_xtail = @n.xopamp.xcmfb.xtail.nsg13_lv_nmos[vds] - @n.xopamp.xcmfb.xtail.nsg13_lv_nmos[vdss]
+let m_cmfb_xsense = @n.xopamp.xcmfb.xsense.nsg13_lv_nmos[vds] - @n.xopamp.xcmfb.xsense.nsg13_lv_nmos[vdss]
+let m_cmfb_xref = @n.xopamp.xcmfb.xref.nsg13_lv_nmos[vds] - @n.xopamp.xcmfb.xref.nsg13_lv_nmos[vdss]
+let m_cmfb_xfolddiode = @n.xopamp.xcmfb.xfolddiode.nsg13_lv_pmos[vds] - @n.xopamp.xcmfb.xfolddiode.nsg13_lv_pmos[vdss]
+let m_cmfb_xdummydiode = @n.xopamp.xcmfb.xdummydiode.nsg13_lv_pmos[vds] - @n.xopamp.xcmfb.xdummydiode.nsg13_lv_pmos[vdss]
+let m_cmfb_xfoldmirror = @n.xopamp.xcmfb.xfoldmirror.nsg13_lv_pmos[vds] - @n.xopamp.xcmfb.xfoldmirror.nsg13_lv_pmos[vdss]
+let m_cmfb_xctldiode = @n.xopamp.xcmfb.xctldiode.nsg13_lv_nmos[vds] - @n.xopamp.xcmfb.xctldiode.nsg13_lv_nmos[vdss]
+wrdata swing.txt outp outn vcm m_xtail m_xinp m_xinn m_xdiodep m_xdioden m_xcrossp m_xcrossn m_xoutp m_xoutn m_xsinkp m_xsinkn m_cmfb_xtail m_cmfb_xsense m_cmfb_xref m_cmfb_xfolddiode m_cmfb_xdummydiode m_cmfb_xfoldmirror m_cmfb_xctldiode
 .endc
 .end

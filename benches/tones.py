@@ -32,6 +32,12 @@ def im3(corner):
     print(f"im3_dbc = {measure.im3_dbc(time, vo, 90e6, 100e6, 50e-9, 150e-9):.2f}")
 
 
+def im3_edge(corner):
+    result, time, vo = run(corner, 230e6, 240e6, 50e-9, 150e-9, "im3_edge")
+    print(f"trim_code = {result.code}")
+    print(f"im3_dbc = {measure.im3_dbc(time, vo, 230e6, 240e6, 50e-9, 150e-9):.2f}")
+
+
 def function(corner):
     low, high = 62.4e6, 499.2e6
     start, stop = 2 / low, 4 / low
@@ -45,9 +51,9 @@ def function(corner):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("test", choices=("im3", "function"))
+    parser.add_argument("test", choices=("im3", "im3_edge", "function"))
     args = parser.parse_args()
-    {"im3": im3, "function": function}[args.test](Corner.from_environment())
+    {"im3": im3, "im3_edge": im3_edge, "function": function}[args.test](Corner.from_environment())
     return 0
 
 

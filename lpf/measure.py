@@ -166,3 +166,54 @@ def pair_return_ratio(v_p1, v_n1, i_p2, i_n2, common_mode):
     v_out1 = (np.asarray(v_p1) + sign * np.asarray(v_n1)) / 2
     i_net2 = (np.asarray(i_p2) + sign * np.asarray(i_n2)) / 2
     return return_ratio(v_out1, v_out1 - 1, i_net2)
+
+
+# OUTPUT SWING
+
+def output_swing(sweep, out_p, out_n, vcm, margins):
+    """Excursions of the outputs about vcm, up and down, where the first device leaves saturation.
+
+    margins holds vds - vdsat of every device, one row a sweep point. The sweep is walked outwards from the
+    point of least differential output, each way, to the first point where a margin falls below zero, and
+    the outputs are interpolated there. Returns the smaller rise and the smaller fall over both ways, in volts,
+    and the column of the device that ran out first each way.
+    """
+    sweep = np.asarray(sweep, dtype=float)
+    out_p = np.asarray(out_p, dtype=float)
+    if sweep.ndim != 1 or sweep.size < 3 or out_p.shape != sweep.shape:
+        raise MeasureError(f"swing needs three or more sweep points with one output each, got {sweep.shape} "
+                           f"and {out_p.shape}")
+    if not (np.all(np.isfinite(sweep)) and np.all(np.isfinite(out_p))) or np.any(np.diff(sweep) <= 0):
+        raise MeasureError("swing sweep must be finite and rising")
+    out_n = np.asarray(out_n, dtype=float)
+    try:
+        vcm = np.broadcast_to(np.asarray(vcm, dtype=float), sweep.shape)
+    except ValueError as exc:
+        raise MeasureError(f"vcm must be one value or one a point: {exc}") from exc
+    margins = np.asarray(margins, dtype=float)
+    if out_n.shape != sweep.shape or margins.ndim != 2 or margins.shape[0] != sweep.size or margins.shape[1] < 1:
+        raise MeasureError(f"swing needs one output pair and one row of margins a point, got {out_n.shape} and "
+                           f"{margins.shape} for {sweep.size} points")
+    if not (np.all(np.isfinite(out_n)) and np.all(np.isfinite(vcm)) and np.all(np.isfinite(margins))):
+        raise MeasureError("swing data hold a value that is not a finite number")
+
+    worst = margins.min(axis=1)
+    rest = int(np.argmin(np.abs(out_p - out_n)))
+    if worst[rest] < 0:
+        raise MeasureError(f"column {int(np.argmin(margins[rest]))} is out of saturation at rest")
+
+    rises, falls, limits = [], [], []
+    for step in (1, -1):
+        k = rest
+        while 0 <= k + step < sweep.size and worst[k + step] >= 0:
+            k += step
+        if not 0 <= k + step < sweep.size:
+            raise MeasureError("every device stays saturated to the end of the sweep")
+        j = k + step
+        share = worst[k] / (worst[k] - worst[j])
+        at = lambda x: x[k] + share * (x[j] - x[k])
+        p, n, common = at(out_p), at(out_n), at(vcm)
+        rises.append(max(p, n) - common)
+        falls.append(common - min(p, n))
+        limits.append(int(np.argmin(margins[j])))
+    return min(rises), min(falls), tuple(limits)

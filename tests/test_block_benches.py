@@ -225,11 +225,43 @@ vgin gin vss 0.65
 vgtail gtail vss 0.55
 xtail tail gtail vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xinp s1p gin tail vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xinn s1n gin tail vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdiodep s1p s1p vside vside sg13_lv_pmos w=1u l=0.15u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcrossp s1p s1n vside vside sg13_lv_pmos w=2u l=0.15u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u"""
+xcrossp s1p s1n vside vside sg13_lv_pmos w=2u l=0.15u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+xdioden s1n s1n vside vside sg13_lv_pmos w={diode_n}u l=0.15u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcrossn s1n s1p vside vside sg13_lv_pmos w=2u l=0.15u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u"""
+
+# Output devices on copies of the outputs, so they see the swing without loading the stub
+OUTPUT = """ecopyp copyp vss outp vss 1
+ecopyn copyn vss outn vss 1
+vpullp pullp vss {pull_p}
+vpulln pulln vss {pull_n}
+vgatep gatep pullp -0.55
+vgaten gaten pulln -0.55
+vgsink gsink vss 0.55
+xoutp copyp gatep pullp pullp sg13_lv_pmos w=2u l=0.15u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xoutn copyn gaten pulln pulln sg13_lv_pmos w=2u l=0.15u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsinkp copyp gsink vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsinkn copyn gsink vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcmfb vss stub_cmfb"""
+
+CMFB = """.subckt stub_cmfb vss
+vsupply supply vss 1.2
+vtail tail vss 0.3
+vmid mid vss 0.7
+vgate gate vss 0.55
+vin in vss 0.65
+xtail tail gate vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsense mid in tail vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xref mid in tail vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xfolddiode mid mid supply supply sg13_lv_pmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdummydiode mid mid supply supply sg13_lv_pmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xfoldmirror mid mid supply supply sg13_lv_pmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xctldiode mid mid vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends stub_cmfb"""
 
 
-def stub_amp(gm, fa, ro, co, gc, fb, offset, notch=None):
+def stub_amp(gm, fa, ro, co, gc, fb, offset, notch=None, diode_n=1, pull_p=0.85, pull_n=0.9):
     """An lpf_opamp of ideal parts: a transconductance with one pole into ro and co on each output, and a common-mode
     loop with one pole that holds the outputs at vcm plus offset. Ideal rppd, cap_cmim and lpf_bias come with it.
     A notch puts a series resonator of 200 ohm reactance on the transconductance's internal node."""
@@ -238,7 +270,9 @@ def stub_amp(gm, fa, ro, co, gc, fb, offset, notch=None):
     if notch:
         omega = 2 * np.pi * notch
         resonator = f"rn a na 5\nln na nb {200 / omega}\ncn nb vss {1 / (200 * omega)}"
-    return f""".subckt rppd a b sub w=1u l=1u
+    side = SIDE.format(diode_n=diode_n) + "\n" + OUTPUT.format(pull_p=pull_p, pull_n=pull_n)
+    return f"""{CMFB}
+.subckt rppd a b sub w=1u l=1u
 r a b {{{SHEET}*l/w}}
 .ends
 .subckt cap_cmim plus minus w=1u l=1u
@@ -270,7 +304,7 @@ gcn outn vss b vss {gc}
 evcm vcmr vss vcm vss 1
 voff vcmx vcmr {offset}
 idd vdd vss 12m
-{SIDE}
+{side}
 .ends lpf_opamp"""
 
 
@@ -329,7 +363,7 @@ def test_opamp_operating_point_known_answer(tmp_path):
     (reference / ".spiceinit").write_text((tmp_path / ".spiceinit").read_text())
     (reference / "ref.sp").write_text("\n".join((
         "saturation voltages of the stand-in devices", f".lib {KIT}/models/cornerMOSlv.lib mos_tt", ".temp 27",
-        SIDE.replace("vss", "0"), ".control", "op",
+        SIDE.format(diode_n=1).replace("vss", "0"), ".control", "op",
         "print @n.xtail.nsg13_lv_nmos[vdss] @n.xinp.nsg13_lv_nmos[vdss]", ".endc", ".end")))
     done = subprocess.run(["ngspice", "-b", "ref.sp"], cwd=reference, capture_output=True, text=True, timeout=60)
     tail, pair = (float(v) for v in re.findall(r"\[vdss\] = (\S+)", done.stdout))
@@ -348,3 +382,82 @@ def test_opamp_fails_on_a_missing_node(tmp_path):
     stub = stub_amp(**AMP).replace("vtail tail vss", "vtail tailx vss").replace("xtail tail ", "xtail tailx ")
     stub = stub.replace("gin tail vss", "gin tailx vss")
     assert re.search(r"^Error: .*xopamp\.tail", run_bench(tmp_path, "opamp_loaded", stub, kit=True), re.M)
+
+
+def reference_op(tmp_path, lines, control):
+    """A kit-model run of stand-in devices on their own, for the values a bench figure is built from."""
+    folder = tmp_path / "reference"
+    folder.mkdir(exist_ok=True)
+    (folder / ".spiceinit").write_text((tmp_path / ".spiceinit").read_text())
+    (folder / "ref.sp").write_text("\n".join((
+        "stand-in devices", f".lib {KIT}/models/cornerMOSlv.lib mos_tt", ".temp 27", lines.replace("vss", "0"),
+        ".control", *control, ".endc", ".end")))
+    done = subprocess.run(["ngspice", "-b", "ref.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    return done.stdout
+
+
+def load_factors(tmp_path, diode_n):
+    params = [f"@n.x{name}.nsg13_lv_{kind}mos[{value}]" for name, kind, value in (
+        ("crossp", "p", "gm"), ("diodep", "p", "gm"), ("inp", "n", "gds"), ("diodep", "p", "gds"), ("crossp", "p", "gds"),
+        ("crossn", "p", "gm"), ("dioden", "p", "gm"), ("inn", "n", "gds"), ("dioden", "p", "gds"), ("crossn", "p", "gds"))]
+    log = reference_op(tmp_path, SIDE.format(diode_n=diode_n), ["op", *(f"print {p}" for p in params)])
+    values = [float(v) for v in re.findall(r"\] = (\S+)", log)]
+    assert len(values) == 10, log[-2000:]
+    p_side = values[0] / sum(values[1:5])
+    n_side = values[5] / sum(values[6:10])
+    return p_side, n_side
+
+
+@pytest.mark.parametrize("diode_n", [0.5, 3])
+def test_opamp_load_factor_takes_the_worse_side_in_either_order(tmp_path, diode_n):
+    # a narrow diode on the n side makes that side the worse one, a wide one leaves the p side worse
+    log = run_bench(tmp_path, "opamp_loaded", stub_amp(**AMP, diode_n=diode_n), kit=True)
+    p_side, n_side = load_factors(tmp_path, diode_n)
+    assert (n_side > p_side) == (diode_n < 1)
+    assert figure(log, "load_factor") == pytest.approx(max(p_side, n_side), rel=1e-3)
+    assert figure(log, "cross_ratio") == pytest.approx(2.0, rel=1e-2)
+
+
+def pull_up_limit(tmp_path, pull):
+    """The drain voltage at which the stand-in output PMOS, its source at pull, leaves saturation."""
+    lines = f"vpull pull vss {pull}\nvgate gate pull -0.55\nvdrain drain vss 0\n" \
+            "xout drain gate pull pull sg13_lv_pmos w=2u l=0.15u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"
+    log = reference_op(tmp_path, lines, [
+        "set wr_singlescale", "save @n.xout.nsg13_lv_pmos[vds] @n.xout.nsg13_lv_pmos[vdss]", "dc vdrain 0.4 0.95 0.0005",
+        "let margin = @n.xout.nsg13_lv_pmos[vds] - @n.xout.nsg13_lv_pmos[vdss]", "wrdata margin.txt margin"])
+    table = np.loadtxt(tmp_path / "reference" / "margin.txt")
+    drain, margin = table[:, 0], table[:, 1]
+    k = np.nonzero(margin < 0)[0][0]
+    return drain[k - 1] + margin[k - 1] / (margin[k - 1] - margin[k]) * (drain[k] - drain[k - 1])
+
+
+def run_post(folder):
+    env = {**os.environ, "SIGNOFF_DIR": str(folder), "PYTHONPATH": str(ROOT)}
+    done = subprocess.run(["python3", str(ROOT / "benches/opamp_loaded_post.py")], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=60)
+    return done.returncode, done.stdout + done.stderr
+
+
+@pytest.mark.parametrize("pull_p, pull_n", [(0.85, 0.9), (0.9, 0.85)])
+def test_opamp_swing_takes_the_first_device_out_of_saturation_in_either_order(tmp_path, pull_p, pull_n):
+    # with no offset the outputs move exactly apart about the stub's vcm of 0.6 V, and the side with the
+    # lower pull-up supply runs out first
+    run_bench(tmp_path, "opamp_loaded", stub_amp(**{**AMP, "offset": 0}, pull_p=pull_p, pull_n=pull_n), kit=True)
+    code, log = run_post(tmp_path)
+    assert code == 0, log
+    expected = pull_up_limit(tmp_path, min(pull_p, pull_n)) - 0.6
+    assert 0.05 < expected < 0.15
+    assert figure(log, "swing_mv") == pytest.approx(1e3 * expected, abs=0.5)
+    limits = (tmp_path / "swing_limit.txt").read_text()
+    weak = "xoutp" if pull_p < pull_n else "xoutn"
+    assert limits.count(weak) == 1
+
+
+def test_opamp_swing_fails_without_a_limit_or_data(tmp_path):
+    # pull-ups far above the outputs keep every device saturated over the whole sweep
+    run_bench(tmp_path, "opamp_loaded", stub_amp(**AMP, pull_p=1.5, pull_n=1.5), kit=True)
+    code, log = run_post(tmp_path)
+    assert code != 0 and "end of the sweep" in log
+    (tmp_path / "swing.txt").unlink()
+    code, log = run_post(tmp_path)
+    assert code != 0 and "was not written" in log

@@ -185,3 +185,70 @@ def test_pair_return_ratio_separates_the_modes(t_dm, t_cm):
     assert measure.pair_return_ratio(cm[0], cm[0], cm[2], cm[2], common_mode=True) == pytest.approx(t_cm)
     with pytest.raises(MeasureError):
         measure.pair_return_ratio(dm[0], -dm[0], dm[2], -dm[2], common_mode=True)
+
+
+# OUTPUT SWING
+
+def swing_case(rise_p=0.2, rise_n=0.25, fall=0.3, offset=0.0, points=181):
+    """Outputs driven apart linearly about a 0.6 V common mode; each side's pull-up runs out when its output
+    rises past rise_*, and each side's sink when it falls past fall."""
+    sweep = np.linspace(-0.45, 0.45, points)
+    vcm = 0.6
+    out_p = vcm + offset - sweep
+    out_n = vcm + offset + sweep
+    margins = np.stack([rise_p - (out_p - vcm), rise_n - (out_n - vcm),
+                        fall + (out_p - vcm), fall + (out_n - vcm), np.full(points, 0.5)], axis=1)
+    return sweep, out_p, out_n, vcm, margins
+
+
+def test_swing_known_answer():
+    rise, fall, limits = measure.output_swing(*swing_case())
+    # the rising side stops the sweep each way, and the other side has fallen as far
+    assert rise == pytest.approx(0.2, abs=1e-9)
+    assert fall == pytest.approx(0.2, abs=1e-9)
+    assert limits == (1, 0)
+
+
+@pytest.mark.parametrize("rise_p, rise_n, limits", [(0.2, 0.25, (1, 0)), (0.25, 0.2, (1, 0))])
+def test_swing_takes_the_weaker_side_in_either_order(rise_p, rise_n, limits):
+    rise, fall, found = measure.output_swing(*swing_case(rise_p=rise_p, rise_n=rise_n))
+    assert min(rise, fall) == pytest.approx(0.2, abs=1e-9)
+    assert found == limits
+
+
+@pytest.mark.parametrize("fall, expected", [(0.15, 0.15), (0.4, 0.2)])
+def test_swing_takes_the_sink_when_it_runs_out_first(fall, expected):
+    rise, falling, _ = measure.output_swing(*swing_case(fall=fall))
+    assert min(rise, falling) == pytest.approx(expected, abs=1e-9)
+
+
+def test_swing_counts_from_vcm_not_from_the_resting_output():
+    # a resting common mode 20 mV low leaves 20 mV more to rise and 20 mV less to fall
+    rise, fall, _ = measure.output_swing(*swing_case(rise_p=0.3, rise_n=0.3, fall=0.25, offset=-0.02))
+    assert fall == pytest.approx(0.25, abs=1e-9)
+    assert rise == pytest.approx(0.21, abs=1e-9)
+
+
+def test_swing_interpolates_between_coarse_points():
+    rise, fall, _ = measure.output_swing(*swing_case(points=10))
+    assert min(rise, fall) == pytest.approx(0.2, abs=1e-9)
+
+
+def test_swing_rejects_bad_data():
+    sweep, out_p, out_n, vcm, margins = swing_case()
+    with pytest.raises(MeasureError, match="end of the sweep"):
+        measure.output_swing(sweep, out_p, out_n, vcm, margins + 1)
+    with pytest.raises(MeasureError, match="at rest"):
+        measure.output_swing(sweep, out_p, out_n, vcm, margins - 0.6)
+    with pytest.raises(MeasureError):
+        measure.output_swing(sweep, out_p, out_n[:-1], vcm, margins)
+    with pytest.raises(MeasureError):
+        measure.output_swing(sweep, out_p, out_n, vcm, margins[:, :0])
+    with pytest.raises(MeasureError):
+        measure.output_swing(sweep, out_p, out_n, np.full(3, vcm), margins)
+    with pytest.raises(MeasureError):
+        measure.output_swing(sweep[::-1], out_p, out_n, vcm, margins)
+    garbled = margins.copy()
+    garbled[40, 2] = float("nan")
+    with pytest.raises(MeasureError):
+        measure.output_swing(sweep, out_p, out_n, vcm, garbled)
