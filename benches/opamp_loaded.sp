@@ -26,7 +26,7 @@ xc2p inn netp cap_cmim w=25.2u l=25.2u
 xc2n inp netn cap_cmim w=25.2u l=25.2u
 cwinp inp 0 20f
 cwinn inn 0 20f
-* Open here; the swing sweep lowers them to close the integrator at DC.
+* Open for the AC runs. The swing sweep lowers them to close the integrator at DC.
 rdcp inn netp 1e12
 rdcn inp netn 1e12
 xopamp inp inn outp outn netp netn vcm vbn vddo 0 lpf_opamp
@@ -58,7 +58,7 @@ let ibias_ma = ibias*1e3
 let vcm_v = v(vcm)
 let idd_ma = idd*1e3
 let cross_ratio = @n.xopamp.xcrossp.nsg13_lv_pmos[gm]/@n.xopamp.xdiodep.nsg13_lv_pmos[gm]
-* differential load factor of stage 1, each side: the cross pair's gm over every conductance at its output
+* stage 1's differential load factor on each side, the worse one kept
 let load_p = @n.xopamp.xcrossp.nsg13_lv_pmos[gm]/(@n.xopamp.xdiodep.nsg13_lv_pmos[gm] + @n.xopamp.xinp.nsg13_lv_nmos[gds] + @n.xopamp.xdiodep.nsg13_lv_pmos[gds] + @n.xopamp.xcrossp.nsg13_lv_pmos[gds])
 let load_n = @n.xopamp.xcrossn.nsg13_lv_pmos[gm]/(@n.xopamp.xdioden.nsg13_lv_pmos[gm] + @n.xopamp.xinn.nsg13_lv_nmos[gds] + @n.xopamp.xdioden.nsg13_lv_pmos[gds] + @n.xopamp.xcrossn.nsg13_lv_pmos[gds])
 let load_factor = (load_p + load_n + abs(load_p - load_n))/2
@@ -144,8 +144,8 @@ echo "tail_margin_mv = $&op1.tail_margin_mv"
 echo "pair_margin_mv = $&op1.pair_margin_mv"
 echo "cm_error_mv = $&op1.cm_error_mv"
 * OUTPUT SWING
-* The integrator is closed at DC and both drives move apart; every device's saturation margin is written
-* for each step, and the post script finds where the first one runs out.
+* The integrator is closed at DC and both drives move apart. Every device's vds - vdsat is written for each
+* step, and the post script finds where the first one runs out.
 set wr_singlescale
 set wr_vecnames
 alter rdcp 1k
