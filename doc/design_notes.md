@@ -143,3 +143,64 @@ it. Figures are from the schematic unless a note says otherwise.
   imaginary part, so an inductive tap read as a positive capacitance, and the worst compression started at 0 dB,
   so an expansion read 0 dB. The bench now keeps the sign of both. tests/test_block_benches.py holds an
   inductive tap and an expanding path.
+
+## Gain in biquad 2
+
+- **BQ2's Q 5 to 6% low with 6 dB.** With R4 = 2R and R3 = R/2, BQ2's fitted Q fell from 0.671 to 0.700 over
+  the corners to 0.637 to 0.657. R3 = R/2 doubles op-amp B's error term 1/(A0 w R3 C2), and op-amp A's heavier
+  load cut its in-filter gain-bandwidth at tt from 2.58 to 2.35 GHz. With each op-amp's error taken as its noise
+  gain over its open-loop gain, the first-order Q error is -4.6% at 6 dB and -3.3% at 4.5 dB, and R2 must go up
+  to restore it. R2 = 402 ohm (at R = 634 ohm) now holds Q within 1% at every corner. The same hand model put f0
+  2.5% low where the fits showed -0.7 to +0.4%, so f0 was re-centred from simulation. Seen in fixed-code AC runs
+  of the whole filter, fitting each biquad from its node voltages.
+- **6 dB is more than the op-amp can swing.** The output PMOS leaves saturation 200 mV above vcm at ss_cold, and
+  with 6 dB BQ2's outputs peak at 2.87 times the source near 214 MHz at ss_cold, 215 mV per side for two 150 mVpp
+  tones. BQ2 now has 4.5 dB (R4/R1 = 1.68, R3 = R/1.68), which peaks at 192 mV with the restored Q and reads
+  354 uV of noise at ss_hot, inside the 10% margin. 4 dB would read about 362 uV and 5 dB peaks near 203 mV.
+  Seen in opamp_loaded at ss_cold and the response bench at ss_hot.
+- **ss_hot, not ss_cold, has the least swing.** opamp_loaded.swing_mv reads 102 mV at ss_hot, 200 at ss_cold,
+  306 at tt and 372 at ff_cold. vcm is 0.743 V at 1.08 V and 85 C, so the output PMOS keeps only 125 mV above its
+  V_DSAT at rest. This is also why ss_hot has the worst 90/100 MHz IM3. A 20 mV lower vcm (the bias block's
+  headroom rppd at 14 um) gave 125 and 219 mV of swing and 1 dB more band-edge IM3, but the tail margin fell to
+  59 mV at ss_hot and 75 mV at ss_cold, so it was not kept. Seen in opamp_loaded at every corner.
+- **Band-edge IM3 hardly moves with BQ2's gain.** At ss_cold it read -41 dBc at unity gain, -39.1 at 4.5 dB and
+  -38 at 6 dB. A two-tone transient that reads every op-amp output puts BQ1's output at -43.5 dBc already, where
+  its op-amps have an open-loop gain of about 10 at 240 MHz. The stretch row stays missed by under 1 dB at ss_hot
+  and ss_cold. Seen in the im3_edge bench at ss_cold.
+- **f-3dB pushed up when Q was restored.** It read 241 to 271 MHz, with ff_cold 4 MHz from its limit. BQ2's and
+  BQ3's resistors went up 4% to R = 634 ohm, which cost 2.3 uV of noise at ss_hot. Seen in the response bench at
+  the four corners.
+- **Gain by R1 instead of R4, measured and not kept.** R1 = R/1.68 with R3 = R4 = R read 324 uV at ss_hot against
+  356 uV, with BQ1's Q slightly lower from the heavier load. It was a fixed-code run only, and the plan's R4 = G R
+  keeps BQ1's load and the tester's level, so it stays a lever for later.
+
+## Layout of biquad 1
+
+- **Taps joined only through the substrate.** LVS reported two ptap strips that reach their net only through the
+  substrate, because the check wants taps joined in metal. Every tap's Metal1 is now joined. Seen in a test cell
+  with `signoff run --only lvs`.
+- **MIM.e and TM1.b at the CMFB capacitors.** The kit's cmim PCell draws its TopMetal1 inside the MIM on small
+  capacitors (0.24 um in at 3 um), so straps butted to the MIM edge left a notch. Straps now overlap the plate by
+  1 um or more. Seen in the op-amp's DRC.
+- **Off-grid vias.** Vias placed on a 1 nm grid broke TV1.a and the grid checks, and bank port centres off the
+  5 nm grid broke Via3 in the biquad. Every coordinate now snaps to 5 nm. Seen in the bank's and the biquad's DRC.
+- **Switches placed 10.5 um low in the bank.** The PCell draws its active area in several pieces and the script
+  read one of them, which gave about 3,000 DRC errors. Shapes are now read as merged regions. Seen in the bank's
+  DRC.
+- **Switch coupling into vg.** Each switch coupled its plate to vg by about 7 fF, mostly through the PCell's
+  interdigitated Metal1, and seven separate vg wells had 201 um of edge. One shared well (78.5 um of edge) and
+  mirrored switch pairs, gates facing gates, cut the gate-line coupling into vg from 27 to 18 fF. Moving the
+  PMOS drain joins beyond the fingers saved only 0.5 fF per switch. Seen in `signoff extract` of the bank.
+- **Bits interacting through their buses.** Bits 1 and 2 coupled by 9.8 fF through parallel buses and risers,
+  so code 6 read 10.6 fF short of its bits. Buses 1.5 um apart and risers 1.8 um apart bring it to 5.5 fF. Seen
+  in the bank bench on the extracted bank at tt.
+- **Extracted bank 3.4% above the schematic.** The drawn couplings (vg to out, the plates to out and vg) and the
+  bottom-plate sheet put 921 fF at mid code against 890 fF, so BQ1 read 252 MHz where the schematic read 260 MHz,
+  and the bank's range fell from 1.666 to 1.614. The fixed MIM is now 19.47 um tall instead of 20.48 um and the
+  schematic bank carries the extracted couplings as wire loads, so the schematic and the extracted bank read
+  672.7 and 671.1 fF at code 0 and 1101.1 and 1102.6 fF at code 7. Seen in the bank bench at tt, on the
+  schematic and on the extraction.
+- **No well capacitance in the extraction.** Magic gives no NWell-substrate junction, so each bank's switch well
+  (about 49 fF at 0.67 V from the kit's well diode) is missing from the extracted biquad 1. The schematic's Cwvg
+  now holds it, and a stability run with biquad 1 on its schematic stands in (signoff/pending,
+  doc/crossings.md).
