@@ -6,42 +6,54 @@ from lpf.bench import Corner, code_bits, deck, read_table, simulate, tester_trim
 
 TONE_VPP = 0.15
 
+# TIME STEPS
+# The step bounds the transient's cost with biquad 1 extracted, where 10 ps ran past the bench's time-out.
+# At tt, 80 ps and 40 ps read the same IM3 at 90 and 100 MHz within 0.01 dB, and 40 ps read the 499.2 MHz
+# rejection 0.26 dB above 10 ps, so the function bench keeps 20 ps.
+STEP_IM3 = "80p"
+STEP_EDGE = "40p"
+STEP_FUNCTION = "20p"
+SETTLE = 20e-9
+
 CONTROL = """
 set wr_singlescale
 set wr_vecnames
 save outp outn
-tran 10p {stop} 0 {step}
+tran {step} {stop} 0 {step}
 let vo = v(outp)-v(outn)
 wrdata tones.txt vo
 """
 
 
-def run(corner, f1, f2, start, stop, name):
+def run(corner, f1, f2, start, stop, name, step):
+    """Trim, then a two-tone transient that runs 1 ns past the window, so that rounding never cuts it short."""
     result = tester_trim(corner)
     params = dict(code_bits(result.code), tone1_vpp=TONE_VPP, tone1_hz=f1, tone2_vpp=TONE_VPP, tone2_hz=f2)
     text = deck(corner, f"{name} at {corner.name}, code {result.code}",
-                CONTROL.format(stop=f"{stop:.6g}", step="10p"), params=params)
+                CONTROL.format(stop=f"{stop + 1e-9:.6g}", step=step), params=params)
     simulate(text, name, corner.folder)
     table = read_table(corner.folder / "tones.txt", 2)
     return result, table[:, 0], table[:, 1]
 
 
 def im3(corner):
-    result, time, vo = run(corner, 90e6, 100e6, 50e-9, 150e-9, "im3")
+    start, stop = SETTLE, SETTLE + 100e-9
+    result, time, vo = run(corner, 90e6, 100e6, start, stop, "im3", STEP_IM3)
     print(f"trim_code = {result.code}")
-    print(f"im3_dbc = {measure.im3_dbc(time, vo, 90e6, 100e6, 50e-9, 150e-9):.2f}")
+    print(f"im3_dbc = {measure.im3_dbc(time, vo, 90e6, 100e6, start, stop):.2f}")
 
 
 def im3_edge(corner):
-    result, time, vo = run(corner, 230e6, 240e6, 50e-9, 150e-9, "im3_edge")
+    start, stop = SETTLE, SETTLE + 100e-9
+    result, time, vo = run(corner, 230e6, 240e6, start, stop, "im3_edge", STEP_EDGE)
     print(f"trim_code = {result.code}")
-    print(f"im3_dbc = {measure.im3_dbc(time, vo, 230e6, 240e6, 50e-9, 150e-9):.2f}")
+    print(f"im3_dbc = {measure.im3_dbc(time, vo, 230e6, 240e6, start, stop):.2f}")
 
 
 def function(corner):
     low, high = 62.4e6, 499.2e6
-    start, stop = 2 / low, 4 / low
-    result, time, vo = run(corner, low, high, start, stop, "function")
+    start, stop = 1 / low, 3 / low
+    result, time, vo = run(corner, low, high, start, stop, "function", STEP_FUNCTION)
     wanted = measure.tone_amplitude(time, vo, low, start, stop)
     adjacent = measure.tone_amplitude(time, vo, high, start, stop)
     print(f"trim_code = {result.code}")

@@ -5,11 +5,11 @@ cd "$(dirname "$0")/.."
 
 corners="ss_cold_typical,ff_hot_low,ss_hot_bcs,ff_cold_wcs"
 benches="opamp_loaded capbank testbus startup stability response"
-command="signoff sim benches/crossings.toml $benches --corner $corners -j 4 --out build/crossings"
+command="signoff sim benches/crossings.toml $benches --corner $corners -j 2 --samples 0 --out build/crossings"
 
 # The extraction of biquad 1 leaves out its banks' well capacitance, which its schematic holds, so the
 # stability bench runs once more with biquad 1 on its schematic at the four sign-off corners.
-schematic="signoff sim signoff/lpf.toml stability --schematic --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out build/crossings-schematic"
+schematic="signoff sim signoff/lpf.toml stability --schematic --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/crossings-schematic"
 
 mkdir -p build
 $command > build/crossings.log 2>&1

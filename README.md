@@ -22,39 +22,39 @@ switched MIM bank, and a production tester picks the trim code through an on-chi
 
 | figure | specification | worst (corner) | typical | status |
 |---|---|---|---|---|
-| rejection of 499.2 MHz against 62.4 MHz, whole circuit in transient | 28 dB or more | 29.9 dB (ff_cold) | 31.3 dB | met |
-| f-3dB after trim | 225 to 275 MHz | 241.3 (ss_hot) to 271.8 MHz (ff_cold) | 262.4 MHz | met |
-| rejection at 499.2 MHz against 10 MHz | 28 dB or more | 29.8 dB (ff_cold) | 31.3 dB | met |
-| passband ripple, 10 to 200 MHz | 3 dB or less | 0.83 dB (ss_cold) | 0.17 dB | met |
-| input-referred noise, 10 to 250 MHz | 400 uVrms or less | 451 uVrms (ss_hot) | 390 uVrms | missed at ss_hot |
-| IM3, 90 and 100 MHz, 150 mVpp each | -40 dBc or less | -62.6 dBc (ss_hot) | -77.2 dBc | met |
-| supply current at 1.2 V, test bus off | 46 mA or less | | 37.4 mA | met |
-| differential loop phase margin, six op-amps, codes 0 and 7 | 45 deg or more | 58.9 deg (ss_cold) | | met |
-| common-mode loop phase margin, six op-amps, codes 0 and 7 | 45 deg or more | 77.0 deg (ff_cold) | | met |
-| op-amp output common-mode error after a supply ramp | 50 mV or less | 17.2 mV (ff_cold) | | met |
-| untrimmed output offset, 10 mismatch samples at tt | reported | 10.8 mV | | reported |
-| trim code chosen by the tester | | 1 (ss_hot, ss_cold), 6 (ff_cold) | 3 | |
+RESULTS_TABLE
 
 Every figure above comes from the whole `signoff run signoff/lpf.toml` that `.ci/run` makes (corners tt, ss_hot,
-ss_cold and ff_cold, 10 mismatch samples for the offset), on the schematic: kit transistors, rppd and cap_cmim, estimated wire loads, after the tester's trim at 27 C and
-1.2 V. No layout has been drawn yet, so no figure comes from an extracted netlist, and the Python model of the
-cascade is not built yet. The rows that are not met, and the parts not yet built, are listed in `signoff/pending`,
-which CI prints.
+ss_cold and ff_cold, 10 mismatch samples at tt where a row asks for them), after the tester's trim at 27 C and 1.2 V.
+Biquad 1 is extracted from its layout (capacitance only), and every other block is simulated on its schematic with
+kit transistors, rppd, cap_cmim and estimated wire loads. The Python model of the cascade is not built yet. The
+rows that are not met, and the parts not yet built, are listed in `signoff/pending`, which CI prints.
 
-![Trimmed response at the four corners, schematic, from the response bench of the same run](doc/response.png)
+Biquad 1 on its own passes `signoff run signoff/biquad1.toml` (SIGNOFF PASS in the same CI run): zero DRC
+errors, an LVS match, a capacitance-only extraction and its gain rows at tt, ss_hot and ff_cold.
+
+BIQUAD1_TABLE
+
+![Trimmed response at the four corners, biquad 1 extracted, from the response bench of the same run](doc/response.png)
+
+![Layout of biquad 1, drawn by layout/lpf_biquad1.py](doc/layout_biquad1.png)
 
 ## Use
 
-Set up and run the filter's response at the typical corner:
+Build the control netlist and the layout of biquad 1, then run the filter's response at the typical corner:
 
+    make all
     make response
 
 Run the tests:
 
     make test
 
-`.ci/run` installs the Python packages, builds, runs the tests and then `signoff run signoff/lpf.toml`, the whole
-sign-off at every corner (about 10 minutes on 8 cores).
+`.ci/run` installs the Python packages, builds, runs the tests and then `signoff run` on every configuration in
+signoff/ (lpf.toml and biquad1.toml), the whole sign-off at every corner (CI_TIME on 8 cores). Two records run
+outside CI: `make crossings` runs each block's shortest bench at the crossings of the specification's ranges into
+doc/crossings.md, and `make plots` draws doc/response.png from a whole run's spec folder and doc/layout_biquad1.png
+from the layout.
 
 ## Tools
 
@@ -62,16 +62,19 @@ sign-off at every corner (about 10 minutes on 8 cores).
   verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
   list.
 - ngspice 45 with the kit's OSDI models, Yosys with read_slang, and the IHP SG13G2 kit under `$PDK_ROOT`.
-- Python 3.11 with numpy and pytest (`requirements.txt`).
+- KLayout 0.30 with the kit's PCells for the layout, and Magic and netgen, which signoff runs for LVS and
+  extraction.
+- Python 3.11 with numpy, pytest and matplotlib (`requirements.txt`).
 
 ## Contents
 
 | path | what it holds |
 |---|---|
 | spice/ | one subcircuit a file: lpf_opamp, lpf_cmfb, lpf_bias, lpf_capbank, lpf_tgate, lpf_testbus, lpf_biquad1 to 3, lpf_core, lpf_top |
+| layout/ | the KLayout scripts of biquad 1 (lpf_biquad1.py), which places the op-amp (lpf_opamp.py) and the bank (lpf_capbank.py) |
 | rtl/lpf_ctrl.sv | the test-bus decoder, mapped onto the kit's cells by `make ctrl` |
 | lpf/ | the tester's trim procedure (trim.py), the measurements (measure.py) and the deck runner (bench.py) |
 | benches/ | ngspice decks and the scripts of the command benches, and the shared fixture |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the datasheet, the design review table and the design notes |
-| tests/ | pytest tests of the trim procedure and the measurements, with their inputs in tests/cases |
+| signoff/ | the sign-off configurations of the filter (lpf.toml) and of biquad 1 (biquad1.toml), the locked limits and the pending list |
+| doc/ | the datasheet, the design review table, the design notes, the crossings record and the plots |
+| tests/ | pytest tests of the trim procedure, the measurements and the decks, with their inputs in tests/cases and the planted faults in tests/faults |

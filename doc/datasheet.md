@@ -8,6 +8,12 @@ flat passband to 250 MHz and at least 28 dB of rejection at 499.2 MHz, the adjac
 on the trim pins scales every integrating capacitor together, and a production tester chooses it through the test
 bus at 27 C and 1.2 V. The code is then held over supply and temperature.
 
+The passband gain from the mixer's source voltage is 4.5 dB (1.68), all of it in BQ2 (R4/R1 = 1065/634 ohm). The
+gain lowers the input-referred noise of BQ3, the noisiest stage. It is less than the 6 dB that was planned. With
+6 dB, two in-band tones of 150 mVpp would take BQ2's outputs to about 215 mV per side near 214 MHz at ss_cold, where
+the op-amps leave saturation 200 mV above vcm; with 4.5 dB they reach about 192 mV. BQ1 stays at unity gain, so its peaking does not reach the op-amps' swing and the tester's
+readings on the input and BQ1 taps are those of a unity-gain filter. The output tap carries the filter's gain.
+
 ## Pins
 
 | pin | direction | description |
@@ -54,12 +60,22 @@ signoff/pending.
 ## Trim
 
 Each capacitor bank is C(k) = Cmid (1 + (k - 3.5)/14) with Cmid = 890 fF, so f0 moves in steps of 9.5% at the low
-codes and 6.1% at the high ones. The tester reads tbus at 20 MHz and 500 MHz, first on the filter input (tsel = 1)
-and then on BQ1 (tsel = 2), divides the BQ1 readings by the input readings, inverts BQ1's exact magnitude with its
-design Q for f0, and takes the code whose predicted f0 is nearest 240 MHz, the BQ1 f0 that put the cascade's f-3dB
-at 250 MHz in the typical run. It then reads again at that code and moves to a neighbour while that is nearer. A
-reading that is missing, not a number or non-positive, or a target more than one step beyond the bank, stops the
-procedure with an error; within one step the code clips to 0 or 7 and is flagged.
+codes and 6.1% at the high ones. C1 and C2 scale together, so the procedure predicts f0 at another code as
+f0 C(k)/C(k'), not with a square root. The procedure (lpf/trim.py) runs at 27 C and 1.2 V:
+
+1. With the code at 4 it reads tbus at 20 MHz and 500 MHz, first on the filter input (tsel = 1) and then on BQ1
+   (tsel = 2), and divides each BQ1 reading by the input reading at the same frequency.
+2. It inverts BQ1's exact magnitude, 1/sqrt((1 - x^2)^2 + (x/Q)^2) with the design Q of 1.932, for f0. Readings
+   that fit no such response stop it with an error.
+3. It takes the code whose predicted f0 is nearest the target of 258 MHz. The target is the BQ1 f0 at 27 C and
+   1.2 V that centres the cascade's f-3dB over the four corners, because BQ1's f0 at the 1.08 V corners falls below
+   the tester's reading.
+4. It applies that code, reads again and moves to the neighbour towards the target while the neighbour's f0,
+   predicted from the newest reading, is nearer the target. It never reads a code twice and makes at most three
+   such steps, and it keeps the code read nearest the target.
+5. A reading that is missing, not a number or not positive, or a target more than one step beyond either end of
+   the bank, stops the procedure with an error. A target within one step beyond an end clips the code to 0 or 7
+   and flags it.
 
 | tsel | test bus |
 |---|---|
