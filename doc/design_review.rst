@@ -39,12 +39,14 @@ Where the covering run still misses, signoff/pending says so.
      - high
      - R_on C under 31.8 ps for every branch at ss_hot and 1.08 V; the switch well is tied to its virtual-ground
        side, which cuts R_on by about 40%.
-     - capbank.ronc_worst_ps at every corner; stability and response at codes 0 and 7 (stability only, so far)
+     - capbank.ronc_worst_ps at every corner; stability at codes 0 and 7 at every corner; response, stability
+       and capbank at the crossings, ss transistors with bcs passives among them (doc/crossings.md)
    * - 4
      - Noise: the mixer's 200 ohm and the low-Q biquads' resistors would read 428 uV at tt and 459 uV at ss_hot.
      - high
-     - BQ1's R1 absorbs the mixer's 200 ohm; the source resistors are noiseless in .noise; the whole network runs
-       at 0.81 of the starting impedance (610 ohm); BQ3 at half impedance is the next lever.
+     - BQ1's R1 absorbs the mixer's 200 ohm and the source resistors are noiseless in .noise. The network runs
+       near 0.83 of the starting impedance (610 ohm in BQ1, 634 ohm in BQ2 and BQ3), and 4.5 dB of gain in BQ2
+       lowers the share of BQ3 (cases 12 and 13).
      - response.noise_uvrms at every corner; a noise-source listing of the typical run (design notes)
    * - 5
      - The trim range is short at the fast end (ff_cold with bcs passives needs 1.27 of nominal C) and the
@@ -97,7 +99,8 @@ Where the covering run still misses, signoff/pending says so.
      - The gain sits in BQ2 (Q 0.71), whose outputs peak at 3.1 times the input, so BQ2's and BQ3's op-amps need
        +-240 mV at ss_cold and 1.08 V. Where the op-amp cannot hold that, BQ2's gain comes down towards 4 dB while
        the noise row keeps 10% of margin at ss_hot.
-     - im3_edge.im3_dbc (230 and 240 MHz) at every corner; opamp_loaded.swing_mv at every corner
+     - im3_edge.im3_dbc (230 and 240 MHz) at every corner; opamp_loaded.swing_mv at every corner. The op-amp
+       reaches 200 mV at ss_cold and 102 mV at ss_hot, so BQ2 has 4.5 dB
    * - 13
      - Gain by R4 = 2R doubles op-amp B's noise gain at f0 and with it its phase lead, so at 26 dB of DC gain
        BQ2's Q falls about 6%; predistorting for op-amp A's gain-bandwidth alone moves R2 the wrong way (the

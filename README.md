@@ -22,7 +22,23 @@ switched MIM bank, and a production tester picks the trim code through an on-chi
 
 | figure | specification | worst (corner) | typical | status |
 |---|---|---|---|---|
-RESULTS_TABLE
+| rejection of 499.2 MHz against 62.4 MHz, whole circuit in transient | 28 dB or more | 30.9 dB (ff_cold) | 32.3 dB | met |
+| f-3dB after trim | 225 to 275 MHz | 236.3 (ss_hot) to 265.4 MHz (ff_cold) | 257.3 MHz | met |
+| rejection at 499.2 MHz against 10 MHz | 28 dB or more | 30.8 dB (ff_cold) | 32.2 dB | met |
+| passband ripple, 10 to 200 MHz | 3 dB or less | 0.80 dB (ss_hot) | 0.22 dB | met |
+| input-referred noise, 10 to 250 MHz | 400 uVrms or less | 353 uVrms (ss_hot) | 308 uVrms | met |
+| IM3, 90 and 100 MHz, 150 mVpp each | -40 dBc or less | -54.9 dBc (ss_hot) | -70.6 dBc | met |
+| supply current at 1.2 V, test bus off | 46 mA or less | | 37.4 mA | met |
+| differential loop phase margin, six op-amps, codes 0 and 7 | 45 deg or more | 58.6 deg (ss_cold) | 59.7 deg | met |
+| common-mode loop phase margin, six op-amps, codes 0 and 7 | 45 deg or more | 72.7 deg (ff_cold) | 78.5 deg | met |
+| op-amp output common-mode error after a supply ramp | 50 mV or less | 17.2 mV (ff_cold) | 7.1 mV | met |
+| differential op-amp output after a supply ramp and an input kick | 50 mV or less | 0.0014 mV (ss_cold) | 0.0003 mV | met |
+| untrimmed output offset, 10 mismatch samples at tt | reported | 1.3 to 26.3 mV | | reported |
+| f-3dB after trim, 10 mismatch samples at tt (stretch) | 225 to 275 MHz | 253.4 to 256.9 MHz | | met |
+| IM3, 230 and 240 MHz, 150 mVpp each (stretch) | -40 dBc or less | -38.5 dBc (ss_cold) | -49.7 dBc | missed at ss_hot and ss_cold |
+| op-amp output swing per side, block bench (stretch) | 240 mV or more | 102 mV (ss_hot) | 306 mV | missed at ss_hot and ss_cold |
+| op-amp stage-1 load factor, 10 mismatch samples at tt (stretch) | below 1 | 0.75 | | met |
+| trim code chosen by the tester | | 1 (ss_hot, ss_cold), 6 (ff_cold) | 3 | |
 
 Every figure above comes from the whole `signoff run signoff/lpf.toml` that `.ci/run` makes (corners tt, ss_hot,
 ss_cold and ff_cold, 10 mismatch samples at tt where a row asks for them), after the tester's trim at 27 C and 1.2 V.
@@ -30,10 +46,20 @@ Biquad 1 is extracted from its layout (capacitance only), and every other block 
 kit transistors, rppd, cap_cmim and estimated wire loads. The Python model of the cascade is not built yet. The
 rows that are not met, and the parts not yet built, are listed in `signoff/pending`, which CI prints.
 
+At the crossings of the specification's ranges outside the four corners (ss at -40 C with typical passives, ff at
+85 C and 1.08 V, ss transistors with bcs passives and ff transistors with wcs passives), every binding row of the
+response, stability and start-up benches holds in the run that `make crossings` records in doc/crossings.md:
+f-3dB from 245.7 to 263.0 MHz, noise up to 360.6 uVrms (ss transistors with bcs passives) and loop margins of
+56.8 deg or more.
+
 Biquad 1 on its own passes `signoff run signoff/biquad1.toml` (SIGNOFF PASS in the same CI run): zero DRC
 errors, an LVS match, a capacitance-only extraction and its gain rows at tt, ss_hot and ff_cold.
 
-BIQUAD1_TABLE
+| biquad 1 alone, extracted, trim code 4 | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| gain at 20 MHz from the mixer source into BQ2 | -1 to +0.5 dB | -0.16 dB | +0.06 dB | -0.48 dB |
+| gain at 500 MHz | -4 dB or less | -10.4 dB | -14.2 dB | -6.3 dB |
+| area | | 44,291 um2 | | |
 
 ![Trimmed response at the four corners, biquad 1 extracted, from the response bench of the same run](doc/response.png)
 
@@ -51,7 +77,8 @@ Run the tests:
     make test
 
 `.ci/run` installs the Python packages, builds, runs the tests and then `signoff run` on every configuration in
-signoff/ (lpf.toml and biquad1.toml), the whole sign-off at every corner (CI_TIME on 8 cores). Two records run
+signoff/ (lpf.toml and biquad1.toml), the whole sign-off at every corner. On 8 cores it took 64 minutes, over the 30 minutes aimed at (see
+`signoff/pending`). Two records run
 outside CI: `make crossings` runs each block's shortest bench at the crossings of the specification's ranges into
 doc/crossings.md, and `make plots` draws doc/response.png from a whole run's spec folder and doc/layout_biquad1.png
 from the layout.

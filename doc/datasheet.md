@@ -40,22 +40,29 @@ readings on the input and BQ1 taps are those of a unity-gain filter. The output 
 
 | figure | specification | worst (corner) | typical | status |
 |---|---|---|---|---|
-| rejection of 499.2 MHz against 62.4 MHz, whole circuit in transient | 28 dB or more | 29.9 dB (ff_cold) | 31.3 dB | met |
-| f-3dB after trim | 225 to 275 MHz | 241.3 (ss_hot) to 271.8 MHz (ff_cold) | 262.4 MHz | met |
-| rejection at 499.2 MHz against 10 MHz | 28 dB or more | 29.8 dB (ff_cold) | 31.3 dB | met |
-| passband ripple, 10 to 200 MHz | 3 dB or less | 0.83 dB (ss_cold) | 0.17 dB | met |
-| input-referred noise, 10 to 250 MHz | 400 uVrms or less | 451 uVrms (ss_hot) | 390 uVrms | missed at ss_hot |
-| IM3, 90 and 100 MHz, 150 mVpp each | -40 dBc or less | -62.6 dBc (ss_hot) | -77.2 dBc | met |
+| passband gain from the mixer's source voltage | | | 4.5 dB | by design (R4/R1 of BQ2) |
+| rejection of 499.2 MHz against 62.4 MHz, whole circuit in transient | 28 dB or more | 30.9 dB (ff_cold) | 32.3 dB | met |
+| f-3dB after trim | 225 to 275 MHz | 236.3 (ss_hot) to 265.4 MHz (ff_cold) | 257.3 MHz | met |
+| rejection at 499.2 MHz against 10 MHz | 28 dB or more | 30.8 dB (ff_cold) | 32.2 dB | met |
+| passband ripple, 10 to 200 MHz | 3 dB or less | 0.80 dB (ss_hot) | 0.22 dB | met |
+| input-referred noise, 10 to 250 MHz, from .noise | 400 uVrms or less | 353 uVrms (ss_hot) | 308 uVrms | met |
+| IM3, 90 and 100 MHz, 150 mVpp each | -40 dBc or less | -54.9 dBc (ss_hot) | -70.6 dBc | met |
 | supply current at 1.2 V, test bus off | 46 mA or less | | 37.4 mA | met |
-| differential loop phase margin, six op-amps, codes 0 and 7 | 45 deg or more | 58.9 deg (ss_cold) | | met |
-| common-mode loop phase margin, six op-amps, codes 0 and 7 | 45 deg or more | 77.0 deg (ff_cold) | | met |
-| op-amp output common-mode error after a supply ramp | 50 mV or less | 17.2 mV (ff_cold) | | met |
-| untrimmed output offset, 10 mismatch samples at tt | reported | 10.8 mV | | reported |
+| differential loop phase margin, six op-amps, codes 0 and 7 | 45 deg or more | 58.6 deg (ss_cold) | 59.7 deg | met |
+| common-mode loop phase margin, six op-amps, codes 0 and 7 | 45 deg or more | 72.7 deg (ff_cold) | 78.5 deg | met |
+| op-amp output common-mode error after a supply ramp | 50 mV or less | 17.2 mV (ff_cold) | 7.1 mV | met |
+| differential op-amp output after a supply ramp and an input kick | 50 mV or less | 0.0014 mV (ss_cold) | 0.0003 mV | met |
+| untrimmed output offset, 10 mismatch samples at tt | reported | 1.3 to 26.3 mV | | reported |
+| IM3, 230 and 240 MHz, 150 mVpp each | -40 dBc or less (own goal) | -38.5 dBc (ss_cold) | -49.7 dBc | missed at ss_hot and ss_cold |
 | trim code chosen by the tester | | 1 (ss_hot, ss_cold), 6 (ff_cold) | 3 | |
 
-The figures come from the whole `signoff run signoff/lpf.toml` that `.ci/run` makes over the four corners, on the schematic (no layout is
-drawn yet), after the tester's trim at 27 C and 1.2 V. The noise row is missed at ss_hot and stays open in
-signoff/pending.
+The figures come from the whole `signoff run signoff/lpf.toml` of the CI run of the release they ship with, over the
+four corners (tt at 1.2 V and 27 C, ss_hot at 1.08 V and 85 C, ss_cold at 1.08 V and -40 C, ff_cold at 1.32 V and
+-40 C, with the corners' passives), after the tester's trim at 27 C and 1.2 V. Biquad 1 is extracted from its
+layout with capacitance only, and BQ2, BQ3, the bias, the test bus and the decoder are simulated on their
+schematics with estimated wire loads. The extraction leaves out the banks' well capacitance (about 49 fF on each
+virtual ground of biquad 1), which the schematics hold. The noise is estimated from .noise with the mixer's and the
+ADC's resistors noiseless. The Python model of the cascade is not built yet, so no figure here comes from it.
 
 ## Trim
 

@@ -139,6 +139,20 @@ it. Figures are from the schematic unless a note says otherwise.
   that every loop stays closed. At ff_cold the longest run takes about 2 minutes (code 7, where each AC
   analysis's operating point needs source stepping) and the bench 3.4 minutes. Seen in
   `signoff sim signoff/lpf.toml stability --corner ff_cold`.
+- **IM3 bench past its 30-minute time-out with biquad 1 extracted.** The extracted biquad 1 adds some 2,000 fF of
+  wiring in many small capacitors, and the two-tone transients with a 10 ps step slowed about threefold (the
+  function bench took 16 minutes at tt under load, IM3 did not finish at any corner). The steps are now 80 ps for
+  IM3 at 90 and 100 MHz, 40 ps at the band edge and 20 ps for the function bench, and the window starts after
+  20 ns of settling rather than 50 ns. At tt, IM3 read -70.57 dBc with 80 ps and 40 ps over the new window and
+  -70.65 dBc over the old one, and the function bench's rejection read 32.21 dB with 10 ps and 32.47 dB with
+  40 ps, which is why it keeps 20 ps. Seen in the first whole CI run with biquad 1 extracted and in
+  `signoff sim signoff/lpf.toml im3 --corner tt`.
+- **Start-up fault run near its time-out.** With biquad 1 extracted, the start-up transient under the planted
+  slipped decimal, whose op-amps latch, took about 25 minutes at each corner against signoff's 30-minute time-out
+  for a run, where a time-out would leave the fault uncaught. A 250 ns transient still took 11 minutes and a
+  relative tolerance of 1e-3 did not help much, and a shorter run would give a weak latch less time to grow, so
+  the deck keeps its 500 ns and the bench's time-out is 60 minutes. Seen in the whole CI run and in
+  `signoff sim signoff/lpf.toml startup --corner tt` on a patched copy.
 - **Test-bus bench floors.** The off capacitance of each tap was read as the magnitude of the admittance's
   imaginary part, so an inductive tap read as a positive capacitance, and the worst compression started at 0 dB,
   so an expansion read 0 dB. The bench now keeps the sign of both. tests/test_block_benches.py holds an
