@@ -6,7 +6,9 @@ Tow-Thomas biquads whose Q values are staggered (1.93, 0.71 and 0.52 from the in
 droops add up to a maximally flat passband with a steep edge. This is the staggered-Q technique of "380 MHz
 Low-Power Sharp-Rejection Active-RC LPF for IEEE 802.15.4a UWB WPAN" (Phan, Farrell, Lee and Lee), section II.B,
 with the op-amp's gain boosted by a cross-coupled PMOS load as in its section II.D. Every capacitor sits in a 3-bit
-switched MIM bank, and a production tester picks the trim code through an on-chip test bus.
+switched MIM bank, and a production tester picks the trim code through an on-chip test bus. BQ2 carries 4.5 dB of
+passband gain (R4/R1 = 1.68), which lowers the input-referred noise of BQ3 while BQ2's outputs stay within the
+op-amps' swing.
 
 ```
  trim[2:0] ───────────────┬───────────────┬────────────────┐   (every bank)
@@ -40,8 +42,9 @@ switched MIM bank, and a production tester picks the trim code through an on-chi
 | op-amp stage-1 load factor, 10 mismatch samples at tt (stretch) | below 1 | 0.75 | | met |
 | trim code chosen by the tester | | 1 (ss_hot, ss_cold), 6 (ff_cold) | 3 | |
 
-Every figure above comes from the whole `signoff run signoff/lpf.toml` that `.ci/run` makes (corners tt, ss_hot,
-ss_cold and ff_cold, 10 mismatch samples at tt where a row asks for them), after the tester's trim at 27 C and 1.2 V.
+Every figure above comes from the whole `signoff run signoff/lpf.toml` of `.ci/run` on a clean clone at commit
+4fca7a5, whose circuits are those of this release (corners tt, ss_hot, ss_cold and ff_cold, 10 mismatch samples at
+tt where a row asks for them), after the tester's trim at 27 C and 1.2 V.
 Biquad 1 is extracted from its layout (capacitance only), and every other block is simulated on its schematic with
 kit transistors, rppd, cap_cmim and estimated wire loads. The Python model of the cascade is not built yet. The
 rows that are not met, and the parts not yet built, are listed in `signoff/pending`, which CI prints.

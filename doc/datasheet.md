@@ -56,7 +56,7 @@ readings on the input and BQ1 taps are those of a unity-gain filter. The output 
 | IM3, 230 and 240 MHz, 150 mVpp each | -40 dBc or less (own goal) | -38.5 dBc (ss_cold) | -49.7 dBc | missed at ss_hot and ss_cold |
 | trim code chosen by the tester | | 1 (ss_hot, ss_cold), 6 (ff_cold) | 3 | |
 
-The figures come from the whole `signoff run signoff/lpf.toml` of the CI run of the release they ship with, over the
+The figures come from the whole `signoff run signoff/lpf.toml` of `.ci/run` on a clean clone at commit 4fca7a5, over the
 four corners (tt at 1.2 V and 27 C, ss_hot at 1.08 V and 85 C, ss_cold at 1.08 V and -40 C, ff_cold at 1.32 V and
 -40 C, with the corners' passives), after the tester's trim at 27 C and 1.2 V. Biquad 1 is extracted from its
 layout with capacitance only, and BQ2, BQ3, the bias, the test bus and the decoder are simulated on their
