@@ -80,8 +80,8 @@ Run the tests:
     make test
 
 `.ci/run` installs the Python packages, builds, runs the tests and then `signoff run` on every configuration in
-signoff/ (lpf.toml and biquad1.toml), the whole sign-off at every corner. On 8 cores it took 64 minutes, over the 30 minutes aimed at (see
-`signoff/pending`). Two records run
+signoff/ (lpf.toml and biquad1.toml), the whole sign-off at every corner. On 8 cores with nothing else running it took 50 minutes (at commit 2705e4b),
+over the 30 minutes aimed at (see `signoff/pending`). Two records run
 outside CI: `make crossings` runs each block's shortest bench at the crossings of the specification's ranges into
 doc/crossings.md, and `make plots` draws doc/response.png from a whole run's spec folder and doc/layout_biquad1.png
 from the layout.
