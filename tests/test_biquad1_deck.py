@@ -4,6 +4,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from test_decks import figure
 
 ROOT = Path(__file__).resolve().parent.parent
 PINS = "inp inn aop aon anp ann bop bon outp outn t0 t1 t2 vcm vbn vdd vss"
@@ -36,12 +37,6 @@ def run_deck(tmp_path, stubs, edit=lambda deck: deck):
     (tmp_path / "deck.sp").write_text(f"{title}\n.temp 27\n.param vdd=1.2\n.include stubs.spice\n{body}")
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     return done.stdout + done.stderr
-
-
-def figure(log, name):
-    values = re.findall(rf"^{name} = (\S+)$", log, re.M)
-    assert len(values) == 1, log[-2000:]
-    return float(values[0])
 
 
 def source_pole_db(hz):
