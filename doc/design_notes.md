@@ -14,6 +14,15 @@ it. Figures are from the schematic unless a note says otherwise.
 - **Gain-bandwidth of 1.2 GHz.** The large stage-2 PMOS gate at stage 1's output and the low stage-2 gain into
   375 ohm weakened the Miller split. We shortened the PMOS to 0.15 um, cut the Miller capacitor from 0.54 to
   0.15 pF and raised the nulling resistor to about 400 ohm, which gave 2.47 GHz at tt. Seen in opamp_loaded at tt.
+- **DC gain still 4 to 7 dB short of 35 dB, second and third attempts.** By hand, stage 2 gives gm_out times the
+  network's 300 ohm or so, about 20 dB, and stage 1 gives gm_in over the load's net conductance, about 10 dB, so
+  35 dB needs stage 1 about 1.8 times higher. We raised a from 0.85 to 0.90 (cross pair 18 fingers): 31.8 dB at tt
+  and 28.5 dB at ss_hot, up 1.1 dB, but the swing at ss_hot fell from 102 to 57 mV, because the diode's smaller
+  share of the current lowers the output PMOS's V_SG headroom. We then doubled W and L of the stage-1 loads to halve
+  their gds: 31.2 dB at tt, but the loaded gain-bandwidth fell from 2.89 to 2.55 GHz, the output PMOS no longer
+  mirrors the diode (16% less current), and ss_hot had no operating point inside the bench's saturation checks.
+  Neither was kept. A cascode has no headroom at 1.08 V, and a third stage would need its own compensation, so the
+  row stays open at 27.5 dB (ss_hot) in the block bench. Seen in opamp_loaded at tt and ss_hot, without mismatch.
 - **Tail at the edge of saturation.** We widened the tail and bias-unit fingers to 12 um to lower V_DSAT. Seen in
   the operating point of opamp_loaded at ss_cold.
 - **A tail replica cannot set its own drain.** A plain replica NMOS has no defined V_DS. The replica now carries
