@@ -1,0 +1,21 @@
+# LIBRARY
+# One corner for each session, so that neither corner's delays leak into the other's.
+set libraries {
+    slow sg13g2_stdcell_slow_1p08V_125C.lib
+    fast sg13g2_stdcell_fast_1p32V_m40C.lib
+}
+set corner  $::env(LPF_CORNER)
+set results $::env(LPF_RESULTS)
+read_liberty $::env(FLOW_HOME)/platforms/ihp-sg13g2/lib/[dict get $libraries $corner]
+
+# ROUTED DESIGN
+read_db $results/6_final.odb
+read_sdc $::env(LPF_SDC)
+read_spef $results/6_final.spef
+
+# REPORT
+report_checks -path_delay max -fields {slew cap input_pins} -digits 4
+report_checks -path_delay min -fields {slew cap input_pins} -digits 4
+puts "corner = $corner"
+puts [format "setup_slack_ns = %.4f" [worst_slack -max]]
+puts [format "hold_slack_ns = %.4f" [worst_slack -min]]
