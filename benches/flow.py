@@ -36,6 +36,8 @@ def slacks(logs):
     for corner, log in logs.items():
         if re.findall(r"^corner = (.*)$", log, re.M) != [corner]:
             raise FlowError(f"the {corner} log does not name its corner")
+        if figure(log, "untimed_endpoints") != 0:
+            raise FlowError(f"outputs without a timed path at the {corner} corner")
     setup = min(figure(log, "setup_slack_ns") for log in logs.values())
     hold = min(figure(log, "hold_slack_ns") for log in logs.values())
     return setup, hold

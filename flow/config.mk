@@ -12,8 +12,8 @@ export CORNERS           = slow fast
 export HOLD_SLACK_MARGIN = 0.05
 
 # FLOORPLAN
-# The kit's grid needs a core of about 60 um for its TopMetal1 straps, so the eight cells sit in a
-# core far larger than they need.
+# The stock grid's TopMetal1 straps need a core over 54 um wide, so the cells sit in a core far larger
+# than they need.
 export DIE_AREA      = 0 0 100 100
 export CORE_AREA     = 20 20 80 80
 export PLACE_DENSITY = 0.60
@@ -24,5 +24,6 @@ export MAKE_TRACKS   = $(LPF_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(LPF_ROOT)/flow/fastroute.tcl
 
 # FILL
-# Plain fillers only, no decap cells in the rows.
+# The stock flow places fillers after detailed routing, where decap cells are a known DRC trap on this
+# kit, so only the plain fillers are listed.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

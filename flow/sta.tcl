@@ -13,9 +13,22 @@ read_db $results/6_final.odb
 read_sdc $::env(LPF_SDC)
 read_spef $results/6_final.spef
 
+# ENDPOINTS
+# An output with no timed path would drop out of the worst slack unseen, so each is counted.
+set untimed 0
+foreach port [all_outputs] {
+    foreach delay {max min} {
+        if {[llength [find_timing_paths -to $port -path_delay $delay]] == 0} {
+            puts "untimed: [get_full_name $port] $delay"
+            incr untimed
+        }
+    }
+}
+
 # REPORT
 report_checks -path_delay max -fields {slew cap input_pins} -digits 4
 report_checks -path_delay min -fields {slew cap input_pins} -digits 4
 puts "corner = $corner"
+puts "untimed_endpoints = $untimed"
 puts [format "setup_slack_ns = %.4f" [worst_slack -max]]
 puts [format "hold_slack_ns = %.4f" [worst_slack -min]]

@@ -9,9 +9,9 @@ flow = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(flow)
 
 
-def timing_log(corner, setup, hold):
+def timing_log(corner, setup, hold, untimed=0):
     return (f"Startpoint: tsel[0] (input port clocked by vclk)\n               3.2284   slack (MET)\n"
-            f"corner = {corner}\nsetup_slack_ns = {setup}\nhold_slack_ns = {hold}\n")
+            f"corner = {corner}\nuntimed_endpoints = {untimed}\nsetup_slack_ns = {setup}\nhold_slack_ns = {hold}\n")
 
 
 ROUTE = """[INFO DRT-0195] Start 0th optimization iteration.
@@ -45,6 +45,8 @@ def test_slack_is_worst_of_corners(slow, fast):
     {"slow": timing_log("slow", 1.0, 0.2), "fast": timing_log("fast", 1.0, "1e30")},
     {"slow": timing_log("slow", 1.0, 0.2), "fast": timing_log("fast", 1.0, 0.2).replace("hold", "held")},
     {"slow": timing_log("slow", 1.0, 0.2) * 2, "fast": timing_log("fast", 1.0, 0.2)},
+    {"slow": timing_log("slow", 1.0, 0.2), "fast": timing_log("fast", 1.0, 0.2, untimed=2)},
+    {"slow": timing_log("slow", 1.0, 0.2), "fast": timing_log("fast", 1.0, 0.2).replace("untimed_endpoints = 0\n", "")},
     {"slow": "", "fast": ""},
 ])
 def test_slack_rejects_bad_logs(logs):
