@@ -64,6 +64,16 @@ it. Figures are from the schematic unless a note says otherwise.
   the Liberty with read_liberty -lib before synthesis. Seen in make ctrl.
 - **An output tied straight to an input.** The netlist writer named nets in the JSON's port order. It now names
   the input nets first and buffers any output that would share a net. Seen in make ctrl on a trial decoder.
+- **Power grid did not fit the flow's core.** Sized from a 20% utilisation, the core was 18 um wide, too narrow
+  for the TopMetal1 straps of the kit's stock grid (PDN-0185). The core is now fixed at 60 by 60 um in a 100 um
+  die, far more than the 18 placed cells need. Seen in the floorplan of the first ORFS run.
+- **An unconstrained output drops out of the worst slack.** A trial SDC that gave an output delay to sel_in alone
+  left 14 endpoint checks untimed at the slow corner and still reported 3.2284 ns of setup slack. The timing script
+  now counts every output without a timed path, both ways, and the flow bench gives no figure unless that count
+  is zero. Seen in flow/sta.tcl at the slow corner.
+- **Garbled router count fell back on an earlier one.** The first reader of the route log took the last count
+  that read as a number, so a garbled final line would have returned an earlier iteration's count. It now fails
+  unless the last count is a number. tests/test_flow_bench.py holds the case.
 
 ## Tester procedure
 
