@@ -9,6 +9,7 @@ set results $::env(LPF_RESULTS)
 read_liberty $::env(FLOW_HOME)/platforms/ihp-sg13g2/lib/[dict get $libraries $corner]
 
 # ROUTED DESIGN
+# The platform's extraction rules hold one RC model, so the flow's single SPEF serves both corners.
 read_db $results/6_final.odb
 read_sdc $::env(LPF_SDC)
 read_spef $results/6_final.spef

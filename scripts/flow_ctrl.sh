@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Stock ORFS flow of the test-bus decoder, then its routed timing at both corners and a last DRC.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
