@@ -7,10 +7,17 @@ xdut vdd 0 inp inn outp outn vcm iref trim0 trim1 trim2 tsel0 tsel1 tbus lpf_top
 * A schematic this symmetric sits on its balanced point even when the load is bistable, so a kick through the
 * input pins during the ramp tips it. The kick ends 330 ns before the reading.
 .param kick_v=0.2 kick_start=150n kick_width=20n
+
+* LATCH WATCH
+* A latched op-amp makes the rest of the transient very slow, so the run stops once any op-amp output is
+* held more than 100 mV apart after 300 ns; the reading then comes from that point.
+blatch latch 0 v = (time > 300n) * max(max(max(abs(v(xdut.a1p)-v(xdut.a1n)), abs(v(xdut.b1p)-v(xdut.b1n))),
++ max(abs(v(xdut.a2p)-v(xdut.a2n)), abs(v(xdut.b2p)-v(xdut.b2n)))), max(abs(v(xdut.a3p)-v(xdut.a3n)), abs(v(outp)-v(outn))))
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save vcm xdut.a1p xdut.a1n xdut.b1p xdut.b1n xdut.a2p xdut.a2n xdut.b2p xdut.b2n xdut.a3p xdut.a3n outp outn
+save latch vcm xdut.a1p xdut.a1n xdut.b1p xdut.b1n xdut.a2p xdut.a2n xdut.b2p xdut.b2n xdut.a3p xdut.a3n outp outn
+stop when v(latch) > 0.1
 tran 100p 500n 0 1n
 let last = length(time) - 1
 let cm = vector(6)

@@ -172,6 +172,11 @@ it. Figures are from the schematic unless a note says otherwise.
   relative tolerance of 1e-3 did not help much, and a shorter run would give a weak latch less time to grow, so
   the deck keeps its 500 ns and the bench's time-out is 60 minutes. Seen in the whole CI run and in
   `signoff sim signoff/lpf.toml startup --corner tt` on a patched copy.
+- **The latched run still half of CI.** The start-up deck now watches every op-amp's differential output with a
+  behavioural source in the testbench and stops the transient once one is held over 100 mV apart after 300 ns,
+  long after the kick has died away. The healthy run is unchanged (7.138 mV and 0.0003 mV at tt, 76 s), and the
+  patched copy stops with 1026 mV after 12 minutes instead of about 25. Seen in
+  `signoff sim signoff/lpf.toml startup --corner tt` on a clean and on a patched copy.
 - **Test-bus bench floors.** The off capacitance of each tap was read as the magnitude of the admittance's
   imaginary part, so an inductive tap read as a positive capacitance, and the worst compression started at 0 dB,
   so an expansion read 0 dB. The bench now keeps the sign of both. tests/test_block_benches.py holds an
