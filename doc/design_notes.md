@@ -23,6 +23,20 @@ it. Figures are from the schematic unless a note says otherwise.
   mirrors the diode (16% less current), and ss_hot had no operating point inside the bench's saturation checks.
   Neither was kept. A cascode has no headroom at 1.08 V, and a third stage would need its own compensation, so the
   row stays open at 27.5 dB (ss_hot) in the block bench. Seen in opamp_loaded at tt and ss_hot, without mismatch.
+- **Output swing, third attempt.** With the stage-1 loads and the output PMOS all 1.5 times wider at the same
+  currents, the output device's overdrive falls by about a fifth: the swing rose from 102 to 126 mV at ss_hot and
+  from 200 to 218 mV at ss_cold, the DC gain by 0.6 to 1.4 dB, while the loaded gain-bandwidth at ss_hot fell from
+  2.35 to 2.21 GHz. By hand, 240 mV at ss_hot needs vcm at most 1.08 V less 240 mV less the output PMOS's V_DSAT of
+  about 0.2 V, near 0.64 V, while the tail and pair stack holds vcm at 0.74 V there; so no sizing of this
+  stage reaches it, and it was not kept (the first two attempts, 4.5 dB in BQ2 and a 20 mV lower vcm, are under
+  Gain in biquad 2). Seen in opamp_loaded at the four corners, without mismatch.
+- **Gain-bandwidth spread of 1.36, second and third attempts.** The spread from ss_hot to ff_cold was 1.31 with the
+  first op-amp's PTAT bias in moderate inversion, and 1.36 after the noise rescale. A 1.5 times wider input pair,
+  further into weak inversion, gave 2.58 and 3.60 GHz, a spread of 1.39, with the ss_hot swing down to 67 mV. Output
+  devices and sinks 1.25 times wider (more current in stage 2, so a higher second pole) gave 2.36 and 3.12 GHz, a
+  spread of 1.32, for 7.3 mA at tt against 6.2. The ss_hot figure barely moved, so the spread is the input pair's
+  gm over the Miller capacitor, and neither was kept. Seen in opamp_loaded at ss_hot, ff_cold and tt, without
+  mismatch.
 - **Tail at the edge of saturation.** We widened the tail and bias-unit fingers to 12 um to lower V_DSAT. Seen in
   the operating point of opamp_loaded at ss_cold.
 - **A tail replica cannot set its own drain.** A plain replica NMOS has no defined V_DS. The replica now carries
