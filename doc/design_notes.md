@@ -39,6 +39,14 @@ it. Figures are from the schematic unless a note says otherwise.
   mismatch.
 - **Tail at the edge of saturation.** We widened the tail and bias-unit fingers to 12 um to lower V_DSAT. Seen in
   the operating point of opamp_loaded at ss_cold.
+- **Tail margin of 91 mV at ss_cold, second and third attempts.** The row asks for 50 mV above V_DSAT with the input
+  common mode 50 mV low, so about 100 mV at rest. A 1.5 times wider input pair (lower V_GS, with vcm from the
+  unchanged replica) gave 108 mV at ss_cold, but at ss_hot the pair kept 18 mV and the swing fell to 67 mV. A bias
+  unit and a tail at half the current density (twice as wide, replica tail too) gave 105 mV at ss_cold, but the
+  swing there fell from 200 to 136 mV and ss_hot left saturation at rest. At 1.08 V the tail, the pair and the
+  diode load share one stack with the output swing above it, and each millivolt moved to the tail comes out of
+  the pair or the swing, so neither was kept and the row stays open at 76 mV (ss_hot) and 91 mV (ss_cold) at rest.
+  Seen in opamp_loaded at ss_cold, ss_hot and tt, without mismatch.
 - **A tail replica cannot set its own drain.** A plain replica NMOS has no defined V_DS. The replica now carries
   one bias unit in parallel with an rppd that takes half a unit more, which puts its drain about 0.2 V up, so
   vcm = V_GS + V_DS,tail. Seen in the first operating points of lpf_bias.
