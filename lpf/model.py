@@ -1,0 +1,516 @@
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from lpf import measure, trim
+
+BOLTZMANN = 1.380649e-23
+TARGET_F3DB = 250e6
+
+# BLOCK RUNS
+BANK_SWEEP = (200e6, 300e6)  # three points, the bank is read at the middle one
+BANK_FREQUENCY = 250e6
+PASSIVE_SWEEP = (1e6, 3e6)
+NOISE_BAND = (1e6, 2e9)  # op-amp noise and open-loop runs
+GAIN_BAND = (1e6, 1.3e9)  # in-situ gains, a little beyond the model's widest sweep
+GAIN_FIT_ORDER = (3, 4)  # zeros, poles
+GAIN_FIT_TOLERANCE = 0.01  # worst relative error of a fitted gain over the band
+GAIN_SCALE_HZ = 1e8
+INPUT_FIT_BAND = (20e6, 600e6)
+
+# CIRCUIT
+RPPD_WIDTH_UM = 2
+RPPD_LENGTHS_UM = (2.00, 2.65, 2.84, 2.90, 4.45, 4.64, 6.07, 7.97)
+BIQUADS = (  # rppd lengths in um of R1, R2, R3 and R4 of each biquad
+    {"r1": 2.90, "r2": 6.07, "r3": 4.45, "r4": 4.45},
+    {"r1": 4.64, "r2": 2.84, "r3": 2.65, "r4": 7.97},
+    {"r1": 4.64, "r2": 2.00, "r3": 4.64, "r4": 4.64},
+)
+MIM_UNITS = {"fixed": (20.48, 19.47), "unit": (6.71, 6.71)}  # width and length in um
+UNITS_PER_BIT = (1, 2, 4)
+OPAMPS = ("a1", "b1", "a2", "b2", "a3", "b3")
+BQ1_OPAMPS = ("a1", "b1")
+SOURCE_R = 200.0  # fixture, per side
+PIN_C = 200e-15
+WIRE_C = 5e-15  # each op-amp input, as in the biquad schematics
+
+# MISMATCH
+# rppd: smm_rsh = 1.5 %um, smm_w = smm_l = 0.01 um^1.5, from the rppd subcircuit of resistors_mod_mismatch.lib
+# in the kit's ngspice models, applied as in r3_cmc (rsh by 1/sqrt(w l), w by 1/sqrt(l), l by 1/sqrt(w)).
+# cap_cmim: agauss(1, 0.01) scaled by 1/sqrt(w l in um^2), from capacitors_mod_mismatch.lib.
+RPPD_SMM_RSH = 1.5e-2
+RPPD_SMM_W = 0.01
+RPPD_SMM_L = 0.01
+CMIM_SMM = 0.01
+
+
+class ModelError(ValueError):
+    pass
+
+
+# CHECKS
+
+def checked_table(table, columns, name):
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[1] != columns:
+        raise ModelError(f"{name}: expected {columns} columns, got shape {table.shape}")
+    if table.shape[0] < 2:
+        raise ModelError(f"{name}: fewer than two rows")
+    if not np.all(np.isfinite(table)):
+        raise ModelError(f"{name}: holds a value that is not a finite number")
+    if np.any(np.diff(table[:, 0]) <= 0) or table[0, 0] <= 0:
+        raise ModelError(f"{name}: frequencies must be positive and rising")
+    return table
+
+
+def complex_columns(table):
+    return table[:, 1::2] + 1j * table[:, 2::2]
+
+
+# OP-AMP GAIN
+
+@dataclass(frozen=True)
+class Gain:
+    """A(s) = N(s) / D(s) in s normalised to 2 pi GAIN_SCALE_HZ, with D(0) = 1."""
+    numerator: tuple  # rising powers
+    denominator: tuple
+
+    def __call__(self, freq):
+        s = 2j * np.pi * np.asarray(freq, dtype=float) / GAIN_SCALE_HZ
+        return np.polyval(self.numerator[::-1], s) / np.polyval(self.denominator[::-1], s)
+
+    @property
+    def dc_gain(self):
+        return self.numerator[0]
+
+    @property
+    def poles_hz(self):
+        return sorted(-np.roots(self.denominator[::-1]) * GAIN_SCALE_HZ / (2 * np.pi), key=abs)
+
+    @property
+    def zeros_hz(self):
+        return sorted(-np.roots(self.numerator[::-1]) * GAIN_SCALE_HZ / (2 * np.pi), key=abs)
+
+    @classmethod
+    def from_poles(cls, dc_gain, poles_hz, zeros_hz=()):
+        numerator = np.poly([-2 * np.pi * z / GAIN_SCALE_HZ for z in zeros_hz])[::-1] if zeros_hz else np.ones(1)
+        denominator = np.poly([-2 * np.pi * p / GAIN_SCALE_HZ for p in poles_hz])[::-1]
+        numerator = numerator / numerator[0] * dc_gain
+        denominator = denominator / denominator[0]
+        return cls(tuple(float(x) for x in numerator.real), tuple(float(x) for x in denominator.real))
+
+
+def fit_gain(freq, gain, zeros=GAIN_FIT_ORDER[0], poles=GAIN_FIT_ORDER[1], iterations=30):
+    """Least-squares rational fit with Sanathanan-Koerner reweighting, in relative error."""
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if freq.ndim != 1 or gain.shape != freq.shape or freq.size < zeros + poles + 2:
+        raise ModelError(f"a gain fit needs more points than unknowns, got {freq.size}")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(gain))) or np.any(gain == 0):
+        raise ModelError("gain table holds a value that is not a finite, non-zero number")
+    s = 2j * np.pi * freq / GAIN_SCALE_HZ
+    weight = 1 / np.abs(gain)
+    for _ in range(iterations):
+        # N(s) - G (D(s) - 1) = G, unknowns b0..bz and a1..ap
+        columns = [s**k for k in range(zeros + 1)] + [-gain * s**k for k in range(1, poles + 1)]
+        matrix = np.stack(columns, axis=1) * weight[:, None]
+        rhs = gain * weight
+        stacked = np.concatenate([matrix.real, matrix.imag])
+        solution, *_ = np.linalg.lstsq(stacked, np.concatenate([rhs.real, rhs.imag]), rcond=None)
+        numerator = solution[:zeros + 1]
+        denominator = np.concatenate(([1.0], solution[zeros + 1:]))
+        weight = 1 / np.abs(gain * np.polyval(denominator[::-1], s))
+    fitted = Gain(tuple(float(x) for x in numerator), tuple(float(x) for x in denominator))
+    # A right-half-plane pole far above the band is a fitting artefact that only shapes the band's edge, and the
+    # model never evaluates the gain outside the band.
+    if any(p.real <= 0 and abs(p) < freq[-1] for p in fitted.poles_hz):
+        raise ModelError("the gain fit has a right-half-plane pole inside its band")
+    return fitted
+
+
+def fit_error(fitted, freq, gain):
+    return float(np.max(np.abs(fitted(freq) / gain - 1)))
+
+
+# PARAMETERS
+
+@dataclass
+class Parameters:
+    temp: float
+    vdd: float
+    resistors: dict  # rppd length in um -> ohm
+    mim: dict  # fixed and unit MIM -> farad
+    bank_r: np.ndarray  # series R and C of the bank's through branch per code (R is slightly negative at code 0,
+    # where the off branches' coupling leads the fixed MIM's current)
+    bank_c: np.ndarray
+    bank_shunt_g: np.ndarray  # virtual-ground side to ground, per code
+    bank_shunt_c: np.ndarray
+    input_g: float  # op-amp input admittance, one side of the differential half-circuit
+    input_c: float
+    tap_g: float  # test-bus input tap, bus off
+    tap_c: float
+    tap_on_g: float  # the same tap selected
+    tap_on_c: float
+    noise_freq: np.ndarray
+    noise_density: np.ndarray  # op-amp differential input noise, V/rtHz
+    gains: dict  # code -> {op-amp -> Gain}
+    fit_errors: dict = field(default_factory=dict)
+
+    def gain(self, name, code, freq):
+        """In-situ gain at any code, interpolated between the codes read."""
+        low, high = min(self.gains), max(self.gains)
+        share = (code - low) / (high - low)
+        return (1 - share) * self.gains[low][name](freq) + share * self.gains[high][name](freq)
+
+    def gbw_hz(self, code):
+        return {name: float(abs(self.gain(name, code, 250e6)) * 250e6) for name in self.gains[min(self.gains)]}
+
+    def to_json(self):
+        return {
+            "temp": self.temp, "vdd": self.vdd,
+            "resistors_ohm": {str(k): v for k, v in self.resistors.items()},
+            "mim_f": self.mim,
+            "bank_r_ohm": self.bank_r.tolist(), "bank_c_f": self.bank_c.tolist(),
+            "bank_shunt_g_s": self.bank_shunt_g.tolist(), "bank_shunt_c_f": self.bank_shunt_c.tolist(),
+            "input_g_s": self.input_g, "input_c_f": self.input_c, "tap_g_s": self.tap_g, "tap_c_f": self.tap_c,
+            "tap_on_g_s": self.tap_on_g, "tap_on_c_f": self.tap_on_c,
+            "noise_freq_hz": self.noise_freq.tolist(), "noise_density_v": self.noise_density.tolist(),
+            "gains": {str(code): {name: {"numerator": g.numerator, "denominator": g.denominator,
+                                         "dc_gain": g.dc_gain,
+                                         "poles_hz": [[p.real, p.imag] for p in g.poles_hz],
+                                         "zeros_hz": [[z.real, z.imag] for z in g.zeros_hz]}
+                                  for name, g in gains.items()} for code, gains in self.gains.items()},
+            "fit_errors": self.fit_errors,
+        }
+
+    @classmethod
+    def from_json(cls, data):
+        try:
+            gains = {int(code): {name: Gain(tuple(g["numerator"]), tuple(g["denominator"])) for name, g in named.items()}
+                     for code, named in data["gains"].items()}
+            parameters = cls(
+                temp=float(data["temp"]), vdd=float(data["vdd"]),
+                resistors={float(k): float(v) for k, v in data["resistors_ohm"].items()},
+                mim={k: float(v) for k, v in data["mim_f"].items()},
+                bank_r=np.array(data["bank_r_ohm"], dtype=float), bank_c=np.array(data["bank_c_f"], dtype=float),
+                bank_shunt_g=np.array(data["bank_shunt_g_s"], dtype=float),
+                bank_shunt_c=np.array(data["bank_shunt_c_f"], dtype=float),
+                input_g=float(data["input_g_s"]), input_c=float(data["input_c_f"]),
+                tap_g=float(data["tap_g_s"]), tap_c=float(data["tap_c_f"]),
+                tap_on_g=float(data["tap_on_g_s"]), tap_on_c=float(data["tap_on_c_f"]),
+                noise_freq=np.array(data["noise_freq_hz"], dtype=float),
+                noise_density=np.array(data["noise_density_v"], dtype=float),
+                gains=gains, fit_errors=dict(data.get("fit_errors", {})))
+        except (KeyError, TypeError, ValueError) as exc:
+            raise ModelError(f"saved parameters are incomplete or garbled: {exc}") from exc
+        parameters.check()
+        return parameters
+
+    def check(self):
+        numbers = [self.temp, self.vdd, self.input_g, self.input_c, self.tap_g, self.tap_c, self.tap_on_g, self.tap_on_c,
+                   *self.resistors.values(), *self.mim.values()]
+        arrays = [self.bank_r, self.bank_c, self.bank_shunt_g, self.bank_shunt_c, self.noise_density]
+        if not all(math.isfinite(x) for x in numbers) or not all(np.all(np.isfinite(a)) for a in arrays):
+            raise ModelError("a parameter is not a finite number")
+        if set(self.resistors) != set(RPPD_LENGTHS_UM) or min(self.resistors.values()) <= 0:
+            raise ModelError("resistor values are missing or not positive")
+        if any(a.shape != (8,) for a in arrays[:4]) or np.any(self.bank_c <= 0):
+            raise ModelError("the bank needs a positive C at each of the eight codes")
+        if self.noise_freq.shape != self.noise_density.shape or self.noise_freq.size < 2:
+            raise ModelError("op-amp noise table is short or mismatched")
+        if len(self.gains) < 2 or any(set(g) != set(next(iter(self.gains.values()))) for g in self.gains.values()):
+            raise ModelError("in-situ gains need the same op-amps at two codes or more")
+
+
+def resistor_value(parameters, length, multiplier=1.0):
+    return parameters.resistors[length] * multiplier
+
+
+def parameters_from_tables(blocks, insitu, opamps, temp, vdd):
+    """Parameters from the block runs' tables (wrdata, frequency first, then real and imaginary pairs)."""
+    bank = checked_table(blocks["bank"], 1 + 2 * 16, "bank")
+    passives = checked_table(blocks["passives"], 1 + 2 * (len(RPPD_LENGTHS_UM) + len(MIM_UNITS)), "passives")
+    noise = checked_table(blocks["opamp_noise"], 2, "op-amp noise")
+    opened = checked_table(blocks["opamp_open"], 9, "op-amp open loop")
+
+    # BANK
+    row = int(np.argmin(np.abs(bank[:, 0] - BANK_FREQUENCY)))
+    if abs(bank[row, 0] / BANK_FREQUENCY - 1) > 1e-6:
+        raise ModelError(f"bank was not read at {BANK_FREQUENCY:g} Hz")
+    omega = 2 * np.pi * BANK_FREQUENCY
+    values = complex_columns(bank[row:row + 1])[0]
+    through, driven = values[0::2], values[1::2]
+    impedance = 1 / through
+    bank_r = impedance.real
+    bank_c = -1 / (omega * impedance.imag)
+    shunt = driven - through
+    if np.any(bank_c <= 0) or np.any(np.diff(bank_c) <= 0):
+        raise ModelError(f"bank C does not rise with the code: {bank_c}")
+
+    # PASSIVES
+    admittances = complex_columns(passives[:1])[0]
+    resistors = {length: float(1 / admittances[k].real) for k, length in enumerate(RPPD_LENGTHS_UM)}
+    omega_passive = 2 * np.pi * passives[0, 0]
+    mim = {name: float(admittances[len(RPPD_LENGTHS_UM) + k].imag / omega_passive)
+           for k, name in enumerate(MIM_UNITS)}
+    if min(resistors.values()) <= 0 or min(mim.values()) <= 0:
+        raise ModelError("a resistor or MIM unit reads zero or negative")
+
+    # OP-AMP BLOCK
+    freq = opened[:, 0]
+    open_gain, input_y, tap_y, tap_on_y = complex_columns(opened).T
+    # The noise sweep's points fall a little apart from the AC sweep's, so the gain is interpolated onto them.
+    if noise[0, 0] < freq[0] * 0.99 or noise[-1, 0] > freq[-1] * 1.01:
+        raise ModelError("op-amp noise run reaches beyond its open-loop run")
+    noise_gain = np.exp(np.interp(np.log(noise[:, 0]), np.log(freq), np.log(np.abs(open_gain))))
+    density = noise[:, 1] / noise_gain
+    band = (freq >= INPUT_FIT_BAND[0]) & (freq <= INPUT_FIT_BAND[1])
+    if band.sum() < 3:
+        raise ModelError("op-amp input admittance has too few points in its fit band")
+    input_g, input_c = fit_shunt(freq[band], input_y[band])
+    tap_g, tap_c = fit_shunt(freq[band], tap_y[band])
+    tap_on_g, tap_on_c = fit_shunt(freq[band], tap_on_y[band])
+
+    # IN-SITU GAINS
+    gains, errors = {}, {}
+    for code, table in insitu.items():
+        table = checked_table(table, 1 + 2 * len(opamps), f"in-situ gains at code {code}")
+        measured = complex_columns(table)
+        gains[code] = {}
+        for k, name in enumerate(opamps):
+            fitted = fit_gain(table[:, 0], measured[:, k])
+            error = fit_error(fitted, table[:, 0], measured[:, k])
+            if error > GAIN_FIT_TOLERANCE:
+                raise ModelError(f"gain fit of {name} at code {code} misses by {100 * error:.1f}%")
+            gains[code][name] = fitted
+            errors[f"{name}_code{code}"] = error
+
+    parameters = Parameters(
+        temp=float(temp), vdd=float(vdd), resistors=resistors, mim=mim,
+        bank_r=bank_r, bank_c=bank_c, bank_shunt_g=shunt.real, bank_shunt_c=shunt.imag / omega,
+        input_g=input_g, input_c=input_c, tap_g=tap_g, tap_c=tap_c, tap_on_g=tap_on_g, tap_on_c=tap_on_c,
+        noise_freq=noise[:, 0], noise_density=density, gains=gains, fit_errors=errors)
+    parameters.check()
+    return parameters
+
+
+def fit_shunt(freq, admittance):
+    """G and C of a shunt admittance, by least squares over the given points."""
+    omega = 2 * np.pi * freq
+    return float(np.mean(admittance.real)), float(np.dot(omega, admittance.imag) / np.dot(omega, omega))
+
+
+# MISMATCH
+
+def rppd_sigma(length_um, width_um=RPPD_WIDTH_UM):
+    """Relative sigma of one rppd."""
+    area = width_um * length_um
+    return math.sqrt((RPPD_SMM_RSH / math.sqrt(area)) ** 2 + (RPPD_SMM_W / math.sqrt(length_um) / width_um) ** 2
+                     + (RPPD_SMM_L / math.sqrt(width_um) / length_um) ** 2)
+
+
+def cmim_sigma(width_um, length_um):
+    return CMIM_SMM / math.sqrt(width_um * length_um)
+
+
+@dataclass(frozen=True)
+class Mismatch:
+    resistors: np.ndarray  # multiplier of R1..R4, one row a biquad
+    capacitors: np.ndarray  # multiplier of C1 and C2 at each code, shape (3, 2, 8)
+
+
+NO_MISMATCH = Mismatch(np.ones((3, 4)), np.ones((3, 2, 8)))
+
+
+def draw_mismatch(rng, parameters):
+    """One die: every resistor and MIM of both halves drawn apart; the differential mode sees their mean."""
+    resistors = np.ones((3, 4))
+    for k, biquad in enumerate(BIQUADS):
+        for j, name in enumerate(("r1", "r2", "r3", "r4")):
+            resistors[k, j] = 1 + rppd_sigma(biquad[name]) * rng.standard_normal(2).mean()
+    fixed_sigma = cmim_sigma(*MIM_UNITS["fixed"])
+    unit_sigma = cmim_sigma(*MIM_UNITS["unit"])
+    units_on = np.array([[(code >> bit) & 1 for bit in range(3) for _ in range(UNITS_PER_BIT[bit])]
+                         for code in range(8)])  # (8, 7)
+    capacitors = np.ones((3, 2, 8))
+    for k in range(3):
+        for j in range(2):
+            fixed = fixed_sigma * rng.standard_normal(2)  # both halves
+            units = unit_sigma * rng.standard_normal((2, 7))
+            change = (parameters.mim["fixed"] * fixed[:, None] + parameters.mim["unit"] * units @ units_on.T).mean(axis=0)
+            capacitors[k, j] = 1 + change / parameters.bank_c
+    return Mismatch(resistors, capacitors)
+
+
+# CASCADE
+# Differential half-circuit, one node a row: the source pin, then x, a, y, b for each biquad (x and y the
+# inverting inputs of op-amps A and B, a and b their outputs). R3 crosses the pair, so it reaches y from -a.
+
+PIN = 0
+
+
+def node(biquad, name):
+    return 1 + 4 * biquad + "xayb".index(name)
+
+
+class Filter:
+    def __init__(self, parameters):
+        parameters.check()
+        self.parameters = parameters
+        self.kelvin = parameters.temp + 273.15
+        # Parameters read under the tester hold BQ1's op-amps alone, which is all that the tester's readings need.
+        names = set(next(iter(parameters.gains.values())))
+        self.stages = 3 if names >= set(OPAMPS) else 1 if names >= set(BQ1_OPAMPS) else 0
+        if not self.stages:
+            raise ModelError(f"the gains of BQ1's op-amps are missing: {sorted(names)}")
+        self.nodes = 1 + 4 * self.stages
+
+    # NETWORK
+
+    def _elements(self, code, mismatch, input_tap=False):
+        """(node i, node j or None, admittance function of freq, noisy) for every passive."""
+        p = self.parameters
+        tap = shunt(p.tap_on_g, p.tap_on_c + PIN_C) if input_tap else shunt(p.tap_g, p.tap_c + PIN_C)
+        elements = [(PIN, None, conductance(SOURCE_R), False), (PIN, None, tap, False)]
+        for k, biquad in enumerate(BIQUADS[:self.stages]):
+            x, a, y, b = (node(k, n) for n in "xayb")
+            source = PIN if k == 0 else node(k - 1, "b")
+            r = [resistor_value(p, biquad[n], mismatch.resistors[k, j]) for j, n in enumerate(("r1", "r2", "r3", "r4"))]
+            elements += [(source, x, conductance(r[0]), True), (a, x, conductance(r[1]), True),
+                         (y, -a, conductance(r[2]), True), (b, x, conductance(r[3]), True)]
+            for cap, (out, vg) in enumerate(((a, x), (b, y))):
+                c = p.bank_c[code] * mismatch.capacitors[k, cap, code]
+                elements.append((out, vg, series_rc(p.bank_r[code], c), True))
+                elements.append((vg, None, shunt(p.bank_shunt_g[code], p.bank_shunt_c[code]), False))
+            for vg in (x, y):
+                elements.append((vg, None, shunt(p.input_g, p.input_c + WIRE_C), False))
+        return elements
+
+    def _solve(self, freq, code, mismatch, rhs_of, input_tap=False):
+        """Node voltages for each right-hand side, shape (freq, nodes, sides)."""
+        freq = np.atleast_1d(np.asarray(freq, dtype=float))
+        matrix = np.zeros((freq.size, self.nodes, self.nodes), dtype=complex)
+        for i, j, admittance, _ in self._elements(code, mismatch, input_tap):
+            y = admittance(freq)
+            matrix[:, i, i] += y
+            if j is not None:
+                sign = -1 if j < 0 else 1
+                matrix[:, abs(j), abs(j)] += y
+                matrix[:, i, abs(j)] -= sign * y
+                matrix[:, abs(j), i] -= sign * y
+        gains = {}
+        for k in range(self.stages):
+            for amp, (inverting, out) in (("a", ("x", "a")), ("b", ("y", "b"))):
+                gain = self.parameters.gain(f"{amp}{k + 1}", code, freq)
+                row = node(k, out)
+                matrix[:, row, :] = 0
+                matrix[:, row, row] = 1
+                matrix[:, row, node(k, inverting)] = gain
+                gains[row] = gain
+        rhs = rhs_of(freq, gains)
+        return np.linalg.solve(matrix, rhs)
+
+    def voltages(self, freq, code, mismatch=NO_MISMATCH, input_tap=False):
+        """Half-circuit node voltages for a unit source behind the fixture's source resistor."""
+        def rhs_of(freq, gains):
+            rhs = np.zeros((freq.size, self.nodes, 1), dtype=complex)
+            rhs[:, PIN, 0] = 1 / SOURCE_R
+            return rhs
+        return self._solve(freq, code, mismatch, rhs_of, input_tap)[:, :, 0]
+
+    def transfer(self, freq, code, mismatch=NO_MISMATCH):
+        if self.stages != 3:
+            raise ModelError("the cascade's response needs the gains of all six op-amps")
+        return self.voltages(freq, code, mismatch)[:, node(2, "b")]
+
+    # FIGURES
+
+    def sweep(self):
+        return np.geomspace(5e6, 1e9, 400)
+
+    def f3db(self, code, mismatch=NO_MISMATCH):
+        freq = self.sweep()
+        return measure.f3db(freq, np.abs(self.transfer(freq, code, mismatch)))
+
+    def figures(self, code, mismatch=NO_MISMATCH):
+        freq = self.sweep()
+        magnitude = np.abs(self.transfer(freq, code, mismatch))
+        return {"f3db": measure.f3db(freq, magnitude), "rejection_db": measure.rejection_db(freq, magnitude),
+                "ripple_db": measure.ripple_db(freq, magnitude), "noise_vrms": self.input_noise_vrms(code, mismatch)}
+
+    def reading(self, code, mismatch=NO_MISMATCH):
+        """The tester's readings: the filter input with its tap selected and BQ1's output with the input tap off,
+        at F_LO and F_HI. The test path beyond the taps is taken as flat."""
+        freq = np.array([trim.F_LO, trim.F_HI])
+        pin = np.abs(self.voltages(freq, code, mismatch, input_tap=True)[:, PIN])
+        bq1 = np.abs(self.voltages(freq, code, mismatch)[:, node(0, "b")])
+        return trim.Readings(input_lo=float(pin[0]), input_hi=float(pin[1]),
+                             bq1_lo=float(bq1[0]), bq1_hi=float(bq1[1]))
+
+    # NOISE
+
+    def output_noise(self, freq, code, mismatch=NO_MISMATCH):
+        """Differential output noise density, V/rtHz: every noisy passive and every op-amp."""
+        noisy = [(i, j, admittance) for i, j, admittance, is_noisy in self._elements(code, mismatch) if is_noisy]
+        output = node(2, "b")
+
+        def rhs_of(freq, gains):
+            rhs = np.zeros((freq.size, self.nodes, len(noisy) + len(gains)), dtype=complex)
+            for n, (i, j, _) in enumerate(noisy):
+                rhs[:, i, n] += 1
+                if j is not None:
+                    rhs[:, abs(j), n] -= 1 if j > 0 else -1
+            for n, (row, gain) in enumerate(gains.items()):
+                rhs[:, row, len(noisy) + n] = gain  # a differential unit at the op-amp's input
+            return rhs
+
+        response = self._solve(freq, code, mismatch, rhs_of)[:, output, :]
+        kt4 = 4 * BOLTZMANN * self.kelvin
+        power = np.zeros(freq.size)
+        for n, (_, _, admittance) in enumerate(noisy):
+            # both halves of the pair, each 4kT Re(Y), each reaching the differential output by the half-circuit's Z
+            power += 2 * kt4 * np.maximum(admittance(freq).real, 0) * np.abs(response[:, n]) ** 2
+        density = self.opamp_density(freq)
+        power += np.sum(np.abs(response[:, len(noisy):]) ** 2, axis=1) * density ** 2
+        return np.sqrt(power)
+
+    def opamp_density(self, freq):
+        p = self.parameters
+        return np.exp(np.interp(np.log(freq), np.log(p.noise_freq), np.log(p.noise_density)))
+
+    def input_noise_vrms(self, code, mismatch=NO_MISMATCH, lo=10e6, hi=250e6):
+        freq = np.geomspace(5e6, 300e6, 200)
+        return measure.input_noise_vrms(freq, self.output_noise(freq, code, mismatch),
+                                        np.abs(self.transfer(freq, code, mismatch)), lo, hi)
+
+
+def conductance(r):
+    return lambda f: 1 / r + 0 * f
+
+
+def series_rc(r, c):
+    return lambda f: 1 / (r + 1 / (2j * np.pi * f * c))
+
+
+def shunt(g, c):
+    return lambda f: g + 2j * np.pi * f * c
+
+
+# TRIM OVER MISMATCH
+
+def trimmed_f3db(at_tester, at_corner, draws):
+    """f-3dB at the corner of each draw, after the tester's trim of the same draw at 27 C and 1.2 V."""
+    found = []
+    for mismatch in draws:
+        result = trim.trim(lambda code: at_tester.reading(code, mismatch), trim.TARGET_F0)
+        found.append(at_corner.f3db(result.code, mismatch))
+    return np.array(found)
+
+
+def residual_sigma_pct(f3db_values, target=TARGET_F3DB):
+    """Standard deviation of the f-3dB error after trim, in percent of the target."""
+    values = np.asarray(f3db_values, dtype=float)
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ModelError("the residual needs two or more positive f-3dB values")
+    return float(np.std(100 * (values / target - 1), ddof=1))

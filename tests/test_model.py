@@ -1,0 +1,294 @@
+import json
+import math
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lpf import model, trim
+from lpf.model import Gain, ModelError
+
+CASES = Path(__file__).parent / "cases"
+IDEAL = Gain((1e9,), (1.0,))  # a gain no filter figure can tell from infinite
+
+
+# PARAMETERS
+# A plain Tow-Thomas cascade: ideal passives, no bank resistance and no parasitics, so T(s) is known in closed form.
+
+def plain_parameters(gain=IDEAL, names=model.OPAMPS, bank_c=1.386e-12):
+    return model.Parameters(
+        temp=27.0, vdd=1.2,
+        resistors=plain_resistors(),
+        mim={"fixed": 600e-15, "unit": 70e-15},
+        bank_r=np.zeros(8), bank_c=bank_c * model_bank_ratio(), bank_shunt_g=np.zeros(8), bank_shunt_c=np.zeros(8),
+        input_g=0.0, input_c=-model.WIRE_C, tap_g=0.0, tap_c=-model.PIN_C, tap_on_g=0.0, tap_on_c=-model.PIN_C,
+        noise_freq=np.array([1e6, 2e9]), noise_density=np.array([2.5e-9, 2.5e-9]),
+        gains={0: {name: gain for name in names}, 7: {name: gain for name in names}})
+
+
+def plain_resistors():
+    """100 ohm a micron, with BQ1's R2 at its design Q times R3."""
+    resistors = {length: 100.0 * length for length in model.RPPD_LENGTHS_UM}
+    resistors[model.BIQUADS[0]["r2"]] = trim.Q_DESIGN * resistors[model.BIQUADS[0]["r3"]]
+    return resistors
+
+
+def model_bank_ratio():
+    return np.array([trim.bank_ratio(code) for code in range(8)])
+
+
+def closed_form(parameters, k, freq, code=4):
+    """T(s) of biquad k from its R1..R4 and C1 = C2, and its f0, Q and DC gain."""
+    r1, r2, r3, r4 = (parameters.resistors[model.BIQUADS[k][n]] for n in ("r1", "r2", "r3", "r4"))
+    c = parameters.bank_c[code]
+    s = 2j * np.pi * freq
+    h = -(1 / (r1 * r3 * c * c)) / (s**2 + s / (r2 * c) + 1 / (r3 * r4 * c * c))
+    w0 = 1 / (c * math.sqrt(r3 * r4))
+    return h, w0 / (2 * math.pi), r2 * c * w0, r4 / r1
+
+
+def biquad_response(filter_, k, freq, code=4):
+    """Response of biquad k alone, from the node voltages of the cascade (BQ1 from its pin)."""
+    v = filter_.voltages(freq, code)
+    source = v[:, model.PIN] if k == 0 else v[:, model.node(k - 1, "b")]
+    return v[:, model.node(k, "b")] / source
+
+
+def f0_and_q(freq, h):
+    """f0 where the phase crosses -270 degrees (an inverting biquad at -90), and Q = |H(f0)| / |H(0)|."""
+    phase = np.unwrap(np.angle(h))
+    target = round(phase[0] / math.pi) * math.pi - math.pi / 2
+    k = np.nonzero(phase < target)[0][0]
+    share = (phase[k - 1] - target) / (phase[k - 1] - phase[k])
+    f0 = freq[k - 1] * (freq[k] / freq[k - 1]) ** share
+    magnitude = np.exp(np.interp(np.log(f0), np.log(freq), np.log(np.abs(h))))
+    return f0, magnitude / abs(h[0])
+
+
+FREQ = np.geomspace(1e6, 2e9, 4001)
+
+
+# BIQUAD
+
+@pytest.mark.parametrize("k", [0, 1, 2])
+def test_ideal_biquad_matches_tow_thomas(k):
+    parameters = plain_parameters()
+    h = biquad_response(model.Filter(parameters), k, FREQ)
+    expected, f0, q, dc = closed_form(parameters, k, FREQ)
+    assert np.max(np.abs(h / expected - 1)) < 1e-3
+    f0_read, q_read = f0_and_q(FREQ, h)
+    assert f0_read == pytest.approx(f0, rel=1e-3)
+    assert q_read == pytest.approx(q, rel=1e-3)
+    assert abs(h[0]) == pytest.approx(dc, rel=1e-3)
+
+
+def test_gain_bandwidth_raises_q_the_known_way():
+    # Two integrators on single-pole op-amps: 1/Qa ~ 1/Q - 2 w0 / wt, so Q rises. The lossy integrator's three
+    # resistors raise its noise gain above that of an ideal integrator, so the rise comes out about 25% larger.
+    gbw = 20e9
+    gain = Gain.from_poles(1e6, [gbw / 1e6])
+    parameters = plain_parameters()
+    _, f0, q, _ = closed_form(parameters, 0, FREQ)
+    h = biquad_response(model.Filter(plain_parameters(gain)), 0, FREQ)
+    _, q_read = f0_and_q(FREQ, h)
+    expected = 1 / (1 / q - 2 * f0 / gbw)
+    assert q_read > q
+    assert (q_read - q) == pytest.approx(expected - q, rel=0.35)
+
+
+def test_finite_dc_gain_lowers_the_biquad_gain():
+    # At DC, with C2 open, op-amp B's input follows -a, so H = -(R4/R1) / (1 + R4/(A R2) + R4 (1/R1 + 1/R2 + 1/R4)/A^2).
+    a = 100.0
+    parameters = plain_parameters()
+    _, _, _, dc = closed_form(parameters, 1, FREQ)
+    h = biquad_response(model.Filter(plain_parameters(Gain((a,), (1.0,)))), 1, FREQ)
+    loss = 1 - abs(h[0]) / dc
+    r1, r2, r4 = (parameters.resistors[model.BIQUADS[1][n]] for n in ("r1", "r2", "r4"))
+    expected = 1 - 1 / (1 + r4 / (a * r2) + r4 * (1 / r1 + 1 / r2 + 1 / r4) / a**2)
+    assert loss > 0
+    assert loss == pytest.approx(expected, rel=1e-3)
+
+
+def test_cascade_scales_with_the_bank():
+    # With ideal op-amps and no parasitics, every C follows the code, so the response scales as 1/C.
+    filter_ = model.Filter(plain_parameters())
+    freq = np.geomspace(10e6, 600e6, 50)
+    low = filter_.transfer(freq / trim.bank_ratio(0), 0)
+    high = filter_.transfer(freq / trim.bank_ratio(7), 7)
+    assert np.max(np.abs(low / high - 1)) < 1e-6
+    assert filter_.f3db(0) > 1.6 * filter_.f3db(7)
+
+
+# GAIN FIT
+
+def test_fit_recovers_two_poles_and_dc_gain():
+    truth = Gain.from_poles(40.0, [80e6, 3e9])
+    freq = np.geomspace(1e6, 1.3e9, 60)
+    fitted = model.fit_gain(freq, truth(freq), zeros=0, poles=2)
+    assert fitted.dc_gain == pytest.approx(40.0, rel=1e-4)
+    poles = sorted(p.real for p in fitted.poles_hz)
+    assert poles[0] == pytest.approx(80e6, rel=1e-3)
+    assert poles[1] == pytest.approx(3e9, rel=1e-3)
+    assert model.fit_error(fitted, freq, truth(freq)) < 1e-4
+
+
+def test_fit_with_the_product_order_matches_a_two_pole_table():
+    truth = Gain.from_poles(30.0, [100e6, 2.5e9])
+    freq = np.geomspace(1e6, 1.3e9, 60)
+    fitted = model.fit_gain(freq, truth(freq))
+    assert fitted.dc_gain == pytest.approx(30.0, rel=1e-3)
+    assert model.fit_error(fitted, freq, truth(freq)) < 1e-3
+
+
+@pytest.mark.parametrize("spoil", ["nan", "short", "zero"])
+def test_fit_rejects_garbled_gain(spoil):
+    freq = np.geomspace(1e6, 1e9, 40)
+    gain = Gain.from_poles(30.0, [100e6])(freq)
+    if spoil == "nan":
+        gain[5] = np.nan
+    elif spoil == "short":
+        freq, gain = freq[:4], gain[:4]
+    else:
+        gain[3] = 0
+    with pytest.raises(ModelError):
+        model.fit_gain(freq, gain)
+
+
+# BLOCK DATA
+
+def block_tables():
+    freq = np.geomspace(1e6, 2e9, 40)
+    bank_row = [250e6]
+    for c in 1e-12 * model_bank_ratio():
+        through = 1 / (5 + 1 / (2j * np.pi * 250e6 * c))
+        driven = through + 2j * np.pi * 250e6 * 300e-15
+        bank_row += [through.real, through.imag, driven.real, driven.imag]
+    bank = np.array([[200e6] + bank_row[1:], bank_row, [300e6] + bank_row[1:]])
+    passive_row = [1e6]
+    for length in model.RPPD_LENGTHS_UM:
+        passive_row += [1 / (130.0 * length), 0.0]
+    for c in (600e-15, 70e-15):
+        passive_row += [0.0, 2 * np.pi * 1e6 * c]
+    passives = np.array([passive_row, [2e6] + passive_row[1:], [3e6] + passive_row[1:]])
+    gain = Gain.from_poles(40.0, [80e6, 3e9])(freq)
+    opened = np.column_stack([freq, gain.real, gain.imag, np.zeros_like(freq), 2 * np.pi * freq * 350e-15,
+                              np.zeros_like(freq), 2 * np.pi * freq * 10e-15,
+                              np.zeros_like(freq), 2 * np.pi * freq * 100e-15])
+    noise = np.column_stack([freq, 2.5e-9 * np.abs(gain)])
+    insitu_freq = np.geomspace(1e6, 1.3e9, 60)
+    column = Gain.from_poles(30.0, [90e6, 2.5e9])(insitu_freq)
+    insitu = np.column_stack([insitu_freq] + [part for _ in model.OPAMPS for part in (column.real, column.imag)])
+    blocks = {"bank": bank, "passives": passives, "opamp_noise": noise, "opamp_open": opened}
+    return blocks, {0: insitu, 7: insitu.copy()}
+
+
+def test_tables_give_known_parameters():
+    blocks, insitu = block_tables()
+    parameters = model.parameters_from_tables(blocks, insitu, model.OPAMPS, 27, 1.2)
+    assert parameters.resistors[4.45] == pytest.approx(130 * 4.45)
+    assert parameters.bank_c[0] == pytest.approx(1e-12 * trim.bank_ratio(0), rel=1e-9)
+    assert parameters.bank_r[7] == pytest.approx(5.0, rel=1e-9)
+    assert parameters.bank_shunt_c[3] == pytest.approx(300e-15, rel=1e-9)
+    assert parameters.input_c == pytest.approx(350e-15, rel=1e-6)
+    assert parameters.tap_on_c == pytest.approx(100e-15, rel=1e-6)
+    assert parameters.mim["unit"] == pytest.approx(70e-15)
+    assert parameters.noise_density[10] == pytest.approx(2.5e-9, rel=1e-6)
+    assert parameters.gains[0]["a1"].dc_gain == pytest.approx(30.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("spoil", ["nan", "short", "columns", "missing"])
+def test_tables_reject_garbled_or_missing_data(spoil):
+    blocks, insitu = block_tables()
+    if spoil == "nan":
+        blocks["bank"][1, 3] = np.nan
+    elif spoil == "short":
+        blocks["opamp_open"] = blocks["opamp_open"][:1]
+    elif spoil == "columns":
+        insitu[7] = insitu[7][:, :-2]
+    else:
+        del blocks["passives"]
+    with pytest.raises((ModelError, KeyError)):
+        model.parameters_from_tables(blocks, insitu, model.OPAMPS, 27, 1.2)
+
+
+def test_saved_parameters_round_trip_and_reject_garbling():
+    blocks, insitu = block_tables()
+    parameters = model.parameters_from_tables(blocks, insitu, model.OPAMPS, 27, 1.2)
+    data = json.loads(json.dumps(parameters.to_json()))
+    again = model.Parameters.from_json(data)
+    assert model.Filter(again).f3db(3) == pytest.approx(model.Filter(parameters).f3db(3), rel=1e-9)
+    del data["bank_c_f"]
+    with pytest.raises(ModelError):
+        model.Parameters.from_json(data)
+    data = json.loads(json.dumps(parameters.to_json()))
+    data["input_c_f"] = float("nan")
+    with pytest.raises(ModelError):
+        model.Parameters.from_json(data)
+
+
+# NOISE
+
+def test_resistor_noise_known_answer_near_dc():
+    # Ideal op-amps and no op-amp noise. Near DC a current into x reaches the biquad's output through R4, and one
+    # into y through R4 R3 / R2. BQ1's R1 also faces the source resistor, so only R1 / (R1 + Rs) of its current
+    # reaches x. Each pair counts twice, and later biquads scale it by their DC gain R4 / R1.
+    parameters = replace(plain_parameters(), noise_density=np.array([1e-30, 1e-30]))
+    density = model.Filter(parameters).output_noise(np.array([1e5]), 4)[0]
+    kt4 = 4 * model.BOLTZMANN * (27 + 273.15)
+    expected, gain = 0.0, 1.0
+    for k in (2, 1, 0):
+        r1, r2, r3, r4 = (parameters.resistors[model.BIQUADS[k][n]] for n in ("r1", "r2", "r3", "r4"))
+        share = r1 / (r1 + model.SOURCE_R) if k == 0 else 1.0
+        stage = (r4 * share) ** 2 / r1 + r4**2 / r2 + r4**2 / r4 + (r4 * r3 / r2) ** 2 / r3
+        expected += 2 * kt4 * stage * gain**2
+        gain *= r4 / r1
+    assert density**2 == pytest.approx(expected, rel=1e-3)
+
+
+def test_opamp_noise_scales_the_output_noise():
+    quiet = model.Filter(replace(plain_parameters(), noise_density=np.array([1e-30, 1e-30])))
+    loud = model.Filter(plain_parameters())
+    freq = np.array([50e6])
+    assert loud.output_noise(freq, 4)[0] > 1.3 * quiet.output_noise(freq, 4)[0]
+
+
+# TRIM AND RESIDUAL
+
+def test_residual_of_identical_draws_is_zero():
+    filter_ = model.Filter(plain_parameters())
+    values = model.trimmed_f3db(filter_, filter_, [model.NO_MISMATCH] * 5)
+    assert model.residual_sigma_pct(values) == pytest.approx(0, abs=1e-9)
+
+
+def test_residual_sigma_known_answer_in_both_orders():
+    values = [245e6, 255e6]
+    sigma = 100 * np.std([245 / 250 - 1, 255 / 250 - 1], ddof=1)
+    assert model.residual_sigma_pct(values) == pytest.approx(sigma)
+    assert model.residual_sigma_pct(values[::-1]) == pytest.approx(sigma)
+    assert sigma == pytest.approx(2.828427, rel=1e-6)
+
+
+@pytest.mark.parametrize("values", [[], [250e6], [250e6, float("nan")], [250e6, -1.0]])
+def test_residual_rejects_missing_or_garbled_values(values):
+    with pytest.raises(ModelError):
+        model.residual_sigma_pct(values)
+
+
+def test_mismatch_draws_follow_the_kit_figures():
+    rng = np.random.default_rng(7)
+    parameters = plain_parameters()
+    draws = [model.draw_mismatch(rng, parameters) for _ in range(4000)]
+    spread = np.std([d.resistors[0, 2] for d in draws])
+    assert spread == pytest.approx(model.rppd_sigma(4.45) / math.sqrt(2), rel=0.05)
+    assert model.rppd_sigma(4.45) == pytest.approx(0.00578, rel=0.01)
+    assert model.cmim_sigma(6.71, 6.71) == pytest.approx(0.00149, rel=0.01)
+
+
+def test_tester_on_the_model_picks_the_code_nearest_the_target():
+    filter_ = model.Filter(plain_parameters(names=model.BQ1_OPAMPS))
+    result = trim.trim(filter_.reading, trim.TARGET_F0)
+    f0 = {code: trim.estimate_f0(filter_.reading(code)) for code in range(8)}
+    assert result.code == min(f0, key=lambda k: abs(f0[k] - trim.TARGET_F0))
+    with pytest.raises(ModelError):
+        filter_.f3db(result.code)
