@@ -9,7 +9,7 @@ LIBERTY   := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 KIT_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 BUILD     := build
 
-.PHONY: all ctrl cells layout test clean response crossings plots
+.PHONY: all ctrl cells layout test clean response crossings plots model-records model-records-from
 
 all: ctrl cells layout
 
@@ -76,3 +76,15 @@ RUN ?= build/signoff/lpf/spec
 plots: layout
 	$(PYTHON) scripts/plot_response.py $(RUN) doc/response.png
 	klayout -zz -r scripts/plot_layout.py -rd gds=$(BUILD)/layout/lpf_biquad1.gds -rd png=doc/layout_biquad1.png
+
+# MODEL
+# Outside CI: the model bench at every corner, then every trim code and a long trim residual from its saved
+# parameters into doc/model_records.md. model-records-from reads the bench folders of an earlier run instead.
+MODEL_OUT  ?= $(BUILD)/model
+MODEL_SPEC ?= $(MODEL_OUT)/spec/model
+model-records: all
+	signoff sim signoff/lpf.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out $(MODEL_OUT)
+	$(MAKE) model-records-from MODEL_SPEC=$(MODEL_SPEC)
+
+model-records-from:
+	PYTHONPATH=. $(PYTHON) scripts/model_records.py $(MODEL_SPEC) doc/model_records.md $(BUILD)/model_family_tt.csv

@@ -97,7 +97,7 @@ set wr_vecnames
 noise v(aoutp,aoutn) vainp dec 20 {model.NOISE_BAND[0]} {model.NOISE_BAND[1]}
 setplot noise1
 wrdata opamp_noise.txt onoise_spectrum
-ac lin 3 {model.BANK_SWEEP[0]} {model.BANK_SWEEP[1]}
+ac dec 10 {model.BANK_SWEEP[0]} {model.BANK_SWEEP[1]}
 {driven}
 wrdata bank.txt {banks}
 ac lin 3 {model.PASSIVE_SWEEP[0]} {model.PASSIVE_SWEEP[1]}
@@ -173,7 +173,8 @@ def parameters(corner, tester, opamps):
     return model.parameters_from_tables(
         blocks, insitu, opamps,
         temp=TESTER_TEMP if tester else corner.temp,
-        vdd=TESTER_VDD if tester else corner.vdd)
+        vdd=TESTER_VDD if tester else corner.vdd,
+        bq1_coupling_c=model.bq1_coupling(corner.netlist.read_text()))
 
 
 # TRANSISTORS

@@ -1,4 +1,5 @@
 import math
+import re
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -9,8 +10,8 @@ BOLTZMANN = 1.380649e-23
 TARGET_F3DB = 250e6
 
 # BLOCK RUNS
-BANK_SWEEP = (200e6, 300e6)  # three points, the bank is read at the middle one
-BANK_FREQUENCY = 250e6
+BANK_SWEEP = (1e6, 1.3e9)  # ten points a decade
+BANK_FREQUENCY = 250e6  # mismatch weights
 PASSIVE_SWEEP = (1e6, 3e6)
 NOISE_BAND = (1e6, 2e9)  # op-amp noise and open-loop runs
 GAIN_BAND = (1e6, 1.3e9)  # in-situ gains, a little beyond the model's widest sweep
@@ -34,6 +35,54 @@ BQ1_OPAMPS = ("a1", "b1")
 SOURCE_R = 200.0  # fixture, per side
 PIN_C = 200e-15
 WIRE_C = 5e-15  # each op-amp input, as in the biquad schematics
+
+# DRAWN BIQUAD 1
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumk])?[a-zA-Z]*", text.strip().lower())
+    if not match:
+        raise ModelError(f"'{text}' is not a SPICE number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def subcircuit(netlist, name):
+    lines, inside = [], False
+    for line in netlist.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            return lines
+        elif inside:
+            lines.append(line)
+    raise ModelError(f"subcircuit {name} is not in the netlist")
+
+
+def bq1_coupling(netlist):
+    """C of a drawn BQ1 from each op-amp's output to its own input beyond the bank's own (Cwvgout), for C1 and C2.
+
+    A schematic BQ1 instantiates lpf_capbank, whose couplings the bank's block run already holds, so it adds none.
+    An extracted one is flat: its wire C between the output and the virtual ground replaces the bank's estimate.
+    """
+    biquad = subcircuit(netlist, "lpf_biquad1")
+    if any(line.split()[-1:] == ["lpf_capbank"] for line in biquad if line.lower().startswith("x")):
+        return 0.0, 0.0
+    bank_own = [spice_number(line.split()[3]) for line in subcircuit(netlist, "lpf_capbank")
+                if line.split()[:1] == ["Cwvgout"]]
+    if len(bank_own) != 1:
+        raise ModelError("the bank's Cwvgout is missing from the netlist")
+    pairs = {}
+    for line in biquad:
+        words = line.split()
+        if line[:1] in "Cc" and len(words) >= 4:
+            pairs[frozenset(words[1:3])] = pairs.get(frozenset(words[1:3]), 0.0) + spice_number(words[3])
+    found = []
+    for sides in ((("anp", "xan"), ("ann", "xap")), (("outp", "xbn"), ("outn", "xbp"))):
+        found.append(sum(pairs.get(frozenset(side), 0.0) for side in sides) / 2 - bank_own[0])
+    return tuple(found)
+
 
 # MISMATCH
 # rppd: smm_rsh = 1.5 %um, smm_w = smm_l = 0.01 um^1.5, from the rppd subcircuit of resistors_mod_mismatch.lib
@@ -141,10 +190,10 @@ class Parameters:
     vdd: float
     resistors: dict  # rppd length in um -> ohm
     mim: dict  # fixed and unit MIM -> farad
-    bank_r: np.ndarray  # series R and C of the bank's through branch per code (R is slightly negative at code 0,
-    # where the off branches' coupling leads the fixed MIM's current)
+    bank_freq: np.ndarray
+    bank_r: np.ndarray  # series R and C of the bank's through branch, one row a code, one column a frequency
     bank_c: np.ndarray
-    bank_shunt_g: np.ndarray  # virtual-ground side to ground, per code
+    bank_shunt_g: np.ndarray  # virtual-ground side to ground
     bank_shunt_c: np.ndarray
     input_g: float  # op-amp input admittance, one side of the differential half-circuit
     input_c: float
@@ -156,12 +205,20 @@ class Parameters:
     noise_density: np.ndarray  # op-amp differential input noise, V/rtHz
     gains: dict  # code -> {op-amp -> Gain}
     fit_errors: dict = field(default_factory=dict)
+    bq1_coupling_c: tuple = (0.0, 0.0)  # drawn BQ1's own C from op-amp A's and B's outputs to their inputs
 
     def gain(self, name, code, freq):
         """In-situ gain at any code, interpolated between the codes read."""
         low, high = min(self.gains), max(self.gains)
         share = (code - low) / (high - low)
         return (1 - share) * self.gains[low][name](freq) + share * self.gains[high][name](freq)
+
+    def bank(self, code, freq):
+        """Series R and C, shunt G and C of the bank at one code, interpolated in log frequency."""
+        at = np.log(np.asarray(freq, dtype=float))
+        table = np.log(self.bank_freq)
+        return tuple(np.interp(at, table, values[code])
+                     for values in (self.bank_r, self.bank_c, self.bank_shunt_g, self.bank_shunt_c))
 
     def gbw_hz(self, code):
         return {name: float(abs(self.gain(name, code, 250e6)) * 250e6) for name in self.gains[min(self.gains)]}
@@ -171,7 +228,7 @@ class Parameters:
             "temp": self.temp, "vdd": self.vdd,
             "resistors_ohm": {str(k): v for k, v in self.resistors.items()},
             "mim_f": self.mim,
-            "bank_r_ohm": self.bank_r.tolist(), "bank_c_f": self.bank_c.tolist(),
+            "bank_freq_hz": self.bank_freq.tolist(), "bank_r_ohm": self.bank_r.tolist(), "bank_c_f": self.bank_c.tolist(),
             "bank_shunt_g_s": self.bank_shunt_g.tolist(), "bank_shunt_c_f": self.bank_shunt_c.tolist(),
             "input_g_s": self.input_g, "input_c_f": self.input_c, "tap_g_s": self.tap_g, "tap_c_f": self.tap_c,
             "tap_on_g_s": self.tap_on_g, "tap_on_c_f": self.tap_on_c,
@@ -182,6 +239,7 @@ class Parameters:
                                          "zeros_hz": [[z.real, z.imag] for z in g.zeros_hz]}
                                   for name, g in gains.items()} for code, gains in self.gains.items()},
             "fit_errors": self.fit_errors,
+            "bq1_coupling_c_f": list(self.bq1_coupling_c),
         }
 
     @classmethod
@@ -193,6 +251,7 @@ class Parameters:
                 temp=float(data["temp"]), vdd=float(data["vdd"]),
                 resistors={float(k): float(v) for k, v in data["resistors_ohm"].items()},
                 mim={k: float(v) for k, v in data["mim_f"].items()},
+                bank_freq=np.array(data["bank_freq_hz"], dtype=float),
                 bank_r=np.array(data["bank_r_ohm"], dtype=float), bank_c=np.array(data["bank_c_f"], dtype=float),
                 bank_shunt_g=np.array(data["bank_shunt_g_s"], dtype=float),
                 bank_shunt_c=np.array(data["bank_shunt_c_f"], dtype=float),
@@ -201,22 +260,25 @@ class Parameters:
                 tap_on_g=float(data["tap_on_g_s"]), tap_on_c=float(data["tap_on_c_f"]),
                 noise_freq=np.array(data["noise_freq_hz"], dtype=float),
                 noise_density=np.array(data["noise_density_v"], dtype=float),
-                gains=gains, fit_errors=dict(data.get("fit_errors", {})))
+                gains=gains, fit_errors=dict(data.get("fit_errors", {})),
+                bq1_coupling_c=tuple(float(c) for c in data["bq1_coupling_c_f"]))
         except (KeyError, TypeError, ValueError) as exc:
             raise ModelError(f"saved parameters are incomplete or garbled: {exc}") from exc
         parameters.check()
         return parameters
 
     def check(self):
-        numbers = [self.temp, self.vdd, self.input_g, self.input_c, self.tap_g, self.tap_c, self.tap_on_g, self.tap_on_c,
+        numbers = [*self.bq1_coupling_c, self.temp, self.vdd, self.input_g, self.input_c, self.tap_g, self.tap_c, self.tap_on_g, self.tap_on_c,
                    *self.resistors.values(), *self.mim.values()]
-        arrays = [self.bank_r, self.bank_c, self.bank_shunt_g, self.bank_shunt_c, self.noise_density]
+        arrays = [self.bank_r, self.bank_c, self.bank_shunt_g, self.bank_shunt_c, self.noise_density, self.bank_freq]
         if not all(math.isfinite(x) for x in numbers) or not all(np.all(np.isfinite(a)) for a in arrays):
             raise ModelError("a parameter is not a finite number")
         if set(self.resistors) != set(RPPD_LENGTHS_UM) or min(self.resistors.values()) <= 0:
             raise ModelError("resistor values are missing or not positive")
-        if any(a.shape != (8,) for a in arrays[:4]) or np.any(self.bank_c <= 0):
-            raise ModelError("the bank needs a positive C at each of the eight codes")
+        if self.bank_freq.ndim != 1 or self.bank_freq.size < 2 or np.any(np.diff(self.bank_freq) <= 0):
+            raise ModelError("the bank needs two or more rising frequencies")
+        if any(a.shape != (8, self.bank_freq.size) for a in arrays[:4]) or np.any(self.bank_c <= 0):
+            raise ModelError("the bank needs a positive C at each of the eight codes and each frequency")
         if self.noise_freq.shape != self.noise_density.shape or self.noise_freq.size < 2:
             raise ModelError("op-amp noise table is short or mismatched")
         if len(self.gains) < 2 or any(set(g) != set(next(iter(self.gains.values()))) for g in self.gains.values()):
@@ -227,7 +289,7 @@ def resistor_value(parameters, length, multiplier=1.0):
     return parameters.resistors[length] * multiplier
 
 
-def parameters_from_tables(blocks, insitu, opamps, temp, vdd):
+def parameters_from_tables(blocks, insitu, opamps, temp, vdd, bq1_coupling_c=(0.0, 0.0)):
     """Parameters from the block runs' tables (wrdata, frequency first, then real and imaginary pairs)."""
     bank = checked_table(blocks["bank"], 1 + 2 * 16, "bank")
     passives = checked_table(blocks["passives"], 1 + 2 * (len(RPPD_LENGTHS_UM) + len(MIM_UNITS)), "passives")
@@ -235,18 +297,17 @@ def parameters_from_tables(blocks, insitu, opamps, temp, vdd):
     opened = checked_table(blocks["opamp_open"], 9, "op-amp open loop")
 
     # BANK
-    row = int(np.argmin(np.abs(bank[:, 0] - BANK_FREQUENCY)))
-    if abs(bank[row, 0] / BANK_FREQUENCY - 1) > 1e-6:
-        raise ModelError(f"bank was not read at {BANK_FREQUENCY:g} Hz")
-    omega = 2 * np.pi * BANK_FREQUENCY
-    values = complex_columns(bank[row:row + 1])[0]
+    # The series R of the through branch falls with frequency (the off plates' keepers and the switch channel),
+    # so the bank is kept as a table over frequency rather than as one R and C.
+    omega = 2 * np.pi * bank[:, 0]
+    values = complex_columns(bank).T  # (16, frequencies)
     through, driven = values[0::2], values[1::2]
     impedance = 1 / through
     bank_r = impedance.real
     bank_c = -1 / (omega * impedance.imag)
     shunt = driven - through
-    if np.any(bank_c <= 0) or np.any(np.diff(bank_c) <= 0):
-        raise ModelError(f"bank C does not rise with the code: {bank_c}")
+    if np.any(bank_c <= 0) or np.any(np.diff(bank_c, axis=0) <= 0):
+        raise ModelError("bank C does not rise with the code at every frequency")
 
     # PASSIVES
     admittances = complex_columns(passives[:1])[0]
@@ -288,9 +349,10 @@ def parameters_from_tables(blocks, insitu, opamps, temp, vdd):
 
     parameters = Parameters(
         temp=float(temp), vdd=float(vdd), resistors=resistors, mim=mim,
-        bank_r=bank_r, bank_c=bank_c, bank_shunt_g=shunt.real, bank_shunt_c=shunt.imag / omega,
+        bank_freq=bank[:, 0], bank_r=bank_r, bank_c=bank_c, bank_shunt_g=shunt.real, bank_shunt_c=shunt.imag / omega,
         input_g=input_g, input_c=input_c, tap_g=tap_g, tap_c=tap_c, tap_on_g=tap_on_g, tap_on_c=tap_on_c,
-        noise_freq=noise[:, 0], noise_density=density, gains=gains, fit_errors=errors)
+        noise_freq=noise[:, 0], noise_density=density, gains=gains, fit_errors=errors,
+        bq1_coupling_c=tuple(float(c) for c in bq1_coupling_c))
     parameters.check()
     return parameters
 
@@ -333,13 +395,14 @@ def draw_mismatch(rng, parameters):
     unit_sigma = cmim_sigma(*MIM_UNITS["unit"])
     units_on = np.array([[(code >> bit) & 1 for bit in range(3) for _ in range(UNITS_PER_BIT[bit])]
                          for code in range(8)])  # (8, 7)
+    reference = np.array([parameters.bank(code, BANK_FREQUENCY)[1] for code in range(8)])
     capacitors = np.ones((3, 2, 8))
     for k in range(3):
         for j in range(2):
             fixed = fixed_sigma * rng.standard_normal(2)  # both halves
             units = unit_sigma * rng.standard_normal((2, 7))
             change = (parameters.mim["fixed"] * fixed[:, None] + parameters.mim["unit"] * units @ units_on.T).mean(axis=0)
-            capacitors[k, j] = 1 + change / parameters.bank_c
+            capacitors[k, j] = 1 + change / reference
     return Mismatch(resistors, capacitors)
 
 
@@ -380,11 +443,12 @@ class Filter:
             elements += [(source, x, conductance(r[0]), True), (a, x, conductance(r[1]), True),
                          (y, -a, conductance(r[2]), True), (b, x, conductance(r[3]), True)]
             for cap, (out, vg) in enumerate(((a, x), (b, y))):
-                c = p.bank_c[code] * mismatch.capacitors[k, cap, code]
-                elements.append((out, vg, series_rc(p.bank_r[code], c), True))
-                elements.append((vg, None, shunt(p.bank_shunt_g[code], p.bank_shunt_c[code]), False))
+                elements.append((out, vg, bank_through(p, code, mismatch.capacitors[k, cap, code]), True))
+                elements.append((vg, None, bank_shunt(p, code), False))
             for vg in (x, y):
                 elements.append((vg, None, shunt(p.input_g, p.input_c + WIRE_C), False))
+            if k == 0:
+                elements += [(a, x, shunt(0, p.bq1_coupling_c[0]), False), (b, y, shunt(0, p.bq1_coupling_c[1]), False)]
         return elements
 
     def _solve(self, freq, code, mismatch, rhs_of, input_tap=False):
@@ -489,8 +553,18 @@ def conductance(r):
     return lambda f: 1 / r + 0 * f
 
 
-def series_rc(r, c):
-    return lambda f: 1 / (r + 1 / (2j * np.pi * f * c))
+def bank_through(parameters, code, scale):
+    def admittance(f):
+        r, c, _, _ = parameters.bank(code, f)
+        return 1 / (r + 1 / (2j * np.pi * f * c * scale))
+    return admittance
+
+
+def bank_shunt(parameters, code):
+    def admittance(f):
+        _, _, g, c = parameters.bank(code, f)
+        return g + 2j * np.pi * f * c
+    return admittance
 
 
 def shunt(g, c):

@@ -21,7 +21,8 @@ def plain_parameters(gain=IDEAL, names=model.OPAMPS, bank_c=1.386e-12):
         temp=27.0, vdd=1.2,
         resistors=plain_resistors(),
         mim={"fixed": 600e-15, "unit": 70e-15},
-        bank_r=np.zeros(8), bank_c=bank_c * model_bank_ratio(), bank_shunt_g=np.zeros(8), bank_shunt_c=np.zeros(8),
+        bank_freq=np.array([1e4, 1e10]), bank_r=np.zeros((8, 2)), bank_c=bank_c * np.outer(model_bank_ratio(), [1, 1]),
+        bank_shunt_g=np.zeros((8, 2)), bank_shunt_c=np.zeros((8, 2)),
         input_g=0.0, input_c=-model.WIRE_C, tap_g=0.0, tap_c=-model.PIN_C, tap_on_g=0.0, tap_on_c=-model.PIN_C,
         noise_freq=np.array([1e6, 2e9]), noise_density=np.array([2.5e-9, 2.5e-9]),
         gains={0: {name: gain for name in names}, 7: {name: gain for name in names}})
@@ -41,7 +42,7 @@ def model_bank_ratio():
 def closed_form(parameters, k, freq, code=4):
     """T(s) of biquad k from its R1..R4 and C1 = C2, and its f0, Q and DC gain."""
     r1, r2, r3, r4 = (parameters.resistors[model.BIQUADS[k][n]] for n in ("r1", "r2", "r3", "r4"))
-    c = parameters.bank_c[code]
+    c = parameters.bank_c[code, 0]
     s = 2j * np.pi * freq
     h = -(1 / (r1 * r3 * c * c)) / (s**2 + s / (r2 * c) + 1 / (r3 * r4 * c * c))
     w0 = 1 / (c * math.sqrt(r3 * r4))
@@ -159,12 +160,15 @@ def test_fit_rejects_garbled_gain(spoil):
 
 def block_tables():
     freq = np.geomspace(1e6, 2e9, 40)
-    bank_row = [250e6]
-    for c in 1e-12 * model_bank_ratio():
-        through = 1 / (5 + 1 / (2j * np.pi * 250e6 * c))
-        driven = through + 2j * np.pi * 250e6 * 300e-15
-        bank_row += [through.real, through.imag, driven.real, driven.imag]
-    bank = np.array([[200e6] + bank_row[1:], bank_row, [300e6] + bank_row[1:]])
+    bank = []
+    for f in (200e6, 250e6, 300e6):
+        row = [f]
+        for c in 1e-12 * model_bank_ratio():
+            through = 1 / (5 + 1 / (2j * np.pi * f * c))
+            driven = through + 2j * np.pi * f * 300e-15
+            row += [through.real, through.imag, driven.real, driven.imag]
+        bank.append(row)
+    bank = np.array(bank)
     passive_row = [1e6]
     for length in model.RPPD_LENGTHS_UM:
         passive_row += [1 / (130.0 * length), 0.0]
@@ -187,9 +191,11 @@ def test_tables_give_known_parameters():
     blocks, insitu = block_tables()
     parameters = model.parameters_from_tables(blocks, insitu, model.OPAMPS, 27, 1.2)
     assert parameters.resistors[4.45] == pytest.approx(130 * 4.45)
-    assert parameters.bank_c[0] == pytest.approx(1e-12 * trim.bank_ratio(0), rel=1e-9)
-    assert parameters.bank_r[7] == pytest.approx(5.0, rel=1e-9)
-    assert parameters.bank_shunt_c[3] == pytest.approx(300e-15, rel=1e-9)
+    r, c, g, shunt_c = parameters.bank(7, 270e6)
+    assert c == pytest.approx(1e-12 * trim.bank_ratio(7), rel=1e-9)
+    assert r == pytest.approx(5.0, rel=1e-9)
+    assert shunt_c == pytest.approx(300e-15, rel=1e-9)
+    assert g == pytest.approx(0, abs=1e-12)
     assert parameters.input_c == pytest.approx(350e-15, rel=1e-6)
     assert parameters.tap_on_c == pytest.approx(100e-15, rel=1e-6)
     assert parameters.mim["unit"] == pytest.approx(70e-15)
@@ -292,3 +298,49 @@ def test_tester_on_the_model_picks_the_code_nearest_the_target():
     assert result.code == min(f0, key=lambda k: abs(f0[k] - trim.TARGET_F0))
     with pytest.raises(ModelError):
         filter_.f3db(result.code)
+
+
+# DRAWN BIQUAD 1
+
+EXTRACTED = """* cells
+.subckt lpf_capbank out vg t0 t1 t2 vdd vss
+Cwvgout vg out 8f
+.ends lpf_capbank
+.subckt lpf_biquad1 inp inn aop aon anp ann bop bon outp outn t0 t1 t2 vcm vbn vdd vss
+X1 xan anp cap_cmim l=19.47u w=20.48u
+Cw0 anp xan 1.2e-14
+Cw1 xap ann 10f
+Cw2 anp xan 2f
+Cw3 xbn outp 9.0e-15
+Cw4 outn xbp 11f
+Cw5 xan vss 30f
+.ends lpf_biquad1
+"""
+
+
+def test_extracted_coupling_known_answer():
+    c1, c2 = model.bq1_coupling(EXTRACTED)
+    assert c1 == pytest.approx(12e-15 - 8e-15, rel=1e-9)  # (14 + 10) / 2 less the bank's 8 fF
+    assert c2 == pytest.approx(10e-15 - 8e-15, rel=1e-9)
+
+
+def test_schematic_biquad_adds_no_coupling():
+    schematic = EXTRACTED.replace("X1 xan anp cap_cmim l=19.47u w=20.48u", "xc1p anp xan t0 t1 t2 vdd vss lpf_capbank")
+    assert model.bq1_coupling(schematic) == (0.0, 0.0)
+
+
+@pytest.mark.parametrize("spoil", ["value", "bank", "biquad"])
+def test_coupling_rejects_garbled_netlists(spoil):
+    text = {"value": EXTRACTED.replace("1.2e-14", "twelve"),
+            "bank": EXTRACTED.replace("Cwvgout vg out 8f", ""),
+            "biquad": EXTRACTED.replace(".subckt lpf_biquad1", ".subckt lpf_other")}[spoil]
+    with pytest.raises(ModelError):
+        model.bq1_coupling(text)
+
+
+def test_spice_numbers():
+    assert model.spice_number("8f") == pytest.approx(8e-15)
+    assert model.spice_number("1.5meg") == pytest.approx(1.5e6)
+    assert model.spice_number("3.1e-16") == pytest.approx(3.1e-16)
+    with pytest.raises(ModelError):
+        model.spice_number("f8")
