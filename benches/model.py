@@ -35,7 +35,11 @@ def block_circuit(vdd):
         "ciref iref 0 1p",
         "xbias iref vbn vcm vdd 0 lpf_bias",
         "rvcmload vcm 0 1meg",
-        "ecm cm 0 vcm 0 1",
+        "* cm follows vcm at DC alone. Every AC source here rides on it, and the test bus and the op-amp put a",
+        "* little AC on vcm, which would otherwise reach the bank's and the resistors' readings.",
+        "ecm cmsense 0 vcm 0 1",
+        "rcmfilter cmsense cm 1",
+        "ccmfilter cm 0 1",
         "",
         "* TRIM BANK PER CODE, DRIVEN FROM ITS OUTPUT SIDE AND FROM ITS VIRTUAL-GROUND SIDE",
     ]

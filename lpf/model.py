@@ -18,7 +18,7 @@ GAIN_BAND = (1e6, 1.3e9)  # in-situ gains, a little beyond the model's widest sw
 GAIN_FIT_ORDER = (3, 4)  # zeros, poles
 GAIN_FIT_TOLERANCE = 0.01  # worst relative error of a fitted gain over the band
 GAIN_SCALE_HZ = 1e8
-INPUT_FIT_BAND = (20e6, 600e6)
+INPUT_FIT_BAND = (20e6, 600e6)  # test-bus taps
 
 # CIRCUIT
 RPPD_WIDTH_UM = 2
@@ -195,8 +195,9 @@ class Parameters:
     bank_c: np.ndarray
     bank_shunt_g: np.ndarray  # virtual-ground side to ground
     bank_shunt_c: np.ndarray
-    input_g: float  # op-amp input admittance, one side of the differential half-circuit
-    input_c: float
+    input_freq: np.ndarray
+    input_g: np.ndarray  # op-amp input admittance, one side of the differential half-circuit
+    input_c: np.ndarray
     tap_g: float  # test-bus input tap, bus off
     tap_c: float
     tap_on_g: float  # the same tap selected
@@ -212,6 +213,12 @@ class Parameters:
         low, high = min(self.gains), max(self.gains)
         share = (code - low) / (high - low)
         return (1 - share) * self.gains[low][name](freq) + share * self.gains[high][name](freq)
+
+    def opamp_input(self, freq):
+        """G and C of the op-amp's input, interpolated in log frequency (its G grows with frequency)."""
+        at = np.log(np.asarray(freq, dtype=float))
+        table = np.log(self.input_freq)
+        return np.interp(at, table, self.input_g), np.interp(at, table, self.input_c)
 
     def bank(self, code, freq):
         """Series R and C, shunt G and C of the bank at one code, interpolated in log frequency."""
@@ -230,7 +237,8 @@ class Parameters:
             "mim_f": self.mim,
             "bank_freq_hz": self.bank_freq.tolist(), "bank_r_ohm": self.bank_r.tolist(), "bank_c_f": self.bank_c.tolist(),
             "bank_shunt_g_s": self.bank_shunt_g.tolist(), "bank_shunt_c_f": self.bank_shunt_c.tolist(),
-            "input_g_s": self.input_g, "input_c_f": self.input_c, "tap_g_s": self.tap_g, "tap_c_f": self.tap_c,
+            "input_freq_hz": self.input_freq.tolist(), "input_g_s": self.input_g.tolist(),
+            "input_c_f": self.input_c.tolist(), "tap_g_s": self.tap_g, "tap_c_f": self.tap_c,
             "tap_on_g_s": self.tap_on_g, "tap_on_c_f": self.tap_on_c,
             "noise_freq_hz": self.noise_freq.tolist(), "noise_density_v": self.noise_density.tolist(),
             "gains": {str(code): {name: {"numerator": g.numerator, "denominator": g.denominator,
@@ -255,7 +263,8 @@ class Parameters:
                 bank_r=np.array(data["bank_r_ohm"], dtype=float), bank_c=np.array(data["bank_c_f"], dtype=float),
                 bank_shunt_g=np.array(data["bank_shunt_g_s"], dtype=float),
                 bank_shunt_c=np.array(data["bank_shunt_c_f"], dtype=float),
-                input_g=float(data["input_g_s"]), input_c=float(data["input_c_f"]),
+                input_freq=np.array(data["input_freq_hz"], dtype=float),
+                input_g=np.array(data["input_g_s"], dtype=float), input_c=np.array(data["input_c_f"], dtype=float),
                 tap_g=float(data["tap_g_s"]), tap_c=float(data["tap_c_f"]),
                 tap_on_g=float(data["tap_on_g_s"]), tap_on_c=float(data["tap_on_c_f"]),
                 noise_freq=np.array(data["noise_freq_hz"], dtype=float),
@@ -268,9 +277,10 @@ class Parameters:
         return parameters
 
     def check(self):
-        numbers = [*self.bq1_coupling_c, self.temp, self.vdd, self.input_g, self.input_c, self.tap_g, self.tap_c, self.tap_on_g, self.tap_on_c,
+        numbers = [*self.bq1_coupling_c, self.temp, self.vdd, self.tap_g, self.tap_c, self.tap_on_g, self.tap_on_c,
                    *self.resistors.values(), *self.mim.values()]
-        arrays = [self.bank_r, self.bank_c, self.bank_shunt_g, self.bank_shunt_c, self.noise_density, self.bank_freq]
+        arrays = [self.bank_r, self.bank_c, self.bank_shunt_g, self.bank_shunt_c, self.noise_density, self.bank_freq,
+                  self.input_freq, self.input_g, self.input_c]
         if not all(math.isfinite(x) for x in numbers) or not all(np.all(np.isfinite(a)) for a in arrays):
             raise ModelError("a parameter is not a finite number")
         if set(self.resistors) != set(RPPD_LENGTHS_UM) or min(self.resistors.values()) <= 0:
@@ -279,6 +289,9 @@ class Parameters:
             raise ModelError("the bank needs two or more rising frequencies")
         if any(a.shape != (8, self.bank_freq.size) for a in arrays[:4]) or np.any(self.bank_c <= 0):
             raise ModelError("the bank needs a positive C at each of the eight codes and each frequency")
+        if not (self.input_freq.ndim == 1 and self.input_freq.size >= 2
+                and self.input_g.shape == self.input_c.shape == self.input_freq.shape):
+            raise ModelError("op-amp input admittance table is short or mismatched")
         if self.noise_freq.shape != self.noise_density.shape or self.noise_freq.size < 2:
             raise ModelError("op-amp noise table is short or mismatched")
         if len(self.gains) < 2 or any(set(g) != set(next(iter(self.gains.values()))) for g in self.gains.values()):
@@ -329,7 +342,6 @@ def parameters_from_tables(blocks, insitu, opamps, temp, vdd, bq1_coupling_c=(0.
     band = (freq >= INPUT_FIT_BAND[0]) & (freq <= INPUT_FIT_BAND[1])
     if band.sum() < 3:
         raise ModelError("op-amp input admittance has too few points in its fit band")
-    input_g, input_c = fit_shunt(freq[band], input_y[band])
     tap_g, tap_c = fit_shunt(freq[band], tap_y[band])
     tap_on_g, tap_on_c = fit_shunt(freq[band], tap_on_y[band])
 
@@ -350,7 +362,7 @@ def parameters_from_tables(blocks, insitu, opamps, temp, vdd, bq1_coupling_c=(0.
     parameters = Parameters(
         temp=float(temp), vdd=float(vdd), resistors=resistors, mim=mim,
         bank_freq=bank[:, 0], bank_r=bank_r, bank_c=bank_c, bank_shunt_g=shunt.real, bank_shunt_c=shunt.imag / omega,
-        input_g=input_g, input_c=input_c, tap_g=tap_g, tap_c=tap_c, tap_on_g=tap_on_g, tap_on_c=tap_on_c,
+        input_freq=freq, input_g=input_y.real, input_c=input_y.imag / (2 * np.pi * freq), tap_g=tap_g, tap_c=tap_c, tap_on_g=tap_on_g, tap_on_c=tap_on_c,
         noise_freq=noise[:, 0], noise_density=density, gains=gains, fit_errors=errors,
         bq1_coupling_c=tuple(float(c) for c in bq1_coupling_c))
     parameters.check()
@@ -446,7 +458,7 @@ class Filter:
                 elements.append((out, vg, bank_through(p, code, mismatch.capacitors[k, cap, code]), True))
                 elements.append((vg, None, bank_shunt(p, code), False))
             for vg in (x, y):
-                elements.append((vg, None, shunt(p.input_g, p.input_c + WIRE_C), False))
+                elements.append((vg, None, opamp_input(p), False))
             if k == 0:
                 elements += [(a, x, shunt(0, p.bq1_coupling_c[0]), False), (b, y, shunt(0, p.bq1_coupling_c[1]), False)]
         return elements
@@ -557,6 +569,13 @@ def bank_through(parameters, code, scale):
     def admittance(f):
         r, c, _, _ = parameters.bank(code, f)
         return 1 / (r + 1 / (2j * np.pi * f * c * scale))
+    return admittance
+
+
+def opamp_input(parameters):
+    def admittance(f):
+        g, c = parameters.opamp_input(f)
+        return g + 2j * np.pi * f * (c + WIRE_C)
     return admittance
 
 

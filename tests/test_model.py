@@ -23,7 +23,7 @@ def plain_parameters(gain=IDEAL, names=model.OPAMPS, bank_c=1.386e-12):
         mim={"fixed": 600e-15, "unit": 70e-15},
         bank_freq=np.array([1e4, 1e10]), bank_r=np.zeros((8, 2)), bank_c=bank_c * np.outer(model_bank_ratio(), [1, 1]),
         bank_shunt_g=np.zeros((8, 2)), bank_shunt_c=np.zeros((8, 2)),
-        input_g=0.0, input_c=-model.WIRE_C, tap_g=0.0, tap_c=-model.PIN_C, tap_on_g=0.0, tap_on_c=-model.PIN_C,
+        input_freq=np.array([1e4, 1e10]), input_g=np.zeros(2), input_c=-model.WIRE_C * np.ones(2), tap_g=0.0, tap_c=-model.PIN_C, tap_on_g=0.0, tap_on_c=-model.PIN_C,
         noise_freq=np.array([1e6, 2e9]), noise_density=np.array([2.5e-9, 2.5e-9]),
         gains={0: {name: gain for name in names}, 7: {name: gain for name in names}})
 
@@ -196,7 +196,7 @@ def test_tables_give_known_parameters():
     assert r == pytest.approx(5.0, rel=1e-9)
     assert shunt_c == pytest.approx(300e-15, rel=1e-9)
     assert g == pytest.approx(0, abs=1e-12)
-    assert parameters.input_c == pytest.approx(350e-15, rel=1e-6)
+    assert parameters.opamp_input(250e6)[1] == pytest.approx(350e-15, rel=1e-6)
     assert parameters.tap_on_c == pytest.approx(100e-15, rel=1e-6)
     assert parameters.mim["unit"] == pytest.approx(70e-15)
     assert parameters.noise_density[10] == pytest.approx(2.5e-9, rel=1e-6)
@@ -228,7 +228,7 @@ def test_saved_parameters_round_trip_and_reject_garbling():
     with pytest.raises(ModelError):
         model.Parameters.from_json(data)
     data = json.loads(json.dumps(parameters.to_json()))
-    data["input_c_f"] = float("nan")
+    data["input_c_f"][3] = float("nan")
     with pytest.raises(ModelError):
         model.Parameters.from_json(data)
 
