@@ -218,3 +218,47 @@ it. Figures are from the schematic unless a note says otherwise.
   (about 49 fF at 0.67 V from the kit's well diode) is missing from the extracted biquad 1. The schematic's Cwvg
   now holds it, and a stability run with biquad 1 on its schematic stands in (signoff/pending,
   doc/crossings.md).
+
+## Model
+
+The model (lpf/model.py) solves each biquad's differential half-circuit from its node equations, with every
+op-amp as a voltage source of its in-situ gain. The model bench (benches/model.py) reads that gain, the trim bank,
+the rppd resistors, the op-amp's input admittance and noise and the test-bus taps from block runs at the corner
+and at the tester's 27 C and 1.2 V, with biquad 1 extracted. Its figures are the model's, and the bench also
+trims and simulates the transistors for the comparison.
+
+- **Gain fit off by up to 94%.** A fit of one zero and two poles missed op-amp A's in-situ gain, which falls from
+  49 to 32 between 1 and 30 MHz with little phase (a doublet near 6 MHz, from the loop through the other
+  integrator), and op-amp B3's gain above 1 GHz. Three zeros and four poles over 1 MHz to 1.3 GHz fit every gain
+  within 0.35%. A right-half-plane pole above the band is a fitting artefact, and the model never evaluates the
+  gain there, so only one inside the band fails the fit. Seen in the model bench's in-situ runs at tt.
+- **Bank C with a hump.** The bank read 821 fF at 1 MHz, 864 fF at 64 MHz and 851 fF at 400 MHz at code 3, with a
+  series R of -2.5 kohm at 1 MHz. The block deck's common-mode node followed vcm through an ideal controlled
+  source, so the AC that the test bus and the op-amp put on vcm in the same run reached every bank's reference. The
+  node now follows vcm through a 1 s low-pass, and the bank reads a flat 854 fF from 30 MHz up, as in a deck with
+  the bank pair alone. Seen in the model bench's block run at tt.
+- **BQ1 read 1.9% high, and ff_cold trimmed to code 7.** The first model read BQ1's f0 at 264.7 MHz at tt and
+  code 3, against 259.9 MHz on the transistors. At tt this put the tester's step from code 4 to code 3 at a tie, so
+  half of the mismatch draws stopped at code 4 and the residual read 4.5%. At ff_cold the model trimmed to code 7
+  against the transistors' 6, and the f-3dB error was 7.4%. Besides the bank hump above, three terms were missing
+  or too coarse: the op-amp's input conductance, taken as its band mean of 96 uS although it grows from 2 uS at
+  10 MHz to 330 uS at 1 GHz; the bank as one series R and C at 250 MHz, although its R falls from 5 to 2 ohm between
+  200 and 300 MHz; and the drawn biquad's own coupling from each op-amp's output to its input, 4.2 and 3.1 fF beyond
+  the bank's estimate, which the bench now reads from the extracted netlist. With both tables over frequency and
+  the coupling, BQ1 reads 261.4 MHz at tt and the codes agree at every corner. Seen by comparing the model's BQ1
+  response with an AC run of the filter at code 3 under the tester, on the schematic and with biquad 1 extracted.
+- **The input tap loads the pin.** Selected, the input tap adds about 100 fF to the filter's input pin, against
+  10 fF when off, so the tester's input reading at 500 MHz is not the pin voltage of the BQ1 reading. The model
+  reads the input with its tap on and BQ1 with it off, and BQ1's op-amps are read with BQ1's tap selected. Seen in
+  the model bench's block run.
+- **What is left.** A KCL on the node voltages of the extracted biquad 1 under the tester, with the model's shunts
+  at the op-amp inputs, gives C1 and C2 of 860 to 862 fF from 20 to 515 MHz at code 3, against 858 fF in the model,
+  and about twice the model's loss above 200 MHz (15 against 8 uS at 258 MHz, 65 against 33 uS at 515 MHz). The
+  extracted wiring at the op-amps' inputs (to the tail and stage 1, about 10 fF) is not in the model, whose op-amp
+  input comes from a schematic op-amp. The model reads BQ1 0.4 to 0.7% high, and f-3dB 0.5 to 0.9% high, at every
+  corner.
+- **ff_cold trims close to a tie.** The transistors read BQ1 at 263.3 MHz at code 6, 5.3 MHz above the target,
+  and the 1/C law puts code 7 at 248.2 MHz, 9.8 MHz below it, so the tester stays at code 6. In the model, 22% of
+  3000 mismatch draws step on to code 7 and land between 247 and 252 MHz (doc/model_records.md), so the residual
+  reads 2.7 to 2.9% there against about 0.5% at the other corners. The model's reading, 0.7% high, moves this
+  share, so it is a model figure only.
