@@ -1,3 +1,4 @@
+import importlib.util
 import json
 import math
 from dataclasses import replace
@@ -344,3 +345,32 @@ def test_spice_numbers():
     assert model.spice_number("3.1e-16") == pytest.approx(3.1e-16)
     with pytest.raises(ModelError):
         model.spice_number("f8")
+
+
+# RECORDS
+
+def records_script():
+    path = Path(__file__).parent.parent / "scripts" / "model_records.py"
+    spec = importlib.util.spec_from_file_location("model_records", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_records_read_saved_parameters_and_reject_missing_or_wrong_ones(tmp_path):
+    records = records_script()
+    blocks, insitu = block_tables()
+    parameters = model.parameters_from_tables(blocks, insitu, model.OPAMPS, 27, 1.2).to_json()
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "model_parameters.json").write_text(
+        json.dumps({"corner": "tt", "tester": parameters, "corner_run": parameters}))
+    at_tester, at_corner = records.load(tmp_path, "tt")
+    assert at_corner.bank_c[3, 0] == pytest.approx(1e-12 * trim.bank_ratio(3), rel=1e-9)
+    with pytest.raises(ModelError):
+        records.load(tmp_path, "ss_hot")
+    (tmp_path / "tt" / "model_parameters.json").write_text(json.dumps({"corner": "ff_cold"}))
+    with pytest.raises(ModelError):
+        records.load(tmp_path, "tt")
+    (tmp_path / "tt" / "model_parameters.json").write_text("{garbled")
+    with pytest.raises(ModelError):
+        records.load(tmp_path, "tt")

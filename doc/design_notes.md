@@ -259,6 +259,6 @@ trims and simulates the transistors for the comparison.
   corner.
 - **ff_cold trims close to a tie.** The transistors read BQ1 at 263.3 MHz at code 6, 5.3 MHz above the target,
   and the 1/C law puts code 7 at 248.2 MHz, 9.8 MHz below it, so the tester stays at code 6. In the model, 22% of
-  3000 mismatch draws step on to code 7 and land between 247 and 252 MHz (doc/model_records.md), so the residual
+  3000 mismatch draws step on to code 7 and land near 250 MHz, 246.6 MHz at the lowest (doc/model_records.md), so the residual
   reads 2.7 to 2.9% there against about 0.5% at the other corners. The model's reading, 0.7% high, moves this
   share, so it is a model figure only.
