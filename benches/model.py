@@ -5,8 +5,7 @@ import time
 import numpy as np
 
 from lpf import measure, model, trim
-from lpf.bench import (TAPS, TESTER_TEMP, TESTER_VDD, Corner, SimulationError, code_bits, deck, read_table, simulate,
-                       tester_trim)
+from lpf.bench import TAPS, TESTER_TEMP, TESTER_VDD, Corner, code_bits, deck, read_table, simulate, tester_trim
 
 MODEL_CODES = (0, 7)  # in-situ gains are read at the ends of the bank and interpolated between them
 BQ1_TAP = dict(zip(("s0", "s1"), TAPS["bq1"]))

@@ -36,58 +36,11 @@ SOURCE_R = 200.0  # fixture, per side
 PIN_C = 200e-15
 WIRE_C = 5e-15  # each op-amp input, as in the biquad schematics
 
-# DRAWN BIQUAD 1
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumk])?[a-zA-Z]*", text.strip().lower())
-    if not match:
-        raise ModelError(f"'{text}' is not a SPICE number")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-
-
-def subcircuit(netlist, name):
-    lines, inside = [], False
-    for line in netlist.splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", name]:
-            inside = True
-        elif inside and words[:1] == [".ends"]:
-            return lines
-        elif inside:
-            lines.append(line)
-    raise ModelError(f"subcircuit {name} is not in the netlist")
-
-
-def bq1_coupling(netlist):
-    """C of a drawn BQ1 from each op-amp's output to its own input beyond the bank's own (Cwvgout), for C1 and C2.
-
-    A schematic BQ1 instantiates lpf_capbank, whose couplings the bank's block run already holds, so it adds none.
-    An extracted one is flat: its wire C between the output and the virtual ground replaces the bank's estimate.
-    """
-    biquad = subcircuit(netlist, "lpf_biquad1")
-    if any(line.split()[-1:] == ["lpf_capbank"] for line in biquad if line.lower().startswith("x")):
-        return 0.0, 0.0
-    bank_own = [spice_number(line.split()[3]) for line in subcircuit(netlist, "lpf_capbank")
-                if line.split()[:1] == ["Cwvgout"]]
-    if len(bank_own) != 1:
-        raise ModelError("the bank's Cwvgout is missing from the netlist")
-    pairs = {}
-    for line in biquad:
-        words = line.split()
-        if line[:1] in "Cc" and len(words) >= 4:
-            pairs[frozenset(words[1:3])] = pairs.get(frozenset(words[1:3]), 0.0) + spice_number(words[3])
-    found = []
-    for sides in ((("anp", "xan"), ("ann", "xap")), (("outp", "xbn"), ("outn", "xbp"))):
-        found.append(sum(pairs.get(frozenset(side), 0.0) for side in sides) / 2 - bank_own[0])
-    return tuple(found)
-
-
 # MISMATCH
 # rppd: smm_rsh = 1.5 %um, smm_w = smm_l = 0.01 um^1.5, from the rppd subcircuit of resistors_mod_mismatch.lib
 # in the kit's ngspice models, applied as in r3_cmc (rsh by 1/sqrt(w l), w by 1/sqrt(l), l by 1/sqrt(w)).
 # cap_cmim: agauss(1, 0.01) scaled by 1/sqrt(w l in um^2), from capacitors_mod_mismatch.lib.
+# That rppd library draws each nsmm about a mean of 1, a shift common to every resistor, so only the spread is kept.
 RPPD_SMM_RSH = 1.5e-2
 RPPD_SMM_W = 0.01
 RPPD_SMM_L = 0.01
@@ -373,6 +326,54 @@ def fit_shunt(freq, admittance):
     """G and C of a shunt admittance, by least squares over the given points."""
     omega = 2 * np.pi * freq
     return float(np.mean(admittance.real)), float(np.dot(omega, admittance.imag) / np.dot(omega, omega))
+
+
+# DRAWN BIQUAD 1
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumk])?[a-zA-Z]*", text.strip().lower())
+    if not match:
+        raise ModelError(f"'{text}' is not a SPICE number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def subcircuit(netlist, name):
+    lines, inside = [], False
+    for line in netlist.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            return lines
+        elif inside:
+            lines.append(line)
+    raise ModelError(f"subcircuit {name} is not in the netlist")
+
+
+def bq1_coupling(netlist):
+    """C of a drawn BQ1 from each op-amp's output to its own input beyond the bank's own (Cwvgout), for C1 and C2.
+
+    A schematic BQ1 instantiates lpf_capbank, whose couplings the bank's block run already holds, so it adds none.
+    An extracted one is flat: its wire C between the output and the virtual ground replaces the bank's estimate.
+    """
+    biquad = subcircuit(netlist, "lpf_biquad1")
+    if any(line.split()[-1:] == ["lpf_capbank"] for line in biquad if line.lower().startswith("x")):
+        return 0.0, 0.0
+    bank_own = [spice_number(line.split()[3]) for line in subcircuit(netlist, "lpf_capbank")
+                if line.split()[:1] == ["Cwvgout"]]
+    if len(bank_own) != 1:
+        raise ModelError("the bank's Cwvgout is missing from the netlist")
+    pairs = {}
+    for line in biquad:
+        words = line.split()
+        if line[:1] in "Cc" and len(words) >= 4:
+            pairs[frozenset(words[1:3])] = pairs.get(frozenset(words[1:3]), 0.0) + spice_number(words[3])
+    found = []
+    for sides in ((("anp", "xan"), ("ann", "xap")), (("outp", "xbn"), ("outn", "xbp"))):
+        found.append(sum(pairs.get(frozenset(side), 0.0) for side in sides) / 2 - bank_own[0])
+    return tuple(found)
 
 
 # MISMATCH
