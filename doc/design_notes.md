@@ -228,15 +228,15 @@ and at the tester's 27 C and 1.2 V, with biquad 1 extracted. Its figures are the
 trims and simulates the transistors for the comparison.
 
 - **Gain fit off by up to 94%.** A fit of one zero and two poles missed op-amp A's in-situ gain, which falls from
-  49 to 32 between 1 and 30 MHz with little phase (a doublet near 6 MHz, from the loop through the other
-  integrator), and op-amp B3's gain above 1 GHz. Three zeros and four poles over 1 MHz to 1.3 GHz fit every gain
+  49 to 32 between 1 and 30 MHz with little phase (a pole-zero doublet near 6 MHz), and op-amp B3's gain above
+  1 GHz. Three zeros and four poles over 1 MHz to 1.3 GHz fit every gain
   within 0.35%. A right-half-plane pole above the band is a fitting artefact, and the model never evaluates the
   gain there, so only one inside the band fails the fit. Seen in the model bench's in-situ runs at tt.
 - **Bank C with a hump.** The bank read 821 fF at 1 MHz, 864 fF at 64 MHz and 851 fF at 400 MHz at code 3, with a
   series R of -2.5 kohm at 1 MHz. The block deck's common-mode node followed vcm through an ideal controlled
   source, so the AC that the test bus and the op-amp put on vcm in the same run reached every bank's reference. The
-  node now follows vcm through a 1 s low-pass, and the bank reads a flat 854 fF from 30 MHz up, as in a deck with
-  the bank pair alone. Seen in the model bench's block run at tt.
+  node now follows vcm through a 1 s low-pass, and the bank reads a flat 854 fF from 30 MHz up, as in a separate
+  deck with the bank alone. Seen in the model bench's block run at tt.
 - **BQ1 read 1.9% high, and ff_cold trimmed to code 7.** The first model read BQ1's f0 at 264.7 MHz at tt and
   code 3, against 259.9 MHz on the transistors. At tt this put the tester's step from code 4 to code 3 at a tie, so
   half of the mismatch draws stopped at code 4 and the residual read 4.5%. At ff_cold the model trimmed to code 7
@@ -246,7 +246,8 @@ trims and simulates the transistors for the comparison.
   200 and 300 MHz; and the drawn biquad's own coupling from each op-amp's output to its input, 4.2 and 3.1 fF beyond
   the bank's estimate, which the bench now reads from the extracted netlist. With both tables over frequency and
   the coupling, BQ1 reads 261.4 MHz at tt and the codes agree at every corner. Seen by comparing the model's BQ1
-  response with an AC run of the filter at code 3 under the tester, on the schematic and with biquad 1 extracted.
+  response with AC runs of the filter at code 3 under the tester, with biquad 1 on its schematic and extracted
+  (decks outside the project's benches), and in the model bench at every corner.
 - **The input tap loads the pin.** Selected, the input tap adds about 100 fF to the filter's input pin, against
   10 fF when off, so the tester's input reading at 500 MHz is not the pin voltage of the BQ1 reading. The model
   reads the input with its tap on and BQ1 with it off, and BQ1's op-amps are read with BQ1's tap selected. Seen in
