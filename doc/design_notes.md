@@ -229,9 +229,9 @@ trims and simulates the transistors for the comparison.
 
 - **Gain fit off by up to 94%.** A fit of one zero and two poles missed op-amp A's in-situ gain, which falls from
   49 to 32 between 1 and 30 MHz with little phase (a pole-zero doublet near 6 MHz), and op-amp B3's gain above
-  1 GHz. Three zeros and four poles over 1 MHz to 1.3 GHz fit every gain
-  within 0.35%. A right-half-plane pole above the band is a fitting artefact, and the model never evaluates the
-  gain there, so only one inside the band fails the fit. Seen in the model bench's in-situ runs at tt.
+  1 GHz. Three zeros and four poles over 1 MHz to 1.3 GHz fit every gain within 0.35%. A right-half-plane pole
+  above the band is a fitting artefact, and the model never evaluates the gain there, so only one inside the band
+  fails the fit. Seen in the model bench's in-situ runs at tt.
 - **Bank C with a hump.** The bank read 821 fF at 1 MHz, 864 fF at 64 MHz and 851 fF at 400 MHz at code 3, with a
   series R of -2.5 kohm at 1 MHz. The block deck's common-mode node followed vcm through an ideal controlled
   source, so the AC that the test bus and the op-amp put on vcm in the same run reached every bank's reference. The
@@ -260,6 +260,6 @@ trims and simulates the transistors for the comparison.
   corner.
 - **ff_cold trims close to a tie.** The transistors read BQ1 at 263.3 MHz at code 6, 5.3 MHz above the target,
   and the 1/C law puts code 7 at 248.2 MHz, 9.8 MHz below it, so the tester stays at code 6. In the model, 22% of
-  3000 mismatch draws step on to code 7 and land near 250 MHz, 246.6 MHz at the lowest (doc/model_records.md), so the residual
-  reads 2.7 to 2.9% there against about 0.5% at the other corners. The model's reading, 0.7% high, moves this
-  share, so it is a model figure only.
+  3000 mismatch draws step on to code 7 and land near 250 MHz, 246.6 MHz at the lowest (doc/model_records.md),
+  so the residual reads 2.7 to 2.9% there against about 0.5% at the other corners. The model's reading, 0.7% high,
+  moves this share, so it is a model figure only.
