@@ -9,7 +9,7 @@ LIBERTY   := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 KIT_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 BUILD     := build
 
-.PHONY: all ctrl cells layout test clean response crossings plots model-records model-records-from
+.PHONY: all ctrl cells layout test clean response crossings plots datasheet model-records model-records-from
 
 all: ctrl cells layout
 
@@ -70,11 +70,14 @@ response: all
 crossings: all
 	scripts/crossings.sh
 
-# PLOTS
-# From the spec folder of a whole signoff run (RUN) and the drawn biquad 1.
+# PLOTS AND DATASHEET
+# From the spec folder of a whole signoff run (RUN), the model's code family of make model-records and the
+# drawn biquad 1.
 RUN ?= build/signoff/lpf/spec
 plots: layout
 	$(PYTHON) scripts/plot_response.py $(RUN) doc/response.png
+	$(PYTHON) scripts/plot_noise.py $(RUN) doc/noise.png
+	$(PYTHON) scripts/plot_codes.py $(BUILD)/model_family_tt.csv doc/trim_codes.png
 	klayout -zz -r scripts/plot_layout.py -rd gds=$(BUILD)/layout/lpf_biquad1.gds -rd png=doc/layout_biquad1.png
 
 # MODEL
@@ -88,3 +91,6 @@ model-records: all
 
 model-records-from:
 	PYTHONPATH=. $(PYTHON) scripts/model_records.py $(MODEL_SPEC) doc/model_records.md $(BUILD)/model_family_tt.csv
+
+datasheet:
+	$(PYTHON) scripts/datasheet_table.py $(RUN) doc/datasheet.md

@@ -1,0 +1,73 @@
+import argparse
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+BEGIN = "<!-- characteristics: written by scripts/datasheet_table.py from a signoff run's spec/table.md -->"
+END = "<!-- end of characteristics -->"
+HEADER = ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---|---|---|---|---|---|---|---|")
+
+# SOURCE OF EACH BENCH
+# Every bench around lpf_top runs biquad 1 extracted and the rest on schematics; signoff's own table calls
+# such a mixed netlist "schematic".
+SOURCES = {
+    "response": "transistors, biquad 1 extracted", "im3": "transistors, biquad 1 extracted",
+    "im3_edge": "transistors, biquad 1 extracted", "function": "transistors, biquad 1 extracted",
+    "stability": "transistors, biquad 1 extracted", "supply": "transistors, biquad 1 extracted",
+    "offset": "transistors, biquad 1 extracted", "startup": "transistors, biquad 1 extracted",
+    "opamp_loaded": "op-amp schematic", "capbank": "bank schematic", "testbus": "test-bus schematic",
+    "model": "model from block runs, against transistors with biquad 1 extracted",
+    "logic": "RTL and gate netlist in Icarus", "flow": "routed decoder, OpenROAD",
+}
+
+
+def rows(config):
+    """Each row's about text and bench, from the configuration and the files it includes."""
+    data = tomllib.loads(config.read_text())
+    found = []
+    for name in ([data["include"]] if isinstance(data.get("include"), str) else data.get("include", [])):
+        found += rows(Path(name))
+    return found + [(spec["about"], spec["figure"].split(".")[0]) for spec in data.get("spec", [])]
+
+
+def table(run, config):
+    lines = (run / "table.md").read_text().splitlines()
+    if tuple(lines[:2]) != HEADER:
+        raise ValueError(f"{run / 'table.md'}: not signoff's table header")
+    bench_of = dict(rows(config))
+    out = ["| row | limit | worst | corner | range over the runs | source | status |", "|---|---|---|---|---|---|---|"]
+    for line in lines[2:]:
+        cells = [c.strip() for c in re.split(r"(?<!\\)\|", line)[1:-1]]
+        if len(cells) != 8:
+            raise ValueError(f"garbled table row: {line}")
+        about, limit, worst, unit, where, least, greatest, status = cells
+        bench = bench_of.get(about.replace("\\|", "|"))
+        if bench not in SOURCES:
+            raise ValueError(f"no bench known for row '{about}'")
+        unit = f" {unit}" if unit else ""
+        spread = f"{least} to {greatest}{unit}" if least and least != greatest else ""
+        verdict = re.sub(r" on the (schematic|layout)", "", status)
+        out.append(f"| {about} | {limit}{unit} | {worst + unit if worst else ''} | {where} | {spread} "
+                   f"| {SOURCES[bench]} | {verdict} |")
+    return out
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write the datasheet's characteristics from a signoff run")
+    parser.add_argument("run", type=Path, help="spec folder of the run, e.g. build/signoff/lpf/spec")
+    parser.add_argument("datasheet", type=Path)
+    parser.add_argument("--config", type=Path, default=Path("signoff/lpf.toml"))
+    args = parser.parse_args()
+
+    text = args.datasheet.read_text()
+    if text.count(BEGIN) != 1 or text.count(END) != 1:
+        sys.exit(f"{args.datasheet}: needs one pair of characteristics markers")
+    head, rest = text.split(BEGIN)
+    _, tail = rest.split(END)
+    body = "\n".join(table(args.run, args.config))
+    args.datasheet.write_text(f"{head}{BEGIN}\n{body}\n{END}{tail}")
+
+
+if __name__ == "__main__":
+    main()

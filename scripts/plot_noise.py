@@ -1,0 +1,45 @@
+import argparse
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+
+
+def input_density(folder):
+    response = np.loadtxt(folder / "response.txt", skiprows=1)
+    noise = np.loadtxt(folder / "noise.txt", skiprows=1)
+    gain = np.interp(noise[:, 0], response[:, 0], np.hypot(response[:, 1], response[:, 2]))
+    return noise[:, 0], noise[:, 1] / gain
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Plot the input-referred noise density of a signoff run")
+    parser.add_argument("run", type=Path, help="spec folder of the run, e.g. build/signoff/lpf/spec")
+    parser.add_argument("png", type=Path)
+    args = parser.parse_args()
+
+    figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=110)
+    for corner in CORNERS:
+        freq, density = input_density(args.run / "response" / corner)
+        axis.semilogx(freq / 1e6, density * 1e9, label=corner)
+
+    axis.axvspan(10, 250, color="0.9", lw=0, label="10 to 250 MHz")
+    axis.set_xlim(5, 300)
+    axis.set_ylim(bottom=0)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("input noise density (nV/rtHz)")
+    axis.set_title("Input-referred noise density after trim, from .noise, biquad 1 extracted,\n"
+                   "response bench of the signoff run in .ci/run, plotted by scripts/plot_noise.py", fontsize=7)
+    axis.grid(True, which="both", lw=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(args.png)
+
+
+if __name__ == "__main__":
+    main()
