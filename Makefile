@@ -89,8 +89,9 @@ model-records: all
 	signoff sim signoff/lpf.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out $(MODEL_OUT)
 	$(MAKE) model-records-from MODEL_SPEC=$(MODEL_SPEC)
 
+MODEL_RUN  ?= the model bench run in $(MODEL_SPEC)
 model-records-from:
-	PYTHONPATH=. $(PYTHON) scripts/model_records.py $(MODEL_SPEC) doc/model_records.md $(BUILD)/model_family_tt.csv
+	PYTHONPATH=. $(PYTHON) scripts/model_records.py $(MODEL_SPEC) doc/model_records.md $(BUILD)/model_family_tt.csv "$(MODEL_RUN)"
 
 datasheet:
 	$(PYTHON) scripts/datasheet_table.py $(RUN) doc/datasheet.md

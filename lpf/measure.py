@@ -72,6 +72,36 @@ def ripple_db(freq, magnitude, lo=10e6, hi=200e6):
     return float(levels.max() - levels.min())
 
 
+BIQUAD_MISFIT = 0.05
+
+
+def biquad_fit(freq, magnitude):
+    """DC gain, f0 and Q of the second-order low-pass whose magnitude fits best.
+
+    1/|H|^2 = (1 + (1/Q^2 - 2) (f/f0)^2 + (f/f0)^4) / H0^2 is linear in 1, f^2 and f^4, so the fit is a
+    least-squares solve, weighted so that every point counts by its relative error."""
+    freq, magnitude = _sweep(freq, np.abs(magnitude))
+    if freq.size < 3 or np.any(magnitude <= 0):
+        raise MeasureError("a biquad fit needs three or more points of positive magnitude")
+    scale = freq[-1]
+    x2 = (freq / scale) ** 2
+    inverse = magnitude ** -2.0
+    basis = np.stack([np.ones_like(x2), x2, x2 ** 2], axis=1) / inverse[:, None]
+    (a0, a1, a2), *_ = np.linalg.lstsq(basis, np.ones_like(x2), rcond=None)
+    if a0 <= 0 or a2 <= 0:
+        raise MeasureError("the magnitude fits no second-order low-pass")
+    f0 = scale * (a0 / a2) ** 0.25
+    inverse_q2 = 2 + a1 / a0 * (f0 / scale) ** 2
+    if inverse_q2 <= 0:
+        raise MeasureError("the magnitude fits no second-order low-pass of real Q")
+    gain, q = a0 ** -0.5, inverse_q2 ** -0.5
+    x = freq / f0
+    misfit = np.max(np.abs(gain / np.abs(1 - x**2 + 1j * x / q) / magnitude - 1))
+    if misfit > BIQUAD_MISFIT:
+        raise MeasureError(f"the magnitude departs {misfit:.1%} from its best second-order low-pass")
+    return float(gain), float(f0), float(q)
+
+
 # NOISE
 
 def input_noise_vrms(freq, output_density, gain, lo=10e6, hi=250e6):

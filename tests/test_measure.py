@@ -252,3 +252,40 @@ def test_swing_rejects_bad_data():
     garbled[40, 2] = float("nan")
     with pytest.raises(MeasureError):
         measure.output_swing(sweep, out_p, out_n, vcm, garbled)
+
+
+# BIQUAD FIT
+
+def biquad(freq, f0, q, gain=1.0):
+    x = freq / f0
+    return gain / np.abs(1 - x**2 + 1j * x / q)
+
+
+def test_biquad_fit_known_answer():
+    freq = np.geomspace(10e6, 600e6, 80)
+    gain, f0, q = measure.biquad_fit(freq, biquad(freq, 250e6, 1.932, 0.8))
+    assert gain == pytest.approx(0.8, rel=1e-6)
+    assert f0 == pytest.approx(250e6, rel=1e-6)
+    assert q == pytest.approx(1.932, rel=1e-6)
+
+
+def test_biquad_fit_tells_low_q_from_high_q():
+    freq = np.geomspace(10e6, 600e6, 80)
+    assert measure.biquad_fit(freq, biquad(freq, 300e6, 0.52))[2] == pytest.approx(0.52, rel=1e-6)
+    assert measure.biquad_fit(freq, biquad(freq, 200e6, 3.9))[1] == pytest.approx(200e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("magnitude", [
+    np.full(40, np.nan),
+    -np.ones(40),
+    np.ones(39),
+])
+def test_biquad_fit_rejects_garbled_input(magnitude):
+    with pytest.raises(MeasureError):
+        measure.biquad_fit(np.geomspace(10e6, 600e6, 40), magnitude)
+
+
+def test_biquad_fit_rejects_a_rising_response():
+    freq = np.geomspace(10e6, 600e6, 40)
+    with pytest.raises(MeasureError):
+        measure.biquad_fit(freq, (freq / 10e6) ** 2)

@@ -112,6 +112,13 @@ it. Figures are from the schematic unless a note says otherwise.
   procedure's description had the square root, which breaks the review's own example (204 MHz at code 4 predicts
   257 MHz at code 1 only with 1/C). tests/test_trim.py checks the step sizes.
 
+- **Reading term judged on plant Q values the filter never has.** The known-answer tests put Q at 1.6 and 2.5
+  against the design 1.932 and read f0 1.6 to 1.7% off, over the 1.5% reading term of the f-3dB budget. The model
+  fits BQ1 at the tester's 27 C and 1.2 V with Q of 1.69 (ss) to 2.02 (ff), and the f0 that the tester reads
+  sits 2.65 to 3.31% above the fitted one, mostly because the op-amps' own poles bend the response at 500 MHz.
+  The tester's target was set from the corner runs and takes up the constant part, so only the 0.66% spread adds
+  to the f-3dB error. Seen in doc/model_records.md (model, parameters from the model bench at the four corners).
+
 ## Filter
 
 - **f0 22% low at code 4.** The first cut, with R = 750 ohm, read 194 MHz at code 4 and trimmed to code 1. The
