@@ -32,7 +32,8 @@ Where the covering run still misses, signoff/pending says so.
      - high
      - PTAT reference with the input pairs in moderate inversion; the tester's target is the BQ1 f0 that centres
        the cascade's f-3dB; the Q drift is its own budget term.
-     - response.gbw_min_ghz and gbw_max_ghz at every corner; response.f3db_mhz and rejection_db at every corner
+     - response.gbw_min_ghz and gbw_max_ghz, and model.gbw_min_ghz and gbw_max_ghz of the fitted op-amps, at every
+       corner; response.f3db_mhz and rejection_db at every corner
    * - 3
      - With R_on C at 1/(2 pi 2.5 GHz) the switched units lower BQ1's Q by a code-dependent amount, worst at
        ss_hot where only the PMOS conducts at vcm.
@@ -76,7 +77,8 @@ Where the covering run still misses, signoff/pending says so.
      - 35 dB of DC gain does not fit op-amp A of BQ2 and BQ3 (about 256 ohm per side) within 6.2 mA.
      - medium
      - DC gain budgeted by position, 30 dB for op-amp A of the low-Q biquads, its spread in the f0 drift.
-     - response.dc_gain_min_db and opamp_loaded.dc_gain_db at every corner
+     - response.dc_gain_min_db and opamp_loaded.dc_gain_db at every corner; model.f3db_error_pct, whose model
+       takes each op-amp's finite gain. The block budget is missed (signoff/pending)
    * - 10
      - The common-mode probe at the loop break would miss the CMFB loop if the CMFB sensed the op-amp side of
        the break: only the weak path through the feedback resistors would be measured.
@@ -107,7 +109,8 @@ Where the covering run still misses, signoff/pending says so.
        trial's f-3dB fell 4% and its ripple doubled).
      - medium
      - BQ2's Q is predistorted with both the DC gain and the gain-bandwidth of its op-amps, so R2 goes up.
-     - response.f3db_mhz and ripple_db at every corner; the model's finite-gain term once the model exists
+     - response.f3db_mhz and ripple_db at every corner; model.f3db_error_pct at every corner, whose model takes
+       each op-amp's fitted in-situ gain
    * - 14
      - A change of the tester's target cannot absorb a shift of Q: on the recorded readings tt keeps code 3 for
        any target from 254 to 270 MHz, and a corner moves only by a whole step of 8 to 9.5%.
@@ -121,3 +124,9 @@ Where the covering run still misses, signoff/pending says so.
      - Gone with the gain in BQ2, whose output reaches the output tap only; that tap now carries twice the
        input's level.
      - testbus.tbus_hd3_dbc at every corner
+
+The first reading left two questions to the design. The headroom stack at ss_cold and 1.08 V is judged by the
+tail and pair margins that opamp_loaded prints at every corner (the tail row stays open, see signoff/pending).
+lpf_ctrl has no register, so its flow times it against a virtual clock of 10 ns with 30% of the period
+budgeted to the inputs and 30% to the outputs, and the flow bench reports the worst input-to-output slack at the
+slow and fast corners with a 5% derate (flow.setup_slack_ns and flow.hold_slack_ns).
