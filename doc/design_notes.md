@@ -316,3 +316,12 @@ trims and simulates the transistors for the comparison.
   3000 mismatch draws step on to code 7 and land near 250 MHz, 246.6 MHz at the lowest (doc/model_records.md),
   so the residual reads 2.7 to 2.9% there against about 0.5% at the other corners. The model's reading, 0.7% high,
   moves this share, so it is a model figure only.
+- **A bank-unit slip stops the model's tester.** The planted fault was first to be a bank unit at half its area in
+  the bank's schematic, which the model reads for all three biquads while the transistors keep the drawn bank in
+  biquad 1. At tt the model disagreed by 6.3% and the transistors' f-3dB left its limit (280.5 MHz), but at
+  ff_cold the model's tester read 339.8 MHz at code 4 and stopped with a range error, and a unit at twice its area
+  stopped it at ss_hot and ss_cold. A run that stops catches nothing, so the fault is now a Miller capacitor at
+  twice its area in the op-amp's schematic, from which the model takes each op-amp's input admittance: at
+  ff_cold the model's tester steps on to code 7 (253.5 MHz read there) where the transistors' stays at code 6
+  (263.4 MHz), and the f-3dB error is 5.72%, while tt, ss_hot and ss_cold keep their codes and stay under 0.8%.
+  Seen in the model bench at the four corners on patched copies.
