@@ -5,7 +5,7 @@ import time
 import numpy as np
 
 from lpf import measure, model, trim
-from lpf.bench import TAPS, TESTER_TEMP, TESTER_VDD, Corner, code_bits, deck, read_table, simulate, tester_trim
+from lpf.bench import TAPS, TESTER_TEMP, TESTER_VDD, Corner, code_bits, deck, read_response, read_table, simulate, tester_trim
 
 MODEL_CODES = (0, 7)  # in-situ gains are read at the ends of the bank and interpolated between them
 BQ1_TAP = dict(zip(("s0", "s1"), TAPS["bq1"]))
@@ -199,15 +199,12 @@ def transistors(corner):
     text = deck(corner, f"transistor response at {corner.name}, code {result.code}", RESPONSE_CONTROL,
                 params=code_bits(result.code))
     simulate(text, "response", corner.folder)
-    table = read_table(corner.folder / "response.txt", 3)
-    freq, h = table[:, 0], table[:, 1] + 1j * table[:, 2]
-    noise = read_table(corner.folder / "noise.txt", 2)
-    gain_at_noise = np.interp(noise[:, 0], freq, np.abs(h))
+    freq, h, noise_freq, output_density, gain_at_noise = read_response(corner.folder)
     return {
         "code": result.code,
         "bq1_f0": result.f0,
         "f3db": measure.f3db(freq, np.abs(h)),
-        "noise": measure.input_noise_vrms(noise[:, 0], noise[:, 1], gain_at_noise),
+        "noise": measure.input_noise_vrms(noise_freq, output_density, gain_at_noise),
     }
 
 

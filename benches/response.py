@@ -3,7 +3,7 @@ import sys
 import numpy as np
 
 from lpf import measure
-from lpf.bench import Corner, SimulationError, code_bits, deck, read_table, simulate, tester_trim
+from lpf.bench import Corner, SimulationError, code_bits, deck, read_response, read_table, simulate, tester_trim
 
 OPAMPS = {
     "a1": ("xdut.a1p", "xdut.a1n", "xdut.xcore.xbq1.xap", "xdut.xcore.xbq1.xan"),
@@ -42,10 +42,7 @@ def main():
     text = deck(corner, f"response at {corner.name}, code {result.code}", CONTROL, params=code_bits(result.code))
     simulate(text, "response", corner.folder)
 
-    table = read_table(corner.folder / "response.txt", 3)
-    freq, h = table[:, 0], table[:, 1] + 1j * table[:, 2]
-    noise = read_table(corner.folder / "noise.txt", 2)
-    gain_at_noise = np.interp(noise[:, 0], freq, np.abs(h))
+    freq, h, noise_freq, output_density, gain_at_noise = read_response(corner.folder)
 
     opamps = read_table(corner.folder / "opamps.txt", 1 + 2 * len(OPAMPS))
     gains = np.abs(opamps[:, 1::2] + 1j * opamps[:, 2::2])
@@ -59,7 +56,7 @@ def main():
     print(f"f3db_mhz = {measure.f3db(freq, np.abs(h)) / 1e6:.2f}")
     print(f"rejection_db = {measure.rejection_db(freq, np.abs(h)):.2f}")
     print(f"ripple_db = {measure.ripple_db(freq, np.abs(h)):.3f}")
-    print(f"noise_uvrms = {measure.input_noise_vrms(noise[:, 0], noise[:, 1], gain_at_noise) * 1e6:.1f}")
+    print(f"noise_uvrms = {measure.input_noise_vrms(noise_freq, output_density, gain_at_noise) * 1e6:.1f}")
     print(f"gbw_min_ghz = {gbw_ghz.min():.3f}")
     print(f"gbw_max_ghz = {gbw_ghz.max():.3f}")
     print(f"dc_gain_min_db = {dc_gain_db.min():.2f}")

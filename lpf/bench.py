@@ -129,6 +129,15 @@ def read_table(path, columns):
     return np.array(table)
 
 
+def read_response(folder):
+    """A run's differential response (response.txt, wrdata of h) and its output noise density (noise.txt,
+    wrdata of onoise_spectrum) with the response's magnitude at the noise frequencies."""
+    table = read_table(Path(folder) / "response.txt", 3)
+    freq, h = table[:, 0], table[:, 1] + 1j * table[:, 2]
+    noise = read_table(Path(folder) / "noise.txt", 2)
+    return freq, h, noise[:, 0], noise[:, 1], np.interp(noise[:, 0], freq, np.abs(h))
+
+
 # TESTER
 
 TAPS = {"input": (1, 0), "bq1": (0, 1)}  # tsel bits of each tap

@@ -82,3 +82,27 @@ def test_tester_control_reads_both_taps_at_both_frequencies():
         assert f'echo "{name} = $&reading"' in control
     assert control.index("dc=1.2") < control.index("input_lo")
     assert control.splitlines()[8:10] == ["alter vtsel0 dc=0.0", "alter vtsel1 dc=1.2"]
+
+
+def write_response(folder, noise_rows):
+    (folder / "response.txt").write_text(
+        " frequency h h\n 1e6 -2.0 0.0\n 1e7 -1.0 0.0\n 1e8 0.0 -0.5\n")
+    (folder / "noise.txt").write_text(" frequency onoise_spectrum\n" + noise_rows)
+
+
+def test_read_response_known_answer(tmp_path):
+    write_response(tmp_path, " 1e6 4e-9\n 1e7 3e-9\n")
+    freq, h, noise_freq, density, gain = bench.read_response(tmp_path)
+    assert h[2] == pytest.approx(-0.5j)
+    assert list(noise_freq) == [1e6, 1e7]
+    assert list(density) == pytest.approx([4e-9, 3e-9])
+    assert list(gain) == pytest.approx([2.0, 1.0])
+
+
+def test_read_response_rejects_garbled_or_missing_noise(tmp_path):
+    write_response(tmp_path, " 1e6 4e-9 7\n 1e7 3e-9\n")
+    with pytest.raises(SimulationError):
+        bench.read_response(tmp_path)
+    (tmp_path / "noise.txt").unlink()
+    with pytest.raises(SimulationError):
+        bench.read_response(tmp_path)
