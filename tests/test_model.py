@@ -1,6 +1,7 @@
 import importlib.util
 import json
 import math
+import re
 from dataclasses import replace
 from pathlib import Path
 
@@ -374,3 +375,23 @@ def test_records_read_saved_parameters_and_reject_missing_or_wrong_ones(tmp_path
     (tmp_path / "tt" / "model_parameters.json").write_text("{garbled")
     with pytest.raises(ModelError):
         records.load(tmp_path, "tt")
+
+
+# SCHEMATICS
+
+def test_model_sizes_follow_the_schematics():
+    root = Path(__file__).parent.parent
+    for k, biquad in enumerate(model.BIQUADS):
+        text = (root / "spice" / f"lpf_biquad{k + 1}.spice").read_text()
+        for name, length in biquad.items():
+            for side in "pn":
+                found = re.search(rf"^x{name}{side} .* rppd w=(\S+)u l=(\S+)u", text, re.M)
+                assert found, f"x{name}{side} in lpf_biquad{k + 1}"
+                assert float(found.group(1)) == model.RPPD_WIDTH_UM
+                assert float(found.group(2)) == length
+    bank = (root / "spice" / "lpf_capbank.spice").read_text()
+    fixed = re.search(r"^xcfix .* cap_cmim w=(\S+)u l=(\S+)u", bank, re.M)
+    assert (float(fixed.group(1)), float(fixed.group(2))) == model.MIM_UNITS["fixed"]
+    for bit, units in enumerate(model.UNITS_PER_BIT):
+        sizes = re.findall(rf"^xc{bit}\w* x{bit} out cap_cmim w=(\S+)u l=(\S+)u", bank, re.M)
+        assert [(float(w), float(l)) for w, l in sizes] == [model.MIM_UNITS["unit"]] * units
