@@ -21,6 +21,8 @@ SOURCES = {
     "logic": "RTL and gate netlist in Icarus", "flow": "routed decoder, OpenROAD",
 }
 
+NO_CORNERS = {"logic", "flow"}  # signoff files their one run under tt
+
 
 def rows(config):
     """Each row's about text and bench, from the configuration and the files it includes."""
@@ -48,7 +50,9 @@ def table(run, config):
         unit = f" {unit}" if unit else ""
         spread = f"{least} to {greatest}{unit}" if least and least != greatest else ""
         verdict = re.sub(r" on the (schematic|layout)", "", status)
-        out.append(f"| {about} | {limit}{unit} | {worst + unit if worst else ''} | {where} | {spread} "
+        limit = limit if limit == "no limit" else limit + unit
+        where = "none" if bench in NO_CORNERS else where
+        out.append(f"| {about} | {limit} | {worst + unit if worst else ''} | {where} | {spread} "
                    f"| {SOURCES[bench]} | {verdict} |")
     return out
 

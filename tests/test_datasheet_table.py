@@ -21,7 +21,7 @@ def test_rows_carry_their_source():
     assert rows[0] == ("| f-3dB after trim, biquad 1 extracted | at least 225, at most 275 MHz | 265.43 MHz | ff_cold "
                        "| 236.31 to 265.43 MHz | transistors, biquad 1 extracted | met |")
     assert "| 37.358 mA | tt |  | transistors, biquad 1 extracted | met |" in rows[1]
-    assert rows[2].endswith("| RTL and gate netlist in Icarus | met |")
+    assert rows[2].endswith("| at most 0 | 0 | none |  | RTL and gate netlist in Icarus | met |")
 
 
 def test_garbled_row_fails(tmp_path):

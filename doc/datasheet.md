@@ -11,8 +11,9 @@ bus at 27 C and 1.2 V. The code is then held over supply and temperature.
 The passband gain from the mixer's source voltage is 4.5 dB (1.68), all of it in BQ2 (R4/R1 = 1065/634 ohm). The
 gain lowers the input-referred noise of BQ3, the noisiest stage. It is less than the 6 dB that was planned. With
 6 dB, two in-band tones of 150 mVpp would take BQ2's outputs to about 215 mV per side near 214 MHz at ss_cold, where
-the op-amps leave saturation 200 mV above vcm; with 4.5 dB they reach about 192 mV. BQ1 stays at unity gain, so its peaking does not reach the op-amps' swing and the tester's
-readings on the input and BQ1 taps are those of a unity-gain filter. The output tap carries the filter's gain.
+the op-amps leave saturation 200 mV above vcm; with 4.5 dB they reach about 192 mV. BQ1 stays at unity gain, so
+its peaking does not reach the op-amps' swing and the tester's readings on the input and BQ1 taps are those of a
+unity-gain filter. The output tap carries the filter's gain.
 
 ## Pins
 
@@ -38,31 +39,70 @@ readings on the input and BQ1 taps are those of a unity-gain filter. The output 
 
 ## Characteristics
 
-| figure | specification | worst (corner) | typical | status |
-|---|---|---|---|---|
-| passband gain from the mixer's source voltage | | | 4.5 dB | by design (R4/R1 of BQ2) |
-| rejection of 499.2 MHz against 62.4 MHz, whole circuit in transient | 28 dB or more | 30.9 dB (ff_cold) | 32.3 dB | met |
-| f-3dB after trim | 225 to 275 MHz | 236.3 (ss_hot) to 265.4 MHz (ff_cold) | 257.3 MHz | met |
-| rejection at 499.2 MHz against 10 MHz | 28 dB or more | 30.8 dB (ff_cold) | 32.2 dB | met |
-| passband ripple, 10 to 200 MHz | 3 dB or less | 0.80 dB (ss_hot) | 0.22 dB | met |
-| input-referred noise, 10 to 250 MHz, from .noise | 400 uVrms or less | 353 uVrms (ss_hot) | 308 uVrms | met |
-| IM3, 90 and 100 MHz, 150 mVpp each | -40 dBc or less | -54.9 dBc (ss_hot) | -70.6 dBc | met |
-| supply current at 1.2 V, test bus off | 46 mA or less | | 37.4 mA | met |
-| differential loop phase margin, six op-amps, codes 0 and 7 | 45 deg or more | 58.6 deg (ss_cold) | 59.7 deg | met |
-| common-mode loop phase margin, six op-amps, codes 0 and 7 | 45 deg or more | 72.7 deg (ff_cold) | 78.5 deg | met |
-| op-amp output common-mode error after a supply ramp | 50 mV or less | 17.2 mV (ff_cold) | 7.1 mV | met |
-| differential op-amp output after a supply ramp and an input kick | 50 mV or less | 0.0014 mV (ss_cold) | 0.0003 mV | met |
-| untrimmed output offset, 10 mismatch samples at tt | reported | 1.3 to 26.3 mV | | reported |
-| IM3, 230 and 240 MHz, 150 mVpp each | -40 dBc or less (own goal) | -38.5 dBc (ss_cold) | -49.7 dBc | missed at ss_hot and ss_cold |
-| trim code chosen by the tester | | 1 (ss_hot, ss_cold), 6 (ff_cold) | 3 | |
+The table below is signoff's own table (spec/table.md) of the whole `signoff run signoff/lpf.toml` named under
+it, with each row's source added. Every circuit row runs after the tester's trim at 27 C and 1.2 V, over the four
+corners (tt at 1.2 V and 27 C, ss_hot at 1.08 V and 85 C, ss_cold at 1.08 V and -40 C, ff_cold at 1.32 V and
+-40 C, with the corners' passives). Biquad 1 is extracted from its layout with capacitance only, and BQ2, BQ3,
+the bias, the test bus and the decoder are simulated on their schematics with estimated wire loads; signoff's own
+table calls such a mixed netlist "schematic". The extraction leaves out the banks' well capacitance (about 49 fF on
+each virtual ground of biquad 1), which the schematics hold. The noise is estimated from .noise with the mixer's
+and the ADC's resistors noiseless. Stretch rows gate nothing.
 
-The figures come from the whole `signoff run signoff/lpf.toml` of `.ci/run` on a clean clone at commit 4fca7a5, over the
-four corners (tt at 1.2 V and 27 C, ss_hot at 1.08 V and 85 C, ss_cold at 1.08 V and -40 C, ff_cold at 1.32 V and
--40 C, with the corners' passives), after the tester's trim at 27 C and 1.2 V. Biquad 1 is extracted from its
-layout with capacitance only, and BQ2, BQ3, the bias, the test bus and the decoder are simulated on their
-schematics with estimated wire loads. The extraction leaves out the banks' well capacitance (about 49 fF on each
-virtual ground of biquad 1), which the schematics hold. The noise is estimated from .noise with the mixer's and the
-ADC's resistors noiseless. The Python model of the cascade is not built yet, so no figure here comes from it.
+<!-- characteristics: written by scripts/datasheet_table.py from a signoff run's spec/table.md -->
+| row | limit | worst | corner | range over the runs | source | status |
+|---|---|---|---|---|---|---|
+| Whole circuit in transient after trim: 499.2 MHz tone below a 62.4 MHz tone | at least 28 dB | 32.26 dB | tt |  | transistors, biquad 1 extracted | met |
+| Whole circuit in transient after trim, every corner | at least 28 dB | 30.89 dB | ff_cold | 30.89 to 35.66 dB | transistors, biquad 1 extracted | met |
+| f-3dB after trim, biquad 1 extracted | at least 225, at most 275 MHz | 265.43 MHz | ff_cold | 236.31 to 265.43 MHz | transistors, biquad 1 extracted | met |
+| Rejection at 499.2 MHz relative to 10 MHz, after trim | at least 28 dB | 30.79 dB | ff_cold | 30.79 to 35.62 dB | transistors, biquad 1 extracted | met |
+| Rejection at 499.2 MHz at typical after trim (stretch) | at least 35 dB | 32.2 dB | tt |  | transistors, biquad 1 extracted | missed (stretch) |
+| Passband ripple from 10 to 200 MHz, after trim | at most 3 dB | 0.804 dB | ss_hot | 0.118 to 0.804 dB | transistors, biquad 1 extracted | met |
+| Input-referred noise, 10 to 250 MHz, differential, from .noise | at most 400 uVrms | 353.3 uVrms | ss_hot | 268.4 to 353.3 uVrms | transistors, biquad 1 extracted | met |
+| Input-referred noise, 10 to 250 MHz (stretch) | at most 250 uVrms | 353.3 uVrms | ss_hot | 268.4 to 353.3 uVrms | transistors, biquad 1 extracted | missed (stretch) |
+| IM3, tones at 90 and 100 MHz of 150 mVpp differential each, after trim | at most -40 dBc | -54.87 dBc | ss_hot | -74.55 to -54.87 dBc | transistors, biquad 1 extracted | met |
+| Supply current at 1.2 V with the test bus off | at most 46 mA | 37.358 mA | tt |  | transistors, biquad 1 extracted | met |
+| Worst differential loop phase margin of the six op-amps inside their biquads | at least 45 deg | 58.57 deg | ss_cold | 58.57 to 62.75 deg | transistors, biquad 1 extracted | met |
+| Worst common-mode loop phase margin of the six op-amps inside their biquads | at least 45 deg | 72.72 deg | ff_cold | 72.72 to 92.47 deg | transistors, biquad 1 extracted | met |
+| Worst op-amp output common-mode error after a supply ramp | at most 50 mV | 17.197 mV | ff_cold | 6.307 to 17.197 mV | transistors, biquad 1 extracted | met |
+| Largest differential op-amp output after a supply ramp with no signal | at most 50 mV | 0.001352 mV | ss_cold | 8.3716e-05 to 0.001352 mV | transistors, biquad 1 extracted | met |
+| Untrimmed output offset over 10 fixed-seed mismatch samples (reported) | no limit | 9.2601 mV | tt sample 1 | 1.3309 to 26.261 mV | transistors, biquad 1 extracted | measured (stretch) |
+| Model f-3dB against the transistors after trim, magnitude | at most 4 % | 0.9 % | ff_cold | 0.52 to 0.9 % | model from block runs, against transistors with biquad 1 extracted | met |
+| Spread of the cutoff error left after the tester's trim, model over mismatch draws (reported) | no limit | 0.59 % | tt | 0.52 to 2.7 % | model from block runs, against transistors with biquad 1 extracted | measured (stretch) |
+| Failures of the self-checking logic bench and its reset test | at most 0 | 0 | none |  | RTL and gate netlist in Icarus | met |
+| Outputs left unknown by the reset test in Icarus | at most 0 | 0 | none |  | RTL and gate netlist in Icarus | met |
+| Worst setup slack of the routed logic, slow and fast, 5% derate | at least 0 ns | 3.2284 ns | none |  | routed decoder, OpenROAD | met |
+| Worst hold slack of the routed logic, slow and fast, 5% derate | at least 0 ns | 0.2273 ns | none |  | routed decoder, OpenROAD | met |
+| Violations left in the routed logic | at most 0 | 0 | none |  | routed decoder, OpenROAD | met |
+| Lowest loaded gain-bandwidth of the six op-amps in the filter, \|A\| f at 250 MHz | at least 2.2 GHz | 2.022 GHz | ss_hot | 2.022 to 2.657 GHz | transistors, biquad 1 extracted | missed (stretch) |
+| Highest loaded gain-bandwidth of the six op-amps in the filter, for the spread over corners | no limit | 3.058 GHz | tt | 2.51 to 3.369 GHz | transistors, biquad 1 extracted | measured (stretch) |
+| Lowest DC gain of the six op-amps in their biquad loads | at least 30 dB | 26.22 dB | ss_hot | 26.22 to 30.54 dB | transistors, biquad 1 extracted | missed (stretch) |
+| Loaded gain-bandwidth of one op-amp in an integrator with op-amp B's load | at least 2.2 GHz | 2.3486 GHz | ss_hot | 2.3486 to 3.1889 GHz | op-amp schematic | met (stretch) |
+| DC gain of one op-amp in an integrator with op-amp B's load | at least 35 dB | 27.458 dB | ss_hot | 27.458 to 32.103 dB | op-amp schematic | missed (stretch) |
+| Worst branch R_on C of the trim bank, 1/(2 pi 5 GHz) at most | at most 31.8 ps | 28.886 ps | ss_cold | 23.255 to 28.886 ps | bank schematic | met (stretch) |
+| Worst difference between the test path's responses from its taps, at 20 and 500 MHz | at most 0.1 dB | 0.02751 dB | ff_cold | 0.0011083 to 0.02751 dB | test-bus schematic | met (stretch) |
+| Third harmonic of the test path at twice the tester's level | at most -40 dBc | -49.151 dBc | ss_cold | -69.327 to -49.151 dBc | test-bus schematic | met (stretch) |
+| IM3, tones at 230 and 240 MHz of 150 mVpp differential each, after trim | at most -40 dBc | -38.53 dBc | ss_cold | -50.1 to -38.53 dBc | transistors, biquad 1 extracted | missed (stretch) |
+| Output excursion per side about vcm before the first device leaves saturation, integrator with op-amp B's load | at least 240 mV | 102.2 mV | ss_hot | 102.2 to 372 mV | op-amp schematic | missed (stretch) |
+| Model input-referred noise against the transistors' .noise estimate, magnitude (reported) | no limit | 1.5 % | tt | 1.4 to 1.7 % | model from block runs, against transistors with biquad 1 extracted | measured (stretch) |
+| Stage 1's differential load factor over mismatch, worse side: cross pair gm over the diode gm and every gds at its output | at most 1 | 0.74918 | tt sample 1 | 0.69265 to 0.74918 | op-amp schematic | met (stretch) |
+| f-3dB after the tester's trim, each of 10 mismatch samples at tt | at least 225, at most 275 MHz | 256.93 MHz | tt sample 4 | 253.41 to 256.93 MHz | transistors, biquad 1 extracted | met (stretch) |
+<!-- end of characteristics -->
+
+The table comes from the whole `signoff run signoff/lpf.toml` of `.ci/run` on a clean clone at commit 1116dbe,
+which ended SIGNOFF PASS. The op-amp rows that stay open in signoff/pending (DC gain, gain-bandwidth spread,
+swing and tail margin) hold the op-amp to the plan's block budgets, not to the specification. The first three
+stand in the table as stretch rows, and the tail margin is printed by the opamp_loaded bench. The two plots of
+the response and the noise density come from the response bench of the same run, and the family of trim codes
+from the model records made from its model bench (doc/model_records.md, where every code at every corner and
+3000 mismatch draws are listed).
+
+![Trimmed response at the four corners](response.png)
+
+![Input-referred noise density at the four corners](noise.png)
+
+![Response at every trim code at tt, from the model](trim_codes.png)
+
+![Layout of biquad 1, drawn by layout/lpf_biquad1.py](layout_biquad1.png)
 
 ## Trim
 
@@ -83,6 +123,10 @@ f0 C(k)/C(k'), not with a square root. The procedure (lpf/trim.py) runs at 27 C 
 5. A reading that is missing, not a number or not positive, or a target more than one step beyond either end of
    the bank, stops the procedure with an error. A target within one step beyond an end clips the code to 0 or 7
    and flags it.
+
+In the model (doc/model_records.md), the f0 that the procedure reads at code 4 lies 2.65 to 3.31% above BQ1's
+fitted f0 over the process corners, because BQ1 falls faster than a biquad above 400 MHz. The target was
+set from the corner runs and takes up the constant part, so 0.66% is left to add to the f-3dB error.
 
 | tsel | test bus |
 |---|---|

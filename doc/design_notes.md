@@ -115,7 +115,7 @@ it. Figures are from the schematic unless a note says otherwise.
 - **Reading term judged on plant Q values the filter never has.** The known-answer tests put Q at 1.6 and 2.5
   against the design 1.932 and read f0 1.6 to 1.7% off, over the 1.5% reading term of the f-3dB budget. The model
   fits BQ1 at the tester's 27 C and 1.2 V with Q of 1.69 (ss) to 2.02 (ff), and the f0 that the tester reads
-  sits 2.65 to 3.31% above the fitted one, mostly because the op-amps' own poles bend the response at 500 MHz.
+  sits 2.65 to 3.31% above the fitted one, because the response falls faster than a biquad's above 400 MHz.
   The tester's target was set from the corner runs and takes up the constant part, so only the 0.66% spread adds
   to the f-3dB error. Seen in doc/model_records.md (model, parameters from the model bench at the four corners).
 
@@ -205,7 +205,8 @@ it. Figures are from the schematic unless a note says otherwise.
   behavioural source in the testbench and stops the transient once one is held over 100 mV apart after 300 ns,
   long after the kick has died away. The healthy run is unchanged (7.138 mV and 0.0003 mV at tt, 76 s), and the
   patched copy stops with 1026 mV after 12 minutes instead of about 25. Seen in
-  `signoff sim signoff/lpf.toml startup --corner tt` on a clean and on a patched copy.
+  `signoff sim signoff/lpf.toml startup --corner tt` on a clean and on a patched copy. In the whole CI run the
+  four latched corners ran in two waves of about 11 minutes, so the faults still took 23 of its 50 minutes.
 - **Test-bus bench floors.** The off capacitance of each tap was read as the magnitude of the admittance's
   imaginary part, so an inductive tap read as a positive capacitance, and the worst compression started at 0 dB,
   so an expansion read 0 dB. The bench now keeps the sign of both. tests/test_block_benches.py holds an

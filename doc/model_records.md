@@ -2,7 +2,8 @@
 # Model records
 
 Every figure here comes from the Python model (lpf/model.py), whose parameters the model bench reads from
-block runs at each corner with biquad 1 extracted. Nothing here is a transistor result.
+block runs at each corner with biquad 1 extracted. Nothing here is a transistor result. The parameters
+are those of the model bench of the whole signoff run in .ci/run on a clean clone at commit 1116dbe.
 
 ## Every trim code
 
@@ -52,3 +53,20 @@ Each of 3000 draws of R and C mismatch (seed 20261223) is trimmed by the tester 
 | ss_hot | 1 | 237.5 | 237.5 | 0.54 | 232.8, 242.3 | 0 3000 0 0 0 0 0 0 |
 | ss_cold | 1 | 257.7 | 257.6 | 0.48 | 253.6, 261.9 | 0 3000 0 0 0 0 0 0 |
 | ff_cold | 6 | 267.8 | 263.8 | 2.85 | 246.6, 271.7 | 0 0 0 0 0 0 2338 662 |
+
+## Tester reading at code 4
+
+BQ1's response from the filter input to its output, at 27 C and 1.2 V and code 4, is fitted with a
+second-order low-pass from 10 to 400 MHz (lpf/measure.py biquad_fit) and set against the f0 that the
+tester reads from the model's readings at 20 and 500 MHz with the design Q. A constant offset is taken up
+by the tester's target, which was set from the corner runs, so the spread of the offset is what adds to
+the f-3dB error.
+
+| process (tester at 27 C, 1.2 V) | fitted Q | fitted f0 (MHz) | f0 read by the tester (MHz) | offset (%) |
+|---|---|---|---|---|
+| tt | 1.823 | 239.1 | 245.7 | +2.78 |
+| ss_hot | 1.687 | 202.6 | 209.3 | +3.31 |
+| ss_cold | 1.687 | 202.6 | 209.3 | +3.31 |
+| ff_cold | 2.020 | 286.0 | 293.6 | +2.65 |
+
+The offset spans +2.65 to +3.31%, a spread of 0.66%.
