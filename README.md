@@ -35,19 +35,37 @@ op-amps' swing.
 | common-mode loop phase margin, six op-amps, codes 0 and 7 | 45 deg or more | 72.7 deg (ff_cold) | 78.5 deg | met |
 | op-amp output common-mode error after a supply ramp | 50 mV or less | 17.2 mV (ff_cold) | 7.1 mV | met |
 | differential op-amp output after a supply ramp and an input kick | 50 mV or less | 0.0014 mV (ss_cold) | 0.0003 mV | met |
+| model f-3dB against the transistors, each after its own trim | 4% or less | 0.90% (ff_cold) | 0.78% | met |
+| decoder bench and reset test: failures, unknown outputs | 0 | 0, 0 | | met |
+| decoder after the stock flow: setup and hold slack at slow and fast with a 5% derate, route violations | 0 ns or more, 0 | 3.23 ns, 0.23 ns, 0 | | met |
 | untrimmed output offset, 10 mismatch samples at tt | reported | 1.3 to 26.3 mV | | reported |
+| f-3dB spread left after trim, model over 300 mismatch draws at each corner | reported | 2.7% (ff_cold) | 0.59% | reported |
+| model noise against the transistors' (stretch) | reported | 1.7% (ff_cold) | 1.5% | reported |
 | f-3dB after trim, 10 mismatch samples at tt (stretch) | 225 to 275 MHz | 253.4 to 256.9 MHz | | met |
 | IM3, 230 and 240 MHz, 150 mVpp each (stretch) | -40 dBc or less | -38.5 dBc (ss_cold) | -49.7 dBc | missed at ss_hot and ss_cold |
 | op-amp output swing per side, block bench (stretch) | 240 mV or more | 102 mV (ss_hot) | 306 mV | missed at ss_hot and ss_cold |
 | op-amp stage-1 load factor, 10 mismatch samples at tt (stretch) | below 1 | 0.75 | | met |
-| trim code chosen by the tester | | 1 (ss_hot, ss_cold), 6 (ff_cold) | 3 | |
+| trim code chosen by the tester (transistors and model alike) | | 1 (ss_hot, ss_cold), 6 (ff_cold) | 3 | |
 
 Every figure above comes from the whole `signoff run signoff/lpf.toml` of `.ci/run` on a clean clone at commit
-4fca7a5, whose circuits are those of this release (corners tt, ss_hot, ss_cold and ff_cold, 10 mismatch samples at
-tt where a row asks for them), after the tester's trim at 27 C and 1.2 V.
-Biquad 1 is extracted from its layout (capacitance only), and every other block is simulated on its schematic with
-kit transistors, rppd, cap_cmim and estimated wire loads. The Python model of the cascade is not built yet. The
-rows that are not met, and the parts not yet built, are listed in `signoff/pending`, which CI prints.
+1116dbe (corners tt, ss_hot, ss_cold and ff_cold, 10 mismatch samples at tt where a row asks for them), after the
+tester's trim at 27 C and 1.2 V. Biquad 1 is extracted from its layout (capacitance only), and every other block
+is simulated on its schematic with kit transistors, rppd, cap_cmim and estimated wire loads. The model rows come
+from the Python model (lpf/model.py), whose parameters the model bench takes from block runs at the same corner
+with biquad 1 extracted, set against the transistors in the same bench. The decoder's rows come from Icarus (RTL
+and gate netlist) and from the routed decoder of the stock OpenROAD flow. The datasheet (doc/datasheet.md) holds
+every row of the same run with its source. The rows that are not met are listed in `signoff/pending`, which CI
+prints, each with its best figure and its attempts in doc/design_notes.md.
+
+The same commit was run once with the release bars, `signoff run signoff/lpf.toml --release`, on the same clean
+clone after CI: it ended SIGNOFF PASS in 54 minutes, every spec row met and every planted fault caught. The rows
+that stay in `signoff/pending` are the project's own (the op-amp's block budgets from the plan, the extraction's
+missing well capacitance and the CI time), which signoff does not judge.
+
+The planted faults of the same run are each caught: a cross-coupled load pair ten times too wide latches and
+fails the start-up row, a Miller capacitor at twice its area in the op-amp's schematic moves the model's trim at
+ff_cold and fails the model's agreement, the BQ1 and output taps decoded from each other's tsel fail the
+decoder's bench, and a dropped via in biquad 1 fails its LVS.
 
 At the crossings of the specification's ranges outside the four corners (ss at -40 C with typical passives, ff at
 85 C and 1.08 V, ss transistors with bcs passives and ff transistors with wcs passives), every binding row of the
@@ -80,11 +98,17 @@ Run the tests:
     make test
 
 `.ci/run` installs the Python packages, builds, runs the tests and then `signoff run` on every configuration in
-signoff/ (lpf.toml and biquad1.toml), the whole sign-off at every corner. On 8 cores with nothing else running it took 50 minutes (at commit 2705e4b),
-over the 30 minutes aimed at (see `signoff/pending`). Two records run
-outside CI: `make crossings` runs each block's shortest bench at the crossings of the specification's ranges into
-doc/crossings.md, and `make plots` draws doc/response.png from a whole run's spec folder and doc/layout_biquad1.png
-from the layout.
+signoff/ (lpf.toml and biquad1.toml), the whole sign-off at every corner. On 8 cores with nothing else running it
+took 50 minutes (at commit 1116dbe), over the 30 minutes aimed at (see `signoff/pending`).
+
+Records too long for CI are make targets, and their results are committed in doc/:
+
+| target | what it writes |
+|---|---|
+| `make model-records` | the model bench at the four corners, then every trim code at every corner, the trim residual over 3000 mismatch draws and the tester's reading offset, into doc/model_records.md |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, into doc/crossings.md |
+| `make plots RUN=<spec folder>` | doc/response.png, doc/noise.png and doc/trim_codes.png from a whole run and the model records, doc/layout_biquad1.png from the layout |
+| `make datasheet RUN=<spec folder>` | the characteristics table of doc/datasheet.md from signoff's own table of a whole run |
 
 ## Tools
 
@@ -94,6 +118,8 @@ from the layout.
 - ngspice 45 with the kit's OSDI models, Yosys with read_slang, and the IHP SG13G2 kit under `$PDK_ROOT`.
 - KLayout 0.30 with the kit's PCells for the layout, and Magic and netgen, which signoff runs for LVS and
   extraction.
+- Icarus Verilog for the decoder's bench, and OpenROAD with the stock OpenROAD-flow-scripts under `$FLOW_HOME`
+  for its flow.
 - Python 3.11 with numpy, pytest and matplotlib (`requirements.txt`).
 
 ## Contents
@@ -103,8 +129,11 @@ from the layout.
 | spice/ | one subcircuit a file: lpf_opamp, lpf_cmfb, lpf_bias, lpf_capbank, lpf_tgate, lpf_testbus, lpf_biquad1 to 3, lpf_core, lpf_top |
 | layout/ | the KLayout scripts of biquad 1 (lpf_biquad1.py), which places the op-amp (lpf_opamp.py) and the bank (lpf_capbank.py) |
 | rtl/lpf_ctrl.sv | the test-bus decoder, mapped onto the kit's cells by `make ctrl` |
-| lpf/ | the tester's trim procedure (trim.py), the measurements (measure.py) and the deck runner (bench.py) |
+| tb/ | the decoder's self-checking testbench with its reset test |
+| flow/ | the decoder's configuration, constraints and timing script for the stock OpenROAD flow |
+| lpf/ | the model of the cascade (model.py), the tester's trim procedure (trim.py), the measurements (measure.py) and the deck runner (bench.py) |
 | benches/ | ngspice decks and the scripts of the command benches, and the shared fixture |
 | signoff/ | the sign-off configurations of the filter (lpf.toml) and of biquad 1 (biquad1.toml), the locked limits and the pending list |
 | doc/ | the datasheet, the design review table, the design notes, the crossings record and the plots |
-| tests/ | pytest tests of the trim procedure, the measurements and the decks, with their inputs in tests/cases and the planted faults in tests/faults |
+| scripts/ | the decoder's synthesis and flow scripts, the model records, the plots and the datasheet table |
+| tests/ | pytest tests of the model, the trim procedure, the measurements, the decks and the decoder's benches, with their inputs in tests/cases and the planted faults in tests/faults |
