@@ -124,6 +124,22 @@ Where the covering run still misses, signoff/pending says so.
      - Gone with the gain in BQ2, whose output reaches the output tap only; that tap now carries twice the
        input's level.
      - testbus.tbus_hd3_dbc at every corner
+   * - 16
+     - The pending list held the op-amp's budget rows and named the missed stretch rows only inside them, so
+       rejection_stretch (32.2 dB at tt) and noise_stretch (353 uV at ss_hot) were printed as missed by the
+       sign-off run and stood in no pending row.
+     - medium
+     - Every stretch row that the run reports missed or not measured has a pending row under its own name,
+       with its best figure and its attempts, and a stretch row that is met has none.
+     - scripts/stretch_pending.py, run by .ci/run on each configuration's report after its sign-off;
+       tests/test_stretch_pending.py
+   * - 17
+     - The CI time row gave 50 minutes from a run on a loaded machine while an idle clean clone took 24, so the
+       row said neither what it measured nor under what load.
+     - low
+     - .ci/run prints the load average and core count at its start and the wall time of each configuration's
+       sign-off with the load average at its end. The row quotes one named run with those figures.
+     - the timing lines of the .ci/run log
 
 The first reading left two questions to the design. The headroom stack at ss_cold and 1.08 V is judged by the
 tail and pair margins that opamp_loaded prints at every corner (the tail row stays open, see signoff/pending).
