@@ -58,7 +58,7 @@ def problems(report, config, pending):
             found.append(f"{name}: no state in the report")
         elif state in OPEN_STATES and name not in keys:
             found.append(f"{name}: {state}, and no pending row")
-        elif state not in OPEN_STATES and name in keys:
+        elif state == "met" and name in keys:
             found.append(f"{name}: {state}, yet a pending row stands")
     for name in sorted(set(states) - set(rows)):
         found.append(f"{name}: in the report, not in {config}")

@@ -53,6 +53,11 @@ def test_met_row_with_a_pending_row(tmp_path):
         "gbw_in_filter: met, yet a pending row stands"]
 
 
+def test_row_without_bound_may_hold_a_project_row(tmp_path):
+    pending = pending_with(tmp_path, (CASES / "pending").read_text() + "gbw_top  spread of 1.36 against 1.3\n")
+    assert stretch_pending.problems(CASES / "report.json", CONFIG, pending) == []
+
+
 def test_unmeasured_row_needs_a_pending_row(tmp_path):
     notes = json.loads((CASES / "report.json").read_text())["checks"]["spec"]["notes"]
     notes[1] = "stretch row gbw_in_filter, not measured: 4 of 4 runs gave no value"
