@@ -35,22 +35,25 @@ $(BUILD)/stdcells.spice:
 # LAYOUT
 # The LVS schematics are the simulated ones without their estimated wire loads (the Cw lines), each
 # subcircuit's children ahead of it.
-LVS_BIQUAD1 := spice/lpf_tgate.spice spice/lpf_capbank.spice spice/lpf_cmfb.spice spice/lpf_opamp.spice spice/lpf_biquad1.spice
-LVS_OPAMP   := spice/lpf_cmfb.spice spice/lpf_opamp.spice
+LVS_CHILDREN := spice/lpf_tgate.spice spice/lpf_capbank.spice spice/lpf_cmfb.spice spice/lpf_opamp.spice
+LVS_OPAMP    := spice/lpf_cmfb.spice spice/lpf_opamp.spice
+BIQUADS      := lpf_biquad1 lpf_biquad2 lpf_biquad3
+BIQUAD_DRAW  := layout/lpf_biquad1.py layout/lpf_opamp.py layout/lpf_capbank.py
 
-layout: $(BUILD)/layout/lpf_biquad1.gds $(BUILD)/lvs/lpf_biquad1.spice
+layout: $(BIQUADS:%=$(BUILD)/layout/%.gds) $(BIQUADS:%=$(BUILD)/lvs/%.spice)
 
 $(BUILD)/layout/lpf_opamp.gds: layout/lpf_opamp.py
 	$(LAYOUT_PYTHON) layout/lpf_opamp.py $@
 
-$(BUILD)/layout/lpf_biquad1.gds: layout/lpf_biquad1.py layout/lpf_opamp.py layout/lpf_capbank.py spice/lpf_biquad1.spice
-	$(LAYOUT_PYTHON) layout/lpf_biquad1.py $@
+# Every biquad is drawn by biquad 1's script to the resistor lengths of its own schematic.
+$(BUILD)/layout/lpf_biquad%.gds: layout/lpf_biquad%.py $(BIQUAD_DRAW) spice/lpf_biquad%.spice
+	$(LAYOUT_PYTHON) layout/lpf_biquad$*.py $@
 
 $(BUILD)/lvs/lpf_opamp.spice: $(LVS_OPAMP)
 	mkdir -p $(@D)
 	grep -hv '^Cw' $^ > $@
 
-$(BUILD)/lvs/lpf_biquad1.spice: $(LVS_BIQUAD1)
+$(BUILD)/lvs/lpf_biquad%.spice: $(LVS_CHILDREN) spice/lpf_biquad%.spice
 	mkdir -p $(@D)
 	grep -hv '^Cw' $^ > $@
 
@@ -72,13 +75,15 @@ crossings: all
 
 # PLOTS AND DATASHEET
 # From the spec folder of a whole signoff run (RUN), the model's code family of make model-records and the
-# drawn biquad 1.
+# drawn biquads.
 RUN ?= build/signoff/lpf/spec
 plots: layout
 	$(PYTHON) scripts/plot_response.py $(RUN) doc/response.png
 	$(PYTHON) scripts/plot_noise.py $(RUN) doc/noise.png
 	$(PYTHON) scripts/plot_codes.py $(BUILD)/model_family_tt.csv doc/trim_codes.png
-	klayout -zz -r scripts/plot_layout.py -rd gds=$(BUILD)/layout/lpf_biquad1.gds -rd png=doc/layout_biquad1.png
+	for n in 1 2 3; do \
+		klayout -zz -r scripts/plot_layout.py -rd gds=$(BUILD)/layout/lpf_biquad$$n.gds -rd png=doc/layout_biquad$$n.png || exit 1; \
+	done
 
 # MODEL
 # Outside CI: the model bench at every corner, then every trim code and a long trim residual from its saved

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import sys
@@ -10,33 +11,49 @@ import lpf_opamp
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-OPAMP_B = 100.0     # op-amp B above op-amp A, the resistors between them
+OPAMP_B = 100.0     # least pitch of op-amp B over op-amp A, the resistors between them
+COLUMN_BASE = 67.0  # lowest resistor row
+ROW_GAP = 2.36      # between resistor rows
 BANK_EDGE = 62.0    # inner side of each bank from the axis, past the risers
 RESISTOR_ROWS = ["r1", "r2", "r4", "r3"]
 
 # Signal nets that leave the resistor column: p-half net, n-half net, trunk beside the resistors, M4 track
 # towards the risers and riser beside the op-amps (um, x from the axis). The n half mirrors the p half.
-ROUTES = {
-    "a_input": ("xan", "xap", 4.0, 68.0, 55.0),
-    "a_network": ("anp", "ann", 5.0, 70.0, 56.0),
-    "b_network": ("outp", "outn", 6.0, 72.0, 57.0),
-    "b_input": ("xbn", "xbp", 7.0, 97.5, 58.0),
-}
+# The b_input track runs 2.5 um below op-amp B, wherever the column puts it.
+def routes(b):
+    return {
+        "a_input": ("xan", "xap", 4.0, 68.0, 55.0),
+        "a_network": ("anp", "ann", 5.0, 70.0, 56.0),
+        "b_network": ("outp", "outn", 6.0, 72.0, 57.0),
+        "b_input": ("xbn", "xbp", 7.0, b - 2.5, 58.0),
+    }
 
 
-def resistor_lengths():
-    """The biquad's rppd lengths in um, as the schematic gives them."""
-    text = open(os.path.join(ROOT, "spice", "lpf_biquad1.spice")).read()
+def resistor_lengths(name):
+    """The biquad's rppd widths and lengths in um, as its schematic gives them."""
+    text = open(os.path.join(ROOT, "spice", f"{name}.spice")).read()
     lengths = {}
-    for name, width, length in re.findall(r"^x(r\d)[pn]\s.*rppd\s+w=([\d.]+)u\s+l=([\d.]+)u", text, re.M):
-        lengths.setdefault(name, (float(width), float(length)))
+    for row, width, length in re.findall(r"^x(r\d)[pn]\s.*rppd\s+w=([\d.]+)u\s+l=([\d.]+)u", text, re.M):
+        lengths.setdefault(row, (float(width), float(length)))
+    if sorted(lengths) != sorted(RESISTOR_ROWS):
+        raise SystemExit(f"{name}: resistors {sorted(lengths)} in the schematic, {sorted(RESISTOR_ROWS)} drawn")
     return lengths
 
 
-def draw(layout):
-    cell = layout.create_cell("lpf_biquad1")
+def opamp_pitch(lengths):
+    """Op-amp B's height over op-amp A, raised in whole um when the resistor column needs it."""
+    # The top row's far ends jog in M4 up to 2.43 um above its body, and 1 um must stay clear of the b_input track.
+    top = COLUMN_BASE + sum(length for _, length in lengths.values()) + (len(lengths) - 1) * ROW_GAP + 2.43
+    return max(OPAMP_B, math.ceil(top + 0.3 + 1.0 + 2.8))
+
+
+def draw(layout, name):
+    cell = layout.create_cell(name)
     c = Canvas(layout, cell)
     labels = []
+    lengths = resistor_lengths(name)
+    b = opamp_pitch(lengths)
+    routing = routes(b)
 
     def pin(name, layer, x1, y1, x2, y2):
         c.box(layer, x1, y1, x2, y2)
@@ -44,7 +61,7 @@ def draw(layout):
 
     # OP-AMPS
     opamp, _ = lpf_opamp.draw(layout)
-    for y in (0.0, OPAMP_B):
+    for y in (0.0, b):
         cell.insert(db.CellInstArray(opamp.cell_index(), db.Trans(0, nm(y))))
 
     # RISERS
@@ -55,7 +72,6 @@ def draw(layout):
     def stub(y, x1, x2):
         lpf_opamp.bus(c, y, x1, x2)
 
-    b = OPAMP_B
     for s in (-1, 1):
         c.box("Metal3", s * 52.0, 0.0, s * 53.2, b + 64.0)
         riser(s * 54.0, 0.0, b + 64.0, [30.0, b + 30.0])
@@ -89,8 +105,8 @@ def draw(layout):
     # SIGNAL RISERS
     # Each op-amp input leaves on the side of the output that it inverts (14.2 um left, 19.0 um right).
     for s, an, out in ((-1, "anp", "outp"), (1, "ann", "outn")):
-        x = {role: s * route[4] for role, route in ROUTES.items()}
-        track = {role: route[3] for role, route in ROUTES.items()}
+        x = {role: s * route[4] for role, route in routing.items()}
+        track = {role: route[3] for role, route in routing.items()}
         opamp_input = 14.2 if s < 0 else 19.0
         stub(opamp_input, s * 51.5, x["a_input"] + 0.3 * s)
         riser(x["a_input"], opamp_input, track["a_input"], [opamp_input, track["a_input"], vg_y])
@@ -109,8 +125,8 @@ def draw(layout):
     trim_bus = {"t0": -3.0, "t1": -4.0, "t2": -5.0}
     outside = BANK_EDGE + frame.width() / 1000 + 2.2
     for (s, level), shapes in banks.items():
-        vg_route = ROUTES["b_input" if level else "a_input"]
-        out_route = ROUTES["b_network" if level else "a_network"]
+        vg_route = routing["b_input" if level else "a_input"]
+        out_route = routing["b_network" if level else "a_network"]
         for net, x in (("vg", vg_route[4]), ("vdd", 54.0), ("vss", 52.6)):
             y1, y2, _, y = inner(shapes, net)
             c.box("Metal3", s * BANK_EDGE, y1, s * (BANK_EDGE - 0.8), y2)
@@ -151,13 +167,12 @@ def draw(layout):
     # RESISTORS
     # Every R+/R- pair sits side by side across the axis, the pairs stacked between the op-amps.
     trunk = {}
-    for p, n, x, track, riser_x in ROUTES.values():
+    for p, n, x, track, riser_x in routing.values():
         trunk[p], trunk[n] = (-x, track, -riser_x), (x, track, riser_x)
     ends = {"r1": (("inp", "xan"), ("inn", "xap")), "r2": (("xan", "anp"), ("xap", "ann")),
             "r4": (("xan", "outp"), ("xap", "outn")), "r3": (("anp", "xbp"), ("ann", "xbn"))}
     reach = {net: [] for net in trunk}
-    lengths = resistor_lengths()
-    y = 67.0
+    y = COLUMN_BASE
     for row in RESISTOR_ROWS:
         width, length = lengths[row]
         for s, (bottom, top) in zip((-1, 1), ends[row]):
@@ -182,7 +197,7 @@ def draw(layout):
                     stub(jog, x + width / 2 + 0.3 * s, trunk_x - 0.3 * s)
                     c.cuts("Via3", trunk_x - 0.095, jog - 0.095, trunk_x + 0.095, jog + 0.095)
                     reach[net].append(jog)
-        y += length + 2.36
+        y += length + ROW_GAP
     for net, (x, track, riser_x) in trunk.items():
         side = 1 if x > 0 else -1
         lpf_opamp.column(c, x, buses=[track], ends=reach[net])
@@ -191,15 +206,20 @@ def draw(layout):
     return cell, labels
 
 
-def main(path):
+def build(name):
+    """A layout holding the labelled biquad, drawn to its own schematic's resistor lengths."""
     layout = db.Layout()
     layout.dbu = 0.001
-    cell, labels = draw(layout)
-    for name, layer, box in labels:
-        label(layout, cell, name, layer, box)
+    cell, labels = draw(layout, name)
+    for port, layer, box in labels:
+        label(layout, cell, port, layer, box)
+    return layout, cell
+
+
+def write(layout, path):
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     layout.write(path)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1])
+    write(build("lpf_biquad1")[0], sys.argv[1])
