@@ -82,7 +82,8 @@ plots: layout
 	$(PYTHON) scripts/plot_noise.py $(RUN) doc/noise.png
 	$(PYTHON) scripts/plot_codes.py $(BUILD)/model_family_tt.csv doc/trim_codes.png
 	for n in 1 2 3; do \
-		klayout -zz -r scripts/plot_layout.py -rd gds=$(BUILD)/layout/lpf_biquad$$n.gds -rd png=doc/layout_biquad$$n.png || exit 1; \
+		klayout -zz -r scripts/plot_layout.py \
+			-rd gds=$(BUILD)/layout/lpf_biquad$$n.gds -rd png=doc/layout_biquad$$n.png || exit 1; \
 	done
 
 # MODEL

@@ -1,4 +1,4 @@
-lpf_biquad3 testbench: gain from its input nodes at 20 and 500 MHz, driven by biquad 2, into the filter's output load, trim code 4
+lpf_biquad3 testbench: gain from its input nodes at 20 and 500 MHz, driven by biquad 2, into the output load, trim code 4
 .include spice/lpf_tgate.spice
 .include spice/lpf_capbank.spice
 .include spice/lpf_cmfb.spice
