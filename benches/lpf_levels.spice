@@ -1,7 +1,5 @@
 .include build/stdcells.spice
 .include build/lpf_ctrl.spice
-.include spice/lpf_biquad2.spice
-.include spice/lpf_biquad3.spice
 .include spice/lpf_core.spice
 .include spice/lpf_top.spice
 .include benches/lpf_fixture.spice
