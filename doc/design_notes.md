@@ -326,3 +326,59 @@ trims and simulates the transistors for the comparison.
   ff_cold the model's tester steps on to code 7 (253.5 MHz read there) where the transistors' stays at code 6
   (263.4 MHz), and the f-3dB error is 5.72%, while tt, ss_hot and ss_cold keep their codes and stay under 0.8%.
   Seen in the model bench at the four corners on patched copies.
+
+## Layout of biquads 2 and 3
+
+Biquads 2 and 3 are drawn by biquad 1's script, which takes the cell's name and reads the resistor lengths of that
+cell's own schematic. The figures below come from `signoff sim signoff/biquadN.toml biquadN --corner
+tt,ss_hot,ff_cold --schematic` at 3a1a790 and from `signoff run signoff/biquadN.toml` at 06a8474 (extracted, at
+code 4).
+
+| Block | Row | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| BQ2 schematic | gain at 20 MHz (dB) | 3.84 | 3.57 | 3.91 |
+| BQ2 extracted | gain at 20 MHz (dB) | 3.84 | 3.58 | 3.92 |
+| BQ2 schematic | gain at 500 MHz (dB) | -8.08 | -11.55 | -4.76 |
+| BQ2 extracted | gain at 500 MHz (dB) | -8.63 | -12.05 | -5.35 |
+| BQ3 schematic | gain at 20 MHz (dB) | -0.48 | -0.73 | -0.38 |
+| BQ3 extracted | gain at 20 MHz (dB) | -0.48 | -0.73 | -0.38 |
+| BQ3 schematic | gain at 500 MHz (dB) | -13.36 | -16.51 | -10.32 |
+| BQ3 extracted | gain at 500 MHz (dB) | -13.83 | -16.95 | -10.83 |
+
+- **The column outgrows a fixed op-amp pitch.** With op-amp B 100 um above op-amp A, the top row's M4 jogs reach
+  the b_input track once the four resistor lengths add up to more than 19.4 um. BQ2's 18.1 um left only 7%, so a
+  longer R in its schematic would have shorted xbp to xbn at the next make. Op-amp B's height now follows the
+  column in whole um, with the b_input track 2.5 um below it. With every length 25% longer the pitch becomes 103,
+  104 and 101 um, and all three biquads pass DRC and LVS. BQ2 at twice its lengths (117 um) passes too. Seen in
+  `signoff run --only drc,lvs` on a copy with scaled schematics.
+- **BQ3's bench read -30 dB in the passband.** Its first deck left op-amp B's outputs apart from the outp and outn
+  nodes, as lpf_core does for the stability probes, so the outputs floated. lpf_top joins them, and the deck now
+  does too. Seen in the schematic run at the three corners.
+- **BQ2 reads 3.6 to 3.9 dB, not 4.5 dB.** R4/R1 gives 4.5 dB, and the op-amps' finite gain takes 0.6 to 0.9 dB
+  with BQ3's 634 ohm as the load. The rows are bounded around the schematic's figures.
+- **A lost C1 bank is not seen at 20 and 500 MHz.** Edited copies of the schematic decks with one device left out
+  show that a lost R1, R2, R3, R4 or C2 reads outside the rows at some corner. Both C1 banks of BQ2 lost read
+  -3.0 dB at ff_cold, 0.5 dB above the bound, which the layout's 0.5 dB lower stopband would nearly use up. One
+  C1 bank of BQ2 moves the 500 MHz gain at ff_cold from -4.8 to -4.0 dB, and a lost C1 bank in BQ3 moves it by
+  2.9 dB at most, both inside their bounds.
+- **Schematic biquads in the level file.** benches/lpf_levels.spice included the schematics of biquads 2 and 3.
+  Now that the filter's rows take both from their layouts, the file no longer includes them, so that no deck holds
+  two definitions of one cell.
+
+The filter's rows now run with all three biquads extracted. `signoff sim signoff/lpf.toml response --corner tt -j 2`
+gave these nominal figures before (biquad 1 extracted, at 8440073) and after (all three, at 5634c9c). The
+10 mismatch samples of the f-3dB row ran too, and the run took 595 s before and 1,266 s after. Without them
+(`--samples 0`) it took 102 s and 208 s.
+
+| Figure | BQ1 extracted | BQ1 to BQ3 extracted |
+|---|---|---|
+| trim code | 3 | 3 |
+| f-3dB (MHz) | 257.26 | 255.02 |
+| rejection (dB) | 32.20 | 32.51 |
+| ripple (dB) | 0.219 | 0.362 |
+| noise (uVrms) | 307.7 | 307.6 |
+| f-3dB over 10 samples (MHz) | 253.41 to 256.93 | 252.22 to 255.69 |
+
+- **Twice the run time with three extractions.** The extracted biquads 2 and 3 add about 2,150 fF of wiring each,
+  as biquad 1 does, and the response bench's nominal run took twice as long. The transient benches (im3, function, startup) were not
+  run with the three extracted, and their time-outs were set with biquad 1 alone extracted.
