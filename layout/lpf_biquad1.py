@@ -42,9 +42,10 @@ def resistor_lengths(name):
 
 def opamp_pitch(lengths):
     """Op-amp B's height over op-amp A, raised in whole um when the resistor column needs it."""
-    # The top row's far ends jog in M4 up to 2.43 um above its body, and 1 um must stay clear of the b_input track.
-    top = COLUMN_BASE + sum(length for _, length in lengths.values()) + (len(lengths) - 1) * ROW_GAP + 2.43
-    return max(OPAMP_B, math.ceil(top + 0.3 + 1.0 + 2.8))
+    # The top row's far ends jog in M4 up to 2.43 um above its body. 1 um stays clear between that 0.6 um bus and the
+    # b_input track, whose lower edge is 2.8 um below op-amp B.
+    jog = COLUMN_BASE + sum(length for _, length in lengths.values()) + (len(lengths) - 1) * ROW_GAP + 2.43
+    return max(OPAMP_B, math.ceil(jog + 0.3 + 1.0 + 2.8))
 
 
 def draw(layout, name):
