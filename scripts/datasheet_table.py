@@ -9,15 +9,14 @@ END = "<!-- end of characteristics -->"
 HEADER = ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---|---|---|---|---|---|---|---|")
 
 # SOURCE OF EACH BENCH
-# Every bench around lpf_top runs biquad 1 extracted and the rest on schematics; signoff's own table calls
-# such a mixed netlist "schematic".
+# Every bench around lpf_top runs the three biquads extracted and the rest on schematics.
 SOURCES = {
-    "response": "transistors, biquad 1 extracted", "im3": "transistors, biquad 1 extracted",
-    "im3_edge": "transistors, biquad 1 extracted", "function": "transistors, biquad 1 extracted",
-    "stability": "transistors, biquad 1 extracted", "supply": "transistors, biquad 1 extracted",
-    "offset": "transistors, biquad 1 extracted", "startup": "transistors, biquad 1 extracted",
+    "response": "transistors, three biquads extracted", "im3": "transistors, three biquads extracted",
+    "im3_edge": "transistors, three biquads extracted", "function": "transistors, three biquads extracted",
+    "stability": "transistors, three biquads extracted", "supply": "transistors, three biquads extracted",
+    "offset": "transistors, three biquads extracted", "startup": "transistors, three biquads extracted",
     "opamp_loaded": "op-amp schematic", "capbank": "bank schematic", "testbus": "test-bus schematic",
-    "model": "model from block runs, against transistors with biquad 1 extracted",
+    "model": "model from block runs, against transistors with the three biquads extracted",
     "logic": "RTL and gate netlist in Icarus", "flow": "routed decoder, OpenROAD",
 }
 

@@ -30,7 +30,7 @@ def main():
     axis.set_ylim(-60, 6)
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("gain re 10 MHz (dB)")
-    axis.set_title("Every trim code at tt, from the model (lpf/model.py) with block runs of biquad 1 extracted,\n"
+    axis.set_title("Every trim code at tt, from the model (lpf/model.py) with block runs of the three biquads extracted,\n"
                    "make model-records, plotted by scripts/plot_codes.py", fontsize=7)
     axis.grid(True, which="both", lw=0.3)
     axis.legend(fontsize=7, ncol=2)

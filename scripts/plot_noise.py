@@ -33,7 +33,7 @@ def main():
     axis.set_ylim(bottom=0)
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("input noise density (nV/rtHz)")
-    axis.set_title("Input-referred noise density after trim, from .noise, biquad 1 extracted,\n"
+    axis.set_title("Input-referred noise density after trim, from .noise, three biquads extracted,\n"
                    "response bench of the signoff run in .ci/run, plotted by scripts/plot_noise.py", fontsize=7)
     axis.grid(True, which="both", lw=0.3)
     axis.legend(fontsize=7)

@@ -32,7 +32,7 @@ def main():
     axis.set_ylim(-60, 6)
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("gain re 10 MHz (dB)")
-    axis.set_title("Trimmed response, biquad 1 extracted, response bench of the signoff run in .ci/run\n"
+    axis.set_title("Trimmed response, three biquads extracted, response bench of the signoff run in .ci/run\n"
                    "plotted by scripts/plot_response.py", fontsize=7)
     axis.grid(True, which="both", lw=0.3)
     axis.legend(fontsize=7)

@@ -19,8 +19,8 @@ def at_root(monkeypatch):
 def test_rows_carry_their_source():
     rows = datasheet_table.table(CASES, CONFIG)[2:]
     assert rows[0] == ("| f-3dB after trim, biquad 1 extracted | at least 225, at most 275 MHz | 265.43 MHz | ff_cold "
-                       "| 236.31 to 265.43 MHz | transistors, biquad 1 extracted | met |")
-    assert "| 37.358 mA | tt |  | transistors, biquad 1 extracted | met |" in rows[1]
+                       "| 236.31 to 265.43 MHz | transistors, three biquads extracted | met |")
+    assert "| 37.358 mA | tt |  | transistors, three biquads extracted | met |" in rows[1]
     assert rows[2].endswith("| at most 0 | 0 | none |  | RTL and gate netlist in Icarus | met |")
 
 
