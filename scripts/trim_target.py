@@ -1,0 +1,160 @@
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from lpf import trim  # noqa: E402
+
+F3DB_MIN = 225e6
+F3DB_MAX = 275e6
+STEP = 0.5e6  # targets are kept on a half-megahertz grid
+MARGIN = 0.006  # the model's spread of f0 after trim at tt, over mismatch draws
+FIGURES = ("trim_code", "bq1_f0_read_mhz", "f3db_mhz")
+READINGS = ("input_lo", "input_hi", "bq1_lo", "bq1_hi")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class TargetError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Run:
+    name: str
+    code: int
+    f0_read: float  # Hz
+    f3db: float  # Hz
+    readings: dict  # code -> trim.Readings, the tester's own
+
+
+# READING
+
+def printed(text, names, name):
+    found = {}
+    for figure in names:
+        hits = re.findall(rf"^\s*{figure}\s*=\s*(\S+)\s*$", text, re.M)
+        if len(hits) != 1:
+            raise TargetError(f"{name}: {figure} printed {len(hits)} times, expected once")
+        if not re.fullmatch(NUMBER, hits[0]):
+            raise TargetError(f"{name}: {figure} '{hits[0]}' is not a number")
+        found[figure] = float(hits[0])
+    return found
+
+
+def read_run(folder):
+    """A response run's folder: the bench's printed figures (command.log) and the tester's readings."""
+    folder = Path(folder)
+    if not (folder / "command.log").exists():
+        raise TargetError(f"{folder}: no command.log")
+    found = printed((folder / "command.log").read_text(), FIGURES, folder)
+    code = found["trim_code"]
+    if code != int(code) or int(code) not in trim.CODES:
+        raise TargetError(f"{folder}: trim code {code:g} is not 0 to 7")
+    if found["bq1_f0_read_mhz"] <= 0 or found["f3db_mhz"] <= 0:
+        raise TargetError(f"{folder}: f0 and f-3dB must be positive")
+    readings = {}
+    for path in sorted(folder.glob("tester_code*.log")):
+        read_code = int(re.fullmatch(r"tester_code(\d)\.log", path.name).group(1))
+        readings[read_code] = trim.Readings(**printed(path.read_text(), READINGS, path))
+    if int(code) not in readings:
+        raise TargetError(f"{folder}: the tester's reading at code {int(code)} is missing")
+    return Run(folder.name, int(code), found["bq1_f0_read_mhz"] * 1e6, found["f3db_mhz"] * 1e6, readings)
+
+
+# WINDOWS
+
+def keep_window(code):
+    """Lowest and highest read f0, over the target, at which the nearest code is this one.
+
+    The end codes take the neighbour one step beyond the bank, as the range check does."""
+    lower = trim.bank_ratio(code) / trim.bank_ratio(code - 1)  # neighbour's f0 over this code's, one code down
+    upper = trim.bank_ratio(code) / trim.bank_ratio(code + 1)
+    return 2 / (1 + lower), 2 / (1 + upper)
+
+
+def f3db_window(target, run):
+    """f-3dB at the ends of the code's window, with the run's own f-3dB over its read f0."""
+    low, high = keep_window(run.code)
+    ratio = run.f3db / run.f0_read
+    return target * low * ratio, target * high * ratio
+
+
+def target_bounds(runs):
+    """Lowest and highest target for which every run's window stays inside the f-3dB limits."""
+    if not runs:
+        raise TargetError("no corner runs given")
+    lowest = max(F3DB_MIN / (keep_window(r.code)[0] * r.f3db / r.f0_read) for r in runs)
+    highest = min(F3DB_MAX / (keep_window(r.code)[1] * r.f3db / r.f0_read) for r in runs)
+    return lowest, highest
+
+
+# TESTER REPLAY
+# The tester walks from code 4 by the 1/C law, which can stop one code short of the nearest, so every target is
+# replayed on the run's own readings. A replay that asks for a code the run never read needs a new run.
+
+def replayed_code(run, target):
+    def read(code):
+        if code not in run.readings:
+            raise TargetError(f"{run.name}: the tester would read code {code}, which the run did not")
+        return run.readings[code]
+    return trim.trim(read, target).code
+
+
+def holds(runs, target, margin=MARGIN):
+    """True when every run keeps its code over the target's margin."""
+    for shifted in np.linspace(target * (1 - margin), target * (1 + margin), 25):
+        for run in runs:
+            try:
+                if replayed_code(run, shifted) != run.code:
+                    return False
+            except TargetError:
+                return False
+    return True
+
+
+def choose_target(runs, step=STEP, margin=MARGIN):
+    """The lowest target on the grid inside the bounds at which every run keeps its code: the lower the typical
+    f-3dB, the more rejection."""
+    lowest, highest = target_bounds(runs)
+    target = math.ceil(lowest / step - 1e-9) * step
+    while target <= highest:
+        if holds(runs, target, margin):
+            return target
+        target += step
+    raise TargetError(f"no target holds every corner: at least {lowest / 1e6:.2f} MHz, at most "
+                      f"{highest / 1e6:.2f} MHz, with every code held over +-{100 * margin:.1f}%")
+
+
+# REPORT
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Tester target from response runs at the corners")
+    parser.add_argument("runs", nargs="+", type=Path, help="folders of the response bench, one a corner")
+    args = parser.parse_args(argv)
+
+    runs = [read_run(folder) for folder in args.runs]
+    lowest, highest = target_bounds(runs)
+    target = choose_target(runs)
+
+    print(f"target_mhz = {target / 1e6:.1f}")
+    print(f"target_lowest_mhz = {lowest / 1e6:.2f}")
+    print(f"target_highest_mhz = {highest / 1e6:.2f}")
+    for run in runs:
+        low, high = f3db_window(target, run)
+        print(f"{run.name}: code {run.code}, window {low / 1e6:.1f} to {high / 1e6:.1f} MHz")
+
+    # Each window holds only for the code its run took, so the runs are repeated at a new target until it stays.
+    if abs(target - trim.TARGET_F0) > STEP / 2:
+        print(f"runs made at {trim.TARGET_F0 / 1e6:.1f} MHz: set the target and run the corners again")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

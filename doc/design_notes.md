@@ -326,3 +326,84 @@ trims and simulates the transistors for the comparison.
   ff_cold the model's tester steps on to code 7 (253.5 MHz read there) where the transistors' stays at code 6
   (263.4 MHz), and the f-3dB error is 5.72%, while tt, ss_hot and ss_cold keep their codes and stay under 0.8%.
   Seen in the model bench at the four corners on patched copies.
+
+## Rejection at 499 MHz
+
+The stretch row asks for 35 dB at 499.2 MHz at tt after trim. At 8440073 the response bench read 32.20 dB at
+257.26 MHz (code 3), against 34.55 dB for an ideal sixth-order Butterworth at the same f-3dB, so the op-amps cost
+2.35 dB. Every figure here is from `signoff sim signoff/lpf.toml response --corner C` with biquad 1 extracted and
+biquads 2 and 3 on their schematics, unless it says the model.
+
+### Hand calculation
+
+We split the loss with the model (lpf/model.py, parameters from the model bench at tt on 8440073, code 3), which
+reads 32.09 dB at 259.3 MHz, a loss of 2.05 dB against the transistors' 2.35. Each biquad's response is the
+ratio of its output to its input node, fitted with a second-order magnitude from 10 to 400 MHz
+(lpf/measure.py biquad_fit). The ideal reference puts every f0 at the cascade's f-3dB with the design Q.
+
+| term | f0, MHz | Q | f0 shift, dB | Q shift, dB | beyond the fit, dB | total, dB |
+|---|---|---|---|---|---|---|
+| input pin | | | | | | -0.40 |
+| BQ1 | 253.7 | 1.912 | +0.48 | +0.01 | -0.62 | -0.13 |
+| BQ2 | 263.4 | 0.693 | -0.25 | +0.09 | -0.34 | -0.50 |
+| BQ3 | 281.2 | 0.487 | -1.11 | +0.39 | -0.29 | -1.01 |
+
+The in-situ op-amp gains are 9.6 to 11.9 at 258 MHz (phase -75 to -88 degrees) and 5.4 to 6.4 at 499 MHz. At
+499 MHz each virtual ground carries a fifth or so of its op-amp's output, so every integrator loses part of its
+slope there; that is the "beyond the fit" column and the input pin, whose voltage rises as BQ1's input stops
+looking like a virtual ground. These terms take 1.65 dB and no choice of resistors removes them. The rest is BQ2
+and BQ3 running with Q 2% and 6% low, which the cascade pays for with higher f0 to hold its f-3dB. At ss_hot
+the Q values are 0.677 and 0.477, so the existing R2 values do not reach the design Q at the slow corner either.
+
+For an ideal cascade with the design Q values, we searched the f0 of BQ2 and BQ3 against BQ1's
+(scripts/predistort.py best_stagger). At the same f-3dB the best is 0.98 and 1.12 to 1.14 times BQ1's f0, and
+it gains only 0.16 dB over equal f0, so staggering alone cannot close 2.8 dB. The rest has to come from a lower
+f-3dB at tt, and the f-3dB row at ss_hot sets how low: the tester trims at 27 C and 1.2 V, and at ss_hot f-3dB
+sits 6% below BQ1's reading (236.31 against 251.69 MHz), against 1% below at tt.
+
+Two further points came out of the runs. The f-3dB falls about 9% a code at tt (257.26 MHz at code 3, 234.23
+at code 4) while BQ1's reading falls 6%, so a code costs more f-3dB than the bank's 1/C law says. The tester's
+walk can also stop one code short of the nearest: at 245 MHz the ss die starts at code 2 (235.3 MHz read), the
+1/C law puts code 1 at 255.8 MHz, no nearer, and it stays at code 2 although code 1 reads 251.9 MHz.
+
+### Target rule
+
+scripts/trim_target.py takes the response runs at the four corners. For each run it forms the read f0 window
+over which the tester keeps that code (half the distance to each neighbour's f0), scales it by the run's own
+f-3dB over read f0, and returns the lowest target on a 0.5 MHz grid for which every window stays within 225 to
+275 MHz and a replay of the tester on the run's own readings keeps every code over +-0.6% of the target (the
+model's spread of the trimmed cutoff over mismatch at tt). A target that moves a code needs new runs, and the
+script says so.
+
+### Attempts
+
+| attempt | tt | ss_hot | ss_cold | ff_cold | worst ripple | worst noise |
+|---|---|---|---|---|---|---|
+| 8440073, target 258 MHz | 257.26 MHz, 32.20 dB, code 3 | 236.31, 35.62 | 256.11, 33.50 | 265.43, 30.79, code 6 | 0.80 dB | 353 uV |
+| A: predistortion, target 258 MHz | 255.86, 33.58, code 3 | 235.55, 37.07 | 254.72, 34.91 | 263.69, 32.17, code 6 | 0.78 | 348 |
+| B: target 251.5 MHz | 234.23, 35.66, code 4 | 236.31, 35.62 | 256.11, 33.50 | 247.70, 33.39, code 7 | 0.97 | 353 |
+| C: staggered predistortion, target 247.5 MHz | 240.90, 35.77, code 4 | 242.83, 35.74 | 261.24, 33.59 | 254.02, 33.49, code 7 | 1.31 | 346 |
+
+ss_hot and ss_cold are at code 1 in every row. A and B ran on 8440073 with only the change described; C is the
+commit that brings this note.
+
+- **A, predistortion against the in-situ gain.** We scaled R1, R3 and R4 of BQ2 and BQ3 together to put their
+  f0 at BQ1's and set R2 for the design Q, both at ss_hot in the model, iterating on the biquad fits
+  (`scripts/predistort.py model_parameters.json --stagger 1 1` on the model bench's ss_hot parameters): BQ2
+  4.89/3.15/2.80/8.39 um and BQ3 5.13/2.43/5.13/5.13 um for R1 to R4 (the script now prints 2.42 um for BQ3's
+  R2, from a finer convergence). The loss at tt fell from 2.35 to 1.25 dB and f-3dB moved 1.4 MHz down,
+  which gave 33.58 dB. Every binding row of the response held, and the noise fell by 1 to 2%, but the stretch
+  was missed. With the target rule, A's runs hold their codes down to 257.5 MHz only, and a lower target moves tt
+  to code 4, which was not run. Not kept.
+- **B, target alone.** The rule on 8440073's runs gives 251.06 MHz as the lowest target, set by ss_hot's window,
+  and 251.5 MHz on the grid. tt reads 244.01 MHz at code 4 and moves there, and ff_cold moves to code 7. It
+  reached 35.66 dB with every response row held, but tt sits at 234.23 MHz and the tie between codes 3 and 4 is
+  1.6 MHz above the target. Not kept, because C holds the same rows with the range better centred.
+- **C, staggered predistortion with the rule's target.** As A, but with BQ2 and BQ3 at the ideal cascade's
+  best stagger, 0.98 and 1.14 times BQ1's f0 at ss_hot (`--stagger 0.98 1.14`): BQ2 5.01/3.24/2.87/8.59 um and
+  BQ3 4.46/2.05/4.46/4.46 um. The script prints 5.00 and 8.58 um for BQ2's R1 and R4, because it fits the rppd
+  line at ss_hot where our first pass used tt, 0.2% apart with the same ratio. With Q restored and BQ3 above BQ1, the passband holds up closer to the edge, so
+  f-3dB sits 3.6% below BQ1's reading at ss_hot instead of 6.1%, and 1.4% below at tt code 4 instead of 4.0%.
+  The rule then allows 247.5 MHz. At tt the loss is 2.20 dB against B's 3.78 dB at a 6.7 MHz higher f-3dB. tt
+  trims to code 4 with 5.7 MHz to the tie, ss keeps code 1 with about 1.5 MHz to the walk's stop at code 2,
+  and f-3dB runs from 240.90 to 261.24 MHz. Kept.
