@@ -10,7 +10,7 @@ F_HI = 500e6
 Q_DESIGN = 1.932  # BQ1
 CODE_READ = 4
 CODES = range(8)
-TARGET_F0 = 247.5e6  # lowest BQ1 f0 at 27 C and 1.2 V whose code windows hold f-3dB at every corner run
+TARGET_F0 = 249.5e6  # lowest BQ1 f0 at 27 C and 1.2 V whose code windows hold f-3dB at every corner
 MAX_STEPS = 3
 
 

@@ -1,4 +1,5 @@
 import argparse
+import json
 import math
 import re
 import sys
@@ -9,12 +10,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lpf import trim  # noqa: E402
+from lpf import model, trim  # noqa: E402
 
 F3DB_MIN = 225e6
 F3DB_MAX = 275e6
 STEP = 0.5e6  # targets are kept on a half-megahertz grid
-MARGIN = 0.006  # the model's spread of f0 after trim at tt, over mismatch draws
+MARGIN = 0.013  # 2.5 times the model's spread of the trimmed cutoff over mismatch at tt (0.53%)
+DRAWS = 300  # mismatch draws of the model bench, with its seed
+SEED = 20261222
 FIGURES = ("trim_code", "bq1_f0_read_mhz", "f3db_mhz")
 READINGS = ("input_lo", "input_hi", "bq1_lo", "bq1_hi")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -65,6 +68,20 @@ def read_run(folder):
     if int(code) not in readings:
         raise TargetError(f"{folder}: the tester's reading at code {int(code)} is missing")
     return Run(folder.name, int(code), found["bq1_f0_read_mhz"] * 1e6, found["f3db_mhz"] * 1e6, readings)
+
+
+def merged(runs):
+    """One run a corner: runs of a corner at other targets add their readings, and must agree on the code."""
+    found = {}
+    for run in runs:
+        if run.name not in found:
+            found[run.name] = run
+            continue
+        first = found[run.name]
+        if run.code != first.code:
+            raise TargetError(f"{run.name}: runs at codes {first.code} and {run.code}; give runs of one code")
+        found[run.name] = Run(first.name, first.code, first.f0_read, first.f3db, {**run.readings, **first.readings})
+    return list(found.values())
 
 
 # WINDOWS
@@ -118,13 +135,48 @@ def holds(runs, target, margin=MARGIN):
     return True
 
 
-def choose_target(runs, step=STEP, margin=MARGIN):
-    """The lowest target on the grid inside the bounds at which every run keeps its code: the lower the typical
-    f-3dB, the more rejection."""
+# MISMATCH
+# The model's tester, on every mismatch draw of the model bench at a corner, must keep the corner run's code too.
+
+@dataclass(frozen=True)
+class Draws:
+    name: str
+    at_tester: model.Filter
+    draws: list
+
+    @classmethod
+    def from_parameters(cls, path, count=DRAWS, seed=SEED):
+        try:
+            data = json.loads(Path(path).read_text())
+            tester = model.Parameters.from_json(data["tester"])
+            corner = model.Parameters.from_json(data["corner_run"])
+            name = data["corner"]
+        except (OSError, KeyError, TypeError, ValueError) as exc:
+            raise TargetError(f"{path}: not the model bench's saved parameters ({exc})") from exc
+        rng = np.random.default_rng(seed)
+        return cls(name, model.Filter(tester), [model.draw_mismatch(rng, corner) for _ in range(count)])
+
+    def codes(self, target):
+        return [trim.trim(lambda code, m=m: self.at_tester.reading(code, m), target).code for m in self.draws]
+
+
+def draws_hold(runs, draws, target):
+    by_name = {run.name: run.code for run in runs}
+    for sample in draws:
+        if sample.name not in by_name:
+            raise TargetError(f"mismatch draws at {sample.name} have no corner run")
+        if any(code != by_name[sample.name] for code in sample.codes(target)):
+            return False
+    return True
+
+
+def choose_target(runs, step=STEP, margin=MARGIN, draws=()):
+    """The lowest target on the grid inside the bounds at which every run, and every mismatch draw given, keeps
+    its code: the lower the typical f-3dB, the more rejection."""
     lowest, highest = target_bounds(runs)
     target = math.ceil(lowest / step - 1e-9) * step
     while target <= highest:
-        if holds(runs, target, margin):
+        if holds(runs, target, margin) and draws_hold(runs, draws, target):
             return target
         target += step
     raise TargetError(f"no target holds every corner: at least {lowest / 1e6:.2f} MHz, at most "
@@ -135,12 +187,14 @@ def choose_target(runs, step=STEP, margin=MARGIN):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Tester target from response runs at the corners")
-    parser.add_argument("runs", nargs="+", type=Path, help="folders of the response bench, one a corner")
+    parser.add_argument("runs", nargs="+", type=Path, help="folders of the response bench at the corners")
+    parser.add_argument("--draws", nargs="*", type=Path, default=[], help="model_parameters.json of the model bench")
     args = parser.parse_args(argv)
 
-    runs = [read_run(folder) for folder in args.runs]
+    runs = merged([read_run(folder) for folder in args.runs])
+    draws = [Draws.from_parameters(path) for path in args.draws]
     lowest, highest = target_bounds(runs)
-    target = choose_target(runs)
+    target = choose_target(runs, draws=draws)
 
     print(f"target_mhz = {target / 1e6:.1f}")
     print(f"target_lowest_mhz = {lowest / 1e6:.2f}")

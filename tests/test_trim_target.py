@@ -6,8 +6,12 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "tests"))
 import trim_target  # noqa: E402
+from test_model import plain_parameters  # noqa: E402
 from trim_target import TargetError  # noqa: E402
+
+from lpf import model  # noqa: E402
 
 CASES = ROOT / "tests/cases/trim_target"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
@@ -32,7 +36,8 @@ def test_low_codes_have_the_widest_window():
 
 # KNOWN ANSWER
 # ss_hot reads 251.90 MHz at code 1 and gives 242.83 MHz, so 225 MHz at the window's low end asks for
-# 225 / (0.9545 x 242.83 / 251.90) = 244.52 MHz.
+# 225 / (0.9545 x 242.83 / 251.90) = 244.52 MHz. The replay holds every code over +-1.3% from 249 MHz up. At
+# 248.5 MHz the low end of the margin lets the ss die's walk stop at code 2.
 
 def test_bounds_of_the_corner_runs():
     lowest, highest = trim_target.target_bounds(runs())
@@ -42,7 +47,7 @@ def test_bounds_of_the_corner_runs():
 
 def test_replay_gives_the_runs_codes():
     for run in runs():
-        assert trim_target.replayed_code(run, 247.5e6) == run.code
+        assert trim_target.replayed_code(run, 249.5e6) == run.code
 
 
 def test_walk_stops_short_below_the_target():
@@ -54,20 +59,22 @@ def test_walk_stops_short_below_the_target():
 
 
 def test_target_is_the_lowest_that_holds():
-    assert trim_target.choose_target(runs()) == pytest.approx(247.5e6)
+    assert trim_target.choose_target(runs()) == pytest.approx(249e6)
+    assert not trim_target.holds(runs(), 248.5e6)
+    assert trim_target.holds(runs(), 249e6)
 
 
 def test_windows_hold_the_limits_at_the_target():
     for run in runs():
-        low, high = trim_target.f3db_window(247.5e6, run)
+        low, high = trim_target.f3db_window(249e6, run)
         assert 225e6 <= low < run.f3db < high <= 275e6
 
 
 def test_target_printed_with_every_window(capsys, monkeypatch):
-    monkeypatch.setattr(trim_target.trim, "TARGET_F0", 247.5e6)
+    monkeypatch.setattr(trim_target.trim, "TARGET_F0", 249e6)
     assert trim_target.main([str(CASES / corner) for corner in CORNERS]) == 0
     out = capsys.readouterr().out
-    assert "target_mhz = 247.5" in out
+    assert "target_mhz = 249.0" in out
     assert out.count("window") == 4 and "run the corners again" not in out
 
 
@@ -130,3 +137,43 @@ def test_replay_past_the_runs_readings_fails():
     tt = trim_target.read_run(CASES / "tt")
     with pytest.raises(TargetError, match="did not"):
         trim_target.replayed_code(tt, 262e6)
+
+
+# RUNS OF ONE CORNER
+
+def test_runs_of_a_corner_pool_their_readings():
+    ff = trim_target.read_run(CASES / "ff_cold")
+    fewer = trim_target.Run(ff.name, ff.code, ff.f0_read, ff.f3db, {7: ff.readings[7]})
+    pooled = trim_target.merged([fewer, trim_target.Run(ff.name, ff.code, 0, 0, ff.readings)])
+    assert len(pooled) == 1 and set(pooled[0].readings) == {4, 6, 7}
+    assert pooled[0].f3db == ff.f3db
+
+
+def test_runs_of_a_corner_at_two_codes_fail():
+    ff = trim_target.read_run(CASES / "ff_cold")
+    with pytest.raises(TargetError, match="codes 7 and 6"):
+        trim_target.merged([ff, trim_target.Run(ff.name, 6, ff.f0_read, ff.f3db, ff.readings)])
+
+
+# MISMATCH DRAWS
+
+def plain_draws(name="tt"):
+    filter_ = model.Filter(plain_parameters(names=model.BQ1_OPAMPS))
+    return trim_target.Draws(name, filter_, [model.NO_MISMATCH, model.NO_MISMATCH])
+
+
+def test_draws_hold_only_their_own_code():
+    sample = plain_draws()
+    code = sample.codes(250e6)[0]
+    assert sample.codes(250e6) == [code, code]
+    assert trim_target.draws_hold([trim_target.Run("tt", code, 1, 1, {})], [sample], 250e6)
+    assert not trim_target.draws_hold([trim_target.Run("tt", code + 1, 1, 1, {})], [sample], 250e6)
+    with pytest.raises(TargetError, match="no corner run"):
+        trim_target.draws_hold([trim_target.Run("ff_cold", code, 1, 1, {})], [sample], 250e6)
+
+
+def test_garbled_parameters_fail(tmp_path):
+    path = tmp_path / "model_parameters.json"
+    path.write_text('{"corner": "tt", "tester": {}}')
+    with pytest.raises(TargetError, match="saved parameters"):
+        trim_target.Draws.from_parameters(path)

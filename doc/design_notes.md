@@ -351,8 +351,8 @@ ratio of its output to its input node, fitted with a second-order magnitude from
 The in-situ op-amp gains are 9.6 to 11.9 at 258 MHz (phase -75 to -88 degrees) and 5.4 to 6.4 at 499 MHz. At
 499 MHz each virtual ground carries a fifth or so of its op-amp's output, so every integrator loses part of its
 slope there; that is the "beyond the fit" column and the input pin, whose voltage rises as BQ1's input stops
-looking like a virtual ground. These terms take 1.65 dB and no choice of resistors removes them. The rest is BQ2
-and BQ3 running with Q 2% and 6% low, which the cascade pays for with higher f0 to hold its f-3dB. At ss_hot
+looking like a virtual ground. These terms take 1.65 dB. The rest is BQ2 and BQ3 running with Q 2% and 6% low,
+which the cascade pays for with higher f0 to hold its f-3dB. At ss_hot
 the Q values are 0.677 and 0.477, so the existing R2 values do not reach the design Q at the slow corner either.
 
 For an ideal cascade with the design Q values, we searched the f0 of BQ2 and BQ3 against BQ1's
@@ -371,9 +371,21 @@ walk can also stop one code short of the nearest: at 245 MHz the ss die starts a
 scripts/trim_target.py takes the response runs at the four corners. For each run it forms the read f0 window
 over which the tester keeps that code (half the distance to each neighbour's f0), scales it by the run's own
 f-3dB over read f0, and returns the lowest target on a 0.5 MHz grid for which every window stays within 225 to
-275 MHz and a replay of the tester on the run's own readings keeps every code over +-0.6% of the target (the
-model's spread of the trimmed cutoff over mismatch at tt). A target that moves a code needs new runs, and the
-script says so.
+275 MHz and a replay of the tester on the run's own readings keeps every code over +-1.3% of the target, 2.5
+times the model's spread of the trimmed cutoff over mismatch at tt (0.53%). A target that moves a code, or
+makes the tester read a code the run did not, needs new runs, and the script says so. Runs of one corner at
+several targets pool their readings. Given the model bench's saved parameters (`--draws`), it also asks that the
+model's tester keep the corner's code on each of the bench's 300 mismatch draws.
+
+- **Target on the edge of the tester's walk.** The first pass of the rule held the codes over +-0.6% only and
+  gave 247.5 MHz for C. Every corner held its rows, but the model bench at ss_hot read a trim residual of 4.07%:
+  105 of its 300 mismatch draws stopped at code 2 (the walk above), down to 219.5 MHz. On the transistors the
+  ss die stops at code 2 below about 246 MHz, 0.6% under 247.5. With +-1.3% the replay alone gives 249.0 MHz,
+  where the model still puts 3 of the 300 ss draws at code 2, and with the draws the rule gives 249.5 MHz, where
+  every ss draw keeps code 1 (240.3 to 247.4 MHz) and every tt draw code 4. The model bench at ss_hot then reads
+  a residual of 0.51%. Seen in the model bench at ss_hot at both targets and in
+  `python3 scripts/trim_target.py RUNS --draws PARAMETERS` on the response runs at 247.5 and 249.5 MHz and the
+  model bench's parameters at tt, ss_hot and ff_cold.
 
 ### Attempts
 
@@ -382,10 +394,10 @@ script says so.
 | 8440073, target 258 MHz | 257.26 MHz, 32.20 dB, code 3 | 236.31, 35.62 | 256.11, 33.50 | 265.43, 30.79, code 6 | 0.80 dB | 353 uV |
 | A: predistortion, target 258 MHz | 255.86, 33.58, code 3 | 235.55, 37.07 | 254.72, 34.91 | 263.69, 32.17, code 6 | 0.78 | 348 |
 | B: target 251.5 MHz | 234.23, 35.66, code 4 | 236.31, 35.62 | 256.11, 33.50 | 247.70, 33.39, code 7 | 0.97 | 353 |
-| C: staggered predistortion, target 247.5 MHz | 240.90, 35.77, code 4 | 242.83, 35.74 | 261.24, 33.59 | 254.02, 33.49, code 7 | 1.31 | 346 |
+| C: staggered predistortion, target 249.5 MHz | 240.90, 35.77, code 4 | 242.83, 35.74 | 261.24, 33.59 | 254.02, 33.49, code 7 | 1.31 | 346 |
 
-ss_hot and ss_cold are at code 1 in every row. A and B ran on 8440073 with only the change described; C is the
-commit that brings this note.
+ss_hot and ss_cold are at code 1 in every row. A and B ran on 8440073 with only the change described. C is the
+commit that brings this note, and its first runs at 247.5 MHz read the same codes and figures.
 
 - **A, predistortion against the in-situ gain.** We scaled R1, R3 and R4 of BQ2 and BQ3 together to put their
   f0 at BQ1's and set R2 for the design Q, both at ss_hot in the model, iterating on the biquad fits
@@ -395,15 +407,34 @@ commit that brings this note.
   which gave 33.58 dB. Every binding row of the response held, and the noise fell by 1 to 2%, but the stretch
   was missed. With the target rule, A's runs hold their codes down to 257.5 MHz only, and a lower target moves tt
   to code 4, which was not run. Not kept.
-- **B, target alone.** The rule on 8440073's runs gives 251.06 MHz as the lowest target, set by ss_hot's window,
-  and 251.5 MHz on the grid. tt reads 244.01 MHz at code 4 and moves there, and ff_cold moves to code 7. It
-  reached 35.66 dB with every response row held, but tt sits at 234.23 MHz and the tie between codes 3 and 4 is
-  1.6 MHz above the target. Not kept, because C holds the same rows with the range better centred.
+- **B, target alone.** The rule on 8440073's runs, with the first pass's +-0.6%, gives 251.06 MHz as the lowest
+  target, set by ss_hot's window, and 251.5 MHz on the grid. tt reads 244.01 MHz at code 4 and moves there, and
+  ff_cold moves to code 7. It reached 35.66 dB with every response row held, but tt sits at 234.23 MHz and the
+  tie between codes 3 and 4 is only 0.6% above the target, so the final +-1.3% admits no target that keeps tt at
+  code 4. Not kept.
 - **C, staggered predistortion with the rule's target.** As A, but with BQ2 and BQ3 at the ideal cascade's
   best stagger, 0.98 and 1.14 times BQ1's f0 at ss_hot (`--stagger 0.98 1.14`): BQ2 5.01/3.24/2.87/8.59 um and
   BQ3 4.46/2.05/4.46/4.46 um. The script prints 5.00 and 8.58 um for BQ2's R1 and R4, because it fits the rppd
-  line at ss_hot where our first pass used tt, 0.2% apart with the same ratio. With Q restored and BQ3 above BQ1, the passband holds up closer to the edge, so
-  f-3dB sits 3.6% below BQ1's reading at ss_hot instead of 6.1%, and 1.4% below at tt code 4 instead of 4.0%.
-  The rule then allows 247.5 MHz. At tt the loss is 2.20 dB against B's 3.78 dB at a 6.7 MHz higher f-3dB. tt
-  trims to code 4 with 5.7 MHz to the tie, ss keeps code 1 with about 1.5 MHz to the walk's stop at code 2,
-  and f-3dB runs from 240.90 to 261.24 MHz. Kept.
+  line at ss_hot where our first pass used tt, 0.2% apart with the same ratio. With Q restored and BQ3 above
+  BQ1, the passband holds up closer to the edge, so f-3dB sits 3.6% below BQ1's reading at ss_hot instead of
+  6.1%, and 1.4% below at tt code 4 instead of 4.0%. The rule then gives 249.5 MHz. At tt the loss is 2.20 dB
+  against B's 3.78 dB at a 6.7 MHz higher f-3dB. tt trims to code 4 with 1.5% to the tie with code 3, and
+  f-3dB runs from 240.90 to 261.24 MHz. Kept.
+
+### The kept design at every corner
+
+C was run with `signoff sim signoff/lpf.toml BENCH --corner C --samples 0` for the benches below, at the
+first target of 247.5 MHz. Every corner's tester picks the same code at 249.5 MHz (tt 4, ss 1, ff_cold 7) and
+reads no code those runs did not read, apart from ff_cold's code 6 on its way to code 7, so the decks and figures
+are the same. Biquad 1 is extracted, biquads 2 and 3 are on their schematics.
+
+| bench | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| function, rejection of 499.2 MHz below 62.4 MHz | 36.00 dB | 35.98 dB | 33.93 dB | 33.73 dB |
+| im3, 90 and 100 MHz | -69.75 dBc | -54.38 dBc | -62.07 dBc | -74.13 dBc |
+| stability, differential and common-mode margin | 60.22 and 78.11 deg | 63.27 and 91.92 deg | not run | not run |
+| model, f-3dB error against the transistors | 0.71% | 0.46% (at 249.5 MHz) | not run | 0.72% |
+
+Every binding row holds. The model bench at ss_hot on the kept design, fed back to
+`scripts/predistort.py --stagger 0.98 1.14`, asks for resistor changes of 0.3% at most, so the op-amps' new
+loads barely moved the fits the values came from.
