@@ -352,8 +352,8 @@ The in-situ op-amp gains are 9.6 to 11.9 at 258 MHz (phase -75 to -88 degrees) a
 499 MHz each virtual ground carries a fifth or so of its op-amp's output, so every integrator loses part of its
 slope there; that is the "beyond the fit" column and the input pin, whose voltage rises as BQ1's input stops
 looking like a virtual ground. These terms take 1.65 dB. The rest is BQ2 and BQ3 running with Q 2% and 6% low,
-which the cascade pays for with higher f0 to hold its f-3dB. At ss_hot
-the Q values are 0.677 and 0.477, so the existing R2 values do not reach the design Q at the slow corner either.
+which the cascade pays for with higher f0 to hold its f-3dB. At ss_hot the Q values are 0.677 and 0.477, so
+the existing R2 values do not reach the design Q at the slow corner either.
 
 For an ideal cascade with the design Q values, we searched the f0 of BQ2 and BQ3 against BQ1's
 (scripts/predistort.py best_stagger). At the same f-3dB the best is 0.98 and 1.12 to 1.14 times BQ1's f0, and
@@ -405,8 +405,8 @@ commit that brings this note, and its first runs at 247.5 MHz read the same code
   4.89/3.15/2.80/8.39 um and BQ3 5.13/2.43/5.13/5.13 um for R1 to R4 (the script now prints 2.42 um for BQ3's
   R2, from a finer convergence). The loss at tt fell from 2.35 to 1.25 dB and f-3dB moved 1.4 MHz down,
   which gave 33.58 dB. Every binding row of the response held, and the noise fell by 1 to 2%, but the stretch
-  was missed. With the target rule, A's runs hold their codes down to 257.5 MHz only, and a lower target moves tt
-  to code 4, which was not run. Not kept.
+  was missed. The target rule on A's runs gives 259.5 MHz, and no target both keeps ss_hot's window above
+  225 MHz (252.02 MHz at least) and holds tt at code 4 over +-1.3% (about 250 MHz at most). Not kept.
 - **B, target alone.** The rule on 8440073's runs, with the first pass's +-0.6%, gives 251.06 MHz as the lowest
   target, set by ss_hot's window, and 251.5 MHz on the grid. tt reads 244.01 MHz at code 4 and moves there, and
   ff_cold moves to code 7. It reached 35.66 dB with every response row held, but tt sits at 234.23 MHz and the
@@ -435,6 +435,26 @@ are the same. Biquad 1 is extracted, biquads 2 and 3 are on their schematics.
 | stability, differential and common-mode margin | 60.22 and 78.11 deg | 63.27 and 91.92 deg | not run | not run |
 | model, f-3dB error against the transistors | 0.71% | 0.46% (at 249.5 MHz) | not run | 0.72% |
 
-Every binding row holds. The model bench at ss_hot on the kept design, fed back to
-`scripts/predistort.py --stagger 0.98 1.14`, asks for resistor changes of 0.3% at most, so the op-amps' new
-loads barely moved the fits the values came from.
+At tt the supply bench reads 37.358 mA and the start-up bench 7.14 mV of common-mode error and 0.0003 mV of
+differential output. Every row run here holds; offset and the other corners of stability and start-up were not
+run again. The model bench at ss_hot on the kept design, fed back to `scripts/predistort.py --stagger 0.98 1.14`, asks for resistor changes of 0.3% at
+most, so the op-amps' new loads barely moved the fits the values came from.
+
+At the crossings of benches/crossings.toml (`signoff sim benches/crossings.toml response --corner X -j 2
+--samples 0`) f-3dB stays within its limits at 249.5 MHz:
+
+| crossing | f-3dB, rejection, code | at 258 MHz on 8440073 |
+|---|---|---|
+| ss_cold_typical | 245.32 MHz, 35.39 dB, code 4 | 262.96 MHz, 31.9 dB, code 3 |
+| ff_hot_low | 240.09 MHz, 35.21 dB, code 7 | 249.93 MHz, 32.54 dB, code 6 |
+| ss_hot_bcs | 235.75 MHz, 35.76 dB, code 7 | 245.67 MHz, 33.15 dB, code 6 |
+| ff_cold_wcs | 263.85 MHz, 32.89 dB, code 1 | 257.8 MHz, 32.82 dB, code 1 |
+
+- **Planted Miller fault no longer caught.** tests/faults/miller_double.patch fails the model's agreement only
+  where the model's tester and the transistors' pick different codes, because the fault moves the model's BQ1
+  reading by about 0.3%. At 258 MHz that was ff_cold (code 7 against 6). At 249.5 MHz both pick the same code at
+  every corner, and the model bench on a patched copy reads f-3dB errors of 0.72% (tt), 0.49% (ss_hot), 0.63%
+  (ss_cold) and 0.71% (ff_cold), all inside the 4% row, so the fault check would fail and the patch's own
+  account of ff_cold no longer holds. At 247.5 MHz it was caught at ss_hot (8.4%), through the walk's stop at
+  code 2 above. The design is not moved for the fault's sake, so this stays open: the fault needs a slip that
+  the model misses by more than a code's worth of trim, not one that rests on a tie.
