@@ -435,6 +435,8 @@ are the same. Biquad 1 is extracted, biquads 2 and 3 are on their schematics.
 | stability, differential and common-mode margin | 60.22 and 78.11 deg | 63.27 and 91.92 deg | not run | not run |
 | model, f-3dB error against the transistors | 0.71% | 0.46% (at 249.5 MHz) | not run | 0.72% |
 
+With 10 fixed-seed mismatch samples at tt (`signoff sim signoff/lpf.toml response --corner tt --samples 10`)
+every sample trims to code 4, f-3dB runs from 237.53 to 240.59 MHz and the rejection from 35.88 to 36.15 dB.
 At tt the supply bench reads 37.358 mA and the start-up bench 7.14 mV of common-mode error and 0.0003 mV of
 differential output. Every row run here holds; offset and the other corners of stability and start-up were not
 run again. The model bench at ss_hot on the kept design, fed back to `scripts/predistort.py --stagger 0.98 1.14`, asks for resistor changes of 0.3% at
