@@ -432,14 +432,13 @@ are the same. Biquad 1 is extracted, biquads 2 and 3 are on their schematics.
 |---|---|---|---|---|
 | function, rejection of 499.2 MHz below 62.4 MHz | 36.00 dB | 35.98 dB | 33.93 dB | 33.73 dB |
 | im3, 90 and 100 MHz | -69.75 dBc | -54.38 dBc | -62.07 dBc | -74.13 dBc |
-| stability, differential and common-mode margin | 60.22 and 78.11 deg | 63.27 and 91.92 deg | not run | not run |
+| stability, differential and common-mode margin | 60.22 and 78.11 deg | 63.27 and 91.92 deg | 59.13 and 82.69 deg | 60.18 and 72.32 deg |
 | model, f-3dB error against the transistors | 0.71% | 0.46% (at 249.5 MHz) | not run | 0.72% |
 
 With 10 fixed-seed mismatch samples at tt (`signoff sim signoff/lpf.toml response --corner tt --samples 10`)
 every sample trims to code 4, f-3dB runs from 237.53 to 240.59 MHz and the rejection from 35.88 to 36.15 dB.
 At tt the supply bench reads 37.358 mA and the start-up bench 7.14 mV of common-mode error and 0.0003 mV of
-differential output. Every row run here holds; offset and the other corners of stability and start-up were not
-run again. The model bench at ss_hot on the kept design, fed back to `scripts/predistort.py --stagger 0.98 1.14`, asks for resistor changes of 0.3% at
+differential output. Every row run here holds; offset and start-up at the other corners were not run again. The model bench at ss_hot on the kept design, fed back to `scripts/predistort.py --stagger 0.98 1.14`, asks for resistor changes of 0.3% at
 most, so the op-amps' new loads barely moved the fits the values came from.
 
 At the crossings of benches/crossings.toml (`signoff sim benches/crossings.toml response --corner X -j 2
