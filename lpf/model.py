@@ -22,10 +22,10 @@ INPUT_FIT_BAND = (20e6, 600e6)  # test-bus taps
 
 # CIRCUIT
 RPPD_WIDTH_UM = 2
-RPPD_LENGTHS_UM = (2.05, 2.87, 2.90, 3.24, 4.45, 4.46, 5.01, 6.07, 8.59)
+RPPD_LENGTHS_UM = (2.05, 2.88, 2.90, 3.25, 4.45, 4.46, 5.03, 6.07, 8.63)
 BIQUADS = (  # rppd lengths in um of R1, R2, R3 and R4 of each biquad
     {"r1": 2.90, "r2": 6.07, "r3": 4.45, "r4": 4.45},
-    {"r1": 5.01, "r2": 3.24, "r3": 2.87, "r4": 8.59},
+    {"r1": 5.03, "r2": 3.25, "r3": 2.88, "r4": 8.63},
     {"r1": 4.46, "r2": 2.05, "r3": 4.46, "r4": 4.46},
 )
 MIM_UNITS = {"fixed": (20.48, 19.47), "unit": (6.71, 6.71)}  # width and length in um

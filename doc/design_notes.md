@@ -515,3 +515,30 @@ At the crossings of benches/crossings.toml (`signoff sim benches/crossings.toml 
   account of ff_cold no longer holds. At 247.5 MHz it was caught at ss_hot (8.4%), through the walk's stop at
   code 2 above. The design is not moved for the fault's sake, so this stays open: the fault needs a slip that
   the model misses by more than a code's worth of trim, not one that rests on a tie.
+
+## Predistortion and target on the extracted cascade
+
+The values of the rejection work came from runs with biquads 2 and 3 on their schematics. We ran them again with
+the three biquads extracted (`signoff sim signoff/lpf.toml response --corner tt,ss_hot,ss_cold,ff_cold
+--samples 0` and the model bench at ss_hot and ff_cold, at c2170d6 with the layouts rebuilt from the new
+resistor lengths).
+
+- **Predistortion.** `scripts/predistort.py --stagger 0.98 1.14` on the model bench's ss_hot parameters asked for
+  BQ2's resistors 0.2 to 0.5% longer (R1 to R4 at 5.03, 3.25, 2.88 and 8.63 um) and left BQ1 and BQ3 within
+  0.1%. We took BQ2's new lengths, so its layout was redrawn by the next make.
+- **Target.** `scripts/trim_target.py` on the four response runs with the new lengths gives 249.0 MHz as the
+  lowest target and accepts anything from 246.24 to 256.17 MHz. The windows are tt code 4 from 234.1 to
+  250.9 MHz, ss_hot code 1 from 227.5 to 248.3 MHz, ss_cold code 1 from 244.9 to 267.3 MHz and ff_cold code 7 from
+  241.5 to 255.7 MHz. The target stays at 249.5 MHz, where the model's ss draws kept their code.
+- **Figures with the three extracted.** f-3dB reads 238.25 (tt), 241.28 (ss_hot), 259.75 (ss_cold) and
+  251.51 MHz (ff_cold), the rejection 36.17 dB at tt and 33.84 dB at worst, ripple 1.21 dB at worst and noise
+  346.2 uVrms at ss_hot. Extraction moved f-3dB by 0.3 to 2.7 MHz against the schematic biquads.
+- **Model 1.1 to 1.9% above the transistors.** With only biquad 1 extracted the model read within 0.5 to 0.9%.
+  With the three extracted it reads 1.9% (tt), 1.1% (ss_hot) and 1.6% (ff_cold) high, at the transistors' own
+  codes. The extracted wiring on the virtual grounds and outputs is not in the model, which takes its R and C from
+  single devices. The row allows 4%, so the model was left as it is.
+- **Planted Miller fault missed.** With the target at 249.5 MHz and the three biquads extracted, the model bench on
+  a copy with tests/faults/miller_double.patch read f-3dB errors of 1.91% (tt) and 1.42% (ss_cold), with the
+  model and the transistors at the same code, so the fault is not caught. Every op-amp in the filter now comes
+  from a layout, so the doubled Miller MIM reaches only the model's op-amp input admittance, about 0.3% of BQ1's
+  reading. The case stays in the fault list and in signoff/pending as a miss.
