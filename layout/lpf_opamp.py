@@ -207,20 +207,22 @@ def draw(layout):
     c.ptap(-51.97, 0.03, 51.97, 0.6)
     c.ptap(-24.0, 35.6, 24.0, 36.1)
     c.box("NWell", -50.2, 24.5, 50.2, 34.5)
+    # The side ties run beside the tail and beyond the pair's row ends, whose outer pieces reach past the tail.
     for s in (-1, 1):
-        c.ptap(s * 17.4, 0.6, s * 17.9, 23.5)
+        c.ptap(s * 22.7, 0.6, s * 23.2, 13.6)
+        c.ptap(s * 26.8, 14.5, s * 27.3, 23.5)
         c.box("NWell", s * 25.5, 34.5, s * 50.2, 42.6)
         c.ntap(s * 26.5, 41.4, s * 49.5, 41.9)
     c.ntap(-49.5, 25.2, 49.5, 25.7)
     c.ntap(-49.5, 33.3, 49.5, 33.8)
 
     # TAIL
-    tail = c.mos("nmos", 12.0, 0.5, 29, -span(0.5, 29) / 2, 1.3)
+    tail = c.mos("nmos", 12.0, 0.5, 50, -span(0.5, 50) / 2, 1.3)
     tail.extend("S", 0.6)
     tail_rail = tail.rail("D", 11.4, 12.8)
 
     # INPUT PAIR
-    # Two rows of four 10-finger pieces, outer pieces xinp in the lower row and xinn in the upper one,
+    # Two rows of four 17-finger pieces, outer pieces xinp in the lower row and xinn in the upper one,
     # so both devices share one centroid on the axis. One dummy closes each row end.
     rows = [(15.3, "inp", "inn"), (20.3, "inn", "inp")]
     gate_bus = {"inp": 19.0, "inn": 14.2}
@@ -229,15 +231,16 @@ def draw(layout):
     pieces = []
     for y, outer, inner in rows:
         for s in (-1, 1):
-            for edge, net in ((7.4, inner), (15.1, outer)):
-                piece = c.mos("nmos", 3.2, 0.3, 10, place(edge - 7.1, 7.1, s), y, gate="bottom")
+            for edge, net in ((12.16, inner), (24.62, outer)):
+                width = span(0.3, 17)
+                piece = c.mos("nmos", 3.2, 0.3, 17, place(edge - width, width, s), y, gate="bottom")
                 drain = piece.rail("D", y + 2.5, y + 3.0)
                 source_rails.append(piece.rail("S", y + 0.2, y + 0.7))
                 pieces.append((s, edge, net, piece.gate_y, drain))
-            dummy = c.mos("nmos", 3.2, 0.3, 1, place(15.7, 0.98, s), y, gate="bottom", gate_rail=False)
+            dummy = c.mos("nmos", 3.2, 0.3, 1, place(25.22, 0.98, s), y, gate="bottom", gate_rail=False)
             dummy.extend("S", dummy.gate_y)
             dummy.extend("D", dummy.gate_y)
-            c.box("Metal1", s * 15.7, dummy.gate[1], s * 17.9, dummy.gate[3])
+            c.box("Metal1", s * 25.22, dummy.gate[1], s * 27.3, dummy.gate[3])
     for index, (s, edge, net, gate_y, drain_y) in enumerate(pieces):
         upper = index >= 4
         gate_x = s * (edge - (1.6 if upper else 0.7))
@@ -245,35 +248,41 @@ def draw(layout):
         column(c, gate_x, taps=[gate_y], buses=[gate_bus[net]])
         column(c, drain_x, taps=[drain_y], buses=[drain_bus[net]])
     for s in (-1, 1):
-        for edge in (7.4, 15.1):
+        for edge in (12.16, 24.62):
             column(c, s * (edge - 5.5), taps=sorted(set(source_rails)))
     # Each input leaves on the side of the output that it inverts, where its feedback network lies.
-    bus(c, gate_bus["inp"], -14.6, 52.0)
-    bus(c, gate_bus["inn"], -52.0, 14.6)
-    bus(c, drain_bus["inp"], -29.2, 20.7)
-    bus(c, drain_bus["inn"], -20.7, 29.2)
+    bus(c, gate_bus["inp"], -24.3, 52.0)
+    bus(c, gate_bus["inn"], -52.0, 23.4)
+    bus(c, drain_bus["inp"], -29.2, 25.2)
+    bus(c, drain_bus["inn"], -22.5, 29.2)
     ports["inp"] = [("Metal4", db.Box(nm(51.0), nm(18.7), nm(52.0), nm(19.3)))]
     ports["inn"] = [("Metal4", db.Box(nm(-52.0), nm(13.9), nm(-51.0), nm(14.5)))]
 
     # DIODE AND CROSS-COUPLED LOADS
-    # One row mirrored about the axis, cross-coupled and diode pieces alternating. The 17 fingers of
-    # each cross-coupled device split 9 and 8 over the two sides.
+    # Two rows mirrored about the axis, cross-coupled and diode pieces alternating. The lower row holds
+    # 17 fingers of each cross-coupled device, split 9 and 8 over the two sides, and 20 of each diode.
+    # The upper row holds the other 12 and 14, beside the CMFB's folded loads.
     s1 = {"s1p": drain_bus["inp"], "s1n": drain_bus["inn"]}
-    loads = [(9, 8, "s1p", "s1n", 3.0, 1.6), (10, 10, "s1n", "s1n", 8.5, 8.5),
-             (8, 9, "s1n", "s1p", 16.0, 14.5), (10, 10, "s1p", "s1p", 20.5, 20.5)]
-    for s in (-1, 1):
-        x = 0.35
-        for left, right, drain_net, gate_net, drain_x, gate_x in loads:
-            width = span(0.15, left if s < 0 else right)
-            load = c.mos("pmos", 2.4, 0.15, left if s < 0 else right, place(x, width, s), 26.4)
-            load.extend("S", 25.7)
-            drain = load.rail("D", 27.9, 28.6)
-            if drain_net == gate_net:
-                column(c, s * drain_x, taps=[drain, load.gate_y], buses=[s1[drain_net]])
-            else:
-                column(c, s * drain_x, taps=[drain], buses=[s1[drain_net]])
-                column(c, s * gate_x, taps=[load.gate_y], buses=[s1[gate_net]])
-            x += width + 0.7
+    rows = [(0.35, 26.4, "top", 25.7, (27.9, 28.6),
+             [(9, 8, "s1p", "s1n", 3.0, 1.6), (10, 10, "s1n", "s1n", 8.5, 8.5),
+              (8, 9, "s1n", "s1p", 16.0, 14.5), (10, 10, "s1p", "s1p", 20.5, 20.5)]),
+            (9.0, 30.3, "bottom", 33.3, (31.0, 31.7),
+             [(6, 6, "s1p", "s1n", 10.9, 11.9), (7, 7, "s1n", "s1n", 15.25, 15.25),
+              (6, 6, "s1n", "s1p", 18.6, 19.6), (7, 7, "s1p", "s1p", 24.9, 24.9)])]
+    for start, y, gate, tap, rail, loads in rows:
+        for s in (-1, 1):
+            x = start
+            for left, right, drain_net, gate_net, drain_x, gate_x in loads:
+                width = span(0.15, left if s < 0 else right)
+                load = c.mos("pmos", 2.4, 0.15, left if s < 0 else right, place(x, width, s), y, gate=gate)
+                load.extend("S", tap)
+                drain = load.rail("D", *rail)
+                if drain_net == gate_net:
+                    column(c, s * drain_x, taps=[drain, load.gate_y], buses=[s1[drain_net]])
+                else:
+                    column(c, s * drain_x, taps=[drain], buses=[s1[drain_net]])
+                    column(c, s * gate_x, taps=[load.gate_y], buses=[s1[gate_net]])
+                x += width + 0.7
 
     # OUTPUT STAGE AND MILLER COMPENSATION
     # Each side holds its 152-finger PMOS as four rows that share their well ties in pairs, the sink
@@ -297,7 +306,7 @@ def draw(layout):
         ports[out] = [("Metal4", db.Box(nm(min(s * 51.0, s * 52.0)), nm(19.7), nm(max(s * 51.0, s * 52.0)), nm(20.3)))]
         column(c, s * 29.0, taps=gates, buses=[s1[s1_net]], ends=[44.3])
 
-        c.pcell("cmim", {"w": "10u", "l": "10u"}, place(37.0, 10.0, s), 44.0)
+        c.pcell("cmim", {"w": "13.1u", "l": "13.1u"}, place(37.0, 13.1, s), 44.0)
         c.box("Metal5", s * 45.4, 42.7, s * 46.6, 43.5)
         c.stack("Metal3", "Metal5", min(s * 45.7, s * 46.3), 42.8, max(s * 45.7, s * 46.3), 43.3)
 

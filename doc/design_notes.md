@@ -326,3 +326,130 @@ trims and simulates the transistors for the comparison.
   ff_cold the model's tester steps on to code 7 (253.5 MHz read there) where the transistors' stays at code 6
   (263.4 MHz), and the f-3dB error is 5.72%, while tt, ss_hot and ss_cold keep their codes and stay under 0.8%.
   Seen in the model bench at the four corners on patched copies.
+
+## Op-amp bias point and noise
+
+The operating points below come from an .op of the opamp_loaded deck (the run.sp that
+`signoff sim signoff/lpf.toml opamp_loaded --corner tt,ss_hot,ss_cold,ff_cold --samples 0` writes, its control
+block replaced by `op` and a print of each device), on the schematic at commit 8440073. Currents are per device.
+
+| device | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| tail, I / V_DS / V_DSAT | 1.375 mA / 0.237 / 0.151 V | 1.607 mA / 0.257 / 0.181 V | 0.960 mA / 0.207 / 0.116 V | 1.074 mA / 0.197 / 0.119 V |
+| pair, gm / gds / V_GS | 9.76 / 0.58 mS / 0.432 V | 9.35 / 0.93 mS / 0.486 V | 8.97 / 0.54 mS / 0.502 V | 9.76 / 0.40 mS / 0.385 V |
+| pair, V_DS / V_DSAT | 0.400 / 0.146 V | 0.210 / 0.177 V | 0.255 / 0.115 V | 0.610 / 0.113 V |
+| diode load, gm / V_SG | 3.82 mS / 0.563 V | 3.86 mS / 0.613 V | 3.45 mS / 0.618 V | 3.68 mS / 0.514 V |
+| cross pair, gm | 3.25 mS | 3.28 mS | 2.93 mS | 3.13 mS |
+| output PMOS, I / gm / gds | 2.31 mA / 23.9 / 1.13 mS | 2.41 mA / 21.8 / 1.54 mS | 1.40 mA / 19.4 / 1.06 mS | 2.06 mA / 25.4 / 1.00 mS |
+| output PMOS, V_SD / V_DSAT | 0.526 / 0.193 V | 0.342 / 0.218 V | 0.380 / 0.145 V | 0.725 / 0.162 V |
+| sink, gds | 0.70 mS | 0.62 mS | 0.55 mS | 0.77 mS |
+| vcm (replica V_GS + replica tail V_DS) | 0.669 V | 0.743 V (0.482 + 0.261) | 0.709 V | 0.582 V |
+
+- **DC gain.** Stage 1 gives gm_in / (gm_diode - gm_cross + gds_pair + gds_diode + gds_cross), at tt
+  9.76 / (3.82 - 3.25 + 0.58 + 0.18 + 0.15) = 6.6, or 16.4 dB. Stage 2 gives gm_out / (gds_out + gds_sink + G_L),
+  where R1 and R4 of the network in parallel (about 340 ohm, so G_L near 2.9 mS) dominate: 23.9 / 4.8 = 5.0, or
+  14 dB. The product, 30.4 dB, matches the 30.6 dB read. At ss_hot the pair keeps only 0.21 V of V_DS and the
+  output PMOS 0.34 V of V_SD, so their gds rise to 0.93 and 1.54 mS: 9.35 / 1.84 = 5.1 and 21.8 / 4.8 = 4.5, or
+  27.2 dB against 27.5 read. The network caps stage 2 at gm_out / G_L of about 8, so 35 dB needs stage 1 near 7
+  at ss_hot with a pair that is barely saturated.
+- **Swing at ss_hot.** The output PMOS keeps 1.08 - 0.738 = 0.342 V of V_SD at rest against its V_DSAT of
+  0.218 V, so 124 mV at rest and 102 mV in the sweep, where its V_DSAT grows with the current. 240 mV needs the
+  output common mode at about 1.08 - 0.218 - 0.24 = 0.62 V, 0.12 V below vcm.
+- **Tail margin.** The tail sits at vcm - V_GS,pair: 0.709 - 0.502 = 0.207 V at ss_cold against 0.116 V of
+  V_DSAT (91 mV), and 0.743 - 0.486 = 0.257 V against 0.181 V at ss_hot (76 mV). At ss_hot stage 1's stack is
+  1.08 V = V_SG,diode 0.613 + V_DS,pair 0.210 + V_DS,tail 0.257, and the three saturation voltages
+  (0.613 + 0.177 + 0.181 V) leave 109 mV to share between the pair and the tail, against the 150 mV that 100 mV
+  for the tail and 50 mV for the pair ask. Moving vcm only moves this margin between the tail and the pair. With
+  the inputs and outputs at one vcm the swing adds a third claim: the tail wants vcm at 0.486 + 0.181 + 0.1 =
+  0.77 V or more, the swing 0.62 V or less, 0.15 V apart at ss_hot and 0.04 V at ss_cold.
+- **Gain-bandwidth spread.** The pair's gm moves only from 9.35 mS (ss_hot) to 9.76 mS (ff_cold), a ratio of
+  1.04, while the MIM corners move the Miller capacitor by 10% each way (cap_wcs over cap_bcs, 1.22). Together
+  1.27, and stage 2's pole at 250 MHz (gm_out 21.8 against 25.4 mS) gives the rest of the 1.36. The capacitor's
+  corner alone takes most of the 1.3 budget, so no sizing of the pair reaches it.
+- **Op-amp share of the noise.** The model of the tt run (`signoff sim signoff/lpf.toml model --corner tt
+  --samples 0`) reads 312 uV, 219 uV with the op-amps noiseless, so the six op-amps give 223 uV, 51% of the
+  power, from 2.6 nV/rtHz at the input of each. By hand the pair and its loads give
+  sqrt(2 x 4kT x 0.7 / gm_in x (1 + (gm_diode + gm_cross) / gm_in)) = 2.0 nV/rtHz of it. 250 uV at tt needs the
+  op-amp part at sqrt(250^2 - 219^2) = 121 uV, 1.84 times less density, or 3.4 times the pair's gm at the same
+  loads' share. At ss_hot the resistors alone give about 219 x sqrt(1.1 x 358 / 300) = 251 uV, and the model of
+  the ss_hot run reads 252 uV with the op-amps noiseless, so the stretch row cannot be met there by the op-amp
+  at all.
+- **The gain split.** An earlier note put stage 2 at about 20 dB and stage 1 at about 10 dB. The operating point
+  gives 14 and 16.4 dB, so stage 1 is not the weaker stage, and each stage is held by a conductance that its own
+  bias point fixes: the network at stage 2, and at ss_hot the pair's gds at 0.21 V of V_DS.
+
+### Attempts
+
+- **Input common mode set above the output's.** By hand the tail and the swing need the inputs 0.15 V above
+  the outputs at ss_hot, and the network can hold such a step only with a DC current into each input. We lowered
+  vcm by 74 mV at ss_hot (the replica's headroom rppd at 10 um) and fed each op-amp input from vdd through a
+  2.2 kohm rppd, which lifts an op-amp B input by about 70 mV. In opamp_loaded the swing rose to 146 mV at ss_hot
+  and 260 mV at ss_cold and the tail margin to 97 and 126 mV, but the pair kept 9 mV at ss_hot. In the filter the
+  noise rose from 308 to 340 uV at tt and from 354 to 396 uV at ss_hot, 1% from the 400 uV limit, and f-3dB at
+  ss_hot fell to 227.6 MHz. The lift resistors' noise current reaches the inputs as a resistor of about 3.5 times
+  the node's own network, as the hand estimate gave, and op-amp A's inputs (about 220 ohm to the network against
+  610 ohm for op-amp B) get a third of the lift from one cell. It trades the noise row's margin and was not kept.
+  Seen in opamp_loaded at the four corners and response at tt and ss_hot, schematic.
+- **Loads and output PMOS at half the current density.** V_SG of the diode sets both the pair's V_DS and the
+  output PMOS's V_DSAT, so we doubled the width of the diode, the cross pair and the output PMOS at the same
+  currents (a and the mirror ratio unchanged). By hand V_SG falls by about 0.3 of its 0.19 V overdrive. In
+  opamp_loaded the pair margin at ss_hot rose from 33 to 96 mV, the swing from 102 to 138 mV (ss_cold 229 mV),
+  the DC gain from 27.5 to 29.5 dB and the spread fell to 1.27, but the loaded gain-bandwidth fell to 2.02 GHz at
+  ss_hot and 1.94 GHz at ss_cold, since stage 1's node now carries twice the output PMOS's gate. In the filter
+  f-3dB read 271.6 MHz at tt and 279.5 MHz at ss_hot, where the tester ran out of codes at code 0. It breaks the
+  f-3dB row and was not kept. Seen in opamp_loaded at the four corners and response at tt and ss_hot, schematic.
+- **Stage 1 at 1.72 times the current, for noise.** The op-amp part of the noise falls as the square root of
+  the pair's gm, which follows its current at this density, and 8.6 mA of the supply row are free. We took the
+  tail from 29 to 50 bias units and the pair, the diode loads and the cross pair all about 1.7 times wider (68, 34
+  and 29 fingers, a = 29/34), so every density, V_GS and V_DS of stage 1 stays where it was, and the Miller
+  capacitor 1.72 times larger (13.1 um square) for the same gm over C. By hand 223 uV / sqrt(1.72) = 170 uV from
+  the op-amps, 277 uV in all at tt, for 6 x 1.0 mA more. It read 277.3 uV at tt and 319.1 uV at ss_hot. It is
+  kept, drawn in biquad 1 (figures below).
+
+  The drawn biquad 1 holds it: the tail is 50 fingers wide, each pair piece 17 fingers, and a second row of
+  loads beside the CMFB's folded loads carries 12 cross-pair and 14 diode fingers. DRC and LVS are clean
+  (`signoff run signoff/biquad1.toml --only drc,lvs`). Every binding row holds at every corner with biquad 1
+  extracted (`signoff sim signoff/lpf.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold --samples 0`, offset with its
+  10 samples at tt):
+
+  | figure | tt | ss_hot | ss_cold | ff_cold |
+  |---|---|---|---|---|
+  | f-3dB after trim (MHz) | 252.8 | 231.7 | 252.6 | 260.3 |
+  | rejection at 499.2 MHz (dB) | 32.9 | 36.8 | 34.4 | 31.3 |
+  | ripple (dB) | 0.53 | 1.09 | 0.27 | 0.40 |
+  | noise (uVrms) | 277.3 | 319.1 | 243.9 | 241.2 |
+  | IM3, 90 and 100 MHz (dBc) | -70.3 | -54.2 | -62.2 | -74.7 |
+  | IM3, 230 and 240 MHz (dBc) | -50.6 | -39.1 | -39.2 | -51.9 |
+  | function, rejection (dB) | 32.9 | 36.8 | 34.5 | 31.3 |
+  | phase margin, differential / common mode (deg) | 56.4 / 78.2 | 61.1 / 92.5 | 56.9 / 82.6 | 56.1 / 72.2 |
+  | start-up, common-mode error (mV) | 9.2 | 3.9 | 10.4 | 18.9 |
+  | model f-3dB error (%) | 0.53 | 0.26 | 0.47 | 0.65 |
+  | lowest in-filter gain-bandwidth (GHz) | 2.79 | 2.23 | 2.36 | 3.09 |
+
+  The supply bench reads 43.7 mA at tt against 37.4 mA, and the untrimmed offset 1.2 to 11.4 mV over the 10
+  samples. Against the CI run at 1116dbe (also extracted) the noise fell from 308 to 277 uV at tt and from 353 to
+  319 uV at ss_hot, the lowest in-filter gain-bandwidth rose from 2.02 to 2.23 GHz and now meets its 2.2 GHz row,
+  and the band-edge IM3 improved from -38.5 to -39.2 dBc at ss_cold. f-3dB at ss_hot fell from 236.3 to
+  231.7 MHz, the ripple there rose from 0.80 to 1.09 dB and the smallest differential margin fell from 58.6 to
+  56.1 degrees. In opamp_loaded the loaded gain-bandwidth rose more at ff_cold (3.73 GHz) than at ss_hot
+  (2.60 GHz), so the spread grew from 1.36 to 1.43. DC gain, swing and tail margin did not move (27.5 dB, 104 mV
+  and 75 mV at ss_hot, 91 mV of tail margin at ss_cold). The noise stretch row is met at ss_cold and ff_cold
+  only. The planted Miller fault is now 26.2 um wide against 13.1 um. At ff_cold the model's tester still steps
+  on to code 7 where the transistors' stays at code 6, for an f-3dB error of 6.19% (model bench at ff_cold on a
+  patched copy).
+
+### Current split
+
+Per op-amp at tt and 1.2 V, from the .op of the opamp_loaded deck described above (schematic, commit 8440073
+before and this change after). The bias block in that deck is its own, one for one op-amp.
+
+| branch | before | now |
+|---|---|---|
+| stage 1 tail | 1.375 mA | 2.369 mA |
+| stage 2, both output PMOS | 4.624 mA | 4.674 mA |
+| CMFB, error amplifier tail and control branch | 0.176 mA | 0.177 mA |
+| op-amp total | 6.175 mA | 7.220 mA |
+| bias block in the deck | 0.177 mA | 0.177 mA |
+| vbn | 0.351 V | 0.351 V |
+| vcm | 0.669 V | 0.669 V |
+| whole filter, supply bench | 37.4 mA | 43.7 mA |
