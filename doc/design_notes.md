@@ -436,7 +436,8 @@ block replaced by `op` and a print of each device), on the schematic at commit 8
   and 75 mV at ss_hot, 91 mV of tail margin at ss_cold). The noise stretch row is met at ss_cold and ff_cold
   only. The planted Miller fault is now 26.2 um wide against 13.1 um. At ff_cold the model's tester still steps
   on to code 7 where the transistors' stays at code 6, for an f-3dB error of 6.19% (model bench at ff_cold on a
-  patched copy).
+  patched copy). The cross-pair fault is now 290 fingers against 34 in the diode, the same ratio as before, and
+  its start-up run at tt latches at 1044 mV of differential output (startup bench at tt on a patched copy).
 
 ### Current split
 
