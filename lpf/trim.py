@@ -10,7 +10,7 @@ F_HI = 500e6
 Q_DESIGN = 1.932  # BQ1
 CODE_READ = 4
 CODES = range(8)
-TARGET_F0 = 249.5e6  # lowest BQ1 f0 at 27 C and 1.2 V whose code windows hold f-3dB at every corner
+TARGET_F0 = 250.0e6  # BQ1 f0 at 27 C and 1.2 V inside the overlap of the corners' code windows (249.0 to 251.5 MHz)
 MAX_STEPS = 3
 
 

@@ -114,10 +114,10 @@ f0 C(k)/C(k'), not with a square root. The procedure (lpf/trim.py) runs at 27 C 
    (tsel = 2), and divides each BQ1 reading by the input reading at the same frequency.
 2. It inverts BQ1's exact magnitude, 1/sqrt((1 - x^2)^2 + (x/Q)^2) with the design Q of 1.932, for f0. Readings
    that fit no such response stop it with an error.
-3. It takes the code whose predicted f0 is nearest the target of 249.5 MHz. The target is the lowest BQ1 f0 at
-   27 C and 1.2 V for which every corner's f-3dB stays within its limits over the whole window of read f0 that
-   keeps its code (scripts/trim_target.py), because BQ1's f0 at the 1.08 V corners falls below the tester's
-   reading and a lower f-3dB at typical gives more rejection at 499.2 MHz.
+3. It takes the code whose predicted f0 is nearest the target of 250.0 MHz. The target lies where every corner's
+   window of read f0 that keeps its code overlaps the others (249.0 to 251.5 MHz, scripts/trim_target.py), with
+   f-3dB within its limits over each window. BQ1's f0 at the 1.08 V corners falls below the tester's reading, and
+   a lower f-3dB at typical gives more rejection at 499.2 MHz.
 4. It applies that code, reads again and moves to the neighbour towards the target while the neighbour's f0,
    predicted from the newest reading, is nearer the target. It never reads a code twice and makes at most three
    such steps, and it keeps the code read nearest the target.
