@@ -5,7 +5,8 @@ The plan was reviewed before any circuit existed, by reading the requirements an
 concrete cases through them by hand. A second reading of the plan later added two cases (10 and 11). When the
 first cut missed the noise row, 6 dB of gain was trial-run in BQ1 and then in BQ2, and the plan with the gain in
 BQ1 was read once more against the requirements (cases 12 to 15). The placement in BQ2 was trial-run after that
-reading and was not read again. The table
+reading and was not read again. Cases 16 and 17 come from a reading of the sign-off records once the whole
+specification was built. The table
 keeps each failing case, how serious it was, what the plan does about it and which test or run now covers it.
 Where the covering run still misses, signoff/pending says so.
 
