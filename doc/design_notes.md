@@ -679,3 +679,10 @@ before and this change after). The bias block in that deck is its own, one for o
 | vbn | 0.351 V | 0.351 V |
 | vcm | 0.669 V | 0.669 V |
 | whole filter, supply bench | 37.4 mA | 43.7 mA |
+## Model with the three biquads extracted
+
+- **Gain fit off by 1.0% at ss_cold.** With stage 1 at 1.72 times its current and the three biquads extracted,
+  the model bench at ss_cold stopped on op-amp A3's in-situ gain at code 7, which three zeros and four poles fit
+  within 1.02% against the model's 1% bound. Four zeros and five poles fit every gain of that run within 0.34%
+  (0.002% for A3 at code 7), so the fit now has that order and the bound stays. Seen in the model bench at ss_cold
+  (in-situ tables refitted in Python at both orders).
