@@ -8,7 +8,7 @@ flat passband to 250 MHz and at least 28 dB of rejection at 499.2 MHz, the adjac
 on the trim pins scales every integrating capacitor together, and a production tester chooses it through the test
 bus at 27 C and 1.2 V. The code is then held over supply and temperature.
 
-The passband gain from the mixer's source voltage is 4.5 dB (1.68), all of it in BQ2 (R4/R1 = 1065/634 ohm). The
+The passband gain from the mixer's source voltage is 4.5 dB (1.68), all of it in BQ2 (R4/R1 = 1150/685 ohm). The
 gain lowers the input-referred noise of BQ3, the noisiest stage. It is less than the 6 dB that was planned. With
 6 dB, two in-band tones of 150 mVpp would take BQ2's outputs to about 215 mV per side near 214 MHz at ss_cold, where
 the op-amps leave saturation 200 mV above vcm; with 4.5 dB they reach about 192 mV. BQ1 stays at unity gain, so
@@ -42,10 +42,10 @@ unity-gain filter. The output tap carries the filter's gain.
 The table below is signoff's own table (spec/table.md) of the whole `signoff run signoff/lpf.toml` named under
 it, with each row's source added. Every circuit row runs after the tester's trim at 27 C and 1.2 V, over the four
 corners (tt at 1.2 V and 27 C, ss_hot at 1.08 V and 85 C, ss_cold at 1.08 V and -40 C, ff_cold at 1.32 V and
--40 C, with the corners' passives). Biquad 1 is extracted from its layout with capacitance only, and BQ2, BQ3,
-the bias, the test bus and the decoder are simulated on their schematics with estimated wire loads; signoff's own
-table calls such a mixed netlist "schematic". The extraction leaves out the banks' well capacitance (about 49 fF on
-each virtual ground of biquad 1), which the schematics hold. The noise is estimated from .noise with the mixer's
+-40 C, with the corners' passives). The three biquads are extracted from their layouts with capacitance only,
+and the bias, the test bus and the decoder are simulated on their schematics with estimated wire loads. The
+extraction leaves out the banks' well capacitance (about 49 fF on each virtual ground), which the schematics
+hold. The noise is estimated from .noise with the mixer's
 and the ADC's resistors noiseless. Stretch rows gate nothing.
 
 <!-- characteristics: written by scripts/datasheet_table.py from a signoff run's spec/table.md -->
@@ -103,6 +103,10 @@ from the model records made from its model bench (doc/model_records.md, where ev
 ![Response at every trim code at tt, from the model](trim_codes.png)
 
 ![Layout of biquad 1, drawn by layout/lpf_biquad1.py](layout_biquad1.png)
+
+![Layout of biquad 2, drawn by layout/lpf_biquad2.py with biquad 1's script](layout_biquad2.png)
+
+![Layout of biquad 3, drawn by layout/lpf_biquad3.py with biquad 1's script](layout_biquad3.png)
 
 ## Trim
 
