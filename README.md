@@ -24,71 +24,83 @@ op-amps' swing.
 
 | figure | specification | worst (corner) | typical | status |
 |---|---|---|---|---|
-| rejection of 499.2 MHz against 62.4 MHz, whole circuit in transient | 28 dB or more | 30.9 dB (ff_cold) | 32.3 dB | met |
-| f-3dB after trim | 225 to 275 MHz | 236.3 (ss_hot) to 265.4 MHz (ff_cold) | 257.3 MHz | met |
-| rejection at 499.2 MHz against 10 MHz | 28 dB or more | 30.8 dB (ff_cold) | 32.2 dB | met |
-| passband ripple, 10 to 200 MHz | 3 dB or less | 0.80 dB (ss_hot) | 0.22 dB | met |
-| input-referred noise, 10 to 250 MHz | 400 uVrms or less | 353 uVrms (ss_hot) | 308 uVrms | met |
-| IM3, 90 and 100 MHz, 150 mVpp each | -40 dBc or less | -54.9 dBc (ss_hot) | -70.6 dBc | met |
-| supply current at 1.2 V, test bus off | 46 mA or less | | 37.4 mA | met |
-| differential loop phase margin, six op-amps, codes 0 and 7 | 45 deg or more | 58.6 deg (ss_cold) | 59.7 deg | met |
-| common-mode loop phase margin, six op-amps, codes 0 and 7 | 45 deg or more | 72.7 deg (ff_cold) | 78.5 deg | met |
-| op-amp output common-mode error after a supply ramp | 50 mV or less | 17.2 mV (ff_cold) | 7.1 mV | met |
-| differential op-amp output after a supply ramp and an input kick | 50 mV or less | 0.0014 mV (ss_cold) | 0.0003 mV | met |
-| model f-3dB against the transistors, each after its own trim | 4% or less | 0.90% (ff_cold) | 0.78% | met |
+| rejection of 499.2 MHz against 62.4 MHz, whole circuit in transient | 28 dB or more | 34.5 dB (ff_cold) | 37.0 dB | met |
+| f-3dB after trim | 225 to 275 MHz | 235.1 (tt) to 257.3 MHz (ss_cold) | 235.1 MHz | met |
+| rejection at 499.2 MHz against 10 MHz | 28 dB or more | 34.3 dB (ff_cold) | 36.8 dB | met |
+| rejection at 499.2 MHz at typical (stretch) | 35 dB or more | | 36.8 dB | met |
+| passband ripple, 10 to 200 MHz | 3 dB or less | 1.02 dB (ss_cold) | 0.90 dB | met |
+| input-referred noise, 10 to 250 MHz | 400 uVrms or less | 313 uVrms (ss_hot) | 275 uVrms | met |
+| input-referred noise (stretch) | 250 uVrms or less | 313 uVrms (ss_hot) | 275 uVrms | missed at tt and ss_hot |
+| IM3, 90 and 100 MHz, 150 mVpp each | -40 dBc or less | -53.4 dBc (ss_hot) | -69.2 dBc | met |
+| supply current at 1.2 V, test bus off | 46 mA or less | | 43.7 mA | met |
+| differential loop phase margin, six op-amps, codes 0 and 7 | 45 deg or more | 56.3 deg (ff_cold) | 56.5 deg | met |
+| common-mode loop phase margin, six op-amps, codes 0 and 7 | 45 deg or more | 69.3 deg (ff_cold) | 75.3 deg | met |
+| op-amp output common-mode error after a supply ramp | 50 mV or less | 18.9 mV (ff_cold) | 9.2 mV | met |
+| differential op-amp output after a supply ramp and an input kick | 50 mV or less | 0.0013 mV (ss_cold) | 0.0003 mV | met |
+| model f-3dB against the transistors, each after its own trim | 4% or less | 1.43% (tt) | 1.43% | met |
 | decoder bench and reset test: failures, unknown outputs | 0 | 0, 0 | | met |
 | decoder after the stock flow: setup and hold slack at slow and fast with a 5% derate, route violations | 0 ns or more, 0 | 3.23 ns, 0.23 ns, 0 | | met |
-| untrimmed output offset, 10 mismatch samples at tt | reported | 1.3 to 26.3 mV | | reported |
-| f-3dB spread left after trim, model over 300 mismatch draws at each corner | reported | 2.7% (ff_cold) | 0.59% | reported |
-| model noise against the transistors' (stretch) | reported | 1.7% (ff_cold) | 1.5% | reported |
-| f-3dB after trim, 10 mismatch samples at tt (stretch) | 225 to 275 MHz | 253.4 to 256.9 MHz | | met |
-| IM3, 230 and 240 MHz, 150 mVpp each (stretch) | -40 dBc or less | -38.5 dBc (ss_cold) | -49.7 dBc | missed at ss_hot and ss_cold |
-| op-amp output swing per side, block bench (stretch) | 240 mV or more | 102 mV (ss_hot) | 306 mV | missed at ss_hot and ss_cold |
-| op-amp stage-1 load factor, 10 mismatch samples at tt (stretch) | below 1 | 0.75 | | met |
-| trim code chosen by the tester (transistors and model alike) | | 1 (ss_hot, ss_cold), 6 (ff_cold) | 3 | |
+| untrimmed output offset, 10 mismatch samples at tt | reported | 1.2 to 14.5 mV | | reported |
+| f-3dB spread left after trim, model over 300 mismatch draws at each corner | reported | 0.57% (ff_cold) | 0.55% | reported |
+| model noise against the transistors' (stretch) | reported | 2.6% (ff_cold) | 2.3% | reported |
+| lowest in-filter gain-bandwidth of the six op-amps (stretch) | 2.2 GHz or more | 2.205 GHz (ss_hot) | 2.75 GHz | met |
+| IM3, 230 and 240 MHz, 150 mVpp each (stretch) | -40 dBc or less | -38.9 dBc (ss_cold) | -51.4 dBc | missed at ss_hot and ss_cold |
+| op-amp output swing per side, block bench (stretch) | 240 mV or more | 104 mV (ss_hot) | 305 mV | missed at ss_hot and ss_cold |
+| trim code chosen by the tester (transistors and model alike) | | 1 (ss_hot, ss_cold), 7 (ff_cold) | 4 | |
 
 Every figure above comes from the whole `signoff run signoff/lpf.toml` of `.ci/run` on a clean clone at commit
-1116dbe (corners tt, ss_hot, ss_cold and ff_cold, 10 mismatch samples at tt where a row asks for them), after the
-tester's trim at 27 C and 1.2 V. Biquad 1 is extracted from its layout (capacitance only), and every other block
-is simulated on its schematic with kit transistors, rppd, cap_cmim and estimated wire loads. The model rows come
-from the Python model (lpf/model.py), whose parameters the model bench takes from block runs at the same corner
-with biquad 1 extracted, set against the transistors in the same bench. The decoder's rows come from Icarus (RTL
-and gate netlist) and from the routed decoder of the stock OpenROAD flow. The datasheet (doc/datasheet.md) holds
-every row of the same run with its source. The rows that are not met are listed in `signoff/pending`, which CI
-prints, each with its best figure and its attempts in doc/design_notes.md.
+862570d (corners tt, ss_hot, ss_cold and ff_cold, 10 mismatch samples at tt where a row asks for them), after the
+tester's trim at 27 C and 1.2 V. The three biquads are extracted from their layouts (capacitance only), and the
+bias, the test bus and the decoder are simulated on their schematics with kit transistors, rppd, cap_cmim and
+estimated wire loads. The model rows come from the Python model (lpf/model.py), whose parameters the model bench
+takes from block runs at the same corner with the three biquads extracted, set against the transistors in the
+same bench. The decoder's rows come from Icarus (RTL and gate netlist) and from the routed decoder of the stock
+OpenROAD flow. The datasheet (doc/datasheet.md) holds every row of the same run with its source. The rows that
+are not met are listed in `signoff/pending`, which CI prints, each with its best figure and its attempts in
+doc/design_notes.md, and CI fails when a stretch row that the run reports missed has no pending row of its own.
 
-The same commit was run once with the release bars, `signoff run signoff/lpf.toml --release`, on the same clean
-clone after CI: it ended SIGNOFF PASS in 54 minutes, every spec row met and every planted fault caught. The rows
-that stay in `signoff/pending` are the project's own (the op-amp's block budgets from the plan, the extraction's
-missing well capacitance and the CI time), which signoff does not judge.
+VERDICT_PARAGRAPH
 
-The planted faults of the same run are each caught: a cross-coupled load pair ten times too wide latches and
-fails the start-up row, a Miller capacitor at twice its area in the op-amp's schematic moves the model's trim at
-ff_cold and fails the model's agreement, the BQ1 and output taps decoded from each other's tsel fail the
-decoder's bench, and a dropped via in biquad 1 fails its LVS.
+Five of the six planted faults are caught in the same run: a cross-coupled load pair ten times too wide latches
+and fails the start-up row, a slip in the model's copy of BQ3's resistor lengths fails the model's agreement, the
+BQ1 and output taps decoded from each other's tsel fail the decoder's bench, and each biquad's own layout fault
+(a dropped via in biquad 1, vdd shorted to vss in biquad 2, a dropped via at R1 in biquad 3) fails its LVS. A
+Miller capacitor at twice its area in the op-amp's schematic is no longer caught: every op-amp of the filter now
+comes from a layout, and the model moves by 0.3 to 0.6%, so it stays in the fault list as a pending miss.
 
-At the crossings of the specification's ranges outside the four corners (ss at -40 C with typical passives, ff at
-85 C and 1.08 V, ss transistors with bcs passives and ff transistors with wcs passives), every binding row of the
-response, stability and start-up benches holds in the run that `make crossings` records in doc/crossings.md:
-f-3dB from 245.7 to 263.0 MHz, noise up to 360.6 uVrms (ss transistors with bcs passives) and loop margins of
-56.8 deg or more.
+The crossings of the specification's ranges outside the four corners (ss at -40 C with typical passives, ff at
+85 C and 1.08 V, ss transistors with bcs passives and ff transistors with wcs passives) were recorded by
+`make crossings` in doc/crossings.md at commit f493b4b, with biquad 1 alone extracted, the earlier op-amp and a
+target of 258 MHz. They were not run again for this design. The response bench at the crossings with the
+staggered predistortion, the earlier op-amp and biquad 1 alone extracted is in doc/design_notes.md (Rejection at
+499 MHz), with f-3dB from 235.8 to 263.9 MHz.
 
-Biquad 1 on its own passes `signoff run signoff/biquad1.toml` (SIGNOFF PASS in the same CI run): zero DRC
-errors, an LVS match, a capacitance-only extraction and its gain rows at tt, ss_hot and ff_cold.
+Each biquad on its own passes `signoff run signoff/biquadN.toml` (SIGNOFF PASS in the same CI run): zero DRC
+errors, an LVS match, a capacitance-only extraction and its gain rows at tt, ss_hot and ff_cold, driven by the
+previous biquad and loaded by its next stage.
 
-| biquad 1 alone, extracted, trim code 4 | limit | tt | ss_hot | ff_cold |
+| each biquad alone, extracted, trim code 4 | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| gain at 20 MHz from the mixer source into BQ2 | -1 to +0.5 dB | -0.16 dB | +0.06 dB | -0.48 dB |
-| gain at 500 MHz | -4 dB or less | -10.4 dB | -14.2 dB | -6.3 dB |
-| area | | 44,291 um2 | | |
+| biquad 1, gain at 20 MHz from the mixer source into BQ2 | -1 to +0.5 dB | -0.16 dB | +0.06 dB | -0.48 dB |
+| biquad 1, gain at 500 MHz | -4 dB or less | -10.6 dB | -14.6 dB | -6.4 dB |
+| biquad 2, gain at 20 MHz from BQ1 into BQ3 | +3 to +4.5 dB | +3.89 dB | +3.63 dB | +3.96 dB |
+| biquad 2, gain at 500 MHz | -3.5 dB or less | -9.8 dB | -13.4 dB | -6.3 dB |
+| biquad 3, gain at 20 MHz from BQ2 into the output load | -1.2 to 0 dB | -0.44 dB | -0.68 dB | -0.35 dB |
+| biquad 3, gain at 500 MHz | -8 dB or less | -13.3 dB | -16.6 dB | -10.1 dB |
+| area of each | | 44,291 um2 (BQ1, BQ3), 44,525 um2 (BQ2) | | |
 
-![Trimmed response at the four corners, biquad 1 extracted, from the response bench of the same run](doc/response.png)
+![Trimmed response at the four corners, three biquads extracted, from the response bench of the same run](doc/response.png)
 
 ![Layout of biquad 1, drawn by layout/lpf_biquad1.py](doc/layout_biquad1.png)
 
+![Layout of biquad 2, drawn by layout/lpf_biquad2.py with biquad 1's script](doc/layout_biquad2.png)
+
+![Layout of biquad 3, drawn by layout/lpf_biquad3.py with biquad 1's script](doc/layout_biquad3.png)
+
 ## Use
 
-Build the control netlist and the layout of biquad 1, then run the filter's response at the typical corner:
+Build the control netlist and the layouts of the three biquads, then run the filter's response at the typical
+corner:
 
     make all
     make response
@@ -98,8 +110,8 @@ Run the tests:
     make test
 
 `.ci/run` installs the Python packages, builds, runs the tests and then `signoff run` on every configuration in
-signoff/ (lpf.toml and biquad1.toml), the whole sign-off at every corner. On 8 cores with nothing else running it
-took 50 minutes (at commit 1116dbe), over the 30 minutes aimed at (see `signoff/pending`).
+signoff/ (lpf.toml and biquad1.toml to biquad3.toml), the whole sign-off at every corner, and checks each
+report's missed stretch rows against `signoff/pending`. CI_TIME_SENTENCE
 
 Records too long for CI are make targets, and their results are committed in doc/:
 
@@ -107,7 +119,7 @@ Records too long for CI are make targets, and their results are committed in doc
 |---|---|
 | `make model-records` | the model bench at the four corners, then every trim code at every corner, the trim residual over 3000 mismatch draws and the tester's reading offset, into doc/model_records.md |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, into doc/crossings.md |
-| `make plots RUN=<spec folder>` | doc/response.png, doc/noise.png and doc/trim_codes.png from a whole run and the model records, doc/layout_biquad1.png from the layout |
+| `make plots RUN=<spec folder>` | doc/response.png, doc/noise.png and doc/trim_codes.png from a whole run and the model records, doc/layout_biquad1.png to doc/layout_biquad3.png from the layouts |
 | `make datasheet RUN=<spec folder>` | the characteristics table of doc/datasheet.md from signoff's own table of a whole run |
 
 ## Tools
@@ -127,13 +139,13 @@ Records too long for CI are make targets, and their results are committed in doc
 | path | what it holds |
 |---|---|
 | spice/ | one subcircuit a file: lpf_opamp, lpf_cmfb, lpf_bias, lpf_capbank, lpf_tgate, lpf_testbus, lpf_biquad1 to 3, lpf_core, lpf_top |
-| layout/ | the KLayout scripts of biquad 1 (lpf_biquad1.py), which places the op-amp (lpf_opamp.py) and the bank (lpf_capbank.py) |
+| layout/ | the KLayout script of the biquads (lpf_biquad1.py, which places the op-amp of lpf_opamp.py and the bank of lpf_capbank.py), and the scripts of biquads 2 and 3, which call it with their own resistor lengths |
 | rtl/lpf_ctrl.sv | the test-bus decoder, mapped onto the kit's cells by `make ctrl` |
 | tb/ | the decoder's self-checking testbench with its reset test |
 | flow/ | the decoder's configuration, constraints and timing script for the stock OpenROAD flow |
 | lpf/ | the model of the cascade (model.py), the tester's trim procedure (trim.py), the measurements (measure.py) and the deck runner (bench.py) |
 | benches/ | ngspice decks and the scripts of the command benches, and the shared fixture |
-| signoff/ | the sign-off configurations of the filter (lpf.toml) and of biquad 1 (biquad1.toml), the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the filter (lpf.toml) and of each biquad (biquad1.toml to biquad3.toml), the locked limits and the pending list |
 | doc/ | the datasheet, the design review table, the design notes, the crossings record and the plots |
-| scripts/ | the decoder's synthesis and flow scripts, the model records, the plots and the datasheet table |
+| scripts/ | the decoder's synthesis and flow scripts, the predistortion and tester-target scripts, the model records, the plots, the datasheet table and the check of stretch rows against the pending list |
 | tests/ | pytest tests of the model, the trim procedure, the measurements, the decks and the decoder's benches, with their inputs in tests/cases and the planted faults in tests/faults |

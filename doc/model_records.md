@@ -2,45 +2,45 @@
 # Model records
 
 Every figure here comes from the Python model (lpf/model.py), whose parameters the model bench reads from
-block runs at each corner with biquad 1 extracted. Nothing here is a transistor result. The parameters
-are those of the model bench of the whole signoff run in .ci/run on a clean clone at commit 1116dbe.
+block runs at each corner with the three biquads extracted. Nothing here is a transistor result. The parameters
+are those of the model bench of the CI run on a clean clone at commit 862570d, with the three biquads extracted.
 
 ## Every trim code
 
 | corner | code | f-3dB (MHz) | rejection at 499.2 MHz (dB) | ripple 10 to 200 MHz (dB) | input noise (uVrms) |
 |---|---|---|---|---|---|
-| tt | 0 | 344.9 | 20.9 | 1.04 | 312.4 |
-| tt | 1 | 311.8 | 25.0 | 0.71 | 311.6 |
-| tt | 2 | 283.9 | 28.7 | 0.33 | 311.2 |
-| tt | 3 | 259.3 | 32.1 | 0.18 | 312.2 |
-| tt | 4 | 236.1 | 35.5 | 0.91 | 314.6 |
-| tt | 5 | 217.6 | 38.5 | 1.78 | 319.7 |
-| tt | 6 | 201.7 | 41.2 | 2.86 | 327.6 |
-| tt | 7 | 187.3 | 43.7 | 4.20 | 340.3 |
-| ss_hot | 0 | 264.8 | 31.7 | 0.16 | 354.7 |
-| ss_hot | 1 | 237.5 | 35.6 | 0.75 | 358.5 |
-| ss_hot | 2 | 214.7 | 39.1 | 1.92 | 366.1 |
-| ss_hot | 3 | 194.7 | 42.4 | 3.47 | 380.5 |
-| ss_hot | 4 | 176.2 | 45.7 | 5.51 | 405.5 |
-| ss_hot | 5 | 161.4 | 48.6 | 7.64 | 442.5 |
-| ss_hot | 6 | 148.9 | 51.2 | 9.83 | 494.0 |
-| ss_hot | 7 | 137.7 | 53.7 | 12.11 | 566.3 |
-| ss_cold | 0 | 285.9 | 29.4 | 1.19 | 272.6 |
-| ss_cold | 1 | 257.7 | 33.4 | 0.56 | 273.9 |
-| ss_cold | 2 | 233.9 | 37.0 | 0.55 | 277.5 |
-| ss_cold | 3 | 213.0 | 40.3 | 1.81 | 285.1 |
-| ss_cold | 4 | 193.5 | 43.7 | 3.71 | 299.0 |
-| ss_cold | 5 | 178.0 | 46.5 | 5.77 | 320.5 |
-| ss_cold | 6 | 164.6 | 49.2 | 7.96 | 351.4 |
-| ss_cold | 7 | 152.6 | 51.7 | 10.25 | 395.9 |
-| ff_cold | 0 | 442.0 | 9.4 | 1.54 | 276.5 |
-| ff_cold | 1 | 402.6 | 13.9 | 1.37 | 275.3 |
-| ff_cold | 2 | 369.1 | 17.7 | 1.20 | 274.2 |
-| ff_cold | 3 | 339.2 | 21.3 | 0.97 | 273.4 |
-| ff_cold | 4 | 310.5 | 24.9 | 0.70 | 272.5 |
-| ff_cold | 5 | 287.6 | 27.9 | 0.39 | 272.5 |
-| ff_cold | 6 | 267.8 | 30.7 | 0.11 | 272.9 |
-| ff_cold | 7 | 249.7 | 33.3 | 0.43 | 274.3 |
+| tt | 0 | 347.4 | 21.1 | 1.56 | 278.3 |
+| tt | 1 | 314.1 | 25.4 | 1.21 | 277.7 |
+| tt | 2 | 286.1 | 29.2 | 0.79 | 277.6 |
+| tt | 3 | 261.5 | 32.7 | 0.44 | 278.7 |
+| tt | 4 | 238.4 | 36.2 | 0.76 | 281.1 |
+| tt | 5 | 220.1 | 39.3 | 1.56 | 286.0 |
+| tt | 6 | 204.5 | 42.0 | 2.63 | 293.5 |
+| tt | 7 | 190.3 | 44.7 | 3.99 | 305.6 |
+| ss_hot | 0 | 266.5 | 32.7 | 0.73 | 316.0 |
+| ss_hot | 1 | 239.7 | 36.7 | 0.62 | 320.0 |
+| ss_hot | 2 | 217.3 | 40.3 | 1.67 | 327.7 |
+| ss_hot | 3 | 197.8 | 43.7 | 3.22 | 342.0 |
+| ss_hot | 4 | 179.9 | 47.1 | 5.35 | 366.7 |
+| ss_hot | 5 | 165.6 | 50.0 | 7.54 | 402.9 |
+| ss_hot | 6 | 153.5 | 52.7 | 9.79 | 453.1 |
+| ss_hot | 7 | 142.6 | 55.2 | 12.12 | 523.1 |
+| ss_cold | 0 | 288.1 | 30.1 | 1.71 | 243.7 |
+| ss_cold | 1 | 259.8 | 34.2 | 1.05 | 245.2 |
+| ss_cold | 2 | 236.0 | 37.9 | 0.68 | 248.8 |
+| ss_cold | 3 | 215.3 | 41.3 | 1.80 | 256.1 |
+| ss_cold | 4 | 196.0 | 44.8 | 3.58 | 269.6 |
+| ss_cold | 5 | 180.7 | 47.7 | 5.60 | 290.1 |
+| ss_cold | 6 | 167.6 | 50.4 | 7.81 | 319.6 |
+| ss_cold | 7 | 155.9 | 53.0 | 10.14 | 361.9 |
+| ff_cold | 0 | 446.4 | 9.0 | 1.92 | 245.6 |
+| ff_cold | 1 | 406.0 | 13.7 | 1.76 | 244.7 |
+| ff_cold | 2 | 371.7 | 17.7 | 1.59 | 243.8 |
+| ff_cold | 3 | 341.2 | 21.4 | 1.36 | 243.2 |
+| ff_cold | 4 | 312.0 | 25.1 | 1.07 | 242.5 |
+| ff_cold | 5 | 288.9 | 28.2 | 0.74 | 242.7 |
+| ff_cold | 6 | 269.0 | 31.1 | 0.49 | 243.2 |
+| ff_cold | 7 | 250.9 | 33.8 | 0.46 | 244.5 |
 
 ## Trim residual over mismatch
 
@@ -49,10 +49,10 @@ Each of 3000 draws of R and C mismatch (seed 20261223) is trimmed by the tester 
 
 | corner | code without mismatch | f-3dB without mismatch (MHz) | mean f-3dB (MHz) | sigma (%) | lowest, highest (MHz) | draws per code 0 to 7 |
 |---|---|---|---|---|---|---|
-| tt | 3 | 259.3 | 259.3 | 0.56 | 254.4, 264.2 | 0 0 0 3000 0 0 0 0 |
-| ss_hot | 1 | 237.5 | 237.5 | 0.54 | 232.8, 242.3 | 0 3000 0 0 0 0 0 0 |
-| ss_cold | 1 | 257.7 | 257.6 | 0.48 | 253.6, 261.9 | 0 3000 0 0 0 0 0 0 |
-| ff_cold | 6 | 267.8 | 263.8 | 2.85 | 246.6, 271.7 | 0 0 0 0 0 0 2338 662 |
+| tt | 4 | 238.4 | 238.4 | 0.52 | 233.8, 243.0 | 0 0 0 0 3000 0 0 0 |
+| ss_hot | 1 | 239.7 | 239.7 | 0.49 | 235.4, 244.0 | 0 3000 0 0 0 0 0 0 |
+| ss_cold | 1 | 259.8 | 259.8 | 0.46 | 256.0, 263.8 | 0 3000 0 0 0 0 0 0 |
+| ff_cold | 7 | 250.9 | 250.9 | 0.53 | 246.1, 255.5 | 0 0 0 0 0 0 0 3000 |
 
 ## Tester reading at code 4
 
@@ -64,9 +64,9 @@ the f-3dB error.
 
 | process (tester at 27 C, 1.2 V) | fitted Q | fitted f0 (MHz) | f0 read by the tester (MHz) | offset (%) |
 |---|---|---|---|---|
-| tt | 1.823 | 239.1 | 245.7 | +2.78 |
-| ss_hot | 1.687 | 202.6 | 209.3 | +3.31 |
-| ss_cold | 1.687 | 202.6 | 209.3 | +3.31 |
-| ff_cold | 2.020 | 286.0 | 293.6 | +2.65 |
+| tt | 1.767 | 240.2 | 244.6 | +1.84 |
+| ss_hot | 1.650 | 202.8 | 207.3 | +2.22 |
+| ss_cold | 1.650 | 202.8 | 207.3 | +2.22 |
+| ff_cold | 1.937 | 288.7 | 294.0 | +1.81 |
 
-The offset spans +2.65 to +3.31%, a spread of 0.66%.
+The offset spans +1.81 to +2.22%, a spread of 0.40%.
