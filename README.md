@@ -55,18 +55,24 @@ bias, the test bus and the decoder are simulated on their schematics with kit tr
 estimated wire loads. The model rows come from the Python model (lpf/model.py), whose parameters the model bench
 takes from block runs at the same corner with the three biquads extracted, set against the transistors in the
 same bench. The decoder's rows come from Icarus (RTL and gate netlist) and from the routed decoder of the stock
-OpenROAD flow. The datasheet (doc/datasheet.md) holds every row of the same run with its source. The rows that
+OpenROAD flow. The datasheet's characteristics table (doc/datasheet.md) is still that of the earlier run at
+1116dbe, as it says. The rows that
 are not met are listed in `signoff/pending`, which CI prints, each with its best figure and its attempts in
 doc/design_notes.md, and CI fails when a stretch row that the run reports missed has no pending row of its own.
 
-VERDICT_PARAGRAPH
+In that run `signoff run` ended SIGNOFF PASS for biquad1, biquad2 and biquad3 and SIGNOFF FAIL for lpf. Every
+spec row of lpf passed at every corner, and two of its planted faults were not caught (below). One of them, the
+start-up fault, had no pending row at that commit. Both now stand in `signoff/pending`, so the same figures give
+lpf SIGNOFF OPEN, which no whole run here has shown yet. `signoff run signoff/lpf.toml --release` was not run;
+with open faults it cannot pass.
 
-Five of the six planted faults are caught in the same run: a cross-coupled load pair ten times too wide latches
-and fails the start-up row, a slip in the model's copy of BQ3's resistor lengths fails the model's agreement, the
-BQ1 and output taps decoded from each other's tsel fail the decoder's bench, and each biquad's own layout fault
-(a dropped via in biquad 1, vdd shorted to vss in biquad 2, a dropped via at R1 in biquad 3) fails its LVS. A
-Miller capacitor at twice its area in the op-amp's schematic is no longer caught: every op-amp of the filter now
-comes from a layout, and the model moves by 0.3 to 0.6%, so it stays in the fault list as a pending miss.
+Five of the seven planted faults are caught in the same run: a slip in the model's copy of BQ3's resistor
+lengths fails the model's agreement, the BQ1 and output taps decoded from each other's tsel fail the decoder's
+bench, and each biquad's own layout fault (a dropped via in biquad 1, vdd shorted to vss in biquad 2, a dropped
+via at R1 in biquad 3) fails its LVS. Two faults planted in the op-amp's schematic are no longer caught, because
+every op-amp of the filter now comes from a layout: a cross-coupled load pair ten times too wide no longer
+latches the filter, and a Miller capacitor at twice its area moves the model by only 0.3 to 0.6%. Both stay in
+the fault list as pending misses.
 
 The crossings of the specification's ranges outside the four corners (ss at -40 C with typical passives, ff at
 85 C and 1.08 V, ss transistors with bcs passives and ff transistors with wcs passives) were recorded by
@@ -111,7 +117,8 @@ Run the tests:
 
 `.ci/run` installs the Python packages, builds, runs the tests and then `signoff run` on every configuration in
 signoff/ (lpf.toml and biquad1.toml to biquad3.toml), the whole sign-off at every corner, and checks each
-report's missed stretch rows against `signoff/pending`. CI_TIME_SENTENCE
+report's missed stretch rows against `signoff/pending`. On 8 cores with nothing else running it took
+65 minutes on a clean clone at commit 862570d, over the 30 minutes aimed at (see `signoff/pending`).
 
 Records too long for CI are make targets, and their results are committed in doc/:
 

@@ -48,6 +48,12 @@ extraction leaves out the banks' well capacitance (about 49 fF on each virtual g
 hold. The noise is estimated from .noise with the mixer's
 and the ADC's resistors noiseless. Stretch rows gate nothing.
 
+The table below was written from the run at commit 1116dbe and not again since. That run had biquad 1 alone
+extracted, the earlier op-amp (stage 1 at its first current), the earlier BQ2 and BQ3 resistors and a target of
+258 MHz, so its figures are not those of this design. The figures of this design are in the README, from the CI
+run on a clean clone at 862570d. That run's spec folder was emptied by a later partial run before the table was
+written, so `make datasheet` must be run again on the next whole run.
+
 <!-- characteristics: written by scripts/datasheet_table.py from a signoff run's spec/table.md -->
 | row | limit | worst | corner | range over the runs | source | status |
 |---|---|---|---|---|---|---|
