@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lpf import model, trim  # noqa: E402
+from lpf.bench import NUMBER  # noqa: E402
 
 F3DB_MIN = 225e6
 F3DB_MAX = 275e6
@@ -20,7 +21,6 @@ DRAWS = 300  # mismatch draws of the model bench, with its seed
 SEED = 20261222
 FIGURES = ("trim_code", "bq1_f0_read_mhz", "f3db_mhz")
 READINGS = ("input_lo", "input_hi", "bq1_lo", "bq1_hi")
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class TargetError(ValueError):
