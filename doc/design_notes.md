@@ -686,3 +686,9 @@ before and this change after). The bias block in that deck is its own, one for o
   within 1.02% against the model's 1% bound. Four zeros and five poles fit every gain of that run within 0.34%
   (0.002% for A3 at code 7), so the fit now has that order and the bound stays. Seen in the model bench at ss_cold
   (in-situ tables refitted in Python at both orders).
+- **Start-up fault no longer latches the filter.** In the CI run at 862570d the cross-pair fault left the start-up
+  row at its healthy figures (9.16 mV of common-mode error and 0.0003 mV of differential output at tt), and the
+  faults check failed. The fault widens the cross pair in the op-amp's schematic, and with the three biquads
+  drawn every op-amp of the filter is simulated from its layout. With biquads 2 and 3 on their schematics it had
+  latched at 1044 mV. The design is not changed for the fault's sake, so the case stays in the fault list and
+  in signoff/pending as a miss, with the Miller fault.
