@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lpf import model, trim  # noqa: E402
-from lpf.bench import NUMBER  # noqa: E402
+from lpf import bench  # noqa: E402
 
 F3DB_MIN = 225e6
 F3DB_MAX = 275e6
@@ -39,15 +39,10 @@ class Run:
 # READING
 
 def printed(text, names, name):
-    found = {}
-    for figure in names:
-        hits = re.findall(rf"^\s*{figure}\s*=\s*(\S+)\s*$", text, re.M)
-        if len(hits) != 1:
-            raise TargetError(f"{name}: {figure} printed {len(hits)} times, expected once")
-        if not re.fullmatch(NUMBER, hits[0]):
-            raise TargetError(f"{name}: {figure} '{hits[0]}' is not a number")
-        found[figure] = float(hits[0])
-    return found
+    try:
+        return bench.figures(text, names)
+    except bench.SimulationError as exc:
+        raise TargetError(f"{name}: {exc}") from exc
 
 
 def read_run(folder):
