@@ -9,9 +9,9 @@ LIBERTY   := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 KIT_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 BUILD     := build
 
-.PHONY: all ctrl cells layout test clean response crossings plots datasheet model-records model-records-from
+.PHONY: all ctrl cells layout views test clean response crossings plots datasheet model-records model-records-from
 
-all: ctrl cells layout
+all: ctrl cells layout views
 
 # LOGIC
 ctrl: $(BUILD)/lpf_ctrl.spice
@@ -56,6 +56,21 @@ $(BUILD)/lvs/lpf_opamp.spice: $(LVS_OPAMP)
 $(BUILD)/lvs/lpf_biquad%.spice: $(LVS_CHILDREN) spice/lpf_biquad%.spice
 	mkdir -p $(@D)
 	grep -hv '^Cw' $^ > $@
+
+# EXTRACTED VIEWS
+# Every filter bench simulates Magic's extraction of each biquad with its one-finger devices merged back into
+# the schematic's multi-finger ones. The old views go first, so a layout that no longer extracts leaves none
+# behind for signoff to simulate. layout/views.toml names the layouts without the merged views, which the
+# sign-off configurations require before any extraction.
+views: $(BIQUADS:%=$(BUILD)/merged/%.spice)
+.SECONDARY: $(BIQUADS:%=$(BUILD)/extracted/%.spice)
+
+$(BUILD)/extracted/lpf_biquad%.spice: $(BUILD)/layout/lpf_biquad%.gds $(BUILD)/lvs/lpf_biquad%.spice
+	rm -f $@ $(BUILD)/merged/lpf_biquad$*.spice
+	signoff extract layout/views.toml lpf_biquad$*
+
+$(BUILD)/merged/%.spice: $(BUILD)/extracted/%.spice $(BUILD)/lvs/%.spice scripts/merge_fingers.py
+	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/$*.spice $(BUILD)/lvs/$*.spice $@
 
 # TESTS
 test:

@@ -16,17 +16,18 @@ PASSIVE_SWEEP = (1e6, 3e6)
 NOISE_BAND = (1e6, 2e9)  # op-amp noise and open-loop runs
 GAIN_BAND = (1e6, 1.3e9)  # in-situ gains, a little beyond the model's widest sweep
 GAIN_FIT_ORDER = (4, 5)  # zeros, poles
+GAIN_FIT_FALLBACKS = ((3, 4), (5, 6))  # tried in turn when a fit is unstable or misses
 GAIN_FIT_TOLERANCE = 0.01  # worst relative error of a fitted gain over the band
 GAIN_SCALE_HZ = 1e8
 INPUT_FIT_BAND = (20e6, 600e6)  # test-bus taps
 
 # CIRCUIT
 RPPD_WIDTH_UM = 2
-RPPD_LENGTHS_UM = (2.05, 2.88, 2.90, 3.25, 4.45, 4.46, 5.03, 6.07, 8.63)
+RPPD_LENGTHS_UM = (1.97, 2.84, 2.90, 3.24, 4.30, 4.45, 4.96, 6.78, 8.52)
 BIQUADS = (  # rppd lengths in um of R1, R2, R3 and R4 of each biquad
-    {"r1": 2.90, "r2": 6.07, "r3": 4.45, "r4": 4.45},
-    {"r1": 5.03, "r2": 3.25, "r3": 2.88, "r4": 8.63},
-    {"r1": 4.46, "r2": 2.05, "r3": 4.46, "r4": 4.46},
+    {"r1": 2.90, "r2": 6.78, "r3": 4.45, "r4": 4.45},
+    {"r1": 4.96, "r2": 3.24, "r3": 2.84, "r4": 8.52},
+    {"r1": 4.30, "r2": 1.97, "r3": 4.30, "r4": 4.30},
 )
 MIM_UNITS = {"fixed": (20.48, 19.47), "unit": (6.71, 6.71)}  # width and length in um
 UNITS_PER_BIT = (1, 2, 4)
@@ -133,6 +134,27 @@ def fit_gain(freq, gain, zeros=GAIN_FIT_ORDER[0], poles=GAIN_FIT_ORDER[1], itera
 
 def fit_error(fitted, freq, gain):
     return float(np.max(np.abs(fitted(freq) / gain - 1)))
+
+
+def fit_gain_stable(freq, gain, orders=(GAIN_FIT_ORDER, *GAIN_FIT_FALLBACKS), tolerance=GAIN_FIT_TOLERANCE):
+    """The first fit in orders with no right-half-plane pole in the band that meets the tolerance, and its
+    error."""
+    # A doublet that the order does not need can land in the right half-plane (B3 at code 7 at ss_cold with the
+    # merged extracted views), so a neighbouring order stands in.
+    misses = []
+    for zeros, poles in orders:
+        try:
+            fitted = fit_gain(freq, gain, zeros, poles)
+        except ModelError as exc:
+            if "right-half-plane" not in str(exc):
+                raise
+            misses.append(f"{zeros}/{poles} unstable")
+            continue
+        error = fit_error(fitted, freq, gain)
+        if error <= tolerance:
+            return fitted, error
+        misses.append(f"{zeros}/{poles} misses by {100 * error:.1f}%")
+    raise ModelError("no gain fit holds: " + ", ".join(misses))
 
 
 # PARAMETERS
@@ -305,10 +327,10 @@ def parameters_from_tables(blocks, insitu, opamps, temp, vdd, bq1_coupling_c=(0.
         measured = complex_columns(table)
         gains[code] = {}
         for k, name in enumerate(opamps):
-            fitted = fit_gain(table[:, 0], measured[:, k])
-            error = fit_error(fitted, table[:, 0], measured[:, k])
-            if error > GAIN_FIT_TOLERANCE:
-                raise ModelError(f"gain fit of {name} at code {code} misses by {100 * error:.1f}%")
+            try:
+                fitted, error = fit_gain_stable(table[:, 0], measured[:, k])
+            except ModelError as exc:
+                raise ModelError(f"gain of {name} at code {code}: {exc}") from exc
             gains[code][name] = fitted
             errors[f"{name}_code{code}"] = error
 

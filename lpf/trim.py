@@ -10,7 +10,7 @@ F_HI = 500e6
 Q_DESIGN = 1.932  # BQ1
 CODE_READ = 4
 CODES = range(8)
-TARGET_F0 = 250.0e6  # BQ1 f0 at 27 C and 1.2 V inside the overlap of the corners' code windows (249.0 to 251.5 MHz)
+TARGET_F0 = 248.5e6  # BQ1 f0 at 27 C and 1.2 V, the target rule on the merged extracted views (243.5 to 254.1 MHz)
 MAX_STEPS = 3
 
 

@@ -44,17 +44,19 @@ def stage_fits(filter_, code, multipliers):
 
 
 # PREDISTORTION
-# R1, R3 and R4 of a biquad scale together, which moves f0 and keeps the gain; R2 then sets Q. BQ1 is the
-# tester's reference and is left alone.
+# R1, R3 and R4 of a biquad scale together, which moves f0 and keeps the gain; R2 then sets Q. BQ1's f0 is the
+# tester's reference and is left alone, and only its R2 moves, to its Q.
 
 def predistort(filter_, code, stagger=(1.0, 1.0), q=Q_DESIGN):
-    """Multipliers of R1..R4 of each biquad that put BQ2 and BQ3 at their Q and at stagger times BQ1's f0."""
+    """Multipliers of R1..R4 of each biquad that put every biquad at its Q, and BQ2 and BQ3 at stagger times
+    BQ1's f0."""
     if len(stagger) != 2 or any(not np.isfinite(r) or r <= 0 for r in stagger):
         raise PredistortError(f"stagger needs two positive ratios, got {stagger!r}")
     multipliers = np.ones((3, 4))
     for _ in range(ITERATIONS):
         fits = stage_fits(filter_, code, multipliers)
-        worst = 0.0
+        multipliers[0, 1] *= q[0] / fits[0][1]
+        worst = abs(q[0] / fits[0][1] - 1)
         for k, ratio in zip((1, 2), stagger):
             f0, q_read = fits[k]
             scale = f0 / (ratio * fits[0][0])

@@ -3,8 +3,8 @@
 * LOSSY INTEGRATOR
 xr1p inp xan vss rppd w=2u l=2.90u  $ 410 ohm, R less the mixer's 200 ohm for 0 dB from the source
 xr1n inn xap vss rppd w=2u l=2.90u
-xr2p anp xan vss rppd w=2u l=6.07u  $ 819 ohm, Q predistorted for the slow corner's gain-bandwidth
-xr2n ann xap vss rppd w=2u l=6.07u
+xr2p anp xan vss rppd w=2u l=6.78u  $ 911 ohm, Q of 1.932 at ss_hot against the op-amps' in-situ gain
+xr2n ann xap vss rppd w=2u l=6.78u
 xc1p anp xan t0 t1 t2 vdd vss lpf_capbank
 xc1n ann xap t0 t1 t2 vdd vss lpf_capbank
 xopa xap xan aop aon anp ann vcm vbn vdd vss lpf_opamp

@@ -144,6 +144,29 @@ def test_fit_with_the_product_order_matches_a_two_pole_table():
     assert model.fit_error(fitted, freq, truth(freq)) < 1e-3
 
 
+def b3_at_ss_cold_code7():
+    table = np.loadtxt(CASES / "insitu/b3_ss_cold_code7.txt", skiprows=1)
+    return table[:, 0], table[:, 1] + 1j * table[:, 2]
+
+
+def test_unstable_fit_falls_back_to_a_stable_order():
+    # Op-amp B3's in-situ gain at code 7 at ss_cold, merged extracted views: four zeros and five poles put a
+    # doublet in the right half-plane.
+    freq, gain = b3_at_ss_cold_code7()
+    with pytest.raises(ModelError, match="right-half-plane"):
+        model.fit_gain(freq, gain)
+    fitted, error = model.fit_gain_stable(freq, gain)
+    assert error < 0.01
+    assert all(p.real > 0 for p in fitted.poles_hz if abs(p) < freq[-1])
+    assert fitted.dc_gain == pytest.approx(abs(gain[0]), rel=0.01)
+
+
+def test_no_stable_order_fails():
+    freq, gain = b3_at_ss_cold_code7()
+    with pytest.raises(ModelError, match="no gain fit holds: 4/5 unstable, 1/1 misses"):
+        model.fit_gain_stable(freq, gain, orders=((4, 5), (1, 1)))
+
+
 @pytest.mark.parametrize("spoil", ["nan", "short", "zero"])
 def test_fit_rejects_garbled_gain(spoil):
     freq = np.geomspace(1e6, 1e9, 40)

@@ -40,7 +40,10 @@ def test_ideal_biquads_predistort_in_closed_form():
         assert multipliers[k, 2] == pytest.approx(scale, rel=2e-3)
         assert multipliers[k, 1] == pytest.approx(predistort.Q_DESIGN[k] / q * scale, rel=2e-3)
         assert fits[k][1] == pytest.approx(predistort.Q_DESIGN[k], rel=1e-3)
-    assert np.all(multipliers[0] == 1)
+    q_bq1 = design(parameters, 0)[0]
+    assert multipliers[0, 1] == pytest.approx(predistort.Q_DESIGN[0] / q_bq1, rel=2e-3)
+    assert fits[0][1] == pytest.approx(predistort.Q_DESIGN[0], rel=1e-3)
+    assert np.all(multipliers[0, [0, 2, 3]] == 1)
 
 
 def test_stagger_moves_f0_and_keeps_q():
