@@ -1,5 +1,4 @@
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 from lpf import measure
 from lpf.bench import Corner, SimulationError, code_bits, deck, read_table, simulate
@@ -8,7 +7,6 @@ AMPS = ("a1", "b1", "a2", "b2", "a3", "b3")
 BIQUADS = {1: ("a1", "b1"), 2: ("a2", "b2"), 3: ("a3", "b3")}
 CODES = (0, 7)
 PHASES = {"180": False, "0": True}  # probe phase on the negative side: antiphase is the differential mode
-RUNS_AT_ONCE = 3
 
 
 # DECKS
@@ -73,14 +71,11 @@ def main():
     corner = Corner.from_environment()
     runs = [(code, biquad) for code in CODES for biquad in BIQUADS]
 
-    def run(split):
-        code, biquad = split
+    # One run at a time, because signoff already runs the corners side by side.
+    for code, biquad in runs:
         text = deck(corner, f"loop gains of biquad {biquad} at code {code}", probe_control(code, biquad),
                     params=code_bits(code), dut=probed_core())
         simulate(text, f"stability_code{code}_bq{biquad}", corner.folder)
-
-    with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
-        list(pool.map(run, runs))
     report(corner.folder, margins(corner.folder))
     return 0
 
