@@ -9,7 +9,7 @@ LIBERTY   := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 KIT_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 BUILD     := build
 
-.PHONY: all ctrl cells layout views test clean response crossings plots datasheet model-records model-records-from
+.PHONY: all ctrl cells layout views views-record test clean response crossings plots datasheet model-records model-records-from
 
 all: ctrl cells layout views
 
@@ -100,6 +100,17 @@ plots: layout
 		klayout -zz -r scripts/plot_layout.py \
 			-rd gds=$(BUILD)/layout/lpf_biquad$$n.gds -rd png=doc/layout_biquad$$n.png || exit 1; \
 	done
+
+# PER-FINGER VIEW
+# Outside CI: the response, function and stability benches at the four corners on the merged views and on
+# Magic's own netlists with one device a finger, side by side in doc/extracted_views.md.
+VIEWS_OUT ?= $(BUILD)/views
+VIEWS_RUN ?= make views-record at $(shell git rev-parse --short HEAD)
+VIEWS_SIM := signoff sim signoff/lpf.toml response function stability --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 8
+views-record: all
+	$(VIEWS_SIM) --out $(VIEWS_OUT)/merged
+	$(VIEWS_SIM) -D view=extracted --out $(VIEWS_OUT)/fingers
+	$(PYTHON) scripts/views_record.py $(VIEWS_OUT)/merged/spec $(VIEWS_OUT)/fingers/spec doc/extracted_views.md "$(VIEWS_RUN)"
 
 # MODEL
 # Outside CI: the model bench at every corner, then every trim code and a long trim residual from its saved
