@@ -37,16 +37,21 @@ $(BUILD)/stdcells.spice:
 # subcircuit's children ahead of it.
 LVS_CHILDREN := spice/lpf_tgate.spice spice/lpf_capbank.spice spice/lpf_cmfb.spice spice/lpf_opamp.spice
 LVS_OPAMP    := spice/lpf_cmfb.spice spice/lpf_opamp.spice
+OPAMP_DRAW   := layout/lpf_opamp.py layout/schematic_sizes.py spice/lpf_opamp.spice spice/lpf_cmfb.spice
 BIQUADS      := lpf_biquad1 lpf_biquad2 lpf_biquad3
-BIQUAD_DRAW  := layout/lpf_biquad1.py layout/lpf_opamp.py layout/lpf_capbank.py
+BIQUAD_DRAW  := layout/lpf_biquad1.py layout/lpf_capbank.py $(OPAMP_DRAW)
 
 layout: $(BIQUADS:%=$(BUILD)/layout/%.gds) $(BIQUADS:%=$(BUILD)/lvs/%.spice)
 
-$(BUILD)/layout/lpf_opamp.gds: layout/lpf_opamp.py
+# The op-amp is drawn to the sizes of its schematic and its CMFB's. A drawing that stops on a size leaves no
+# layout of the earlier sizes behind.
+$(BUILD)/layout/lpf_opamp.gds: $(OPAMP_DRAW)
+	rm -f $@
 	$(LAYOUT_PYTHON) layout/lpf_opamp.py $@
 
 # Every biquad is drawn by biquad 1's script to the resistor lengths of its own schematic.
 $(BUILD)/layout/lpf_biquad%.gds: layout/lpf_biquad%.py $(BIQUAD_DRAW) spice/lpf_biquad%.spice
+	rm -f $@
 	$(LAYOUT_PYTHON) layout/lpf_biquad$*.py $@
 
 $(BUILD)/lvs/lpf_opamp.spice: $(LVS_OPAMP)

@@ -10,8 +10,8 @@ xcrossp s1p s1n vdd vdd sg13_lv_pmos w=69.60u l=0.15u ng=29 as=12.240p ad=12.240
 xcrossn s1n s1p vdd vdd sg13_lv_pmos w=69.60u l=0.15u ng=29 as=12.240p ad=12.240p ps=82.65u pd=82.65u ; a = 29/34
 
 * OUTPUT STAGE
-xoutp outp s1p vdd vdd sg13_lv_pmos w=304.00u l=0.15u ng=152 as=52.020p ad=52.020p ps=358.00u pd=358.00u ; 6.3x diode current
-xoutn outn s1n vdd vdd sg13_lv_pmos w=304.00u l=0.15u ng=152 as=52.020p ad=52.020p ps=358.00u pd=358.00u ; 6.3x diode current
+xoutp outp s1p vdd vdd sg13_lv_pmos w=304.00u l=0.15u ng=152 as=52.020p ad=52.020p ps=358.00u pd=358.00u ; 3.7x diode width
+xoutn outn s1n vdd vdd sg13_lv_pmos w=304.00u l=0.15u ng=152 as=52.020p ad=52.020p ps=358.00u pd=358.00u ; 3.7x diode width
 xsinkp outp cmctl vss vss sg13_lv_nmos w=156.00u l=0.5u ng=26 as=27.540p ad=27.540p ps=171.18u pd=171.18u ; 26x control diode
 xsinkn outn cmctl vss vss sg13_lv_nmos w=156.00u l=0.5u ng=26 as=27.540p ad=27.540p ps=171.18u pd=171.18u ; 26x control diode
 
