@@ -692,3 +692,70 @@ before and this change after). The bias block in that deck is its own, one for o
   drawn every op-amp of the filter is simulated from its layout. With biquads 2 and 3 on their schematics it had
   latched at 1044 mV. The design is not changed for the fault's sake, so the case stays in the fault list and
   in signoff/pending as a miss, with the Miller fault.
+
+## Merged extracted views
+
+Magic writes each finger as its own device, so an extracted biquad held 2188 MOS instances against about 150
+multi-finger devices in its schematic, and the whole sign-off took 65 to 69 minutes. `make views` now merges
+Magic's netlist (scripts/merge_fingers.py) and every filter bench simulates the merged view. The fingers that
+share drain, gate, source, bulk, model, L and finger width become one device with w, as, ad, ps and pd summed
+and ng the count, drain and source are taken from the schematic's instance, pre_layout=0 stays on every MOS and
+every capacitor is kept. Each biquad then holds 121 MOS devices.
+
+- **Parallel instances merge too.** The bank's switches of one bit (xs1a and xs1b, xs2a to xs2d) share all four
+  nets, so their fingers become one device, named after the first instance. The kit draws w and l mismatch once
+  an instance, so those switches, and the fingers of every merged device, now move together in the mismatch
+  runs, as a multi-finger device of the schematic does.
+- **No extraction before the merged view exists.** `signoff extract` refused signoff/biquad1.toml with its new
+  `extracted` key, since the merged file it names is made from that extraction. layout/views.toml names the
+  three layouts without it, and make views extracts through that file.
+- **A layout fault's build failed.** Under drop_via the layout no longer matches its schematic, so `signoff
+  extract` writes nothing and make views failed, which signoff counts as no catch. The make rule now deletes the
+  old views before it extracts, and each biquad's layout fault builds the layout and then the views where they
+  still extract. No healthy view is left behind, and LVS catches the fault (signoff run of biquad1 to biquad3).
+- **f-3dB 4% lower on the merged view.** The response bench at the four corners on the merged views, with the
+  predistortion and target of the per-finger view, read f-3dB of 225.15 (tt), 227.43 (ss_hot), 247.13 (ss_cold)
+  and 237.70 MHz (ff_cold), with 1.54 dB of ripple at tt. The kit's lv model divides its gate fringe by ng, so
+  the per-finger view carried much more gate-drain capacitance, and the merged op-amps are faster (lowest in-situ
+  gain-bandwidth 2.33 against 2.21 GHz at ss_hot). The Q predistortion set against the slower op-amps now
+  over-corrects: the model's fit of BQ1 at ss_hot read Q = 1.691 against 1.932. BQ1's R2 had been set by hand
+  and scripts/predistort.py left BQ1 alone. The script now also sets BQ1's R2 for its Q, leaving BQ1's f0 to the
+  tester. On the model bench's ss_hot parameters of the merged view, with the stagger kept at 0.98 and 1.14, it
+  gave BQ1's R2 6.78 um (from 6.07), BQ2's R1 to R4 4.96, 3.24, 2.84 and 8.52 um (from 5.03, 3.25, 2.88, 8.63)
+  and BQ3's 4.30, 1.97, 4.30 and 4.30 um (from 4.46, 2.05, 4.46, 4.46). The response bench then read f-3dB of
+  242.49, 244.10, 262.02 and 255.43 MHz at codes 4, 1, 1 and 7, ripple from 0.31 to 0.92 dB, rejection 36.26 dB
+  at tt and 33.74 dB at worst (ff_cold), and noise 304.4 uVrms at ss_hot (`signoff sim signoff/lpf.toml response
+  --corner tt,ss_hot,ss_cold,ff_cold --samples 0` with the sources of c200213).
+- **Model 4.6 to 4.75% off after the new lengths.** The model keeps its own copy of the resistor lengths, which
+  still held the old ones, so its f-3dB stayed near 231 MHz at tt while the transistors' rose to 242 MHz. With the
+  table brought up to date the model bench reads 2.22% (tt), 1.64% (ss_hot), 1.73% (ss_cold) and 1.90%
+  (ff_cold). The model_r2_r3_swap patch was made again on the new table with the same slip.
+- **Gain fit unstable at ss_cold.** On the merged views the four-zero, five-pole fit of op-amp B3's in-situ gain
+  at code 7 put a doublet in the right half-plane, and the model bench stopped. Three zeros and four poles fit
+  the same table within 0.04%. The fit now tries 4/5, then 3/4, then 5/6, and keeps the first stable fit within
+  the 1% bound (tests/cases/insitu holds that table).
+- **Target.** `scripts/trim_target.py` on the four response runs, with the model bench's 300 draws at tt, ss_hot,
+  ss_cold and ff_cold, gives 248.5 MHz and accepts 243.5 to 254.1 MHz. The windows are tt code 4 from 237.2 to
+  254.2 MHz, ss_hot code 1 from 229.6 to 250.6 MHz, ss_cold code 1 from 246.5 to 269.0 MHz and ff_cold code 7
+  from 243.0 to 257.3 MHz. Every run keeps its code at 248.5 MHz, so the figures above stand. ff_cold is still
+  on the last code (0.6% from the target at 253.5 MHz read), which the centring of the trim range takes up.
+
+## Circuit faults through the drawn op-amps
+
+The op-amp's layout script takes every device size from the schematics of the op-amp and its CMFB
+(layout/schematic_sizes.py), so a slip there reaches the drawn biquads, their extraction and the merged views
+through make views, and LVS still matches. For today's schematics the three biquads come out identical to the
+hand-sized ones (strmxor and a KLayout XOR on every layer).
+
+- **The two op-amp faults cannot be drawn.** miller_double asks for a 26.2 um Miller MIM, which would reach
+  63.8 um from the axis against the op-amp's 52 um frame (the MIM can grow to 14.4 um wide or 19.4 um long).
+  cross_pair_decimal asks for 87 fingers of each cross-coupled device a side, which would take the lower load row
+  to 106 um against 26.3 um of room. The layout script stops on both with that reason, so their builds fail,
+  which is no catch. Both stay in the fault list and in signoff/pending.
+- **Two slips that the layout draws.** cmfb_diode_decimal makes the CMFB's control diode ten times too wide
+  (w=60.0u, ng=10), so the sinks mirror 2.6 times the control current instead of 26 times. In a patched copy the
+  start-up bench read a common-mode error of 502 (tt), 314 (ss_hot), 345 (ss_cold) and 707 mV (ff_cold) against
+  the 50 mV row. bias_source_double gives the bias line's source four fingers where the reference diode has two.
+  The supply bench read 73.1 mA at tt against 46 mA, and the model bench at tt read the model's f-3dB at
+  233.5 MHz (247.9 MHz healthy) and the lowest in-situ gain-bandwidth at 4.20 GHz (2.90 GHz), so the slip moves
+  the model's figures through the in-situ gains that feed it.
