@@ -6,7 +6,7 @@ concrete cases through them by hand. A second reading of the plan later added tw
 first cut missed the noise row, 6 dB of gain was trial-run in BQ1 and then in BQ2, and the plan with the gain in
 BQ1 was read once more against the requirements (cases 12 to 15). The placement in BQ2 was trial-run after that
 reading and was not read again. Cases 16 and 17 come from a reading of the sign-off records once the whole
-specification was built. The table
+specification was built, and case 24 from a reading of the plan for the merged extracted views. The table
 keeps each failing case, how serious it was, what the plan does about it and which test or run now covers it.
 Where the covering run still misses, signoff/pending says so.
 
@@ -141,6 +141,23 @@ Where the covering run still misses, signoff/pending says so.
      - .ci/run prints the load average and core count at its start and the wall time of each configuration's
        sign-off with the load average at its end. The row quotes one named run with those figures.
      - the timing lines of the .ci/run log
+   * - 24
+     - Merged extracted views. The kit's lv model divides its gate fringe by ng, so the per-finger view carries ng
+       times the fringe of the merged device (43 against 0.6 fF gate-drain on an input device, 30 fF beside the
+       0.26 pF Miller MIM), and the predistortion, the target and the lowest gain-bandwidth were set on the
+       per-finger view. A merge that drops pre_layout=0 adds pre-layout overlap. The kit draws w and l once an
+       instance, so merged fingers move together and the offset spread grows. A fault build that remakes a
+       layout but not the merged view simulates the healthy netlist.
+     - medium
+     - scripts/merge_fingers.py merges signoff's own extraction with pre_layout=0 kept and drain and source
+       taken from the schematic's instance. make views deletes the old views before it extracts, and every
+       fault that remakes a layout builds the views too. The predistortion (with BQ1's R2 now among the
+       resistors it sets) and the tester's target were derived again on the merged views.
+     - tests/test_merge_fingers.py on a cut of Magic's netlist (flipped fingers, per-node area and perimeter
+       sums, total w and ng, pre_layout=0, capacitance per net, fingers that differ, bad netlists); make
+       views-record (response, function and stability on both views at the four corners, in
+       doc/extracted_views.md); the offset bench on both views at tt; the cmfb_diode_decimal fault, whose
+       build remakes the merged views
 
 The first reading left two questions to the design. The headroom stack at ss_cold and 1.08 V is judged by the
 tail and pair margins that opamp_loaded prints at every corner (the tail row stays open, see signoff/pending).

@@ -144,11 +144,15 @@ TAPS = {"input": (1, 0), "bq1": (0, 1)}  # tsel bits of each tap
 
 
 def tester_control():
+    # One sweep a tap reads both frequencies on one operating point, which takes most of the run. ngspice 45
+    # returns a single point for lin 2, so the sweep has three and the middle one goes unused.
     lines = []
     for tap, bits in TAPS.items():
         lines += [f"alter vtsel{k} dc={bit * TESTER_VDD}" for k, bit in enumerate(bits)]
-        for band, f in (("lo", trim.F_LO), ("hi", trim.F_HI)):
-            lines += [f"ac lin 1 {f} {f}", "let reading = mag(v(tbus))", f'echo "{tap}_{band} = $&reading"']
+        lines += [f"ac lin 3 {trim.F_LO} {trim.F_HI}", "let readings = mag(v(tbus))"]
+        for index, band in ((0, "lo"), (2, "hi")):
+            lines += [f"let reading = readings[{index}]", f'echo "{tap}_{band} = $&reading"',
+                      f"let at = real(frequency[{index}])", f'echo "{tap}_{band}_hz = $&at"']
     return "\n".join(lines)
 
 
@@ -156,7 +160,12 @@ def tester_reading(corner, code):
     """The tester's four readings of tbus at 27 C and 1.2 V, on the transistor test bus."""
     text = deck(corner, f"tester reading at code {code}", tester_control(), params=code_bits(code), tester=True)
     log = simulate(text, f"tester_code{code}", corner.folder)
-    values = figures(log, ("input_lo", "input_hi", "bq1_lo", "bq1_hi"))
+    names = ("input_lo", "input_hi", "bq1_lo", "bq1_hi")
+    values = figures(log, names)
+    for name, hz in figures(log, [f"{name}_hz" for name in names]).items():
+        wanted = trim.F_LO if name.endswith("lo_hz") else trim.F_HI
+        if abs(hz / wanted - 1) > 1e-6:
+            raise SimulationError(f"tester_code{code}: {name} read at {hz:g} Hz, not {wanted:g} Hz")
     return trim.Readings(**values)
 
 

@@ -81,7 +81,11 @@ def test_tester_control_reads_both_taps_at_both_frequencies():
     for name in ("input_lo", "input_hi", "bq1_lo", "bq1_hi"):
         assert f'echo "{name} = $&reading"' in control
     assert control.index("dc=1.2") < control.index("input_lo")
-    assert control.splitlines()[8:10] == ["alter vtsel0 dc=0.0", "alter vtsel1 dc=1.2"]
+    lines = control.splitlines()
+    assert lines[2] == "ac lin 3 20000000.0 500000000.0"
+    assert lines[3] == "let readings = mag(v(tbus))"
+    assert lines[4] == "let reading = readings[0]" and lines[8] == "let reading = readings[2]"
+    assert lines[12:14] == ["alter vtsel0 dc=0.0", "alter vtsel1 dc=1.2"]
 
 
 def write_response(folder, noise_rows):
@@ -106,3 +110,34 @@ def test_read_response_rejects_garbled_or_missing_noise(tmp_path):
     (tmp_path / "noise.txt").unlink()
     with pytest.raises(SimulationError):
         bench.read_response(tmp_path)
+
+
+# TESTER READING
+
+def reading_log(hi_hz=500e6, drop=None):
+    values = {"input_lo": 0.232, "input_hi": 0.1815, "bq1_lo": 0.340, "bq1_hi": 0.0792}
+    lines = []
+    for name, value in values.items():
+        if name != drop:
+            lines.append(f"{name} = {value}")
+        lines.append(f"{name}_hz = {hi_hz if name.endswith('hi') else 20e6:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture
+def corner(tmp_path):
+    return bench.Corner("tt", Path("header.spice"), Path("cells.spice"), Path(tmp_path), 1.2, 27)
+
+
+def test_tester_reading_takes_each_tap_and_band(corner, monkeypatch):
+    monkeypatch.setattr(bench, "simulate", lambda text, name, folder: reading_log())
+    readings = bench.tester_reading(corner, 4)
+    assert readings.bq1_hi == pytest.approx(0.0792) and readings.input_hi == pytest.approx(0.1815)
+    assert readings.bq1_lo == pytest.approx(0.340) and readings.input_lo == pytest.approx(0.232)
+
+
+@pytest.mark.parametrize("log", [reading_log(hi_hz=260e6), reading_log(drop="bq1_hi")])
+def test_tester_reading_at_the_wrong_frequency_or_missing_fails(corner, monkeypatch, log):
+    monkeypatch.setattr(bench, "simulate", lambda text, name, folder: log)
+    with pytest.raises(bench.SimulationError):
+        bench.tester_reading(corner, 4)
