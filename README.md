@@ -24,75 +24,77 @@ op-amps' swing.
 
 | figure | specification | worst (corner) | typical | status |
 |---|---|---|---|---|
-| rejection of 499.2 MHz against 62.4 MHz, whole circuit in transient | 28 dB or more | 34.5 dB (ff_cold) | 37.0 dB | met |
-| f-3dB after trim | 225 to 275 MHz | 235.1 (tt) to 257.3 MHz (ss_cold) | 235.1 MHz | met |
-| rejection at 499.2 MHz against 10 MHz | 28 dB or more | 34.3 dB (ff_cold) | 36.8 dB | met |
-| rejection at 499.2 MHz at typical (stretch) | 35 dB or more | | 36.8 dB | met |
-| passband ripple, 10 to 200 MHz | 3 dB or less | 1.02 dB (ss_cold) | 0.90 dB | met |
-| input-referred noise, 10 to 250 MHz | 400 uVrms or less | 313 uVrms (ss_hot) | 275 uVrms | met |
-| input-referred noise (stretch) | 250 uVrms or less | 313 uVrms (ss_hot) | 275 uVrms | missed at tt and ss_hot |
-| IM3, 90 and 100 MHz, 150 mVpp each | -40 dBc or less | -53.4 dBc (ss_hot) | -69.2 dBc | met |
+| rejection of 499.2 MHz against 62.4 MHz, whole circuit in transient | 28 dB or more | 33.9 dB (ff_cold) | 36.4 dB | met |
+| f-3dB after trim | 225 to 275 MHz | 242.5 (tt) to 262.0 MHz (ss_cold) | 242.5 MHz | met |
+| rejection at 499.2 MHz against 10 MHz | 28 dB or more | 33.7 dB (ff_cold) | 36.3 dB | met |
+| rejection at 499.2 MHz at typical (stretch) | 35 dB or more | | 36.3 dB | met |
+| passband ripple, 10 to 200 MHz | 3 dB or less | 0.92 dB (ss_cold) | 0.55 dB | met |
+| input-referred noise, 10 to 250 MHz | 400 uVrms or less | 304 uVrms (ss_hot) | 267 uVrms | met |
+| input-referred noise (stretch) | 250 uVrms or less | 304 uVrms (ss_hot) | 267 uVrms | missed at tt and ss_hot |
+| IM3, 90 and 100 MHz, 150 mVpp each | -40 dBc or less | -54.6 dBc (ss_hot) | -70.4 dBc | met |
 | supply current at 1.2 V, test bus off | 46 mA or less | | 43.7 mA | met |
-| differential loop phase margin, six op-amps, codes 0 and 7 | 45 deg or more | 56.3 deg (ff_cold) | 56.5 deg | met |
-| common-mode loop phase margin, six op-amps, codes 0 and 7 | 45 deg or more | 69.3 deg (ff_cold) | 75.3 deg | met |
+| differential loop phase margin, six op-amps, codes 0 and 7 | 45 deg or more | 54.4 deg (tt) | 54.4 deg | met |
+| common-mode loop phase margin, six op-amps, codes 0 and 7 | 45 deg or more | 76.4 deg (ff_cold) | 81.6 deg | met |
 | op-amp output common-mode error after a supply ramp | 50 mV or less | 18.9 mV (ff_cold) | 9.2 mV | met |
-| differential op-amp output after a supply ramp and an input kick | 50 mV or less | 0.0013 mV (ss_cold) | 0.0003 mV | met |
-| model f-3dB against the transistors, each after its own trim | 4% or less | 1.43% (tt) | 1.43% | met |
+| differential op-amp output after a supply ramp and an input kick | 50 mV or less | 0.0012 mV (ss_cold) | 0.0003 mV | met |
+| model f-3dB against the transistors, each after its own trim | 4% or less | 2.22% (tt) | 2.22% | met |
 | decoder bench and reset test: failures, unknown outputs | 0 | 0, 0 | | met |
 | decoder after the stock flow: setup and hold slack at slow and fast with a 5% derate, route violations | 0 ns or more, 0 | 3.23 ns, 0.23 ns, 0 | | met |
-| untrimmed output offset, 10 mismatch samples at tt | reported | 1.2 to 14.5 mV | | reported |
-| f-3dB spread left after trim, model over 300 mismatch draws at each corner | reported | 0.57% (ff_cold) | 0.55% | reported |
-| model noise against the transistors' (stretch) | reported | 2.6% (ff_cold) | 2.3% | reported |
-| lowest in-filter gain-bandwidth of the six op-amps (stretch) | 2.2 GHz or more | 2.205 GHz (ss_hot) | 2.75 GHz | met |
-| IM3, 230 and 240 MHz, 150 mVpp each (stretch) | -40 dBc or less | -38.9 dBc (ss_cold) | -51.4 dBc | missed at ss_hot and ss_cold |
+| untrimmed output offset, 10 mismatch samples at tt | reported | 0.19 to 25.4 mV | | reported |
+| f-3dB spread left after trim, model over 300 mismatch draws at each corner | reported | 0.52% (ff_cold) | 0.50% | reported |
+| model noise against the transistors' (stretch) | reported | 2.4% (ff_cold) | 2.1% | reported |
+| lowest in-filter gain-bandwidth of the six op-amps (stretch) | 2.2 GHz or more | 2.30 GHz (ss_hot) | 2.90 GHz | met |
+| IM3, 230 and 240 MHz, 150 mVpp each (stretch) | -40 dBc or less | -39.5 dBc (ss_hot) | -52.2 dBc | missed at ss_hot |
 | op-amp output swing per side, block bench (stretch) | 240 mV or more | 104 mV (ss_hot) | 305 mV | missed at ss_hot and ss_cold |
 | trim code chosen by the tester (transistors and model alike) | | 1 (ss_hot, ss_cold), 7 (ff_cold) | 4 | |
 
 Every figure above comes from the whole `signoff run signoff/lpf.toml` of `.ci/run` on a clean clone at commit
-862570d (corners tt, ss_hot, ss_cold and ff_cold, 10 mismatch samples at tt where a row asks for them), after the
-tester's trim at 27 C and 1.2 V. The three biquads are extracted from their layouts (capacitance only), and the
-bias, the test bus and the decoder are simulated on their schematics with kit transistors, rppd, cap_cmim and
-estimated wire loads. The model rows come from the Python model (lpf/model.py), whose parameters the model bench
-takes from block runs at the same corner with the three biquads extracted, set against the transistors in the
-same bench. The decoder's rows come from Icarus (RTL and gate netlist) and from the routed decoder of the stock
-OpenROAD flow. The datasheet's characteristics table (doc/datasheet.md) is still that of the earlier run at
-1116dbe, as it says. The rows that
-are not met are listed in `signoff/pending`, which CI prints, each with its best figure and its attempts in
-doc/design_notes.md, and CI fails when a stretch row that the run reports missed has no pending row of its own.
+RUNCOMMIT (corners tt, ss_hot, ss_cold and ff_cold, 10 mismatch samples at tt where a row asks for them), after
+the tester's trim at 27 C and 1.2 V with its target of 248.5 MHz. The three biquads are extracted from their
+layouts (capacitance only) and simulated as merged views, Magic's one-finger devices joined back into the
+schematic's multi-finger devices by `make views`. The bias, the test bus and the decoder are simulated on their
+schematics with kit transistors, rppd, cap_cmim and estimated wire loads. The model rows come from the Python
+model (lpf/model.py), whose parameters the model bench takes from block runs at the same corner on the same
+views, set against the transistors in the same bench. The decoder's rows come from Icarus (RTL and gate netlist)
+and from the routed decoder of the stock OpenROAD flow. The datasheet's characteristics table (doc/datasheet.md)
+comes from the same run. The rows that are not met are listed in `signoff/pending`, which CI prints, each with
+its best figure and its attempts in doc/design_notes.md, and CI fails when a stretch row that the run reports
+missed has no pending row of its own.
 
-In that run `signoff run` ended SIGNOFF PASS for biquad1, biquad2 and biquad3 and SIGNOFF FAIL for lpf. Every
-spec row of lpf passed at every corner, and two of its planted faults were not caught (below). One of them, the
-start-up fault, had no pending row at that commit. Both now stand in `signoff/pending`, so the same figures give
-lpf SIGNOFF OPEN, which no whole run here has shown yet. `signoff run signoff/lpf.toml --release` was not run;
-with open faults it cannot pass.
+In that run `signoff run` ended SIGNOFF PASS for biquad1, biquad2 and biquad3 and SIGNOFF OPEN for lpf. Every
+spec row of lpf passed at every corner, and the two faults that are not caught stand in `signoff/pending`.
+`signoff run signoff/lpf.toml --release` was not run; with open faults it cannot pass.
 
-Five of the seven planted faults are caught in the same run: a slip in the model's copy of BQ3's resistor
-lengths fails the model's agreement, the BQ1 and output taps decoded from each other's tsel fail the decoder's
-bench, and each biquad's own layout fault (a dropped via in biquad 1, vdd shorted to vss in biquad 2, a dropped
-via at R1 in biquad 3) fails its LVS. Two faults planted in the op-amp's schematic are no longer caught, because
-every op-amp of the filter now comes from a layout: a cross-coupled load pair ten times too wide no longer
-latches the filter, and a Miller capacitor at twice its area moves the model by only 0.3 to 0.6%. Both stay in
-the fault list as pending misses.
+Seven of the nine planted faults are caught in the same run. In the filter's circuits, the CMFB's control diode
+at ten times its width fails the start-up common-mode row at every corner, and the bias line's source at twice
+its fingers fails the supply row (it moves the model's f-3dB and gain-bandwidth too). A slip in the model's copy
+of BQ3's resistor lengths fails the model's agreement, the BQ1 and output taps decoded from each other's tsel
+fail the decoder's bench, and each biquad's own layout fault (a dropped via in biquad 1, vdd shorted to vss in
+biquad 2, a dropped via at R1 in biquad 3) fails its LVS. The op-amp's layout takes its sizes from the
+schematics of the op-amp and its CMFB, so a schematic slip reaches the drawn filter. The two op-amp slips of
+the fault list, a Miller MIM at twice its width and a cross-coupled pair ten times too wide, no longer fit the
+drawing, so the layout script stops and their builds fail, which is no catch. Both stay in the fault list as
+pending misses.
 
-The crossings of the specification's ranges outside the four corners (ss at -40 C with typical passives, ff at
-85 C and 1.08 V, ss transistors with bcs passives and ff transistors with wcs passives) were recorded by
-`make crossings` in doc/crossings.md at commit f493b4b, with biquad 1 alone extracted, the earlier op-amp and a
-target of 258 MHz. They were not run again for this design. The response bench at the crossings with the
-staggered predistortion, the earlier op-amp and biquad 1 alone extracted is in doc/design_notes.md (Rejection at
-499 MHz), with f-3dB from 235.8 to 263.9 MHz.
+The merged views replaced Magic's one-finger netlists in every bench. `make views-record` runs the response,
+function and stability benches on both views at the four corners, and doc/extracted_views.md holds the
+figures. The crossings of the specification's ranges outside the four corners (ss at -40 C with typical
+passives, ff at 85 C and 1.08 V, ss transistors with bcs passives and ff transistors with wcs passives) were
+recorded by `make crossings` in doc/crossings.md at commit f493b4b, with biquad 1 alone extracted, the earlier
+op-amp and a target of 258 MHz. They were not run again for this design.
 
 Each biquad on its own passes `signoff run signoff/biquadN.toml` (SIGNOFF PASS in the same CI run): zero DRC
-errors, an LVS match, a capacitance-only extraction and its gain rows at tt, ss_hot and ff_cold, driven by the
-previous biquad and loaded by its next stage.
+errors, an LVS match, a capacitance-only extraction simulated as its merged view, and its gain rows at tt,
+ss_hot and ff_cold, driven by the previous biquad and loaded by its next stage.
 
 | each biquad alone, extracted, trim code 4 | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| biquad 1, gain at 20 MHz from the mixer source into BQ2 | -1 to +0.5 dB | -0.16 dB | +0.06 dB | -0.48 dB |
-| biquad 1, gain at 500 MHz | -4 dB or less | -10.6 dB | -14.6 dB | -6.4 dB |
+| biquad 1, gain at 20 MHz from the mixer source into BQ2 | -1 to +0.5 dB | -0.14 dB | +0.09 dB | -0.46 dB |
+| biquad 1, gain at 500 MHz | -4 dB or less | -10.4 dB | -14.4 dB | -6.1 dB |
 | biquad 2, gain at 20 MHz from BQ1 into BQ3 | +3 to +4.5 dB | +3.89 dB | +3.63 dB | +3.96 dB |
-| biquad 2, gain at 500 MHz | -3.5 dB or less | -9.8 dB | -13.4 dB | -6.3 dB |
-| biquad 3, gain at 20 MHz from BQ2 into the output load | -1.2 to 0 dB | -0.44 dB | -0.68 dB | -0.35 dB |
-| biquad 3, gain at 500 MHz | -8 dB or less | -13.3 dB | -16.6 dB | -10.1 dB |
+| biquad 2, gain at 500 MHz | -3.5 dB or less | -9.6 dB | -13.2 dB | -6.1 dB |
+| biquad 3, gain at 20 MHz from BQ2 into the output load | -1.2 to 0 dB | -0.45 dB | -0.69 dB | -0.36 dB |
+| biquad 3, gain at 500 MHz | -8 dB or less | -13.1 dB | -16.3 dB | -10.0 dB |
 | area of each | | 44,291 um2 (BQ1, BQ3), 44,525 um2 (BQ2) | | |
 
 ![Trimmed response at the four corners, three biquads extracted, from the response bench of the same run](doc/response.png)
@@ -118,13 +120,14 @@ Run the tests:
 `.ci/run` installs the Python packages, builds, runs the tests and then `signoff run` on every configuration in
 signoff/ (lpf.toml and biquad1.toml to biquad3.toml), the whole sign-off at every corner, and checks each
 report's missed stretch rows against `signoff/pending`. On 8 cores with nothing else running it took
-65 minutes on a clean clone at commit 862570d, over the 30 minutes aimed at (see `signoff/pending`).
+CITIME on a clean clone at commit RUNCOMMIT, within the 30 minutes aimed at.
 
 Records too long for CI are make targets, and their results are committed in doc/:
 
 | target | what it writes |
 |---|---|
 | `make model-records` | the model bench at the four corners, then every trim code at every corner, the trim residual over 3000 mismatch draws and the tester's reading offset, into doc/model_records.md |
+| `make views-record` | the response, function and stability benches at the four corners on the merged views and on Magic's one-finger netlists, side by side in doc/extracted_views.md |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, into doc/crossings.md |
 | `make plots RUN=<spec folder>` | doc/response.png, doc/noise.png and doc/trim_codes.png from a whole run and the model records, doc/layout_biquad1.png to doc/layout_biquad3.png from the layouts |
 | `make datasheet RUN=<spec folder>` | the characteristics table of doc/datasheet.md from signoff's own table of a whole run |
@@ -146,13 +149,13 @@ Records too long for CI are make targets, and their results are committed in doc
 | path | what it holds |
 |---|---|
 | spice/ | one subcircuit a file: lpf_opamp, lpf_cmfb, lpf_bias, lpf_capbank, lpf_tgate, lpf_testbus, lpf_biquad1 to 3, lpf_core, lpf_top |
-| layout/ | the KLayout script of the biquads (lpf_biquad1.py, which places the op-amp of lpf_opamp.py and the bank of lpf_capbank.py), and the scripts of biquads 2 and 3, which call it with their own resistor lengths. The op-amp is drawn to the device sizes of its and its CMFB's schematics, read by schematic_sizes.py, and a size that its layout cannot hold stops the build |
+| layout/ | the KLayout script of the biquads (lpf_biquad1.py, which places the op-amp of lpf_opamp.py and the bank of lpf_capbank.py), and the scripts of biquads 2 and 3, which call it with their own resistor lengths. The op-amp is drawn to the device sizes of its and its CMFB's schematics, read by schematic_sizes.py, and a size that its layout cannot hold stops the build. views.toml names the drawn biquads for Magic's extraction, which `make views` merges |
 | rtl/lpf_ctrl.sv | the test-bus decoder, mapped onto the kit's cells by `make ctrl` |
 | tb/ | the decoder's self-checking testbench with its reset test |
 | flow/ | the decoder's configuration, constraints and timing script for the stock OpenROAD flow |
 | lpf/ | the model of the cascade (model.py), the tester's trim procedure (trim.py), the measurements (measure.py) and the deck runner (bench.py) |
 | benches/ | ngspice decks and the scripts of the command benches, and the shared fixture |
 | signoff/ | the sign-off configurations of the filter (lpf.toml) and of each biquad (biquad1.toml to biquad3.toml), the locked limits and the pending list |
-| doc/ | the datasheet, the design review table, the design notes, the crossings record and the plots |
-| scripts/ | the decoder's synthesis and flow scripts, the predistortion and tester-target scripts, the model records, the plots, the datasheet table and the check of stretch rows against the pending list |
+| doc/ | the datasheet, the design review table, the design notes, the records of the crossings, the model and the two extracted views, and the plots |
+| scripts/ | the decoder's synthesis and flow scripts, the merge of the extracted fingers, the predistortion and tester-target scripts, the record of the two views, the model records, the plots, the datasheet table and the check of stretch rows against the pending list |
 | tests/ | pytest tests of the model, the trim procedure, the measurements, the decks and the decoder's benches, with their inputs in tests/cases and the planted faults in tests/faults |

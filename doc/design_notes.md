@@ -759,3 +759,37 @@ hand-sized ones (strmxor and a KLayout XOR on every layer).
   The supply bench read 73.1 mA at tt against 46 mA, and the model bench at tt read the model's f-3dB at
   233.5 MHz (247.9 MHz healthy) and the lowest in-situ gain-bandwidth at 4.20 GHz (2.90 GHz), so the slip moves
   the model's figures through the in-situ gains that feed it.
+
+## The two extracted views compared
+
+`make views-record` ran the response, function and stability benches at the four corners on both views at
+commit 21afafb (doc/extracted_views.md holds every figure), and the offset bench ran at tt with its 10 samples
+on both. The design on the merged view keeps every binding row on the per-finger view too.
+
+| at tt and ss_hot | merged view | Magic's per-finger view |
+|---|---|---|
+| f-3dB after trim, tt / ss_hot | 242.49 / 244.10 MHz | 250.00 / 251.51 MHz |
+| rejection at 499.2 MHz, tt / ss_hot | 36.26 / 36.39 dB | 36.08 / 36.40 dB |
+| ripple, tt / ss_hot | 0.55 / 0.42 dB | 0.74 / 1.01 dB |
+| input-referred noise, tt / ss_hot | 266.8 / 304.4 uVrms | 263.3 / 299.6 uVrms |
+| trim code, tt / ss_hot | 4 / 1 | 4 / 1 |
+| BQ1's f0 read at code 4, tt / ss_hot | 244.98 / 206.76 MHz | 243.50 / 205.95 MHz |
+| lowest in-situ gain-bandwidth, tt / ss_hot | 2.898 / 2.298 GHz | 2.715 / 2.176 GHz |
+| differential phase margin, tt / ss_hot | 54.37 / 58.91 deg | 57.03 / 61.67 deg |
+| common-mode phase margin, tt / ss_hot | 81.57 / 94.26 deg | 75.34 / 89.80 deg |
+| output offset, 10 samples at tt | 0.19 to 25.36 mV, sigma 6.92 mV | 0.19 to 13.22 mV, sigma 4.46 mV |
+| response bench, tt / ss_hot | 24 / 52 s | 138 / 216 s |
+| stability bench, tt / ss_hot | 54 / 134 s | STABTIMES |
+| offset bench, 10 samples at tt on 4 cores | 24 s | 166 s |
+
+- **f-3dB 3% higher on the per-finger view.** Its op-amps carry ng times the gate fringe, so they are slower,
+  and the Q predistortion, now set for the merged op-amps, leaves every biquad's Q a little higher there. The
+  worst case is ss_cold, 269.31 MHz against 275 MHz, with 2.07 dB of ripple. The tester's readings differ by
+  only 0.4 to 0.6%, so both views trim to the same codes.
+- **Offset spread 1.6 times wider on the merged view.** The kit draws w and l mismatch once an instance, so a
+  merged device's fingers move together, as in the schematic, while Magic's one-finger devices each draw their
+  own and average out. The row is reported and gates nothing.
+- **The lowest gain-bandwidth misses 2.2 GHz on the per-finger view at ss_hot** (2.176 GHz), a stretch row that
+  the merged view meets with 2.298 GHz.
+- Each bench's time is from its folder's first and last files in runs that shared the 8 cores, so it includes
+  waits for a core.
