@@ -49,7 +49,7 @@ op-amps' swing.
 | trim code chosen by the tester (transistors and model alike) | | 1 (ss_hot, ss_cold), 7 (ff_cold) | 4 | |
 
 Every figure above comes from the whole `signoff run signoff/lpf.toml` of `.ci/run` on a clean clone at commit
-RUNCOMMIT (corners tt, ss_hot, ss_cold and ff_cold, 10 mismatch samples at tt where a row asks for them), after
+2cce0d8 (corners tt, ss_hot, ss_cold and ff_cold, 10 mismatch samples at tt where a row asks for them), after
 the tester's trim at 27 C and 1.2 V with its target of 248.5 MHz. The three biquads are extracted from their
 layouts (capacitance only) and simulated as merged views, Magic's one-finger devices joined back into the
 schematic's multi-finger devices by `make views`. The bias, the test bus and the decoder are simulated on their
@@ -120,7 +120,10 @@ Run the tests:
 `.ci/run` installs the Python packages, builds, runs the tests and then `signoff run` on every configuration in
 signoff/ (lpf.toml and biquad1.toml to biquad3.toml), the whole sign-off at every corner, and checks each
 report's missed stretch rows against `signoff/pending`. On 8 cores with nothing else running it took
-CITIME on a clean clone at commit RUNCOMMIT, within the 30 minutes aimed at.
+15 minutes (894 s, a load average of 1.11 at its start) on a clean clone at commit 2cce0d8, within the 30
+minutes aimed at: the three biquads' sign-offs took 18 to 21 s each and the lpf sign-off 810 s, of which its
+spec rows took 499 s and its planted faults 310 s. One ngspice run of `make views-record` shared the machine
+for the whole of that run.
 
 Records too long for CI are make targets, and their results are committed in doc/:
 

@@ -8,7 +8,7 @@ flat passband to 250 MHz and at least 28 dB of rejection at 499.2 MHz, the adjac
 on the trim pins scales every integrating capacitor together, and a production tester chooses it through the test
 bus at 27 C and 1.2 V. The code is then held over supply and temperature.
 
-The passband gain from the mixer's source voltage is 4.5 dB (1.68), all of it in BQ2 (R4/R1 = 1150/685 ohm). The
+The passband gain from the mixer's source voltage is 4.5 dB (1.68), all of it in BQ2 (R4/R1 = 1136/676 ohm). The
 gain lowers the input-referred noise of BQ3, the noisiest stage. It is less than the 6 dB that was planned. With
 6 dB, two in-band tones of 150 mVpp would take BQ2's outputs to about 215 mV per side near 214 MHz at ss_cold, where
 the op-amps leave saturation 200 mV above vcm; with 4.5 dB they reach about 192 mV. BQ1 stays at unity gain, so
@@ -42,65 +42,62 @@ unity-gain filter. The output tap carries the filter's gain.
 The table below is signoff's own table (spec/table.md) of the whole `signoff run signoff/lpf.toml` named under
 it, with each row's source added. Every circuit row runs after the tester's trim at 27 C and 1.2 V, over the four
 corners (tt at 1.2 V and 27 C, ss_hot at 1.08 V and 85 C, ss_cold at 1.08 V and -40 C, ff_cold at 1.32 V and
--40 C, with the corners' passives). The three biquads are extracted from their layouts with capacitance only,
-and the bias, the test bus and the decoder are simulated on their schematics with estimated wire loads. The
-extraction leaves out the banks' well capacitance (about 49 fF on each virtual ground), which the schematics
-hold. The noise is estimated from .noise with the mixer's
-and the ADC's resistors noiseless. Stretch rows gate nothing.
-
-The table below was written from the run at commit 1116dbe and not again since. That run had biquad 1 alone
-extracted, the earlier op-amp (stage 1 at its first current), the earlier BQ2 and BQ3 resistors and a target of
-258 MHz, so its figures are not those of this design. The figures of this design are in the README, from the CI
-run on a clean clone at 862570d. That run's spec folder was emptied by a later partial run before the table was
-written, so `make datasheet` must be run again on the next whole run.
+-40 C, with the corners' passives). The three biquads are extracted from their layouts with capacitance only
+and simulated as merged views, in which Magic's one-finger devices are joined back into the schematic's
+multi-finger devices. The bias, the test bus and the decoder are simulated on their schematics with estimated
+wire loads. The extraction leaves out the banks' well capacitance (about 49 fF on each virtual ground), which
+the schematics hold. The noise is estimated from .noise with the mixer's and the ADC's resistors noiseless.
+Stretch rows gate nothing. The same benches on Magic's one-finger netlists read f-3dB about 3% higher and are
+recorded in doc/extracted_views.md.
 
 <!-- characteristics: written by scripts/datasheet_table.py from a signoff run's spec/table.md -->
 | row | limit | worst | corner | range over the runs | source | status |
 |---|---|---|---|---|---|---|
-| Whole circuit in transient after trim: 499.2 MHz tone below a 62.4 MHz tone | at least 28 dB | 32.26 dB | tt |  | transistors, biquad 1 extracted | met |
-| Whole circuit in transient after trim, every corner | at least 28 dB | 30.89 dB | ff_cold | 30.89 to 35.66 dB | transistors, biquad 1 extracted | met |
-| f-3dB after trim, biquad 1 extracted | at least 225, at most 275 MHz | 265.43 MHz | ff_cold | 236.31 to 265.43 MHz | transistors, biquad 1 extracted | met |
-| Rejection at 499.2 MHz relative to 10 MHz, after trim | at least 28 dB | 30.79 dB | ff_cold | 30.79 to 35.62 dB | transistors, biquad 1 extracted | met |
-| Rejection at 499.2 MHz at typical after trim (stretch) | at least 35 dB | 32.2 dB | tt |  | transistors, biquad 1 extracted | missed (stretch) |
-| Passband ripple from 10 to 200 MHz, after trim | at most 3 dB | 0.804 dB | ss_hot | 0.118 to 0.804 dB | transistors, biquad 1 extracted | met |
-| Input-referred noise, 10 to 250 MHz, differential, from .noise | at most 400 uVrms | 353.3 uVrms | ss_hot | 268.4 to 353.3 uVrms | transistors, biquad 1 extracted | met |
-| Input-referred noise, 10 to 250 MHz (stretch) | at most 250 uVrms | 353.3 uVrms | ss_hot | 268.4 to 353.3 uVrms | transistors, biquad 1 extracted | missed (stretch) |
-| IM3, tones at 90 and 100 MHz of 150 mVpp differential each, after trim | at most -40 dBc | -54.87 dBc | ss_hot | -74.55 to -54.87 dBc | transistors, biquad 1 extracted | met |
-| Supply current at 1.2 V with the test bus off | at most 46 mA | 37.358 mA | tt |  | transistors, biquad 1 extracted | met |
-| Worst differential loop phase margin of the six op-amps inside their biquads | at least 45 deg | 58.57 deg | ss_cold | 58.57 to 62.75 deg | transistors, biquad 1 extracted | met |
-| Worst common-mode loop phase margin of the six op-amps inside their biquads | at least 45 deg | 72.72 deg | ff_cold | 72.72 to 92.47 deg | transistors, biquad 1 extracted | met |
-| Worst op-amp output common-mode error after a supply ramp | at most 50 mV | 17.197 mV | ff_cold | 6.307 to 17.197 mV | transistors, biquad 1 extracted | met |
-| Largest differential op-amp output after a supply ramp with no signal | at most 50 mV | 0.001352 mV | ss_cold | 8.3716e-05 to 0.001352 mV | transistors, biquad 1 extracted | met |
-| Untrimmed output offset over 10 fixed-seed mismatch samples (reported) | no limit | 9.2601 mV | tt sample 1 | 1.3309 to 26.261 mV | transistors, biquad 1 extracted | measured (stretch) |
-| Model f-3dB against the transistors after trim, magnitude | at most 4 % | 0.9 % | ff_cold | 0.52 to 0.9 % | model from block runs, against transistors with biquad 1 extracted | met |
-| Spread of the cutoff error left after the tester's trim, model over mismatch draws (reported) | no limit | 0.59 % | tt | 0.52 to 2.7 % | model from block runs, against transistors with biquad 1 extracted | measured (stretch) |
+| Whole circuit in transient after trim: 499.2 MHz tone below a 62.4 MHz tone | at least 28 dB | 36.42 dB | tt |  | transistors, three biquads extracted | met |
+| Whole circuit in transient after trim, every corner | at least 28 dB | 33.91 dB | ff_cold | 33.91 to 36.57 dB | transistors, three biquads extracted | met |
+| f-3dB after trim, biquad 1 extracted | at least 225, at most 275 MHz | 262.02 MHz | ss_cold | 242.49 to 262.02 MHz | transistors, three biquads extracted | met |
+| Rejection at 499.2 MHz relative to 10 MHz, after trim | at least 28 dB | 33.74 dB | ff_cold | 33.74 to 36.39 dB | transistors, three biquads extracted | met |
+| Rejection at 499.2 MHz at typical after trim (stretch) | at least 35 dB | 36.26 dB | tt |  | transistors, three biquads extracted | met (stretch) |
+| Passband ripple from 10 to 200 MHz, after trim | at most 3 dB | 0.92 dB | ss_cold | 0.306 to 0.92 dB | transistors, three biquads extracted | met |
+| Input-referred noise, 10 to 250 MHz, differential, from .noise | at most 400 uVrms | 304.4 uVrms | ss_hot | 231.9 to 304.4 uVrms | transistors, three biquads extracted | met |
+| Input-referred noise, 10 to 250 MHz (stretch) | at most 250 uVrms | 304.4 uVrms | ss_hot | 231.9 to 304.4 uVrms | transistors, three biquads extracted | missed (stretch) |
+| IM3, tones at 90 and 100 MHz of 150 mVpp differential each, after trim | at most -40 dBc | -54.6 dBc | ss_hot | -75.55 to -54.6 dBc | transistors, three biquads extracted | met |
+| Supply current at 1.2 V with the test bus off | at most 46 mA | 43.694 mA | tt |  | transistors, three biquads extracted | met |
+| Worst differential loop phase margin of the six op-amps inside their biquads | at least 45 deg | 54.37 deg | tt | 54.37 to 58.91 deg | transistors, three biquads extracted | met |
+| Worst common-mode loop phase margin of the six op-amps inside their biquads | at least 45 deg | 76.41 deg | ff_cold | 76.41 to 94.26 deg | transistors, three biquads extracted | met |
+| Worst op-amp output common-mode error after a supply ramp | at most 50 mV | 18.874 mV | ff_cold | 3.8952 to 18.874 mV | transistors, three biquads extracted | met |
+| Largest differential op-amp output after a supply ramp with no signal | at most 50 mV | 0.0012198 mV | ss_cold | 7.1052e-05 to 0.0012198 mV | transistors, three biquads extracted | met |
+| Untrimmed output offset over 10 fixed-seed mismatch samples (reported) | no limit | 13.049 mV | tt sample 1 | 0.18627 to 25.356 mV | transistors, three biquads extracted | measured (stretch) |
+| Model f-3dB against the transistors after trim, magnitude | at most 4 % | 2.22 % | tt | 1.64 to 2.22 % | model from block runs, against transistors with the three biquads extracted | met |
+| Spread of the cutoff error left after the tester's trim, model over mismatch draws (reported) | no limit | 0.5 % | tt | 0.46 to 0.52 % | model from block runs, against transistors with the three biquads extracted | measured (stretch) |
 | Failures of the self-checking logic bench and its reset test | at most 0 | 0 | none |  | RTL and gate netlist in Icarus | met |
 | Outputs left unknown by the reset test in Icarus | at most 0 | 0 | none |  | RTL and gate netlist in Icarus | met |
 | Worst setup slack of the routed logic, slow and fast, 5% derate | at least 0 ns | 3.2284 ns | none |  | routed decoder, OpenROAD | met |
 | Worst hold slack of the routed logic, slow and fast, 5% derate | at least 0 ns | 0.2273 ns | none |  | routed decoder, OpenROAD | met |
 | Violations left in the routed logic | at most 0 | 0 | none |  | routed decoder, OpenROAD | met |
-| Lowest loaded gain-bandwidth of the six op-amps in the filter, \|A\| f at 250 MHz | at least 2.2 GHz | 2.022 GHz | ss_hot | 2.022 to 2.657 GHz | transistors, biquad 1 extracted | missed (stretch) |
-| Highest loaded gain-bandwidth of the six op-amps in the filter, for the spread over corners | no limit | 3.058 GHz | tt | 2.51 to 3.369 GHz | transistors, biquad 1 extracted | measured (stretch) |
-| Lowest DC gain of the six op-amps in their biquad loads | at least 30 dB | 26.22 dB | ss_hot | 26.22 to 30.54 dB | transistors, biquad 1 extracted | missed (stretch) |
-| Loaded gain-bandwidth of one op-amp in an integrator with op-amp B's load | at least 2.2 GHz | 2.3486 GHz | ss_hot | 2.3486 to 3.1889 GHz | op-amp schematic | met (stretch) |
-| DC gain of one op-amp in an integrator with op-amp B's load | at least 35 dB | 27.458 dB | ss_hot | 27.458 to 32.103 dB | op-amp schematic | missed (stretch) |
+| Lowest loaded gain-bandwidth of the six op-amps in the filter, \|A\| f at 250 MHz | at least 2.2 GHz | 2.298 GHz | ss_hot | 2.298 to 3.248 GHz | transistors, three biquads extracted | met (stretch) |
+| Highest loaded gain-bandwidth of the six op-amps in the filter, for the spread over corners | no limit | 3.624 GHz | tt | 2.899 to 4.102 GHz | transistors, three biquads extracted | measured (stretch) |
+| Lowest DC gain of the six op-amps in their biquad loads | at least 30 dB | 26.13 dB | ss_hot | 26.13 to 30.57 dB | transistors, three biquads extracted | missed (stretch) |
+| Loaded gain-bandwidth of one op-amp in an integrator with op-amp B's load | at least 2.2 GHz | 2.6049 GHz | ss_hot | 2.6049 to 3.7342 GHz | op-amp schematic | met (stretch) |
+| DC gain of one op-amp in an integrator with op-amp B's load | at least 35 dB | 27.49 dB | ss_hot | 27.49 to 32.214 dB | op-amp schematic | missed (stretch) |
 | Worst branch R_on C of the trim bank, 1/(2 pi 5 GHz) at most | at most 31.8 ps | 28.886 ps | ss_cold | 23.255 to 28.886 ps | bank schematic | met (stretch) |
 | Worst difference between the test path's responses from its taps, at 20 and 500 MHz | at most 0.1 dB | 0.02751 dB | ff_cold | 0.0011083 to 0.02751 dB | test-bus schematic | met (stretch) |
 | Third harmonic of the test path at twice the tester's level | at most -40 dBc | -49.151 dBc | ss_cold | -69.327 to -49.151 dBc | test-bus schematic | met (stretch) |
-| IM3, tones at 230 and 240 MHz of 150 mVpp differential each, after trim | at most -40 dBc | -38.53 dBc | ss_cold | -50.1 to -38.53 dBc | transistors, biquad 1 extracted | missed (stretch) |
-| Output excursion per side about vcm before the first device leaves saturation, integrator with op-amp B's load | at least 240 mV | 102.2 mV | ss_hot | 102.2 to 372 mV | op-amp schematic | missed (stretch) |
-| Model input-referred noise against the transistors' .noise estimate, magnitude (reported) | no limit | 1.5 % | tt | 1.4 to 1.7 % | model from block runs, against transistors with biquad 1 extracted | measured (stretch) |
-| Stage 1's differential load factor over mismatch, worse side: cross pair gm over the diode gm and every gds at its output | at most 1 | 0.74918 | tt sample 1 | 0.69265 to 0.74918 | op-amp schematic | met (stretch) |
-| f-3dB after the tester's trim, each of 10 mismatch samples at tt | at least 225, at most 275 MHz | 256.93 MHz | tt sample 4 | 253.41 to 256.93 MHz | transistors, biquad 1 extracted | met (stretch) |
+| IM3, tones at 230 and 240 MHz of 150 mVpp differential each, after trim | at most -40 dBc | -39.45 dBc | ss_hot | -53.47 to -39.45 dBc | transistors, three biquads extracted | missed (stretch) |
+| Output excursion per side about vcm before the first device leaves saturation, integrator with op-amp B's load | at least 240 mV | 103.7 mV | ss_hot | 103.7 to 374.1 mV | op-amp schematic | missed (stretch) |
+| Model input-referred noise against the transistors' .noise estimate, magnitude (reported) | no limit | 2.1 % | tt | 1.8 to 2.4 % | model from block runs, against transistors with the three biquads extracted | measured (stretch) |
+| Stage 1's differential load factor over mismatch, worse side: cross pair gm over the diode gm and every gds at its output | at most 1 | 0.7504 | tt sample 1 | 0.69587 to 0.7504 | op-amp schematic | met (stretch) |
+| f-3dB after the tester's trim, each of 10 mismatch samples at tt | at least 225, at most 275 MHz | 240.09 MHz | tt sample 1 | 240.09 to 242.78 MHz | transistors, three biquads extracted | met (stretch) |
 <!-- end of characteristics -->
 
-The table comes from the whole `signoff run signoff/lpf.toml` of `.ci/run` on a clean clone at commit 1116dbe,
-which ended SIGNOFF PASS. The op-amp rows that stay open in signoff/pending (DC gain, gain-bandwidth spread,
-swing and tail margin) hold the op-amp to the plan's block budgets, not to the specification. The first three
-stand in the table as stretch rows, and the tail margin is printed by the opamp_loaded bench. The two plots of
-the response and the noise density come from the response bench of the same run, and the family of trim codes
-from the model records made from its model bench (doc/model_records.md, where every code at every corner and
-3000 mismatch draws are listed).
+The table comes from the whole `signoff run signoff/lpf.toml` of `.ci/run` on a clean clone at commit
+2cce0d8, which ended SIGNOFF OPEN with two planted faults that the layout cannot draw on the pending list.
+The op-amp rows that stay open in signoff/pending (DC gain, gain-bandwidth spread, swing and tail margin) hold
+the op-amp to the plan's block budgets, not to the specification. The first three stand in the table as
+stretch rows, and the tail margin is printed by the opamp_loaded bench. The two plots of the response and the
+noise density come from the response bench of the same run, and the family of trim codes from the model
+records made from its model bench (doc/model_records.md, where every code at every corner and 3000 mismatch
+draws are listed).
 
 ![Trimmed response at the four corners](response.png)
 
@@ -124,9 +121,10 @@ f0 C(k)/C(k'), not with a square root. The procedure (lpf/trim.py) runs at 27 C 
    (tsel = 2), and divides each BQ1 reading by the input reading at the same frequency.
 2. It inverts BQ1's exact magnitude, 1/sqrt((1 - x^2)^2 + (x/Q)^2) with the design Q of 1.932, for f0. Readings
    that fit no such response stop it with an error.
-3. It takes the code whose predicted f0 is nearest the target of 250.0 MHz. The target lies where every corner's
-   window of read f0 that keeps its code overlaps the others (249.0 to 251.5 MHz, scripts/trim_target.py), with
-   f-3dB within its limits over each window. BQ1's f0 at the 1.08 V corners falls below the tester's reading, and
+3. It takes the code whose predicted f0 is nearest the target of 248.5 MHz. The target is the lowest on a
+   0.5 MHz grid at which every corner's window of read f0 keeps its code and the model's mismatch draws keep
+   theirs (243.5 to 254.1 MHz are accepted, scripts/trim_target.py), with f-3dB within its limits over each
+   window. BQ1's f0 at the 1.08 V corners falls below the tester's reading, and
    a lower f-3dB at typical gives more rejection at 499.2 MHz.
 4. It applies that code, reads again and moves to the neighbour towards the target while the neighbour's f0,
    predicted from the newest reading, is nearer the target. It never reads a code twice and makes at most three
@@ -135,9 +133,9 @@ f0 C(k)/C(k'), not with a square root. The procedure (lpf/trim.py) runs at 27 C 
    the bank, stops the procedure with an error. A target within one step beyond an end clips the code to 0 or 7
    and flags it.
 
-In the model (doc/model_records.md), the f0 that the procedure reads at code 4 lies 2.65 to 3.31% above BQ1's
+In the model (doc/model_records.md), the f0 that the procedure reads at code 4 lies 1.62 to 1.82% above BQ1's
 fitted f0 over the process corners, because BQ1 falls faster than a biquad above 400 MHz. The target was
-set from the corner runs and takes up the constant part, so 0.66% is left to add to the f-3dB error.
+set from the corner runs and takes up the constant part, so 0.20% is left to add to the f-3dB error.
 
 | tsel | test bus |
 |---|---|

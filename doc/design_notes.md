@@ -740,6 +740,16 @@ every capacitor is kept. Each biquad then holds 121 MOS devices.
   from 243.0 to 257.3 MHz. Every run keeps its code at 248.5 MHz, so the figures above stand. ff_cold is still
   on the last code (0.6% from the target at 253.5 MHz read), which the centring of the trim range takes up.
 
+- **CI time.** With the merged views the whole .ci/run on a clean clone took 18.5 minutes at 8b43e7a and
+  15 minutes at 2cce0d8 (894 s, the lpf sign-off 810 s), against 65 to 69 minutes on the per-finger views. The
+  stability bench now runs its six decks one after the other, because signoff already runs the corners side by
+  side. The start-up bench takes about 20 s a corner and was left as it is. In the first run the planted faults
+  took 493 s, most of it the model bench under model_r2_r3_swap, which signoff runs one corner at a time (1.2
+  to 2.6 minutes a corner). Its three tester readings took about 30 s each, one operating point for each of the
+  four AC points. The tester deck now sweeps each tap once at 20, 260 and 500 MHz (ngspice 45 returns one point
+  for a linear sweep of two) and reads the same values to the last digit. In the second run the model bench
+  under that fault took 0.7 to 1.7 minutes a corner and the faults 310 s.
+
 ## Circuit faults through the drawn op-amps
 
 The op-amp's layout script takes every device size from the schematics of the op-amp and its CMFB
