@@ -773,7 +773,7 @@ hand-sized ones (strmxor and a KLayout XOR on every layer).
 ## The two extracted views compared
 
 `make views-record` ran the response, function and stability benches at the four corners on both views at
-commit 21afafb (doc/extracted_views.md holds every figure), and the offset bench ran at tt with its 10 samples
+commit 21afafb, with the stability bench at ff_cold on the per-finger view run again at beb83ac (doc/extracted_views.md holds every figure), and the offset bench ran at tt with its 10 samples
 on both. The design on the merged view keeps every binding row on the per-finger view too.
 
 | at tt and ss_hot | merged view | Magic's per-finger view |
@@ -789,7 +789,7 @@ on both. The design on the merged view keeps every binding row on the per-finger
 | common-mode phase margin, tt / ss_hot | 81.57 / 94.26 deg | 75.34 / 89.80 deg |
 | output offset, 10 samples at tt | 0.19 to 25.36 mV, sigma 6.92 mV | 0.19 to 13.22 mV, sigma 4.46 mV |
 | response bench, tt / ss_hot | 24 / 52 s | 138 / 216 s |
-| stability bench, tt / ss_hot | 54 / 134 s | STABTIMES |
+| stability bench, tt / ss_hot | 54 / 134 s | 906 / 940 s |
 | offset bench, 10 samples at tt on 4 cores | 24 s | 166 s |
 
 - **f-3dB 3% higher on the per-finger view.** Its op-amps carry ng times the gate fringe, so they are slower,
@@ -803,3 +803,7 @@ on both. The design on the merged view keeps every binding row on the per-finger
   the merged view meets with 2.298 GHz.
 - Each bench's time is from its folder's first and last files in runs that shared the 8 cores, so it includes
   waits for a core.
+- **Per-finger stability past its time-out at ff_cold.** With its six decks run one after the other, the
+  stability bench on the per-finger view ran past signoff's 30 minutes at ff_cold, where each operating point
+  needs source stepping. Its time-out is now 60 minutes, and that corner, run again alone, took 33 minutes and
+  read 56.83 and 69.36 deg. On the merged views the bench takes 1 to 3 minutes a corner.
