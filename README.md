@@ -120,10 +120,10 @@ Run the tests:
 `.ci/run` installs the Python packages, builds, runs the tests and then `signoff run` on every configuration in
 signoff/ (lpf.toml and biquad1.toml to biquad3.toml), the whole sign-off at every corner, and checks each
 report's missed stretch rows against `signoff/pending`. On 8 cores with nothing else running it took
-15 minutes (894 s, a load average of 1.11 at its start) on a clean clone at commit 2cce0d8, within the 30
-minutes aimed at: the three biquads' sign-offs took 18 to 21 s each and the lpf sign-off 810 s, of which its
-spec rows took 499 s and its planted faults 310 s. One ngspice run of `make views-record` shared the machine
-for the whole of that run.
+15 minutes (875 s, a load average of 0.00 at its start) on a clean clone at commit 05d949f, within the 30
+minutes aimed at. The three biquads' sign-offs took 21 to 25 s each and the lpf sign-off 780 s, of which its
+spec rows took 444 s and its planted faults 336 s. That run read every figure of the run at 2cce0d8 to the
+last digit.
 
 Records too long for CI are make targets, and their results are committed in doc/:
 
