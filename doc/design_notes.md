@@ -708,7 +708,7 @@ every capacitor is kept. Each biquad then holds 121 MOS devices.
   runs, as a multi-finger device of the schematic does.
 - **No extraction before the merged view exists.** `signoff extract` refused signoff/biquad1.toml with its new
   `extracted` key, since the merged file it names is made from that extraction. layout/views.toml names the
-  three layouts without it, and make views extracts through that file.
+  three layouts without it, and make views extracts through that file. Seen in the first make views.
 - **A layout fault's build failed.** Under drop_via the layout no longer matches its schematic, so `signoff
   extract` writes nothing and make views failed, which signoff counts as no catch. The make rule now deletes the
   old views before it extracts, and each biquad's layout fault builds the layout and then the views where they
@@ -729,17 +729,18 @@ every capacitor is kept. Each biquad then holds 121 MOS devices.
 - **Model 4.6 to 4.75% off after the new lengths.** The model keeps its own copy of the resistor lengths, which
   still held the old ones, so its f-3dB stayed near 231 MHz at tt while the transistors' rose to 242 MHz. With the
   table brought up to date the model bench reads 2.22% (tt), 1.64% (ss_hot), 1.73% (ss_cold) and 1.90%
-  (ff_cold). The model_r2_r3_swap patch was made again on the new table with the same slip.
+  (ff_cold) (`signoff sim signoff/lpf.toml model --samples 0` at the four corners, sources of c200213; the
+  transistors' figures are those of the extracted merged views, the model's are the model's). The model_r2_r3_swap patch was made again on the new table with the same slip.
 - **Gain fit unstable at ss_cold.** On the merged views the four-zero, five-pole fit of op-amp B3's in-situ gain
   at code 7 put a doublet in the right half-plane, and the model bench stopped. Three zeros and four poles fit
   the same table within 0.04%. The fit now tries 4/5, then 3/4, then 5/6, and keeps the first stable fit within
-  the 1% bound (tests/cases/insitu holds that table).
+  the 1% bound (tests/cases/insitu holds that table). Seen in the model bench at ss_cold on the sources of
+  c200213.
 - **Target.** `scripts/trim_target.py` on the four response runs, with the model bench's 300 draws at tt, ss_hot,
   ss_cold and ff_cold, gives 248.5 MHz and accepts 243.5 to 254.1 MHz. The windows are tt code 4 from 237.2 to
   254.2 MHz, ss_hot code 1 from 229.6 to 250.6 MHz, ss_cold code 1 from 246.5 to 269.0 MHz and ff_cold code 7
-  from 243.0 to 257.3 MHz. Every run keeps its code at 248.5 MHz, so the figures above stand. ff_cold is still
+  from 243.0 to 257.3 MHz (the response runs and model benches above). Every run keeps its code at 248.5 MHz, so the figures above stand. ff_cold is still
   on the last code (0.6% from the target at 253.5 MHz read), which the centring of the trim range takes up.
-
 - **CI time.** With the merged views the whole .ci/run on a clean clone took 18.5 minutes at 8b43e7a and
   15 minutes at 2cce0d8 (894 s, the lpf sign-off 810 s), against 65 to 69 minutes on the per-finger views. The
   stability bench now runs its six decks one after the other, because signoff already runs the corners side by
@@ -747,7 +748,9 @@ every capacitor is kept. Each biquad then holds 121 MOS devices.
   took 493 s, most of it the model bench under model_r2_r3_swap, which signoff runs one corner at a time (1.2
   to 2.6 minutes a corner). Its three tester readings took about 30 s each, one operating point for each of the
   four AC points. The tester deck now sweeps each tap once at 20, 260 and 500 MHz (ngspice 45 returns one point
-  for a linear sweep of two) and reads the same values to the last digit. In the second run the model bench
+  for a linear sweep of two) and reads the same values to the last digit. Its first form, `mag(v(tbus)[0])`,
+  stopped ngspice with 'indexing a scalar', so the magnitude is taken into a vector first. Seen in the response
+  bench at tt. In the second run the model bench
   under that fault took 0.7 to 1.7 minutes a corner and the faults 310 s.
 
 ## Circuit faults through the drawn op-amps
@@ -755,7 +758,10 @@ every capacitor is kept. Each biquad then holds 121 MOS devices.
 The op-amp's layout script takes every device size from the schematics of the op-amp and its CMFB
 (layout/schematic_sizes.py), so a slip there reaches the drawn biquads, their extraction and the merged views
 through make views, and LVS still matches. For today's schematics the three biquads come out identical to the
-hand-sized ones (strmxor and a KLayout XOR on every layer).
+hand-sized ones (strmxor and a KLayout XOR on every layer). Before it writes anything the script checks each
+device's footprint against its neighbours, the wells and the op-amp's frame with a few of the kit's spacings, so
+that a size it cannot hold stops it with the device's name. signoff's DRC and LVS of each biquad stay the judge
+of what it draws.
 
 - **The two op-amp faults cannot be drawn.** miller_double asks for a 26.2 um Miller MIM, which would reach
   63.8 um from the axis against the op-amp's 52 um frame (the MIM can grow to 14.4 um wide or 19.4 um long).
@@ -763,8 +769,8 @@ hand-sized ones (strmxor and a KLayout XOR on every layer).
   to 106 um against 26.3 um of room. The layout script stops on both with that reason, so their builds fail,
   which is no catch. Both stay in the fault list and in signoff/pending.
 - **Two slips that the layout draws.** cmfb_diode_decimal makes the CMFB's control diode ten times too wide
-  (w=60.0u, ng=10), so the sinks mirror 2.6 times the control current instead of 26 times. In a patched copy the
-  start-up bench read a common-mode error of 502 (tt), 314 (ss_hot), 345 (ss_cold) and 707 mV (ff_cold) against
+  (w=60.0u, ng=10), so the sinks mirror 2.6 times the control current instead of 26 times. In a patched copy of cf155a4
+  (merged extracted views) the start-up bench read a common-mode error of 502 (tt), 314 (ss_hot), 345 (ss_cold) and 707 mV (ff_cold) against
   the 50 mV row. bias_source_double gives the bias line's source four fingers where the reference diode has two.
   The supply bench read 73.1 mA at tt against 46 mA, and the model bench at tt read the model's f-3dB at
   233.5 MHz (247.9 MHz healthy) and the lowest in-situ gain-bandwidth at 4.20 GHz (2.90 GHz), so the slip moves
