@@ -4,14 +4,17 @@
 .param tone1_vpp=0 tone1_hz=90e6 tone2_vpp=0 tone2_hz=100e6
 .param vdd_t0={vdd} vdd_ramp=1n
 .param kick_v=0 kick_start=0 kick_width=1n
+.param mixcm_offset=0
 
 * SUPPLY
 vdd vdd 0 dc {vdd} pwl(0 {vdd_t0} {vdd_ramp} {vdd})
 
 * MIXER-LIKE SOURCE
 * The source resistors are noiseless, because their noise is the mixer's own. Each tone is given in volts
-* peak to peak, differential, at the source, and the kick in volts, differential.
-emixcm mixcm 0 vcm 0 1
+* peak to peak, differential, at the source, and the kick in volts, differential. The source's common mode follows
+* vcm, offset by mixcm_offset within the pins' vcm +- 50 mV.
+emixcm mixvcm 0 vcm 0 1
+vmixcm mixcm mixvcm dc {mixcm_offset}
 vkickp kickp mixcm dc 0 pulse(0 {kick_v/2} {kick_start} 100p 100p {kick_width} 1)
 vkickn kickn mixcm dc 0 pulse(0 {-kick_v/2} {kick_start} 100p 100p {kick_width} 1)
 vs1p sp1 kickp dc 0 ac 0.5 sin(0 {tone1_vpp/4} {tone1_hz})

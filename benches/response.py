@@ -2,8 +2,9 @@ import sys
 
 import numpy as np
 
-from lpf import measure
-from lpf.bench import Corner, SimulationError, code_bits, deck, read_response, read_table, simulate, tester_trim
+from lpf import measure, trim
+from lpf.bench import (Corner, SimulationError, code_bits, deck, read_response, read_table, simulate, tester_reading,
+                       tester_trim)
 
 OPAMPS = {
     "a1": ("xdut.a1p", "xdut.a1n", "xdut.xcore.xbq1.xap", "xdut.xcore.xbq1.xan"),
@@ -39,6 +40,11 @@ wrdata opamps.txt {GAIN_VECTORS}
 def main():
     corner = Corner.from_environment()
     result = tester_trim(corner)
+    # The tester's target rule (scripts/trim_target.py) replays the walk on the readings of both neighbours of the
+    # kept code, so the ones the walk did not read are read here too. They are not used by this bench.
+    for code in (result.code - 1, result.code + 1):
+        if code in trim.CODES and code not in result.readings:
+            tester_reading(corner, code)
     text = deck(corner, f"response at {corner.name}, code {result.code}", CONTROL, params=code_bits(result.code))
     simulate(text, "response", corner.folder)
 

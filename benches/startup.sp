@@ -1,7 +1,11 @@
-start-up from a supply ramp with a differential kick at the input, code 0
+start-up from a supply ramp with a differential kick at the input, code 0, mixer common mode at vcm - 50 mV
 .include benches/lpf_levels.spice
 xdut vdd 0 inp inn outp outn vcm iref trim0 trim1 trim2 tsel0 tsel1 tbus lpf_top
 .param t2=0 vdd_t0=0 vdd_ramp=200n
+
+* MIXER COMMON MODE
+* At vcm - 50 mV, the low end of the pins' range, which takes V_DS from op-amp A1's tail.
+.param mixcm_offset=-0.05
 
 * DIFFERENTIAL KICK
 * A schematic this symmetric sits on its balanced point even when the load is bistable, so a kick through the

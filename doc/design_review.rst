@@ -6,7 +6,8 @@ concrete cases through them by hand. A second reading of the plan later added tw
 first cut missed the noise row, 6 dB of gain was trial-run in BQ1 and then in BQ2, and the plan with the gain in
 BQ1 was read once more against the requirements (cases 12 to 15). The placement in BQ2 was trial-run after that
 reading and was not read again. Cases 16 and 17 come from a reading of the sign-off records once the whole
-specification was built, and case 24 from a reading of the plan for the merged extracted views. The table
+specification was built. Cases 18 to 21 come from a reading of the drawn cascade and its notes, and cases 24
+and 25 from a reading of the plan for the merged extracted views and the tester's new walk. The table
 keeps each failing case, how serious it was, what the plan does about it and which test or run now covers it.
 Where the covering run still misses, signoff/pending says so.
 
@@ -141,6 +142,40 @@ Where the covering run still misses, signoff/pending says so.
      - .ci/run prints the load average and core count at its start and the wall time of each configuration's
        sign-off with the load average at its end. The row quotes one named run with those figures.
      - the timing lines of the .ci/run log
+   * - 18
+     - The tester's walk decided from the 1/C law whether to read a neighbour, and the law misses by 2 to 3% a
+       code: at a 245 MHz target an ss die read 235.3 MHz at code 2 and stopped, although code 1 reads
+       251.9 MHz; at 247.5 MHz, 105 of the model's 300 ss_hot draws stopped at code 2.
+     - high
+     - lpf/trim.py reads the neighbour towards the target after its first guess and goes on until two
+       neighbouring codes read on either side of the target or the bank ends, keeping the nearer. No code is
+       read twice.
+     - tests/test_trim.py walk case with that ss die's readings (and tests/test_trim_target.py on its recorded
+       readings); scripts/trim_target.py counting the codes that the model's 300 draws keep at every corner
+   * - 19
+     - The f-3dB window: the corners' code windows span a wide range of f-3dB, a tt die at 85 C and 1.08 V was
+       never run, and ff_cold already uses code 7.
+     - medium
+     - A tt crossing at 85 C and 1.08 V; the f-3dB range over each corner's code window, from the neighbours'
+       own readings, in the datasheet beside each corner's figure. Centring the trim range so that ss with wcs
+       passives and ff with bcs passives each keep half a step is left to the gain step, which moves the bank.
+     - make crossings on the final design (doc/crossings.md, with the code windows of each crossing);
+       scripts/datasheet_table.py's code windows from the sign-off run; response.trim_code at every corner
+   * - 20
+     - No bench drove the mixer's allowed common mode of vcm +- 50 mV: +50 mV leaves op-amp A1's pair about
+       15 mV of V_DS margin at ss_hot (33 at vcm), and -50 mV takes about 18 mV from its tail.
+     - medium
+     - The fixture's source common mode takes an offset. im3 and im3_edge run at vcm + 50 mV, start-up and
+       function at vcm - 50 mV; the tester trims at vcm.
+     - im3, im3_edge, function and startup at every corner; the headroom bench, which prints A1's pair and tail
+       margins at rest at vcm - 50 mV, vcm and vcm + 50 mV at every corner (and at the crossings)
+   * - 21
+     - The output PMOS was commented "6.3x diode current"; since stage 1 grew it is 3.7 times the diode's width,
+       and the notes gave 6.2 mA an op-amp where the current split says 7.22.
+     - low
+     - The comment gives the width ratio, and the note says that 6.2 mA was the op-amp's current at the time,
+       7.22 mA now.
+     - reading spice/lpf_opamp.spice and the design notes (Op-amp, Current split)
    * - 24
      - Merged extracted views. The kit's lv model divides its gate fringe by ng, so the per-finger view carries ng
        times the fringe of the merged device (43 against 0.6 fF gate-drain on an input device, 30 fF beside the
@@ -158,6 +193,18 @@ Where the covering run still misses, signoff/pending says so.
        views-record (response, function and stability on both views at the four corners, in
        doc/extracted_views.md); the offset bench on both views at tt; the cmfb_diode_decimal fault, whose
        build remakes the merged views
+   * - 25
+     - The new walk moves a tie: at 250.0 MHz tt reads about 7.5 MHz from the target at code 4 and 7.1 MHz at
+       code 3, so the new walk keeps code 3 while the model keeps code 4; the target rule replayed the old walk
+       and its windows used the 1/C law.
+     - high
+     - The response bench reads both neighbours of its code, and scripts/trim_target.py replays the new walk on
+       them, takes each code's window from the neighbours' own readings, and holds every corner and every one of
+       the model's draws to its code over +-1.3% of the target. The target moved from 248.5 to 247.0 MHz, the lowest
+       on the grid that holds; the nearest tie is the ss die's, at 243.6 MHz.
+     - tests/test_trim.py tie cases (neighbours 7.5 and 7.1 MHz either side of the target, in both orders and
+       from both sides); response.trim_code and model.f3db_error_pct at every corner; the 10-sample f-3dB row
+       at tt
 
 The first reading left two questions to the design. The headroom stack at ss_cold and 1.08 V is judged by the
 tail and pair margins that opamp_loaded prints at every corner (the tail row stays open, see signoff/pending).

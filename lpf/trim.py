@@ -10,7 +10,7 @@ F_HI = 500e6
 Q_DESIGN = 1.932  # BQ1
 CODE_READ = 4
 CODES = range(8)
-TARGET_F0 = 248.5e6  # BQ1 f0 at 27 C and 1.2 V, the target rule on the merged extracted views (243.5 to 254.1 MHz)
+TARGET_F0 = 247.0e6  # BQ1 f0 at 27 C and 1.2 V, the target rule replaying the walk on the merged extracted views (241.7 to 255.6 MHz)
 MAX_STEPS = 3
 
 
@@ -133,17 +133,17 @@ def trim(read, target=TARGET_F0, max_steps=MAX_STEPS):
     code = choose_code(measure(CODE_READ), CODE_READ, target).code
 
     # WALK
-    # The 1/C law misses the op-amp loss, which depends on the code, so
-    # neighbours are tried from a fresh reading. A code is never revisited.
-    for step in range(max_steps + 1):
+    # The 1/C law misses the op-amp loss, which depends on the code, so it gives only the first guess. From there
+    # the tester reads the neighbour towards the target until two neighbouring codes read on either side of it,
+    # or the bank ends. A code is never read twice: a neighbour read before lies across the target, since the walk
+    # turns back only when it crosses it.
+    for _ in range(max_steps + 1):
         f0 = f0_at[code] if code in f0_at else measure(code)
         neighbour = code - 1 if f0 < target else code + 1
-        if step == max_steps or neighbour not in CODES or neighbour in f0_at:
-            break
-        if abs(predict_f0(f0, code, neighbour) - target) >= abs(f0 - target):
+        if f0 == target or neighbour not in CODES or neighbour in f0_at:
             break
         code = neighbour
 
-    # Keep the best code actually read, so a walk that overshoots falls back.
+    # Keep the nearer of the codes read.
     best = min(f0_at, key=lambda k: abs(f0_at[k] - target))
     return TrimResult(best, f0_at[best], _range_check(f0_at[best], best, target), readings)

@@ -4,8 +4,13 @@ import sys
 import tomllib
 from pathlib import Path
 
+import trim_target  # noqa: E402  (scripts/, beside this file)
+from lpf import trim  # noqa: E402  (trim_target puts the project's root on the path)
+
 BEGIN = "<!-- characteristics: written by scripts/datasheet_table.py from a signoff run's spec/table.md -->"
 END = "<!-- end of characteristics -->"
+WINDOWS_BEGIN = "<!-- code windows: written by scripts/datasheet_table.py from the run's response benches -->"
+WINDOWS_END = "<!-- end of code windows -->"
 HEADER = ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---|---|---|---|---|---|---|---|")
 
 # SOURCE OF EACH BENCH
@@ -14,6 +19,7 @@ SOURCES = {
     "response": "transistors, three biquads extracted", "im3": "transistors, three biquads extracted",
     "im3_edge": "transistors, three biquads extracted", "function": "transistors, three biquads extracted",
     "stability": "transistors, three biquads extracted", "supply": "transistors, three biquads extracted",
+    "headroom": "transistors, three biquads extracted",
     "offset": "transistors, three biquads extracted", "startup": "transistors, three biquads extracted",
     "opamp_loaded": "op-amp schematic", "capbank": "bank schematic", "testbus": "test-bus schematic",
     "model": "model from block runs, against transistors with the three biquads extracted",
@@ -30,6 +36,34 @@ def rows(config):
     for name in ([data["include"]] if isinstance(data.get("include"), str) else data.get("include", [])):
         found += rows(Path(name))
     return found + [(spec["about"], spec["figure"].split(".")[0]) for spec in data.get("spec", [])]
+
+
+def corners(config):
+    """The sign-off corners' names, from the configuration and the files it includes."""
+    data = tomllib.loads(config.read_text())
+    found = []
+    for name in ([data["include"]] if isinstance(data.get("include"), str) else data.get("include", [])):
+        found += corners(Path(name))
+    return found + [corner["name"] for corner in data.get("corner", [])]
+
+
+def windows(responses, names):
+    """The code window table of trim_target.py at the tester's target, from the response bench's corner folders."""
+    try:
+        runs = [trim_target.read_run(responses / name) for name in names]
+    except trim_target.TargetError as exc:
+        raise ValueError(str(exc)) from exc
+    if not runs:
+        raise ValueError(f"{responses}: no corners to read")
+    return trim_target.window_table(runs, trim.TARGET_F0)
+
+
+def replaced(text, begin, end, body, path):
+    if text.count(begin) != 1 or text.count(end) != 1:
+        sys.exit(f"{path}: needs one pair of markers {begin}")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    return f"{head}{begin}\n{body}\n{end}{tail}"
 
 
 def table(run, config):
@@ -64,13 +98,9 @@ def main():
     args = parser.parse_args()
 
     text = args.datasheet.read_text()
-    if text.count(BEGIN) != 1 or text.count(END) != 1:
-        sys.exit(f"{args.datasheet}: needs one pair of characteristics markers")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    body = "\n".join(table(args.run, args.config))
-    args.datasheet.write_text(f"{head}{BEGIN}\n{body}\n{END}{tail}")
-
+    text = replaced(text, BEGIN, END, "\n".join(table(args.run, args.config)), args.datasheet)
+    body = "\n".join(windows(args.run / "response", corners(args.config)))
+    args.datasheet.write_text(replaced(text, WINDOWS_BEGIN, WINDOWS_END, body, args.datasheet))
 
 if __name__ == "__main__":
     main()

@@ -3,6 +3,7 @@ import json
 import math
 import re
 import sys
+from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -81,18 +82,34 @@ def merged(runs):
 
 # WINDOWS
 
-def keep_window(code):
-    """Lowest and highest read f0, over the target, at which the nearest code is this one.
+def keep_window(code, below=None, above=None):
+    """Lowest and highest read f0, over the target, at which the nearer code is this one.
 
-    The end codes take the neighbour one step beyond the bank, as the range check does."""
-    lower = trim.bank_ratio(code) / trim.bank_ratio(code - 1)  # neighbour's f0 over this code's, one code down
-    upper = trim.bank_ratio(code) / trim.bank_ratio(code + 1)
-    return 2 / (1 + lower), 2 / (1 + upper)
+    below and above are the f0 of the codes one down and one up over this code's, as a run read them; without a
+    reading they follow the 1/C law, and the end codes take the neighbour one step beyond the bank, as the range
+    check does."""
+    below = trim.bank_ratio(code) / trim.bank_ratio(code - 1) if below is None else below
+    above = trim.bank_ratio(code) / trim.bank_ratio(code + 1) if above is None else above
+    if not above < 1 < below:
+        raise TargetError(f"code {code}: neighbours read at {below:.4f} and {above:.4f} of its f0, out of order")
+    return 2 / (1 + below), 2 / (1 + above)
+
+
+def run_window(run):
+    """The keep window of the run's code, with the neighbours' f0 from the run's own readings where it has them."""
+    def ratio(code):
+        if code not in run.readings:
+            return None
+        try:
+            return trim.estimate_f0(run.readings[code]) / run.f0_read
+        except trim.ReadingError as exc:
+            raise TargetError(f"{run.name}: reading at code {code}: {exc}") from exc
+    return keep_window(run.code, ratio(run.code - 1), ratio(run.code + 1))
 
 
 def f3db_window(target, run):
     """f-3dB at the ends of the code's window, with the run's own f-3dB over its read f0."""
-    low, high = keep_window(run.code)
+    low, high = run_window(run)
     ratio = run.f3db / run.f0_read
     return target * low * ratio, target * high * ratio
 
@@ -101,14 +118,16 @@ def target_bounds(runs):
     """Lowest and highest target for which every run's window stays inside the f-3dB limits."""
     if not runs:
         raise TargetError("no corner runs given")
-    lowest = max(F3DB_MIN / (keep_window(r.code)[0] * r.f3db / r.f0_read) for r in runs)
-    highest = min(F3DB_MAX / (keep_window(r.code)[1] * r.f3db / r.f0_read) for r in runs)
+    lowest = max(F3DB_MIN / (run_window(r)[0] * r.f3db / r.f0_read) for r in runs)
+    highest = min(F3DB_MAX / (run_window(r)[1] * r.f3db / r.f0_read) for r in runs)
     return lowest, highest
 
 
 # TESTER REPLAY
-# The tester walks from code 4 by the 1/C law, which can stop one code short of the nearest, so every target is
-# replayed on the run's own readings. A replay that asks for a code the run never read needs a new run.
+# The tester's walk reads neighbours until two codes bracket the target, so which code a die keeps near a tie
+# depends on the readings, not on the 1/C law: every target is replayed on the run's own readings. The response
+# bench reads both neighbours of its code for this; a replay that asks for a code the run never read needs a new
+# run.
 
 def replayed_code(run, target):
     def read(code):
@@ -165,6 +184,13 @@ def draws_hold(runs, draws, target):
     return True
 
 
+def draw_counts(sample, target):
+    """How many of a corner's draws keep each code at the target."""
+    counts = Counter(sample.codes(target))
+    kept = ", ".join(f"code {code}: {counts[code]}" for code in sorted(counts))
+    return f"{sample.name} draws: {kept} of {len(sample.draws)}"
+
+
 def choose_target(runs, step=STEP, margin=MARGIN, draws=()):
     """The lowest target on the grid inside the bounds at which every run, and every mismatch draw given, keeps
     its code: the lower the typical f-3dB, the more rejection."""
@@ -180,13 +206,32 @@ def choose_target(runs, step=STEP, margin=MARGIN, draws=()):
 
 # REPORT
 
+WINDOW_HEADER = ("| corner | code | BQ1 f0 read | f-3dB | f-3dB over the code's window |", "|---|---|---|---|---|")
+
+
+def window_table(runs, target):
+    """Each run's own f-3dB beside the f-3dB of the dies of its corner that keep its code at the target: those whose
+    read f0 lies anywhere in the code's window."""
+    lines = list(WINDOW_HEADER)
+    for run in runs:
+        low, high = f3db_window(target, run)
+        lines.append(f"| {run.name} | {run.code} | {run.f0_read / 1e6:.2f} MHz | {run.f3db / 1e6:.2f} MHz "
+                     f"| {low / 1e6:.1f} to {high / 1e6:.1f} MHz |")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Tester target from response runs at the corners")
     parser.add_argument("runs", nargs="+", type=Path, help="folders of the response bench at the corners")
     parser.add_argument("--draws", nargs="*", type=Path, default=[], help="model_parameters.json of the model bench")
+    parser.add_argument("--windows", action="store_true",
+                        help="print each run's code window at the tester's target as a table, and choose no target")
     args = parser.parse_args(argv)
 
     runs = merged([read_run(folder) for folder in args.runs])
+    if args.windows:
+        print("\n".join(window_table(runs, trim.TARGET_F0)))
+        return 0
     draws = [Draws.from_parameters(path) for path in args.draws]
     lowest, highest = target_bounds(runs)
     target = choose_target(runs, draws=draws)
@@ -197,6 +242,8 @@ def main(argv=None):
     for run in runs:
         low, high = f3db_window(target, run)
         print(f"{run.name}: code {run.code}, window {low / 1e6:.1f} to {high / 1e6:.1f} MHz")
+    for sample in draws:
+        print(draw_counts(sample, target))
 
     # Each window holds only for the code its run took, so the runs are repeated at a new target until it stays.
     if abs(target - trim.TARGET_F0) > STEP / 2:

@@ -41,3 +41,23 @@ def test_unknown_row_fails(tmp_path):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         datasheet_table.table(tmp_path, CONFIG)
+
+
+# CODE WINDOWS
+
+def test_corners_come_from_the_locked_limits():
+    assert datasheet_table.corners(CONFIG) == ["tt", "ss_hot", "ss_cold", "ff_cold"]
+
+
+def test_windows_of_every_corner():
+    lines = datasheet_table.windows(ROOT / "tests/cases/trim_target_walk", ["tt", "ff_cold"])
+    assert lines[2].startswith("| tt | 4 | 244.98 MHz | 242.49 MHz | ")
+    assert lines[3].startswith("| ff_cold | 7 | 253.51 MHz | 255.43 MHz | ")
+    assert len(lines) == 4
+
+
+def test_windows_of_a_missing_corner_fail(tmp_path):
+    with pytest.raises(ValueError, match="no command.log"):
+        datasheet_table.windows(tmp_path, ["tt"])
+    with pytest.raises(ValueError, match="no corners"):
+        datasheet_table.windows(tmp_path, [])

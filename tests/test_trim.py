@@ -157,6 +157,55 @@ def test_walk_is_bounded(f0, gbw):
     assert result.code in plant.codes_read
 
 
+class ReadPlant:
+    """BQ1 with the f0 of each code given, in MHz, as a die read them; codes not given follow 1/C from code 4."""
+
+    def __init__(self, f0_mhz):
+        self.f0_mhz = dict(f0_mhz)
+        self.codes_read = []
+
+    def f0(self, code):
+        if code in self.f0_mhz:
+            return self.f0_mhz[code] * MHZ
+        return self.f0_mhz[4] * MHZ * capacitor_ratio(4) / capacitor_ratio(code)
+
+    def read(self, code):
+        self.codes_read.append(code)
+        f0 = self.f0(code)
+        return tr.Readings(input_lo=0.5, input_hi=0.5, bq1_lo=0.5 * magnitude(tr.F_LO, f0, tr.Q_DESIGN),
+                           bq1_hi=0.5 * magnitude(tr.F_HI, f0, tr.Q_DESIGN))
+
+
+def test_walk_reads_the_neighbour_towards_the_target():
+    # An ss die at a 245 MHz target: code 2 reads 235.3 MHz, and the 1/C law puts code 1 at 255.8 MHz, no nearer,
+    # yet code 1 reads 251.9 MHz. The walk reads code 1 because code 2 reads below the target, and keeps it.
+    plant = ReadPlant({4: 211.0, 2: 235.3, 1: 251.9})
+    assert tr.predict_f0(235.3 * MHZ, 2, 1) == pytest.approx(255.8 * MHZ, abs=0.1 * MHZ)
+    result = tr.trim(plant.read, 245 * MHZ)
+    assert plant.codes_read == [4, 2, 1]
+    assert result.code == 1
+    assert result.f0 == pytest.approx(251.9 * MHZ, rel=1e-6)
+
+
+# Two neighbouring codes 7.5 and 7.1 MHz either side of a 250 MHz target: the nearer one is kept, whichever side
+# it is on and whichever of the two the walk reads first.
+TIES = [
+    pytest.param({4: 242.5, 3: 257.1}, [4, 3], 3, id="code3_nearer_read_second"),
+    pytest.param({4: 242.9, 3: 257.5}, [4, 3], 4, id="code4_nearer_read_first"),
+    pytest.param({4: 257.1, 5: 242.5}, [4, 5], 4, id="code4_nearer_read_first_from_above"),
+    pytest.param({4: 257.5, 5: 242.9}, [4, 5], 5, id="code5_nearer_read_second"),
+]
+
+
+@pytest.mark.parametrize("f0_mhz, read, code", TIES)
+def test_walk_keeps_the_nearer_of_a_tie(f0_mhz, read, code):
+    plant = ReadPlant(f0_mhz)
+    result = tr.trim(plant.read, 250 * MHZ)
+    assert plant.codes_read == read
+    assert result.code == code
+    assert abs(result.f0 - 250 * MHZ) == pytest.approx(7.1 * MHZ, rel=1e-6)
+
+
 def test_broken_bank_stops():
     readings = Plant(250 * MHZ).readings(4)
     codes = []

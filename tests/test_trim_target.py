@@ -11,14 +11,15 @@ import trim_target  # noqa: E402
 from test_model import plain_parameters  # noqa: E402
 from trim_target import TargetError  # noqa: E402
 
-from lpf import model  # noqa: E402
+from lpf import model, trim  # noqa: E402
 
-CASES = ROOT / "tests/cases/trim_target"
+CASES = ROOT / "tests/cases/trim_target"  # per-finger views, the tester reads only the codes its walk needed
+WALK = ROOT / "tests/cases/trim_target_walk"  # merged views, the bench reads both neighbours of its code
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
 
-def runs():
-    return [trim_target.read_run(CASES / corner) for corner in CORNERS]
+def runs(cases=CASES):
+    return [trim_target.read_run(cases / corner) for corner in CORNERS]
 
 
 # WINDOWS
@@ -34,59 +35,101 @@ def test_low_codes_have_the_widest_window():
     assert trim_target.keep_window(1)[0] < trim_target.keep_window(6)[0]
 
 
-# KNOWN ANSWER
-# ss_hot reads 251.90 MHz at code 1 and gives 242.83 MHz, so 225 MHz at the window's low end asks for
-# 225 / (0.9545 x 242.83 / 251.90) = 244.52 MHz. The replay holds every code over +-1.3% from 249 MHz up. At
-# 248.5 MHz the low end of the margin lets the ss die's walk stop at code 2.
+def test_window_takes_the_neighbours_read():
+    # ss_hot reads 252.18 MHz at code 1, 272.18 at code 0 and 234.95 at code 2: the die keeps code 1 from the
+    # midpoint with code 2 (243.57 MHz) to the one with code 0 (262.18 MHz), 0.9618 to 1.0397 of its read f0.
+    ss_hot = trim_target.read_run(WALK / "ss_hot")
+    low, high = trim_target.run_window(ss_hot)
+    assert low == pytest.approx(252.18 / 262.18, rel=1e-3)
+    assert high == pytest.approx(252.18 / 243.565, rel=1e-3)
+
+
+def test_window_without_a_neighbour_takes_the_law():
+    # The older runs read no code 0 at ss_hot and nothing beside code 4 at tt, so those sides follow 1/C.
+    ss_hot, tt = trim_target.read_run(CASES / "ss_hot"), trim_target.read_run(CASES / "tt")
+    assert trim_target.run_window(ss_hot)[0] == pytest.approx(trim_target.keep_window(1)[0], rel=1e-9)
+    assert trim_target.run_window(tt) == pytest.approx(trim_target.keep_window(4), rel=1e-9)
+
+
+@pytest.mark.parametrize("below, above", [(0.95, 1.05), (1.05, 1.05), (0.95, 0.95)])
+def test_window_of_neighbours_out_of_order_fails(below, above):
+    with pytest.raises(TargetError, match="out of order"):
+        trim_target.keep_window(4, below, above)
+
+
+# KNOWN ANSWERS
+# Older runs: ss_hot reads 251.90 MHz at code 1 and gives 242.83 MHz; it read no code 0, so 225 MHz at the
+# window's low end asks for 225 / (0.9545 x 242.83 / 251.90) = 244.52 MHz. ss_cold read code 2 at 235.29 MHz,
+# so its window ends at 2 / (1 + 235.29 / 251.90) = 1.0341, and 275 MHz there allows at most
+# 275 / (1.0341 x 261.24 / 251.90) = 256.43 MHz.
+# Runs on the merged views: ss_hot reads 252.18 MHz at code 1 and gives 244.10 MHz, with code 0 read at
+# 272.18 MHz, so the lowest target is 225 / (0.9618 x 244.10 / 252.18) = 241.66 MHz. The ss die keeps code 1 only
+# above the midpoint with code 2, 243.57 MHz, over the whole -1.3% margin: 243.57 / 0.987 = 246.8 MHz, so the
+# grid's first target that holds is 247.0 MHz.
 
 def test_bounds_of_the_corner_runs():
     lowest, highest = trim_target.target_bounds(runs())
     assert lowest == pytest.approx(244.52e6, abs=0.05e6)
-    assert highest == pytest.approx(254.56e6, abs=0.05e6)
+    assert highest == pytest.approx(256.43e6, abs=0.05e6)
+    lowest, highest = trim_target.target_bounds(runs(WALK))
+    assert lowest == pytest.approx(241.66e6, abs=0.05e6)
+    assert highest == pytest.approx(255.63e6, abs=0.05e6)
 
 
 def test_replay_gives_the_runs_codes():
-    for run in runs():
-        assert trim_target.replayed_code(run, 249.5e6) == run.code
+    for run in runs(WALK):
+        assert trim_target.replayed_code(run, 247e6) == run.code
 
 
-def test_walk_stops_short_below_the_target():
-    # At 245 MHz the ss die's walk starts at code 2 (235.3 MHz read), and the 1/C law puts code 1 at 255.8 MHz,
-    # no nearer, so it stays at code 2 although code 1 reads 251.9 MHz.
+def test_walk_reads_past_the_law_below_the_target():
+    # At 245 MHz the ss die's walk starts at code 2 (235.3 MHz read). The 1/C law puts code 1 at 255.8 MHz, no
+    # nearer, but the walk reads it, finds 251.9 MHz and keeps it: the old walk stopped at code 2.
     ss_hot = trim_target.read_run(CASES / "ss_hot")
-    assert trim_target.replayed_code(ss_hot, 245e6) == 2
-    assert not trim_target.holds(runs(), 245e6)
+    assert trim_target.replayed_code(ss_hot, 245e6) == 1
+    assert not trim_target.holds(runs(WALK), 245e6)
 
 
 def test_target_is_the_lowest_that_holds():
-    assert trim_target.choose_target(runs()) == pytest.approx(249e6)
-    assert not trim_target.holds(runs(), 248.5e6)
-    assert trim_target.holds(runs(), 249e6)
+    assert trim_target.choose_target(runs(WALK)) == pytest.approx(247e6)
+    assert not trim_target.holds(runs(WALK), 246.5e6)
+    assert trim_target.holds(runs(WALK), 247e6)
 
 
 def test_windows_hold_the_limits_at_the_target():
-    for run in runs():
-        low, high = trim_target.f3db_window(249e6, run)
+    for run in runs(WALK):
+        low, high = trim_target.f3db_window(247e6, run)
         assert 225e6 <= low < run.f3db < high <= 275e6
 
 
 def test_target_printed_with_every_window(capsys, monkeypatch):
-    monkeypatch.setattr(trim_target.trim, "TARGET_F0", 249e6)
-    assert trim_target.main([str(CASES / corner) for corner in CORNERS]) == 0
+    monkeypatch.setattr(trim_target.trim, "TARGET_F0", 247e6)
+    assert trim_target.main([str(WALK / corner) for corner in CORNERS]) == 0
     out = capsys.readouterr().out
-    assert "target_mhz = 249.0" in out
+    assert "target_mhz = 247.0" in out
+    assert "tt: code 4, window 236.5 to 251.3 MHz" in out
     assert out.count("window") == 4 and "run the corners again" not in out
+
+
+def test_window_table_at_the_tester_target(capsys, monkeypatch):
+    monkeypatch.setattr(trim_target.trim, "TARGET_F0", 247e6)
+    assert trim_target.main(["--windows"] + [str(WALK / corner) for corner in ("ss_cold", "tt")]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert tuple(lines[:2]) == trim_target.WINDOW_HEADER
+    # ss_cold: 247 x 0.9618 x 262.02 / 252.18 = 246.9 MHz at the window's low end
+    assert lines[2] == "| ss_cold | 1 | 252.18 MHz | 262.02 MHz | 246.9 to 265.7 MHz |"
+    assert lines[3] == "| tt | 4 | 244.98 MHz | 242.49 MHz | 236.5 to 251.3 MHz |"
+    assert len(lines) == 4
 
 
 def test_new_target_asks_for_new_runs(capsys, monkeypatch):
     monkeypatch.setattr(trim_target.trim, "TARGET_F0", 258e6)
-    assert trim_target.main([str(CASES / corner) for corner in CORNERS]) == 1
+    assert trim_target.main([str(WALK / corner) for corner in CORNERS]) == 1
     assert "runs made at 258.0 MHz" in capsys.readouterr().out
 
 
 def test_no_target_fits_a_wide_spread():
-    wide = runs()
-    wide[1] = trim_target.Run("ss_hot", 1, 251.9e6, 200e6, wide[1].readings)
+    wide = runs(WALK)
+    wide[1] = trim_target.Run("ss_hot", 1, 252.18e6, 200e6, wide[1].readings)
     with pytest.raises(TargetError, match="no target"):
         trim_target.choose_target(wide)
 
@@ -134,9 +177,10 @@ def test_missing_inputs_fail(tmp_path):
 
 
 def test_replay_past_the_runs_readings_fails():
+    # The older tt run read code 4 alone, at 244.2 MHz; at 247 MHz the walk reads code 3 next.
     tt = trim_target.read_run(CASES / "tt")
-    with pytest.raises(TargetError, match="did not"):
-        trim_target.replayed_code(tt, 262e6)
+    with pytest.raises(TargetError, match="code 3, which the run did not"):
+        trim_target.replayed_code(tt, 247e6)
 
 
 # RUNS OF ONE CORNER
@@ -170,6 +214,15 @@ def test_draws_hold_only_their_own_code():
     assert not trim_target.draws_hold([trim_target.Run("tt", code + 1, 1, 1, {})], [sample], 250e6)
     with pytest.raises(TargetError, match="no corner run"):
         trim_target.draws_hold([trim_target.Run("ff_cold", code, 1, 1, {})], [sample], 250e6)
+
+
+def test_draws_counted_by_code():
+    sample = plain_draws()
+    code = sample.codes(250e6)[0]
+    assert trim_target.draw_counts(sample, 250e6) == f"tt draws: code {code}: 2 of 2"
+    # a target one bank step higher moves both draws down a code
+    higher = trim.predict_f0(250e6, code, code - 1)
+    assert trim_target.draw_counts(sample, higher) == f"tt draws: code {code - 1}: 2 of 2"
 
 
 def test_garbled_parameters_fail(tmp_path):

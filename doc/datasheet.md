@@ -99,6 +99,16 @@ noise density come from the response bench of the same run, and the family of tr
 records made from its model bench (doc/model_records.md, where every code at every corner and 3000 mismatch
 draws are listed).
 
+### Code windows
+
+A die keeps its code at the tester's target while its read f0 lies between the midpoints to its neighbours'
+readings. Over that window its f-3dB moves with its read f0, so each corner's dies that keep its code span the
+range below, beside the corner's own figure (scripts/datasheet_table.py through scripts/trim_target.py, from the
+response bench of the same run, with the neighbours' own readings).
+
+<!-- code windows: written by scripts/datasheet_table.py from the run's response benches -->
+<!-- end of code windows -->
+
 ![Trimmed response at the four corners](response.png)
 
 ![Input-referred noise density at the four corners](noise.png)
@@ -121,14 +131,15 @@ f0 C(k)/C(k'), not with a square root. The procedure (lpf/trim.py) runs at 27 C 
    (tsel = 2), and divides each BQ1 reading by the input reading at the same frequency.
 2. It inverts BQ1's exact magnitude, 1/sqrt((1 - x^2)^2 + (x/Q)^2) with the design Q of 1.932, for f0. Readings
    that fit no such response stop it with an error.
-3. It takes the code whose predicted f0 is nearest the target of 248.5 MHz. The target is the lowest on a
-   0.5 MHz grid at which every corner's window of read f0 keeps its code and the model's mismatch draws keep
-   theirs (243.5 to 254.1 MHz are accepted, scripts/trim_target.py), with f-3dB within its limits over each
-   window. BQ1's f0 at the 1.08 V corners falls below the tester's reading, and
-   a lower f-3dB at typical gives more rejection at 499.2 MHz.
-4. It applies that code, reads again and moves to the neighbour towards the target while the neighbour's f0,
-   predicted from the newest reading, is nearer the target. It never reads a code twice and makes at most three
-   such steps, and it keeps the code read nearest the target.
+3. It takes the code whose predicted f0 is nearest the target of 247.0 MHz as its first guess. The target is the
+   lowest on a 0.5 MHz grid at which every corner's die, replayed on its own readings, and every one of the
+   model's mismatch draws keep their codes over +-1.3% of the target (241.7 to 255.6 MHz are accepted,
+   scripts/trim_target.py), with f-3dB within its limits over each code's window. BQ1's f0 at the 1.08 V corners
+   falls below the tester's reading, and a lower f-3dB at typical gives more rejection at 499.2 MHz.
+4. It reads the guessed code, then the neighbour towards the target, and goes on until two neighbouring codes
+   read on either side of the target or the bank ends; it keeps the nearer of the two. It never reads a code
+   twice, and this costs at most one reading more than stopping on the 1/C law, which misses the op-amps' loss
+   by 2 to 3% a code.
 5. A reading that is missing, not a number or not positive, or a target more than one step beyond either end of
    the bank, stops the procedure with an error. A target within one step beyond an end clips the code to 0 or 7
    and flags it.

@@ -58,8 +58,9 @@ it. Figures are from the schematic unless a note says otherwise.
   77 degrees. An integrating CMFB (margins of -56 to -79 degrees) and a smaller mirror ratio (9 to 15 degrees) made it
   worse. Seen in the stability bench at tt.
 - **Op-amp input noise of 2.9 nV/rtHz.** The tail went from 24 to 29 bias units, the pair from 96 to 128 um and the
-  loads in proportion (a stays at 17/20), with the output PMOS trimmed to stay within 6.2 mA: 2.55 nV/rtHz at tt,
-  read in an open-loop noise run of the op-amp outside the project's benches. A tail at L = 0.3 um carried only
+  loads in proportion (a stays at 17/20), with the output PMOS trimmed to keep the op-amp within the 6.2 mA it
+  drew then: 2.55 nV/rtHz at tt, read in an open-loop noise run of the op-amp outside the project's benches. Each
+  op-amp now draws 7.22 mA, since stage 1 took 1.72 times its current for noise (Current split below). A tail at L = 0.3 um carried only
   0.47 mA from its threshold shift, so it stays at 0.5 um. Seen in opamp_loaded at tt.
 
 ## Trim bank and test bus
