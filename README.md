@@ -24,18 +24,18 @@ op-amps' swing.
 
 | figure | specification | worst (corner) | typical | status |
 |---|---|---|---|---|
-| rejection of 499.2 MHz against 62.4 MHz, whole circuit in transient | 28 dB or more | 33.9 dB (ff_cold) | 36.4 dB | met |
+| rejection of 499.2 MHz against 62.4 MHz, whole circuit in transient, source at vcm - 50 mV | 28 dB or more | 33.9 dB (ff_cold) | 36.4 dB | met |
 | f-3dB after trim | 225 to 275 MHz | 242.5 (tt) to 262.0 MHz (ss_cold) | 242.5 MHz | met |
 | rejection at 499.2 MHz against 10 MHz | 28 dB or more | 33.7 dB (ff_cold) | 36.3 dB | met |
 | rejection at 499.2 MHz at typical (stretch) | 35 dB or more | | 36.3 dB | met |
 | passband ripple, 10 to 200 MHz | 3 dB or less | 0.92 dB (ss_cold) | 0.55 dB | met |
 | input-referred noise, 10 to 250 MHz | 400 uVrms or less | 304 uVrms (ss_hot) | 267 uVrms | met |
 | input-referred noise (stretch) | 250 uVrms or less | 304 uVrms (ss_hot) | 267 uVrms | missed at tt and ss_hot |
-| IM3, 90 and 100 MHz, 150 mVpp each | -40 dBc or less | -54.6 dBc (ss_hot) | -70.4 dBc | met |
+| IM3, 90 and 100 MHz, 150 mVpp each, source at vcm + 50 mV | -40 dBc or less | -54.5 dBc (ss_hot) | -70.4 dBc | met |
 | supply current at 1.2 V, test bus off | 46 mA or less | | 43.7 mA | met |
 | differential loop phase margin, six op-amps, codes 0 and 7 | 45 deg or more | 54.4 deg (tt) | 54.4 deg | met |
 | common-mode loop phase margin, six op-amps, codes 0 and 7 | 45 deg or more | 76.4 deg (ff_cold) | 81.6 deg | met |
-| op-amp output common-mode error after a supply ramp | 50 mV or less | 18.9 mV (ff_cold) | 9.2 mV | met |
+| op-amp output common-mode error after a supply ramp, source at vcm - 50 mV | 50 mV or less | 18.9 mV (ff_cold) | 9.2 mV | met |
 | differential op-amp output after a supply ramp and an input kick | 50 mV or less | 0.0012 mV (ss_cold) | 0.0003 mV | met |
 | model f-3dB against the transistors, each after its own trim | 4% or less | 2.22% (tt) | 2.22% | met |
 | decoder bench and reset test: failures, unknown outputs | 0 | 0, 0 | | met |
@@ -44,13 +44,18 @@ op-amps' swing.
 | f-3dB spread left after trim, model over 300 mismatch draws at each corner | reported | 0.52% (ff_cold) | 0.50% | reported |
 | model noise against the transistors' (stretch) | reported | 2.4% (ff_cold) | 2.1% | reported |
 | lowest in-filter gain-bandwidth of the six op-amps (stretch) | 2.2 GHz or more | 2.30 GHz (ss_hot) | 2.90 GHz | met |
-| IM3, 230 and 240 MHz, 150 mVpp each (stretch) | -40 dBc or less | -39.5 dBc (ss_hot) | -52.2 dBc | missed at ss_hot |
+| IM3, 230 and 240 MHz, 150 mVpp each, source at vcm + 50 mV (stretch) | -40 dBc or less | -39.4 dBc (ss_hot) | -52.2 dBc | missed at ss_hot |
 | op-amp output swing per side, block bench (stretch) | 240 mV or more | 104 mV (ss_hot) | 305 mV | missed at ss_hot and ss_cold |
 | trim code chosen by the tester (transistors and model alike) | | 1 (ss_hot, ss_cold), 7 (ff_cold) | 4 | |
+| f-3dB of the dies that keep each corner's code, over the code's window | 225 to 275 MHz | 230.0 (ss_hot) to 265.7 MHz (ss_cold) | 236.5 to 251.3 MHz | reported |
+| op-amp A1's pair and tail, V_DS - V_DSAT at rest, source at vcm + 50 and vcm - 50 mV (stretch) | reported | 15.6 mV (pair, ss_hot), 57.3 mV (tail, ss_hot) | 230.1, 72.5 mV | reported |
 
 Every figure above comes from the whole `signoff run signoff/lpf.toml` of `.ci/run` on a clean clone at commit
-2cce0d8 (corners tt, ss_hot, ss_cold and ff_cold, 10 mismatch samples at tt where a row asks for them), after
-the tester's trim at 27 C and 1.2 V with its target of 248.5 MHz. The three biquads are extracted from their
+1eb805a (corners tt, ss_hot, ss_cold and ff_cold, 10 mismatch samples at tt where a row asks for them), after
+the tester's trim at 27 C and 1.2 V with its target of 247.0 MHz. The tester reads the neighbouring code towards
+the target until two neighbouring codes bracket it, and keeps the nearer. The benches that judge headroom take the
+harmful end of the mixer's common-mode range, vcm +- 50 mV, as the rows above say; the tester trims at vcm. The
+code windows come from the response bench's readings of both neighbours (scripts/trim_target.py). The three biquads are extracted from their
 layouts (capacitance only) and simulated as merged views, Magic's one-finger devices joined back into the
 schematic's multi-finger devices by `make views`. The bias, the test bus and the decoder are simulated on their
 schematics with kit transistors, rppd, cap_cmim and estimated wire loads. The model rows come from the Python
@@ -63,7 +68,12 @@ missed has no pending row of its own.
 
 In that run `signoff run` ended SIGNOFF PASS for biquad1, biquad2 and biquad3 and SIGNOFF OPEN for lpf. Every
 spec row of lpf passed at every corner, and the two faults that are not caught stand in `signoff/pending`.
-`signoff run signoff/lpf.toml --release` was not run; with open faults it cannot pass.
+`signoff run signoff/lpf.toml --release`, run once at c06d736 (whose circuits, benches and limits 1eb805a keeps;
+it changes only records and the pending list's wording), met all 18 spec rows and ended:
+
+    SIGNOFF FAIL lpf (not signed off): 2 passed; failed: faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+
+At a release nothing may stay open, and the two faults that cannot be drawn are open.
 
 Seven of the nine planted faults are caught in the same run. In the filter's circuits, the CMFB's control diode
 at ten times its width fails the start-up common-mode row at every corner, and the bias line's source at twice
@@ -79,9 +89,10 @@ pending misses.
 The merged views replaced Magic's one-finger netlists in every bench. `make views-record` runs the response,
 function and stability benches on both views at the four corners, and doc/extracted_views.md holds the
 figures. The crossings of the specification's ranges outside the four corners (ss at -40 C with typical
-passives, ff at 85 C and 1.08 V, ss transistors with bcs passives and ff transistors with wcs passives) were
-recorded by `make crossings` in doc/crossings.md at commit f493b4b, with biquad 1 alone extracted, the earlier
-op-amp and a target of 258 MHz. They were not run again for this design.
+passives, tt at 85 C and 1.08 V, ff at 85 C and 1.08 V with bcs passives, ss transistors with bcs passives and ff
+transistors with wcs passives) were recorded by `make crossings` in doc/crossings.md at commit c06d736, on the
+merged views of the three biquads: every row of the benches it runs is met there, f-3dB 234.0 to 265.3 MHz, and
+the lowest f-3dB over a code's window is 227.6 MHz (ss transistors, bcs passives, 85 C, 1.08 V, code 7).
 
 Each biquad on its own passes `signoff run signoff/biquadN.toml` (SIGNOFF PASS in the same CI run): zero DRC
 errors, an LVS match, a capacitance-only extraction simulated as its merged view, and its gain rows at tt,
@@ -120,10 +131,9 @@ Run the tests:
 `.ci/run` installs the Python packages, builds, runs the tests and then `signoff run` on every configuration in
 signoff/ (lpf.toml and biquad1.toml to biquad3.toml), the whole sign-off at every corner, and checks each
 report's missed stretch rows against `signoff/pending`. On 8 cores with nothing else running it took
-15 minutes (875 s, a load average of 0.00 at its start) on a clean clone at commit 05d949f, within the 30
-minutes aimed at. The three biquads' sign-offs took 21 to 25 s each and the lpf sign-off 780 s, of which its
-spec rows took 444 s and its planted faults 336 s. That run read every figure of the run at 2cce0d8 to the
-last digit.
+15 minutes (883 s, a load average of 0.04 at its start) on a clean clone at commit 1eb805a, within the 30
+minutes aimed at. The three biquads' sign-offs took 18 to 19 s each and the lpf sign-off 802 s, of which its
+spec rows took 470 s and its planted faults 332 s.
 
 Records too long for CI are make targets, and their results are committed in doc/:
 
@@ -131,9 +141,9 @@ Records too long for CI are make targets, and their results are committed in doc
 |---|---|
 | `make model-records` | the model bench at the four corners, then every trim code at every corner, the trim residual over 3000 mismatch draws and the tester's reading offset, into doc/model_records.md |
 | `make views-record` | the response, function and stability benches at the four corners on the merged views and on Magic's one-finger netlists, side by side in doc/extracted_views.md |
-| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, into doc/crossings.md |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, with each crossing's code window, into doc/crossings.md |
 | `make plots RUN=<spec folder>` | doc/response.png, doc/noise.png and doc/trim_codes.png from a whole run and the model records, doc/layout_biquad1.png to doc/layout_biquad3.png from the layouts |
-| `make datasheet RUN=<spec folder>` | the characteristics table of doc/datasheet.md from signoff's own table of a whole run |
+| `make datasheet RUN=<spec folder>` | the characteristics table of doc/datasheet.md from signoff's own table of a whole run, and the code windows from its response bench |
 
 ## Tools
 

@@ -47,26 +47,28 @@ and simulated as merged views, in which Magic's one-finger devices are joined ba
 multi-finger devices. The bias, the test bus and the decoder are simulated on their schematics with estimated
 wire loads. The extraction leaves out the banks' well capacitance (about 49 fF on each virtual ground), which
 the schematics hold. The noise is estimated from .noise with the mixer's and the ADC's resistors noiseless.
-Stretch rows gate nothing. The same benches on Magic's one-finger netlists read f-3dB about 3% higher and are
-recorded in doc/extracted_views.md.
+The two-tone rows (IM3 in band and at the band edge) run with the source's common mode at vcm + 50 mV, and the
+transient function and start-up rows at vcm - 50 mV, the ends of the pins' range that take margin from op-amp
+A1's input pair and from its tail; the tester trims at vcm. Stretch rows gate nothing. The same benches on Magic's
+one-finger netlists read f-3dB about 3% higher and are recorded in doc/extracted_views.md.
 
 <!-- characteristics: written by scripts/datasheet_table.py from a signoff run's spec/table.md -->
 | row | limit | worst | corner | range over the runs | source | status |
 |---|---|---|---|---|---|---|
 | Whole circuit in transient after trim: 499.2 MHz tone below a 62.4 MHz tone | at least 28 dB | 36.42 dB | tt |  | transistors, three biquads extracted | met |
-| Whole circuit in transient after trim, every corner | at least 28 dB | 33.91 dB | ff_cold | 33.91 to 36.57 dB | transistors, three biquads extracted | met |
+| Whole circuit in transient after trim, every corner | at least 28 dB | 33.91 dB | ff_cold | 33.91 to 36.5 dB | transistors, three biquads extracted | met |
 | f-3dB after trim, biquad 1 extracted | at least 225, at most 275 MHz | 262.02 MHz | ss_cold | 242.49 to 262.02 MHz | transistors, three biquads extracted | met |
 | Rejection at 499.2 MHz relative to 10 MHz, after trim | at least 28 dB | 33.74 dB | ff_cold | 33.74 to 36.39 dB | transistors, three biquads extracted | met |
 | Rejection at 499.2 MHz at typical after trim (stretch) | at least 35 dB | 36.26 dB | tt |  | transistors, three biquads extracted | met (stretch) |
 | Passband ripple from 10 to 200 MHz, after trim | at most 3 dB | 0.92 dB | ss_cold | 0.306 to 0.92 dB | transistors, three biquads extracted | met |
 | Input-referred noise, 10 to 250 MHz, differential, from .noise | at most 400 uVrms | 304.4 uVrms | ss_hot | 231.9 to 304.4 uVrms | transistors, three biquads extracted | met |
 | Input-referred noise, 10 to 250 MHz (stretch) | at most 250 uVrms | 304.4 uVrms | ss_hot | 231.9 to 304.4 uVrms | transistors, three biquads extracted | missed (stretch) |
-| IM3, tones at 90 and 100 MHz of 150 mVpp differential each, after trim | at most -40 dBc | -54.6 dBc | ss_hot | -75.55 to -54.6 dBc | transistors, three biquads extracted | met |
+| IM3, tones at 90 and 100 MHz of 150 mVpp differential each, after trim | at most -40 dBc | -54.5 dBc | ss_hot | -75.54 to -54.5 dBc | transistors, three biquads extracted | met |
 | Supply current at 1.2 V with the test bus off | at most 46 mA | 43.694 mA | tt |  | transistors, three biquads extracted | met |
 | Worst differential loop phase margin of the six op-amps inside their biquads | at least 45 deg | 54.37 deg | tt | 54.37 to 58.91 deg | transistors, three biquads extracted | met |
 | Worst common-mode loop phase margin of the six op-amps inside their biquads | at least 45 deg | 76.41 deg | ff_cold | 76.41 to 94.26 deg | transistors, three biquads extracted | met |
-| Worst op-amp output common-mode error after a supply ramp | at most 50 mV | 18.874 mV | ff_cold | 3.8952 to 18.874 mV | transistors, three biquads extracted | met |
-| Largest differential op-amp output after a supply ramp with no signal | at most 50 mV | 0.0012198 mV | ss_cold | 7.1052e-05 to 0.0012198 mV | transistors, three biquads extracted | met |
+| Worst op-amp output common-mode error after a supply ramp | at most 50 mV | 18.871 mV | ff_cold | 7.1492 to 18.871 mV | transistors, three biquads extracted | met |
+| Largest differential op-amp output after a supply ramp with no signal | at most 50 mV | 0.0012314 mV | ss_cold | 7.1055e-05 to 0.0012314 mV | transistors, three biquads extracted | met |
 | Untrimmed output offset over 10 fixed-seed mismatch samples (reported) | no limit | 13.049 mV | tt sample 1 | 0.18627 to 25.356 mV | transistors, three biquads extracted | measured (stretch) |
 | Model f-3dB against the transistors after trim, magnitude | at most 4 % | 2.22 % | tt | 1.64 to 2.22 % | model from block runs, against transistors with the three biquads extracted | met |
 | Spread of the cutoff error left after the tester's trim, model over mismatch draws (reported) | no limit | 0.5 % | tt | 0.46 to 0.52 % | model from block runs, against transistors with the three biquads extracted | measured (stretch) |
@@ -83,18 +85,21 @@ recorded in doc/extracted_views.md.
 | Worst branch R_on C of the trim bank, 1/(2 pi 5 GHz) at most | at most 31.8 ps | 28.886 ps | ss_cold | 23.255 to 28.886 ps | bank schematic | met (stretch) |
 | Worst difference between the test path's responses from its taps, at 20 and 500 MHz | at most 0.1 dB | 0.02751 dB | ff_cold | 0.0011083 to 0.02751 dB | test-bus schematic | met (stretch) |
 | Third harmonic of the test path at twice the tester's level | at most -40 dBc | -49.151 dBc | ss_cold | -69.327 to -49.151 dBc | test-bus schematic | met (stretch) |
-| IM3, tones at 230 and 240 MHz of 150 mVpp differential each, after trim | at most -40 dBc | -39.45 dBc | ss_hot | -53.47 to -39.45 dBc | transistors, three biquads extracted | missed (stretch) |
+| IM3, tones at 230 and 240 MHz of 150 mVpp differential each, after trim | at most -40 dBc | -39.36 dBc | ss_hot | -53.53 to -39.36 dBc | transistors, three biquads extracted | missed (stretch) |
 | Output excursion per side about vcm before the first device leaves saturation, integrator with op-amp B's load | at least 240 mV | 103.7 mV | ss_hot | 103.7 to 374.1 mV | op-amp schematic | missed (stretch) |
 | Model input-referred noise against the transistors' .noise estimate, magnitude (reported) | no limit | 2.1 % | tt | 1.8 to 2.4 % | model from block runs, against transistors with the three biquads extracted | measured (stretch) |
+| Op-amp A1's input pair, V_DS - V_DSAT at rest, lower side, mixer common mode at vcm + 50 mV (reported) | no limit | 230.14 mV | tt | 15.576 to 467.51 mV | transistors, three biquads extracted | measured (stretch) |
+| Op-amp A1's tail, V_DS - V_DSAT at rest, mixer common mode at vcm - 50 mV (reported) | no limit | 72.494 mV | tt | 57.322 to 72.494 mV | transistors, three biquads extracted | measured (stretch) |
 | Stage 1's differential load factor over mismatch, worse side: cross pair gm over the diode gm and every gds at its output | at most 1 | 0.7504 | tt sample 1 | 0.69587 to 0.7504 | op-amp schematic | met (stretch) |
 | f-3dB after the tester's trim, each of 10 mismatch samples at tt | at least 225, at most 275 MHz | 240.09 MHz | tt sample 1 | 240.09 to 242.78 MHz | transistors, three biquads extracted | met (stretch) |
 <!-- end of characteristics -->
 
 The table comes from the whole `signoff run signoff/lpf.toml` of `.ci/run` on a clean clone at commit
-2cce0d8, which ended SIGNOFF OPEN with two planted faults that the layout cannot draw on the pending list.
+1eb805a, which ended SIGNOFF OPEN with two planted faults that the layout cannot draw on the pending list.
 The op-amp rows that stay open in signoff/pending (DC gain, gain-bandwidth spread, swing and tail margin) hold
 the op-amp to the plan's block budgets, not to the specification. The first three stand in the table as
-stretch rows, and the tail margin is printed by the opamp_loaded bench. The two plots of the response and the
+stretch rows, and the tail margin is printed by the opamp_loaded bench and, for op-amp A1 in the filter at the
+mixer's common-mode limits, by the headroom bench. The two plots of the response and the
 noise density come from the response bench of the same run, and the family of trim codes from the model
 records made from its model bench (doc/model_records.md, where every code at every corner and 3000 mismatch
 draws are listed).
@@ -104,9 +109,17 @@ draws are listed).
 A die keeps its code at the tester's target while its read f0 lies between the midpoints to its neighbours'
 readings. Over that window its f-3dB moves with its read f0, so each corner's dies that keep its code span the
 range below, beside the corner's own figure (scripts/datasheet_table.py through scripts/trim_target.py, from the
-response bench of the same run, with the neighbours' own readings).
+response bench of the same run at 1eb805a, with the neighbours' own readings). The crossings of the
+specification's ranges, tt at 85 C and 1.08 V among them, have their own windows in doc/crossings.md: the lowest
+is 227.6 MHz, ss transistors with bcs passives at 85 C and 1.08 V on code 7.
 
 <!-- code windows: written by scripts/datasheet_table.py from the run's response benches -->
+| corner | code | BQ1 f0 read | f-3dB | f-3dB over the code's window |
+|---|---|---|---|---|
+| tt | 4 | 244.98 MHz | 242.49 MHz | 236.5 to 251.3 MHz |
+| ss_hot | 1 | 252.18 MHz | 244.10 MHz | 230.0 to 247.5 MHz |
+| ss_cold | 1 | 252.18 MHz | 262.02 MHz | 246.9 to 265.7 MHz |
+| ff_cold | 7 | 253.51 MHz | 255.43 MHz | 242.9 to 255.8 MHz |
 <!-- end of code windows -->
 
 ![Trimmed response at the four corners](response.png)

@@ -814,3 +814,53 @@ on both. The design on the merged view keeps every binding row on the per-finger
   stability bench on the per-finger view ran past signoff's 30 minutes at ff_cold, where each operating point
   needs source stepping. Its time-out is now 60 minutes, and that corner, run again alone, took 33 minutes and
   read 56.83 and 69.36 deg. On the merged views the bench takes 1 to 3 minutes a corner.
+
+## The tester's walk on readings and the mixer's common mode
+
+- **The walk stopped a code short.** The tester decided from the 1/C law whether to read the neighbour, and the
+  law misses by 2 to 3% a code, because the op-amps' loss depends on the code. On the model's 300 draws of the
+  merged views, the old walk at a 245 MHz target left 145 of the ss_hot draws (and 145 of ss_cold's) at code 2,
+  where the new walk keeps all 300 at code 1; at 247.0 and 248.5 MHz both walks keep every draw at its corner's
+  code (the old walk replayed from lpf/trim.py of 79c096c on the model bench's saved parameters at
+  the four corners, sources of c06d736 with the target at 248.5 MHz). lpf/trim.py now takes the 1/C law for its
+  first guess only, then reads the neighbour towards the target until two neighbouring codes read on either
+  side of it or the bank ends, and keeps the nearer. tests/test_trim.py holds the ss die of the review (235.3 MHz
+  at code 2, 251.9 MHz at code 1, target 245 MHz) and the tie of 7.5 and 7.1 MHz either side of the target in
+  both orders and from both sides.
+- **Target with the new walk.** The target rule replays the tester's walk, so it needs the readings of both
+  neighbours of each corner's code; the response bench now reads the ones that the walk did not. Each code's
+  window now comes from those readings where they exist, and from the 1/C law only beyond the bank's ends.
+  `scripts/trim_target.py` on the response runs and the model bench's 300 draws at the four corners (`signoff sim
+  signoff/lpf.toml response` and `model` with `--samples 0`, sources of c06d736 with the target still at
+  248.5 MHz) gives 247.0 MHz and accepts 241.7 to 255.6 MHz. The tie nearest a target is the ss die's, at
+  243.6 MHz between code 1 (252.18 MHz read) and code 2 (234.95 MHz); the +-1.3% margin about the target must
+  stay above it, which 246.5 MHz does not. At 247.0 MHz every corner run keeps its code, and every one of the 300
+  draws at each corner keeps it too: tt code 4, ss_hot and ss_cold code 1, ff_cold code 7. The codes did not
+  change from 248.5 MHz, so neither did any figure. The windows are tt 236.5 to 251.3 MHz, ss_hot 230.0 to
+  247.5 MHz, ss_cold 246.9 to 265.7 MHz and ff_cold 242.9 to 255.8 MHz.
+- **The mixer's common mode at its limits.** The fixture's source common mode now takes an offset. im3 and
+  im3_edge run at vcm + 50 mV, start-up and function at vcm - 50 mV, and the tester still trims at vcm. Every
+  binding row still holds at every corner (signoff run --release at c06d736): function 33.91 to 36.50 dB, IM3
+  -54.5 dBc at worst (ss_hot), start-up common-mode error 18.9 mV at worst (ff_cold). The band-edge IM3 moved
+  from -39.45 to -39.36 dBc at ss_hot and from -40.20 to -40.25 dBc at ss_cold.
+- **A1's margins at the mixer's limits.** The headroom bench reads op-amp A1's operating point with the mixer's
+  common mode at vcm - 50 mV, vcm and vcm + 50 mV (merged view of biquad 1, code 4). A1's inputs move by -0.54
+  and +0.29 of the offset at ss_cold, -0.46 and +0.37 at ss_hot. At ss_cold the operating point converges only
+  by ngspice's transient operating point, and signoff notes it; the three offsets read a smooth trend.
+
+| A1 at rest, V_DS - V_DSAT | vcm - 50 mV | vcm | vcm + 50 mV |
+|---|---|---|---|
+| pair, lower side, ss_hot | 53.0 mV | 34.2 mV | 15.6 mV |
+| pair, lower side, ss_cold | 164.2 mV | 145.4 mV | 126.5 mV |
+| tail, ss_hot | 57.3 mV | 73.6 mV | 89.7 mV |
+| tail, ss_cold | 68.9 mV | 85.8 mV | 102.6 mV |
+
+  The pair keeps 15.6 mV at ss_hot with the source 50 mV high, as the review worked out by hand, and the tail
+  loses 16 to 17 mV with the source 50 mV low (headroom bench, signoff run --release at c06d736).
+- **The f-3dB window at 85 C and 1.08 V.** A tt crossing at 85 C and 1.08 V with typical passives now runs in
+  `make crossings`. It trims to code 4 and reads 234.0 MHz; the dies of its code span 228.2 to 242.5 MHz. The
+  lowest window of the five crossings is ss transistors with bcs passives at 85 C, 227.6 to 239.5 MHz at code 7
+  (doc/crossings.md, make crossings at c06d736). The review's hand figure for the tt die was about 223 MHz.
+- **CI with the walk and the common-mode offsets.** The clean-clone .ci/run at 1eb805a took 883 s (lpf 802 s,
+  spec rows 470 s, faults 332 s) and read every figure of the release run at c06d736 to the last digit. The
+  response bench's extra readings of the neighbours cost one or two tester decks a corner.

@@ -3,7 +3,7 @@
 
 Every figure here comes from the Python model (lpf/model.py), whose parameters the model bench reads from
 block runs at each corner with the three biquads extracted. Nothing here is a transistor result. The parameters
-are those of the model bench of the CI run on a clean clone at commit 2cce0d8, with the three biquads extracted as merged views.
+are those of the model bench of the clean-clone CI run at 1eb805a.
 
 ## Every trim code
 
