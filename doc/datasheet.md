@@ -151,8 +151,8 @@ f0 C(k)/C(k'), not with a square root. The procedure (lpf/trim.py) runs at 27 C 
    falls below the tester's reading, and a lower f-3dB at typical gives more rejection at 499.2 MHz.
 4. It reads the guessed code, then the neighbour towards the target, and goes on until two neighbouring codes
    read on either side of the target or the bank ends; it keeps the nearer of the two. It never reads a code
-   twice, and this costs at most one reading more than stopping on the 1/C law, which misses the op-amps' loss
-   by 2 to 3% a code.
+   twice. Where the 1/C law would have stopped on the right code this costs one reading more; where it would
+   have stopped short (it misses the op-amps' loss by 2 to 3% a code), the walk goes on to the nearer code.
 5. A reading that is missing, not a number or not positive, or a target more than one step beyond either end of
    the bank, stops the procedure with an error. A target within one step beyond an end clips the code to 0 or 7
    and flags it.
