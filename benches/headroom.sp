@@ -4,7 +4,8 @@ xdut vdd 0 inp inn outp outn vcm iref trim0 trim1 trim2 tsel0 tsel1 tbus lpf_top
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-* A1's inputs follow the mixer's common mode by about 0.36 of its offset, through BQ1's R1 against the feedback.
+* A1's inputs follow the mixer's common mode by a share of its offset, through BQ1's R1 against the feedback;
+* the deck prints how far they move.
 * Each margin is V_DS - V_DSAT of the device, in mV, at the default code 4; for the pair the lower of the two
 * sides. Device and node names are those of the merged extracted view of biquad 1.
 let offsets = vector(3)

@@ -10,7 +10,9 @@ F_HI = 500e6
 Q_DESIGN = 1.932  # BQ1
 CODE_READ = 4
 CODES = range(8)
-TARGET_F0 = 247.0e6  # BQ1 f0 at 27 C and 1.2 V, the target rule replaying the walk on the merged extracted views (241.7 to 255.6 MHz)
+# BQ1 f0 at 27 C and 1.2 V: scripts/trim_target.py, replaying the walk on the merged extracted views, accepts
+# 241.7 to 255.6 MHz and takes the lowest that holds.
+TARGET_F0 = 247.0e6
 MAX_STEPS = 3
 
 

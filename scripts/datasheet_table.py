@@ -4,8 +4,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-import trim_target  # noqa: E402  (scripts/, beside this file)
-from lpf import trim  # noqa: E402  (trim_target puts the project's root on the path)
+import trim_target  # scripts/, beside this file
+from lpf import trim  # trim_target puts the project's root on the path
 
 BEGIN = "<!-- characteristics: written by scripts/datasheet_table.py from a signoff run's spec/table.md -->"
 END = "<!-- end of characteristics -->"
@@ -29,22 +29,22 @@ SOURCES = {
 NO_CORNERS = {"logic", "flow"}  # signoff files their one run under tt
 
 
-def rows(config):
-    """Each row's about text and bench, from the configuration and the files it includes."""
+def configs(config):
+    """The configuration and every file it includes, each parsed."""
     data = tomllib.loads(config.read_text())
-    found = []
     for name in ([data["include"]] if isinstance(data.get("include"), str) else data.get("include", [])):
-        found += rows(Path(name))
-    return found + [(spec["about"], spec["figure"].split(".")[0]) for spec in data.get("spec", [])]
+        yield from configs(Path(name))
+    yield data
+
+
+def rows(config):
+    """Each row's about text and bench."""
+    return [(spec["about"], spec["figure"].split(".")[0]) for data in configs(config) for spec in data.get("spec", [])]
 
 
 def corners(config):
-    """The sign-off corners' names, from the configuration and the files it includes."""
-    data = tomllib.loads(config.read_text())
-    found = []
-    for name in ([data["include"]] if isinstance(data.get("include"), str) else data.get("include", [])):
-        found += corners(Path(name))
-    return found + [corner["name"] for corner in data.get("corner", [])]
+    """The sign-off corners' names."""
+    return [corner["name"] for data in configs(config) for corner in data.get("corner", [])]
 
 
 def windows(responses, names):
@@ -101,6 +101,7 @@ def main():
     text = replaced(text, BEGIN, END, "\n".join(table(args.run, args.config)), args.datasheet)
     body = "\n".join(windows(args.run / "response", corners(args.config)))
     args.datasheet.write_text(replaced(text, WINDOWS_BEGIN, WINDOWS_END, body, args.datasheet))
+
 
 if __name__ == "__main__":
     main()

@@ -239,9 +239,7 @@ def main(argv=None):
     print(f"target_mhz = {target / 1e6:.1f}")
     print(f"target_lowest_mhz = {lowest / 1e6:.2f}")
     print(f"target_highest_mhz = {highest / 1e6:.2f}")
-    for run in runs:
-        low, high = f3db_window(target, run)
-        print(f"{run.name}: code {run.code}, window {low / 1e6:.1f} to {high / 1e6:.1f} MHz")
+    print("\n".join(window_table(runs, target)))
     for sample in draws:
         print(draw_counts(sample, target))
 

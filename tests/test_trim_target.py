@@ -106,8 +106,8 @@ def test_target_printed_with_every_window(capsys, monkeypatch):
     assert trim_target.main([str(WALK / corner) for corner in CORNERS]) == 0
     out = capsys.readouterr().out
     assert "target_mhz = 247.0" in out
-    assert "tt: code 4, window 236.5 to 251.3 MHz" in out
-    assert out.count("window") == 4 and "run the corners again" not in out
+    assert "| tt | 4 | 244.98 MHz | 242.49 MHz | 236.5 to 251.3 MHz |" in out
+    assert out.count(" MHz |\n") == 4 and "run the corners again" not in out
 
 
 def test_window_table_at_the_tester_target(capsys, monkeypatch):

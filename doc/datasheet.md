@@ -109,7 +109,8 @@ draws are listed).
 A die keeps its code at the tester's target while its read f0 lies between the midpoints to its neighbours'
 readings. Over that window its f-3dB moves with its read f0, so each corner's dies that keep its code span the
 range below, beside the corner's own figure (scripts/datasheet_table.py through scripts/trim_target.py, from the
-response bench of the same run at 1eb805a, with the neighbours' own readings). The crossings of the
+response bench of the same run at 1eb805a, transistors with the three biquads extracted, with the neighbours'
+own readings). The crossings of the
 specification's ranges, tt at 85 C and 1.08 V among them, have their own windows in doc/crossings.md: the lowest
 is 227.6 MHz, ss transistors with bcs passives at 85 C and 1.08 V on code 7.
 

@@ -818,8 +818,8 @@ on both. The design on the merged view keeps every binding row on the per-finger
 ## The tester's walk on readings and the mixer's common mode
 
 - **The walk stopped a code short.** The tester decided from the 1/C law whether to read the neighbour, and the
-  law misses by 2 to 3% a code, because the op-amps' loss depends on the code. On the model's 300 draws of the
-  merged views, the old walk at a 245 MHz target left 145 of the ss_hot draws (and 145 of ss_cold's) at code 2,
+  law misses by 2 to 3% a code, because the op-amps' loss depends on the code. On the model's 300 draws (the model,
+  its parameters from block runs on the merged views), the old walk at a 245 MHz target left 145 of the ss_hot draws (and 145 of ss_cold's) at code 2,
   where the new walk keeps all 300 at code 1; at 247.0 and 248.5 MHz both walks keep every draw at its corner's
   code (the old walk replayed from lpf/trim.py of 79c096c on the model bench's saved parameters at
   the four corners, sources of c06d736 with the target at 248.5 MHz). lpf/trim.py now takes the 1/C law for its
@@ -832,7 +832,8 @@ on both. The design on the merged view keeps every binding row on the per-finger
   window now comes from those readings where they exist, and from the 1/C law only beyond the bank's ends.
   `scripts/trim_target.py` on the response runs and the model bench's 300 draws at the four corners (`signoff sim
   signoff/lpf.toml response` and `model` with `--samples 0`, sources of c06d736 with the target still at
-  248.5 MHz) gives 247.0 MHz and accepts 241.7 to 255.6 MHz. The tie nearest a target is the ss die's, at
+  248.5 MHz; transistors with the three biquads extracted as merged views, and the model's draws from its block
+  runs) gives 247.0 MHz and accepts 241.7 to 255.6 MHz. The tie nearest a target is the ss die's, at
   243.6 MHz between code 1 (252.18 MHz read) and code 2 (234.95 MHz); the +-1.3% margin about the target must
   stay above it, which 246.5 MHz does not. At 247.0 MHz every corner run keeps its code, and every one of the 300
   draws at each corner keeps it too: tt code 4, ss_hot and ss_cold code 1, ff_cold code 7. The codes did not
@@ -840,13 +841,17 @@ on both. The design on the merged view keeps every binding row on the per-finger
   247.5 MHz, ss_cold 246.9 to 265.7 MHz and ff_cold 242.9 to 255.8 MHz.
 - **The mixer's common mode at its limits.** The fixture's source common mode now takes an offset. im3 and
   im3_edge run at vcm + 50 mV, start-up and function at vcm - 50 mV, and the tester still trims at vcm. Every
-  binding row still holds at every corner (signoff run --release at c06d736): function 33.91 to 36.50 dB, IM3
+  binding row still holds at every corner (signoff run --release at c06d736, merged extracted views): function 33.91 to 36.50 dB, IM3
   -54.5 dBc at worst (ss_hot), start-up common-mode error 18.9 mV at worst (ff_cold). The band-edge IM3 moved
   from -39.45 to -39.36 dBc at ss_hot and from -40.20 to -40.25 dBc at ss_cold.
 - **A1's margins at the mixer's limits.** The headroom bench reads op-amp A1's operating point with the mixer's
   common mode at vcm - 50 mV, vcm and vcm + 50 mV (merged view of biquad 1, code 4). A1's inputs move by -0.54
   and +0.29 of the offset at ss_cold, -0.46 and +0.37 at ss_hot. At ss_cold the operating point converges only
   by ngspice's transient operating point, and signoff notes it; the three offsets read a smooth trend.
+- **Headroom test off by 10 mV.** The deck's first known-answer test expected the pair's margin from a lone
+  device with its source at ground, and read 10 mV less than the deck. The pair's source sits on the tail, so
+  its threshold rises with the body effect; the test's own device now has the same source voltage, and both
+  agree within 0.05 mV (tests/test_headroom_deck.py, kit models at tt).
 
 | A1 at rest, V_DS - V_DSAT | vcm - 50 mV | vcm | vcm + 50 mV |
 |---|---|---|---|
@@ -856,11 +861,12 @@ on both. The design on the merged view keeps every binding row on the per-finger
 | tail, ss_cold | 68.9 mV | 85.8 mV | 102.6 mV |
 
   The pair keeps 15.6 mV at ss_hot with the source 50 mV high, as the review worked out by hand, and the tail
-  loses 16 to 17 mV with the source 50 mV low (headroom bench, signoff run --release at c06d736).
+  loses 16 to 17 mV with the source 50 mV low (headroom bench, signoff run --release at c06d736, merged extracted
+  view of biquad 1).
 - **The f-3dB window at 85 C and 1.08 V.** A tt crossing at 85 C and 1.08 V with typical passives now runs in
   `make crossings`. It trims to code 4 and reads 234.0 MHz; the dies of its code span 228.2 to 242.5 MHz. The
   lowest window of the five crossings is ss transistors with bcs passives at 85 C, 227.6 to 239.5 MHz at code 7
-  (doc/crossings.md, make crossings at c06d736). The review's hand figure for the tt die was about 223 MHz.
+  (doc/crossings.md, make crossings at c06d736, merged extracted views). The review's hand figure for the tt die was about 223 MHz.
 - **CI with the walk and the common-mode offsets.** The clean-clone .ci/run at 1eb805a took 883 s (lpf 802 s,
   spec rows 470 s, faults 332 s) and read every figure of the release run at c06d736 to the last digit. The
   response bench's extra readings of the neighbours cost one or two tester decks a corner.
