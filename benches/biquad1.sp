@@ -1,6 +1,7 @@
 lpf_biquad1 testbench: gain from the mixer source at 20 and 500 MHz, loaded by biquad 2, trim code 4
 .include spice/lpf_tgate.spice
 .include spice/lpf_capbank.spice
+.include spice/lpf_gainstep.spice
 .include spice/lpf_cmfb.spice
 .include spice/lpf_opamp.spice
 .include spice/lpf_bias.spice
@@ -29,7 +30,7 @@ cmixn inn 0 200f
 
 * BIQUAD 1 INTO BIQUAD 2
 * Each op-amp output is joined to the network node it drives, as the core does.
-xbq1 inp inn a1p a1n a1p a1n b1p b1n b1p b1n t0 t1 t2 vcm vbn vdd 0 lpf_biquad1
+xbq1 inp inn a1p a1n a1p a1n b1p b1n b1p b1n t0 t1 t2 vdd 0 0 0 0 vdd vdd vdd vcm vbn vdd 0 lpf_biquad1
 xbq2 b1p b1n a2p a2n a2p a2n b2p b2n b2p b2n t0 t1 t2 vcm vbn vdd 0 lpf_biquad2
 
 .control

@@ -1,6 +1,7 @@
 lpf_biquad2 testbench: gain from its input nodes at 20 and 500 MHz, driven by biquad 1, loaded by biquad 3, trim code 4
 .include spice/lpf_tgate.spice
 .include spice/lpf_capbank.spice
+.include spice/lpf_gainstep.spice
 .include spice/lpf_cmfb.spice
 .include spice/lpf_opamp.spice
 .include spice/lpf_bias.spice
@@ -31,7 +32,7 @@ cmixn inn 0 200f
 * BIQUAD 1 INTO BIQUAD 2 INTO BIQUAD 3
 * Each op-amp output is joined to the network node it drives, as the core does. Biquad 1's output is the
 * source, and the gain is taken from biquad 2's own input nodes.
-xbq1 inp inn a1p a1n a1p a1n b1p b1n b1p b1n t0 t1 t2 vcm vbn vdd 0 lpf_biquad1
+xbq1 inp inn a1p a1n a1p a1n b1p b1n b1p b1n t0 t1 t2 vdd 0 0 0 0 vdd vdd vdd vcm vbn vdd 0 lpf_biquad1
 xbq2 b1p b1n a2p a2n a2p a2n b2p b2n b2p b2n t0 t1 t2 vcm vbn vdd 0 lpf_biquad2
 xbq3 b2p b2n a3p a3n a3p a3n b3p b3n b3p b3n t0 t1 t2 vcm vbn vdd 0 lpf_biquad3
 cwbq12p b1p 0 10f

@@ -1,6 +1,6 @@
 op-amp A1's pair and tail margins at rest, with the mixer's common mode at vcm - 50 mV, vcm and vcm + 50 mV
 .include benches/lpf_levels.spice
-xdut vdd 0 inp inn outp outn vcm iref trim0 trim1 trim2 tsel0 tsel1 tbus lpf_top
+xdut vdd 0 inp inn outp outn vcm iref trim0 trim1 trim2 tsel0 tsel1 gain0 gain1 tbus lpf_top
 .options method=gear reltol=1e-4
 .control
 set num_threads=1

@@ -1,6 +1,6 @@
 * SETTINGS
-* Bits of the trim code and of tsel, signal tones and the supply ramp; a deck overrides them with a later .param.
-.param t0=0 t1=0 t2=1 s0=0 s1=0
+* Bits of the trim code, of tsel and of the gain step, signal tones and the supply ramp; a deck overrides them with a later .param.
+.param t0=0 t1=0 t2=1 s0=0 s1=0 k0=0 k1=0
 .param tone1_vpp=0 tone1_hz=90e6 tone2_vpp=0 tone2_hz=100e6
 .param vdd_t0={vdd} vdd_ramp=1n
 .param kick_v=0 kick_start=0 kick_width=1n
@@ -53,6 +53,10 @@ rtrim1 dtrim1 trim1 1k
 rtrim2 dtrim2 trim2 1k
 rtsel0 dtsel0 tsel0 1k
 rtsel1 dtsel1 tsel1 1k
+vgain0 dgain0 0 dc {k0*vdd}
+vgain1 dgain1 0 dc {k1*vdd}
+rgain0 dgain0 gain0 1k
+rgain1 dgain1 gain1 1k
 
 * TEST PAD
 cpad tbus 0 2p

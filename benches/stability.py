@@ -15,7 +15,7 @@ PHASES = {"180": False, "0": True}  # probe phase on the negative side: antiphas
 
 def probed_core():
     ports = " ".join(f"op_{amp} on_{amp} np_{amp} nn_{amp}" for amp in AMPS[:-1]) + " op_b3 on_b3"
-    lines = ["xdut inp inn outp outn vcm iref trim0 trim1 trim2 tsel0 tsel1 tbus", f"+ {ports} vdd 0 lpf_core"]
+    lines = ["xdut inp inn outp outn vcm iref trim0 trim1 trim2 tsel0 tsel1 gain0 gain1 tbus", f"+ {ports} vdd 0 lpf_core"]
     for amp in AMPS:
         net_p, net_n = ("outp", "outn") if amp == "b3" else (f"np_{amp}", f"nn_{amp}")
         lines += [f"vpp_{amp} op_{amp} {net_p} dc 0 ac 0", f"vpn_{amp} on_{amp} {net_n} dc 0 ac 0",

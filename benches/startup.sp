@@ -1,6 +1,6 @@
 start-up from a supply ramp with a differential kick at the input, code 0, mixer common mode at vcm - 50 mV
 .include benches/lpf_levels.spice
-xdut vdd 0 inp inn outp outn vcm iref trim0 trim1 trim2 tsel0 tsel1 tbus lpf_top
+xdut vdd 0 inp inn outp outn vcm iref trim0 trim1 trim2 tsel0 tsel1 gain0 gain1 tbus lpf_top
 .param t2=0 vdd_t0=0 vdd_ramp=200n
 
 * MIXER COMMON MODE

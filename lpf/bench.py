@@ -10,7 +10,7 @@ from lpf import trim
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ROOT / "benches/lpf_levels.spice"
-DUT = "xdut vdd 0 inp inn outp outn vcm iref trim0 trim1 trim2 tsel0 tsel1 tbus lpf_top"
+DUT = "xdut vdd 0 inp inn outp outn vcm iref trim0 trim1 trim2 tsel0 tsel1 gain0 gain1 tbus lpf_top"
 TESTER_TEMP = 27
 TESTER_VDD = 1.2
 SIM_TIMEOUT_S = 1800

@@ -1,8 +1,7 @@
-.subckt lpf_biquad1 inp inn aop aon anp ann bop bon outp outn t0 t1 t2 vcm vbn vdd vss
+.subckt lpf_biquad1 inp inn aop aon anp ann bop bon outp outn t0 t1 t2 g0 g1 g2 g3 g0b g1b g2b g3b vcm vbn vdd vss
 
 * LOSSY INTEGRATOR
-xr1p inp xan vss rppd w=2u l=2.90u  $ 410 ohm, R less the mixer's 200 ohm for 0 dB from the source
-xr1n inn xap vss rppd w=2u l=2.90u
+xgain inp inn xan xap g0 g1 g2 g3 g0b g1b g2b g3b vdd vss lpf_gainstep
 xr2p anp xan vss rppd w=2u l=6.78u  $ 911 ohm, Q of 1.932 at ss_hot against the op-amps' in-situ gain
 xr2n ann xap vss rppd w=2u l=6.78u
 xc1p anp xan t0 t1 t2 vdd vss lpf_capbank
@@ -11,15 +10,15 @@ xopa xap xan aop aon anp ann vcm vbn vdd vss lpf_opamp
 
 * LOSSLESS INTEGRATOR
 * R3 crosses the pair, so the loop inverts once and the biquad inverts as a whole.
-xr3p anp xbp vss rppd w=2u l=4.45u  $ 610 ohm, centres the bank's range over the corners
-xr3n ann xbn vss rppd w=2u l=4.45u
+xr3p anp xbp vss rppd w=2u l=3.05u  $ 429 ohm, R3 R4 of 610 ohm squared centres the bank's range over the corners
+xr3n ann xbn vss rppd w=2u l=3.05u
 xc2p outp xbn t0 t1 t2 vdd vss lpf_capbank
 xc2n outn xbp t0 t1 t2 vdd vss lpf_capbank
 xopb xbp xbn bop bon outp outn vcm vbn vdd vss lpf_opamp
 
 * LOOP RESISTOR
-xr4p outp xan vss rppd w=2u l=4.45u  $ 610 ohm, equal to R3
-xr4n outn xap vss rppd w=2u l=4.45u
+xr4p outp xan vss rppd w=2u l=6.43u  $ 866 ohm, 0 dB from the source into the gain step's 410 ohm and its pin load
+xr4n outn xap vss rppd w=2u l=6.43u
 
 * WIRE LOADS
 Cwxap xap vss 5f

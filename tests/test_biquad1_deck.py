@@ -8,14 +8,15 @@ from test_decks import figure
 
 ROOT = Path(__file__).resolve().parent.parent
 PINS = "inp inn aop aon anp ann bop bon outp outn t0 t1 t2 vcm vbn vdd vss"
+GAIN_PINS = PINS.replace("t2 ", "t2 g0 g1 g2 g3 g0b g1b g2b g3b ")
 
 # Ideal stand-ins for the cells the deck includes: biquad 1 as a differential gain of one half, biquad 2 and
 # the bias block as light loads and sources.
 STUBS = f"""
-.subckt lpf_biquad1 {PINS}
+.subckt lpf_biquad1 {GAIN_PINS}
 eoutp outp vss inp inn 0.25
 eoutn outn vss inn inp 0.25
-{chr(10).join(f"r{pin} {pin} vss 1g" for pin in PINS.split() if pin not in ("outp", "outn", "vss"))}
+{chr(10).join(f"r{pin} {pin} vss 1g" for pin in GAIN_PINS.split() if pin not in ("outp", "outn", "vss"))}
 .ends lpf_biquad1
 .subckt lpf_biquad2 {PINS}
 {chr(10).join(f"r{pin} {pin} vss 1g" for pin in PINS.split() if pin != "vss")}
@@ -58,7 +59,7 @@ def test_gain_follows_the_stub_both_ways(tmp_path):
 
 
 def test_deck_fails_on_a_cell_without_its_pins(tmp_path):
-    log = run_deck(tmp_path, STUBS.replace(f".subckt lpf_biquad1 {PINS}", ".subckt lpf_biquad1 inp inn aop aon"))
+    log = run_deck(tmp_path, STUBS.replace(f".subckt lpf_biquad1 {GAIN_PINS}", ".subckt lpf_biquad1 inp inn aop aon"))
     assert re.search(r"^Error", log, re.M | re.I)
 
 

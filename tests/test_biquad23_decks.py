@@ -7,6 +7,7 @@ from test_decks import figure
 
 ROOT = Path(__file__).resolve().parent.parent
 PINS = "inp inn aop aon anp ann bop bon outp outn t0 t1 t2 vcm vbn vdd vss"
+GAIN_PINS = PINS.replace("t2 ", "t2 g0 g1 g2 g3 g0b g1b g2b g3b ")
 TESTBUS_PINS = ("inp inn bq1p bq1n outp outn sel_in sel_in_b sel_bq1 sel_bq1_b sel_out sel_out_b fol_en fol_en_b "
                 "vbn tbus vdd vss")
 
@@ -17,13 +18,14 @@ def light(pins):
 
 def source(name):
     """A biquad that drives its output through 100 ohm, a half gain each side."""
+    pins = GAIN_PINS if name == "lpf_biquad1" else PINS
     return f"""
-.subckt {name} {PINS}
+.subckt {name} {pins}
 esp sp vss inp inn 0.5
 esn sn vss inn inp 0.5
 rsp sp outp 100
 rsn sn outn 100
-{light(PINS.replace("outp outn ", ""))}
+{light(pins.replace("outp outn ", ""))}
 .ends {name}
 """
 

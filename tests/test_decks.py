@@ -9,7 +9,7 @@ NODES = ("a1p", "a1n", "b1p", "b1n", "a2p", "a2n", "b2p", "b2n", "a3p", "a3n")
 
 def stub_top(levels, supply_ma=0.0, vcm=0.65):
     """An lpf_top of ideal sources that holds each named op-amp output at a set voltage."""
-    lines = [".subckt lpf_top vdd vss inp inn outp outn vcm iref trim0 trim1 trim2 tsel0 tsel1 tbus",
+    lines = [".subckt lpf_top vdd vss inp inn outp outn vcm iref trim0 trim1 trim2 tsel0 tsel1 gain0 gain1 tbus",
              f"vstubcm vcm 0 dc {vcm}", f"istub vdd 0 dc {supply_ma}m"]
     for node in NODES + ("outp", "outn"):
         lines.append(f"vstub{node} {node} 0 dc {levels.get(node, vcm)}")

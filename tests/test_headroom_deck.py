@@ -28,7 +28,7 @@ def stub_top(pair_vds=(0.30, 0.25), tail_vds=0.20, devices=("xopa_xtail", "xopa_
     offset one for one, each pair device's V_DS is fixed, and A1's inputs follow the offset by FOLLOW."""
     offset = f"((v(inp)+v(inn))/2 - {VCM})"
     lines = [
-        ".subckt lpf_top vdd vss inp inn outp outn vcm iref trim0 trim1 trim2 tsel0 tsel1 tbus",
+        ".subckt lpf_top vdd vss inp inn outp outn vcm iref trim0 trim1 trim2 tsel0 tsel1 gain0 gain1 tbus",
         f"vstubcm vcm 0 dc {VCM}", "xcore inp inn stub_core", ".ends lpf_top",
         ".subckt stub_core inp inn", "xbq1 inp inn stub_bq1", ".ends stub_core",
         ".subckt stub_bq1 inp inn",
