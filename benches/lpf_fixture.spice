@@ -5,6 +5,7 @@
 .param vdd_t0={vdd} vdd_ramp=1n
 .param kick_v=0 kick_start=0 kick_width=1n
 .param mixcm_offset=0
+.param k0_next=0 k1_next=0 gain_change=1
 
 * SUPPLY
 vdd vdd 0 dc {vdd} pwl(0 {vdd_t0} {vdd_ramp} {vdd})
@@ -53,8 +54,9 @@ rtrim1 dtrim1 trim1 1k
 rtrim2 dtrim2 trim2 1k
 rtsel0 dtsel0 tsel0 1k
 rtsel1 dtsel1 tsel1 1k
-vgain0 dgain0 0 dc {k0*vdd}
-vgain1 dgain1 0 dc {k1*vdd}
+* The gain bits step to k0_next and k1_next at gain_change, by default long after any run.
+vgain0 dgain0 0 dc {k0*vdd} pwl(0 {k0*vdd} {gain_change} {k0*vdd} {gain_change+100p} {k0_next*vdd})
+vgain1 dgain1 0 dc {k1*vdd} pwl(0 {k1*vdd} {gain_change} {k1*vdd} {gain_change+100p} {k1_next*vdd})
 rgain0 dgain0 gain0 1k
 rgain1 dgain1 gain1 1k
 

@@ -171,3 +171,69 @@ def tester_reading(corner, code):
 
 def tester_trim(corner):
     return trim.trim(lambda code: tester_reading(corner, code), trim.TARGET_F0)
+
+
+# GAIN-STEP GATES
+
+BQ1_NODES = "xdut.xcore.xbq1."
+# Where biquad 1's ports land in a deck around lpf_top.
+BQ1_PORTS = {"inp": "inp", "inn": "inn", "vdd": "vdd", "vss": "0",
+             **{f"g{k}": f"xdut.xcore.gsel{k}" for k in range(4)},
+             **{f"g{k}b": f"xdut.xcore.gsel_b{k}" for k in range(4)}}
+MOS_MODELS = ("sg13_lv_pmos", "sg13_lv_nmos")
+
+
+def _subcircuit(text, name):
+    """The joined lines of one .subckt, its port list first."""
+    lines = []
+    for raw in text.splitlines():
+        raw = raw.strip()
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        elif raw and not raw.startswith("*"):
+            lines.append(raw)
+    for start, line in enumerate(lines):
+        words = line.lower().split()
+        if words[:2] == [".subckt", name]:
+            for stop in range(start + 1, len(lines)):
+                if lines[stop].lower().split()[:1] == [".ends"]:
+                    return words[2:], [l.lower() for l in lines[start + 1:stop]]
+            raise SimulationError(f"{name} has no .ends")
+    raise SimulationError(f"the netlist holds no {name}")
+
+
+def gain_gates(text):
+    """Drain, gate, source and bulk nodes of every gain-step MOS, as a deck around lpf_top names them, from the
+    cells netlist: biquad 1 either flat (an extracted view, gain-step devices named xgain_...) or instantiating
+    lpf_gainstep (its schematic)."""
+    ports, body = _subcircuit(text, "lpf_biquad1")
+
+    def bq1_node(net):
+        if net in ports:
+            if net not in BQ1_PORTS:
+                raise SimulationError(f"a gain-step device reaches biquad 1's port {net}")
+            return BQ1_PORTS[net]
+        return BQ1_NODES + net
+
+    gates = []
+    for line in body:
+        words = line.split()
+        if words[0].startswith("xgain_") and len(words) > 5 and words[5] in MOS_MODELS:
+            gates.append((words[0], *map(bq1_node, words[1:5])))
+        elif words[0].startswith("x") and words[-1] == "lpf_gainstep":
+            inner_ports, inner = _subcircuit(text, "lpf_gainstep")
+            nets = [w for w in words[1:-1] if "=" not in w]
+            if len(nets) != len(inner_ports):
+                raise SimulationError(f"{words[0]} gives {len(nets)} nets to lpf_gainstep's {len(inner_ports)} ports")
+            mapping = dict(zip(inner_ports, nets))
+
+            def inner_node(net, mapping=mapping, instance=words[0]):
+                return bq1_node(mapping[net]) if net in mapping else f"{BQ1_NODES}{instance}.{net}"
+
+            for device in inner:
+                parts = device.split()
+                if len(parts) > 5 and parts[5] in MOS_MODELS:
+                    gates.append((f"{words[0]}.{parts[0]}", *map(inner_node, parts[1:5])))
+    if not gates:
+        raise SimulationError("biquad 1 holds no gain-step MOS")
+    return gates

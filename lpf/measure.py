@@ -148,6 +148,47 @@ def im3_dbc(time, signal, f1, f2, start, stop):
     return float(max(db(max(lower_product, floor) / a_low), db(max(upper_product, floor) / a_high)))
 
 
+# SETTLING
+
+def settle_time(time, signal, reference, tolerance, start):
+    """Time after start at which the signal last lies more than tolerance from reference. A signal still out at
+    the end of the transient reads the whole span after start."""
+    time, signal = _sweep(time, signal, start_at_zero=True)
+    if tolerance <= 0:
+        raise MeasureError("the tolerance must be positive")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError("the start lies outside the transient")
+    after = time >= start
+    outside = np.abs(signal[after] - reference) > tolerance
+    if not outside.any():
+        return 0.0
+    last = np.flatnonzero(outside)[-1]
+    if last == outside.size - 1:
+        return float(time[-1] - start)
+    # The crossing back into the band, between the last sample out and the next one in.
+    t_out, t_in = time[after][last], time[after][last + 1]
+    v_out, v_in = signal[after][last] - reference, signal[after][last + 1] - reference
+    edge = tolerance if v_out > 0 else -tolerance
+    return float(t_out + (t_in - t_out) * (v_out - edge) / (v_out - v_in) - start)
+
+
+def tone_settle_time(time, signal, f, start, stop, tolerance, final_periods=3):
+    """Time after start at which the tone's amplitude, read a period at a time, last lies more than the relative
+    tolerance from its amplitude over the last final_periods periods before stop, and that final amplitude."""
+    periods = int(round((stop - start) * f))
+    if periods <= final_periods or abs((stop - start) * f - periods) > 1e-6 * periods:
+        raise MeasureError(f"[start, stop] must hold whole periods of {f:g} Hz, more than {final_periods}")
+    final = tone_amplitude(time, signal, f, stop - final_periods / f, stop)
+    if final <= 0:
+        raise MeasureError("the tone is missing at the end of the transient")
+    settled = 0.0
+    for k in range(periods - final_periods):
+        window = start + k / f
+        if abs(tone_amplitude(time, signal, f, window, window + 1 / f) / final - 1) > tolerance:
+            settled = (k + 1) / f
+    return float(settled), final
+
+
 # LOOP GAIN
 
 def return_ratio(v_out1, v_net1, i_net2):

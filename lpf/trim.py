@@ -15,6 +15,12 @@ CODES = range(8)
 TARGET_F0 = 247.0e6
 MAX_STEPS = 3
 
+# GAIN STEP
+# At 20 MHz the BQ1 tap reads R4 over the 0 dB branch times the input tap, 866 / 410 ohm at tt. Each step below
+# reads 4 dB less, so a reading more than half a step away is taken at another step.
+BQ1_RATIO_0DB = 866 / 410
+STEP_TOLERANCE_DB = 2.0
+
 
 class TrimError(Exception):
     pass
@@ -25,6 +31,10 @@ class ReadingError(TrimError):
 
 
 class RangeError(TrimError):
+    pass
+
+
+class StepError(ReadingError):
     pass
 
 
@@ -102,6 +112,16 @@ def estimate_f0(readings, q=Q_DESIGN, f_lo=F_LO, f_hi=F_HI):
     return 1 / math.sqrt(valid[0])
 
 
+def check_step(readings, ratio=BQ1_RATIO_0DB, tolerance_db=STEP_TOLERANCE_DB):
+    """The readings unchanged when their 20 MHz BQ1-to-input ratio is the 0 dB step's, StepError otherwise."""
+    r = _checked(readings)
+    off_db = 20 * math.log10(r["bq1_lo"] / r["input_lo"] / ratio)
+    if abs(off_db) > tolerance_db:
+        raise StepError(f"BQ1 reads {off_db:+.1f} dB against the 0 dB step at {F_LO / 1e6:g} MHz: "
+                        "the filter is not at its 0 dB step")
+    return readings
+
+
 # CODE
 def _range_check(f0, code, target):
     """True when the target lies beyond the end codes, error beyond one more step."""
@@ -122,12 +142,13 @@ def choose_code(f0, code, target=TARGET_F0):
 
 
 def trim(read, target=TARGET_F0, max_steps=MAX_STEPS):
-    """read(code) -> Readings at tbus, tsel on the input and on BQ1."""
+    """read(code) -> Readings at tbus, tsel on the input and on BQ1, gain at 0 dB."""
     readings = {}
     f0_at = {}
 
+    # The trim holds only at the 0 dB step, so a reading at any other step stops it.
     def measure(code):
-        readings[code] = read(code)
+        readings[code] = check_step(read(code))
         f0_at[code] = estimate_f0(readings[code])
         return f0_at[code]
 

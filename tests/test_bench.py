@@ -141,3 +141,53 @@ def test_tester_reading_at_the_wrong_frequency_or_missing_fails(corner, monkeypa
     monkeypatch.setattr(bench, "simulate", lambda text, name, folder: log)
     with pytest.raises(bench.SimulationError):
         bench.tester_reading(corner, 4)
+
+
+# GAIN-STEP GATES
+FLAT_BQ1 = """
+.subckt lpf_biquad1 inp inn aop aon anp ann bop bon outp outn t0 t1 t2 g0 g1 g2 g3 g0b g1b g2b g3b vcm vbn vdd vss
+xgain_xs0p xan g0b xgain_i0p vdd sg13_lv_pmos w=72u l=0.13u ng=60
+xgain_xh0 xgain_i0p g0 xgain_i0n vdd sg13_lv_pmos w=96u l=0.13u ng=80
+xopa_xinp xopa_s1p xap xopa_tail vss sg13_lv_nmos w=217.6u l=0.3u ng=68
+.ends lpf_biquad1
+"""
+
+SCHEMATIC_BQ1 = """
+.subckt lpf_gainstep inp inn vgp vgn g0 g1 g2 g3 g0b g1b g2b g3b vdd vss
+xr0p inp i0p vss rppd w=2u l=1.84u
+xs0p vgp g0b i0p vdd sg13_lv_pmos w=72u l=0.13u ng=60
++ as=14.04p ad=13.68p
+xh3 i3p g3 i3n vdd sg13_lv_pmos w=24u l=0.13u ng=20
+.ends lpf_gainstep
+.subckt lpf_biquad1 inp inn aop aon anp ann bop bon outp outn t0 t1 t2 g0 g1 g2 g3 g0b g1b g2b g3b vcm vbn vdd vss
+xgain inp inn xan xap g0 g1 g2 g3 g0b g1b g2b g3b vdd vss lpf_gainstep
+.ends lpf_biquad1
+"""
+
+
+def test_gain_gates_of_a_flat_biquad():
+    gates = bench.gain_gates(FLAT_BQ1)
+    assert gates == [
+        ("xgain_xs0p", "xdut.xcore.xbq1.xan", "xdut.xcore.gsel_b0", "xdut.xcore.xbq1.xgain_i0p", "vdd"),
+        ("xgain_xh0", "xdut.xcore.xbq1.xgain_i0p", "xdut.xcore.gsel0", "xdut.xcore.xbq1.xgain_i0n", "vdd"),
+    ]
+
+
+def test_gain_gates_of_the_schematic_follow_the_ports():
+    gates = bench.gain_gates(SCHEMATIC_BQ1)
+    assert gates == [
+        ("xgain.xs0p", "xdut.xcore.xbq1.xan", "xdut.xcore.gsel_b0", "xdut.xcore.xbq1.xgain.i0p", "vdd"),
+        ("xgain.xh3", "xdut.xcore.xbq1.xgain.i3p", "xdut.xcore.gsel3", "xdut.xcore.xbq1.xgain.i3n", "vdd"),
+    ]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no lpf_biquad1"),
+    (FLAT_BQ1.replace("xgain_", "xother_"), "no gain-step MOS"),
+    (FLAT_BQ1.replace(".ends lpf_biquad1", ""), "no .ends"),
+    (FLAT_BQ1.replace("xan g0b", "aop g0b"), "port aop"),
+    (SCHEMATIC_BQ1.replace("g3b vdd vss lpf_gainstep", "g3b vdd lpf_gainstep"), "13 nets"),
+])
+def test_gain_gates_of_a_wrong_netlist_fail(text, message):
+    with pytest.raises(bench.SimulationError, match=message):
+        bench.gain_gates(text)

@@ -289,3 +289,66 @@ def test_biquad_fit_rejects_a_rising_response():
     freq = np.geomspace(10e6, 600e6, 40)
     with pytest.raises(MeasureError):
         measure.biquad_fit(freq, (freq / 10e6) ** 2)
+
+
+# SETTLING
+def decay(sign=1.0, tau=10e-9, start=50e-9):
+    time = np.linspace(0, 200e-9, 20001)
+    signal = 0.7 + sign * 0.05 * np.exp(-np.clip(time - start, 0, None) / tau) * (time >= start)
+    return time, signal
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_settle_time_of_an_exponential(sign):
+    time, signal = decay(sign)
+    assert measure.settle_time(time, signal, 0.7, 0.01, 50e-9) == pytest.approx(10e-9 * math.log(5), rel=1e-3)
+
+
+def test_settle_time_takes_the_last_excursion_in_either_order():
+    time = np.linspace(0, 200e-9, 20001)
+    early = 0.7 + 0.1 * ((time > 60e-9) & (time < 70e-9))
+    late = 0.7 + 0.02 * ((time > 110e-9) & (time < 120e-9))
+    both = early + late - 0.7
+    assert measure.settle_time(time, both, 0.7, 0.01, 50e-9) == pytest.approx(70e-9, abs=0.05e-9)
+    swapped = 0.7 + 0.02 * ((time > 60e-9) & (time < 70e-9)) + 0.1 * ((time > 110e-9) & (time < 120e-9))
+    assert measure.settle_time(time, swapped, 0.7, 0.01, 50e-9) == pytest.approx(70e-9, abs=0.05e-9)
+
+
+def test_settle_time_of_a_signal_never_back_reads_the_whole_span():
+    time = np.linspace(0, 200e-9, 2001)
+    assert measure.settle_time(time, np.full_like(time, 0.75), 0.7, 0.01, 50e-9) == pytest.approx(150e-9)
+    assert measure.settle_time(time, np.full_like(time, 0.705), 0.7, 0.01, 50e-9) == 0.0
+
+
+def test_settle_time_of_garbled_input_fails():
+    time, signal = decay()
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, np.where(time > 1e-7, np.nan, signal), 0.7, 0.01, 50e-9)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, signal, 0.7, 0.0, 50e-9)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, signal, 0.7, 0.01, 300e-9)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time[:-1], signal, 0.7, 0.01, 50e-9)
+
+
+def test_tone_settle_time_by_periods():
+    f = 100e6
+    time = np.linspace(0, 150e-9, 30001)
+    amplitude = 1 + 0.1 * np.exp(-time / 10e-9)
+    signal = amplitude * np.sin(2 * np.pi * f * time)
+    settled, final = measure.tone_settle_time(time, signal, f, 0.0, 150e-9, 0.01)
+    # Over [10, 20] ns the excess averages 2.3%, over [20, 30] ns 0.86%.
+    assert settled == pytest.approx(20e-9)
+    assert final == pytest.approx(1.0, rel=1e-3)
+    settled, final = measure.tone_settle_time(time, 0.5 * signal, f, 0.0, 150e-9, 0.01)
+    assert settled == pytest.approx(20e-9) and final == pytest.approx(0.5, rel=1e-3)
+
+
+def test_tone_settle_time_needs_whole_periods_and_a_tone():
+    f = 100e6
+    time = np.linspace(0, 150e-9, 30001)
+    with pytest.raises(MeasureError):
+        measure.tone_settle_time(time, np.sin(2 * np.pi * f * time), f, 0.0, 145e-9, 0.01)
+    with pytest.raises(MeasureError):
+        measure.tone_settle_time(time, np.zeros_like(time), f, 0.0, 150e-9, 0.01)

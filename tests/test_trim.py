@@ -27,7 +27,7 @@ def capacitor_ratio(code):
 class Plant:
     """BQ1 behind the test path: f0 follows 1/C, less an op-amp loss if gbw is given."""
 
-    def __init__(self, f0_code4, q=tr.Q_DESIGN, gbw=None, h0=0.93, path_lo=0.5, path_hi=0.5):
+    def __init__(self, f0_code4, q=tr.Q_DESIGN, gbw=None, h0=0.98 * tr.BQ1_RATIO_0DB, path_lo=0.5, path_hi=0.5):
         self.q = q
         self.gbw = gbw
         self.h0 = h0
@@ -172,8 +172,9 @@ class ReadPlant:
     def read(self, code):
         self.codes_read.append(code)
         f0 = self.f0(code)
-        return tr.Readings(input_lo=0.5, input_hi=0.5, bq1_lo=0.5 * magnitude(tr.F_LO, f0, tr.Q_DESIGN),
-                           bq1_hi=0.5 * magnitude(tr.F_HI, f0, tr.Q_DESIGN))
+        h0 = tr.BQ1_RATIO_0DB
+        return tr.Readings(input_lo=0.5, input_hi=0.5, bq1_lo=0.5 * magnitude(tr.F_LO, f0, tr.Q_DESIGN, h0),
+                           bq1_hi=0.5 * magnitude(tr.F_HI, f0, tr.Q_DESIGN, h0))
 
 
 def test_walk_reads_the_neighbour_towards_the_target():
@@ -295,3 +296,54 @@ def test_bank_law():
     assert steps[0] == pytest.approx(0.095, abs=0.001)
     assert steps[-1] == pytest.approx(0.061, abs=0.001)
     assert np.all(np.diff(steps) < 0)
+
+
+# GAIN STEP
+def step_readings(step, f0=247 * MHZ):
+    """Readings of a die at gain step 0 to 3, 4 dB apart, at 20 and 500 MHz."""
+    h0 = tr.BQ1_RATIO_0DB * 10 ** (-4 * step / 20)
+    return tr.Readings(input_lo=0.15, input_hi=0.15, bq1_lo=0.15 * magnitude(tr.F_LO, f0, tr.Q_DESIGN, h0),
+                       bq1_hi=0.15 * magnitude(tr.F_HI, f0, tr.Q_DESIGN, h0))
+
+
+def test_step_known_answers():
+    assert tr.check_step(step_readings(0)) == step_readings(0)
+    with pytest.raises(tr.StepError, match=r"-4\.0 dB"):
+        tr.check_step(step_readings(1))
+    with pytest.raises(tr.StepError, match=r"-12\.0 dB"):
+        tr.check_step(step_readings(3))
+
+
+def test_step_bounds_are_half_a_step_either_side():
+    nominal = step_readings(0)
+    for off_db, refused in ((1.9, False), (-1.9, False), (2.1, True), (-2.1, True)):
+        scaled = tr.Readings(nominal.input_lo, nominal.input_hi, nominal.bq1_lo * 10 ** (off_db / 20),
+                             nominal.bq1_hi * 10 ** (off_db / 20))
+        if refused:
+            with pytest.raises(tr.StepError):
+                tr.check_step(scaled)
+        else:
+            tr.check_step(scaled)
+
+
+@pytest.mark.parametrize("first, then", [(0, 1), (1, 0)])
+def test_trim_refuses_a_reading_at_another_step_in_either_order(first, then):
+    steps = iter([first, then, then, then])
+    with pytest.raises(tr.StepError):
+        tr.trim(lambda code: step_readings(next(steps), f0=230 * MHZ))
+
+
+def test_trim_at_the_0db_step_reads_on():
+    assert tr.trim(lambda code: step_readings(0, f0=247 * MHZ * capacitor_ratio(4) / capacitor_ratio(code))).code == 4
+
+
+@pytest.mark.parametrize("garbled", [
+    tr.Readings(0.15, 0.15, None, 0.1),
+    tr.Readings(0.15, 0.15, "0.31", 0.1),
+    tr.Readings(0.0, 0.15, 0.31, 0.1),
+    tr.Readings(0.15, 0.15, float("nan"), 0.1),
+    None,
+])
+def test_step_check_of_garbled_readings_fails(garbled):
+    with pytest.raises(tr.ReadingError):
+        tr.check_step(garbled)
