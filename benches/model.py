@@ -5,7 +5,8 @@ import time
 import numpy as np
 
 from lpf import measure, model, trim
-from lpf.bench import TAPS, TESTER_TEMP, TESTER_VDD, Corner, code_bits, deck, read_response, read_table, simulate, tester_trim
+from lpf.bench import (TAPS, TESTER_TEMP, TESTER_VDD, Corner, SimulationError, code_bits, deck, read_response,
+                       read_table, simulate, tester_trim)
 
 MODEL_CODES = (0, 7)  # in-situ gains are read at the ends of the bank and interpolated between them
 BQ1_TAP = dict(zip(("s0", "s1"), TAPS["bq1"]))
@@ -60,6 +61,13 @@ def block_circuit(vdd):
     for name, (width, length) in model.MIM_UNITS.items():
         lines += [f"xmim{name} ma{name} mb{name} cap_cmim w={width}u l={length}u",
                   f"vma{name} ma{name} cm dc 0 ac 1", f"vmb{name} mb{name} cm dc 0"]
+    lines += ["", "* GAIN-STEP GATES, ON AND OFF, DRIVEN FROM THE DRAIN"]
+    for name in model.GATES:
+        device, state = name.split("_")
+        branch = model.GAIN_STEP[int(device[-1])]
+        lines += [f"xg{name} gd{name} {'0' if state == 'on' else 'vdd'} gs{name} vdd sg13_lv_pmos "
+                  f"{branch[device[:-1]]}",
+                  f"vgd{name} gd{name} cm dc 0 ac 1", f"vgs{name} gs{name} cm dc 0"]
     lines += [
         "",
         "* TEST-BUS INPUT TAP, OFF AND ON",
@@ -94,6 +102,8 @@ def block_control():
     resistors = " ".join(f"i(vrb{k})" for k in range(len(model.RPPD_LENGTHS_UM)))
     mims = " ".join(f"i(vmb{name})" for name in model.MIM_UNITS)
     driven = "\n".join(f"let yvg{k} = -i(vvgg{k})" for k in range(8))
+    gates = "\n".join(f"let yside{k} = -i(vgd{name})-i(vgs{name})" for k, name in enumerate(model.GATES))
+    gate_vectors = " ".join(f"i(vgs{name}) yside{k}" for k, name in enumerate(model.GATES))
     return f"""
 set wr_singlescale
 set wr_vecnames
@@ -105,6 +115,9 @@ ac dec 10 {model.BANK_SWEEP[0]} {model.BANK_SWEEP[1]}
 wrdata bank.txt {banks}
 ac lin 3 {model.PASSIVE_SWEEP[0]} {model.PASSIVE_SWEEP[1]}
 wrdata passives.txt {resistors} {mims}
+ac dec 10 {model.GATE_SWEEP[0]} {model.GATE_SWEEP[1]}
+{gates}
+wrdata gates.txt {gate_vectors}
 ac dec 20 {model.NOISE_BAND[0]} {model.NOISE_BAND[1]}
 let adiff = (v(aoutp)-v(aoutn))/(v(ainp)-v(ainn))
 let yin = -i(vainp)/0.5
@@ -164,6 +177,7 @@ def run_blocks(corner, tester):
         "passives": read_table(folder / "passives.txt", 1 + 2 * (len(model.RPPD_LENGTHS_UM) + len(model.MIM_UNITS))),
         "opamp_noise": read_table(folder / "opamp_noise.txt", 2),
         "opamp_open": read_table(folder / "opamp_open.txt", 1 + 2 * 4),
+        "gates": read_table(folder / "gates.txt", 1 + 4 * len(model.GATES)),
     }
     return tables
 
@@ -182,7 +196,7 @@ def parameters(corner, tester, opamps):
 
 # TRANSISTORS
 
-RESPONSE_CONTROL = f"""
+RESPONSE_CONTROL = """
 set wr_singlescale
 set wr_vecnames
 noise v(outp,outn) vs1p dec 50 5e6 300e6
@@ -194,17 +208,33 @@ wrdata response.txt h
 """
 
 
+def step_control(vdd):
+    # Three points about STEP_ERROR_AT, the middle one on it, at each gain step.
+    f = model.STEP_ERROR_AT
+    lines = []
+    for step in model.STEPS:
+        lines += [f"alter vgain0 dc={(step & 1) * vdd}", f"alter vgain1 dc={(step >> 1) * vdd}",
+                  f"ac lin 3 {f / 2} {1.5 * f}", "let h = v(outp)-v(outn)", f"wrdata step{step}.txt h"]
+    return "\n".join(lines)
+
+
 def transistors(corner):
     result = tester_trim(corner)
-    text = deck(corner, f"transistor response at {corner.name}, code {result.code}", RESPONSE_CONTROL,
-                params=code_bits(result.code))
+    text = deck(corner, f"transistor response at {corner.name}, code {result.code}",
+                RESPONSE_CONTROL + step_control(corner.vdd), params=code_bits(result.code))
     simulate(text, "response", corner.folder)
     freq, h, noise_freq, output_density, gain_at_noise = read_response(corner.folder)
+    steps = [read_table(corner.folder / f"step{step}.txt", 3) for step in model.STEPS]
+    step_freq = steps[0][:, 0]
+    if abs(step_freq[1] / model.STEP_ERROR_AT - 1) > 1e-9 or any(s.shape != steps[0].shape for s in steps):
+        raise SimulationError("the gain steps were not swept about 20 MHz alike")
     return {
         "code": result.code,
         "bq1_f0": result.f0,
         "f3db": measure.f3db(freq, np.abs(h)),
         "noise": measure.input_noise_vrms(noise_freq, output_density, gain_at_noise),
+        "step_errors": measure.step_errors_db(step_freq, [np.abs(s[:, 1] + 1j * s[:, 2]) for s in steps],
+                                              model.STEP_ERROR_AT),
     }
 
 
@@ -230,6 +260,9 @@ def main():
 
     measured = transistors(corner)
     gbw = corner_parameters.gbw_hz(chosen.code)
+    # at the transistors' code, so that both sides step the same bank
+    model_steps = at_corner.step_errors_db(measured["code"], f=model.STEP_ERROR_AT)
+    step_difference = [m - t for m, t in zip(model_steps, measured["step_errors"])]
 
     print(f"f3db_error_pct = {100 * abs(model_f3db - measured['f3db']) / measured['f3db']:.2f}")
     print(f"residual_sigma_pct = {sigma:.2f}")
@@ -242,6 +275,12 @@ def main():
     print(f"transistor_bq1_f0_read_mhz = {measured['bq1_f0'] / 1e6:.2f}")
     print(f"model_noise_uvrms = {model_noise * 1e6:.1f}")
     print(f"transistor_noise_uvrms = {measured['noise'] * 1e6:.1f}")
+    print(f"model_step_error_db = {measure.largest(model_steps):.3f}")
+    print(f"transistor_step_error_db = {measure.largest(measured['step_errors']):.3f}")
+    print(f"step_error_difference_db = {measure.largest(step_difference):.3f}")
+    for step, (on_model, on_transistors) in enumerate(zip(model_steps, measured["step_errors"]), start=1):
+        print(f"model_step{step}_error_db = {on_model:.3f}")
+        print(f"transistor_step{step}_error_db = {on_transistors:.3f}")
     print(f"gbw_min_ghz = {min(gbw.values()) / 1e9:.3f}")
     print(f"gbw_max_ghz = {max(gbw.values()) / 1e9:.3f}")
     print(f"bench_minutes = {(time.monotonic() - start) / 60:.1f}")

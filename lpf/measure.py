@@ -247,3 +247,43 @@ def output_swing(sweep, out_p, out_n, vcm, margins):
         falls.append(common - min(p, n))
         limits.append(int(np.argmin(margins[j])))
     return min(rises), min(falls), tuple(limits)
+
+
+# GAIN STEP
+# steps holds one response a step, step 0 first, all on the same sweep.
+
+def _steps(freq, steps):
+    if len(steps) < 2:
+        raise MeasureError(f"a gain step needs two steps or more, got {len(steps)}")
+    return [_sweep(freq, np.abs(magnitude))[1] for magnitude in steps]
+
+
+def step_errors_db(freq, steps, f=20e6, step_db=-4.0):
+    """Level of each step after the first against the first, less its nominal k step_db."""
+    steps = _steps(freq, steps)
+    levels = [level_db(freq, magnitude, f) for magnitude in steps]
+    return [levels[k] - levels[0] - step_db * k for k in range(1, len(levels))]
+
+
+def shape_deviations_db(freq, steps, f, ref=20e6):
+    """Each later step's level at f relative to its own at ref, less the same for the first step."""
+    steps = _steps(freq, steps)
+    shapes = [level_db(freq, magnitude, f) - level_db(freq, magnitude, ref) for magnitude in steps]
+    return [shape - shapes[0] for shape in shapes[1:]]
+
+
+def f3db_deviations_pct(freq, steps, ref=10e6):
+    steps = _steps(freq, steps)
+    corners = [f3db(freq, magnitude, ref) for magnitude in steps]
+    return [100 * (corner / corners[0] - 1) for corner in corners[1:]]
+
+
+def largest(values):
+    """The value of largest magnitude, with its sign."""
+    try:
+        values = np.asarray(values, dtype=float).ravel()
+    except (TypeError, ValueError) as exc:
+        raise MeasureError(f"values are not numbers: {exc}") from exc
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no worst of an empty list or of a value that is not a finite number")
+    return float(values[np.argmax(np.abs(values))])

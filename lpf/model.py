@@ -20,17 +20,34 @@ GAIN_FIT_FALLBACKS = ((3, 4), (5, 6))  # tried in turn when a fit is unstable or
 GAIN_FIT_TOLERANCE = 0.01  # worst relative error of a fitted gain over the band
 GAIN_SCALE_HZ = 1e8
 INPUT_FIT_BAND = (20e6, 600e6)  # test-bus taps
+GATE_SWEEP = (10e6, 1e9)  # gain-step gates, ten points a decade
+STEP_ERROR_AT = 20e6
 
 # CIRCUIT
 RPPD_WIDTH_UM = 2
-RPPD_LENGTHS_UM = (1.97, 2.84, 2.90, 3.24, 4.30, 4.45, 4.96, 6.78, 8.52)
+RPPD_LENGTHS_UM = (1.84, 1.97, 2.84, 3.05, 3.08, 3.24, 4.30, 4.96, 5.04, 6.43, 6.78, 8.11, 8.52)
 BIQUADS = (  # rppd lengths in um of R1, R2, R3 and R4 of each biquad
-    {"r1": 2.90, "r2": 6.78, "r3": 4.45, "r4": 4.45},
+    {"r1": 1.84, "r2": 6.78, "r3": 3.05, "r4": 6.43},  # BQ1's R1 is the gain step's 0 dB branch
     {"r1": 4.96, "r2": 3.24, "r3": 2.84, "r4": 8.52},
     {"r1": 4.30, "r2": 1.97, "r3": 4.30, "r4": 4.30},
 )
 MIM_UNITS = {"fixed": (20.48, 19.47), "unit": (6.71, 6.71)}  # width and length in um
 UNITS_PER_BIT = (1, 2, 4)
+# Each gain-step branch: its rppd length in um, then the series and the shunt PMOS as the schematic gives them.
+GAIN_STEP = (
+    {"r": 1.84, "series": "w=72u l=0.13u ng=60 as=14.04p ad=13.68p ps=97.8u pd=94.8u",
+     "shunt": "w=96u l=0.13u ng=80 as=18.6p ad=18.24p ps=129.4u pd=126.4u"},
+    {"r": 3.08, "series": "w=45.6u l=0.13u ng=38 as=9.024p ad=8.664p ps=63.04u pd=60.04u",
+     "shunt": "w=60u l=0.13u ng=50 as=11.76p ad=11.4p ps=82u pd=79u"},
+    {"r": 5.04, "series": "w=28.8u l=0.13u ng=24 as=5.832p ad=5.472p ps=40.92u pd=37.92u",
+     "shunt": "w=38.4u l=0.13u ng=32 as=7.656p ad=7.296p ps=53.56u pd=50.56u"},
+    {"r": 8.11, "series": "w=18u l=0.13u ng=15 as=3.6p ad=3.6p ps=25.2u pd=25.2u",
+     "shunt": "w=24u l=0.13u ng=20 as=4.92p ad=4.56p ps=34.6u pd=31.6u"},
+)
+BRANCH_WIRE_C = (4e-15, 3e-15, 3e-15, 2e-15)  # each inner node, as in the gain step's schematic
+GATES = tuple(f"{device}{k}_{state}" for k in range(len(GAIN_STEP)) for device in ("series", "shunt")
+              for state in ("on", "off"))
+STEPS = range(len(GAIN_STEP))
 OPAMPS = ("a1", "b1", "a2", "b2", "a3", "b3")
 BQ1_OPAMPS = ("a1", "b1")
 SOURCE_R = 200.0  # fixture, per side
@@ -180,6 +197,7 @@ class Parameters:
     noise_freq: np.ndarray
     noise_density: np.ndarray  # op-amp differential input noise, V/rtHz
     gains: dict  # code -> {op-amp -> Gain}
+    gates: dict  # gain-step PMOS and state -> G and C from drain to source, G and C of each side to ground
     fit_errors: dict = field(default_factory=dict)
     bq1_coupling_c: tuple = (0.0, 0.0)  # drawn BQ1's own C from op-amp A's and B's outputs to their inputs
 
@@ -221,6 +239,7 @@ class Parameters:
                                          "poles_hz": [[p.real, p.imag] for p in g.poles_hz],
                                          "zeros_hz": [[z.real, z.imag] for z in g.zeros_hz]}
                                   for name, g in gains.items()} for code, gains in self.gains.items()},
+            "gates": {name: list(values) for name, values in self.gates.items()},
             "fit_errors": self.fit_errors,
             "bq1_coupling_c_f": list(self.bq1_coupling_c),
         }
@@ -244,7 +263,8 @@ class Parameters:
                 tap_on_g=float(data["tap_on_g_s"]), tap_on_c=float(data["tap_on_c_f"]),
                 noise_freq=np.array(data["noise_freq_hz"], dtype=float),
                 noise_density=np.array(data["noise_density_v"], dtype=float),
-                gains=gains, fit_errors=dict(data.get("fit_errors", {})),
+                gains=gains, gates={name: tuple(float(x) for x in values) for name, values in data["gates"].items()},
+                fit_errors=dict(data.get("fit_errors", {})),
                 bq1_coupling_c=tuple(float(c) for c in data["bq1_coupling_c_f"]))
         except (KeyError, TypeError, ValueError) as exc:
             raise ModelError(f"saved parameters are incomplete or garbled: {exc}") from exc
@@ -269,6 +289,11 @@ class Parameters:
             raise ModelError("op-amp input admittance table is short or mismatched")
         if self.noise_freq.shape != self.noise_density.shape or self.noise_freq.size < 2:
             raise ModelError("op-amp noise table is short or mismatched")
+        if set(self.gates) != set(GATES) or any(len(v) != 4 or not all(math.isfinite(x) for x in v)
+                                                  for v in self.gates.values()):
+            raise ModelError("the gain step's gates are missing or not finite")
+        if any(self.gates[f"{device}{k}_on"][0] <= 0 for k in STEPS for device in ("series", "shunt")):
+            raise ModelError("a gain-step gate conducts nothing when on")
         if len(self.gains) < 2 or any(set(g) != set(next(iter(self.gains.values()))) for g in self.gains.values()):
             raise ModelError("in-situ gains need the same op-amps at two codes or more")
 
@@ -282,6 +307,7 @@ def parameters_from_tables(blocks, insitu, opamps, temp, vdd, bq1_coupling_c=(0.
     bank = checked_table(blocks["bank"], 1 + 2 * 16, "bank")
     passives = checked_table(blocks["passives"], 1 + 2 * (len(RPPD_LENGTHS_UM) + len(MIM_UNITS)), "passives")
     noise = checked_table(blocks["opamp_noise"], 2, "op-amp noise")
+    gate_table = checked_table(blocks["gates"], 1 + 4 * len(GATES), "gain-step gates")
     opened = checked_table(blocks["opamp_open"], 9, "op-amp open loop")
 
     # BANK
@@ -320,6 +346,16 @@ def parameters_from_tables(blocks, insitu, opamps, temp, vdd, bq1_coupling_c=(0.
     tap_g, tap_c = fit_shunt(freq[band], tap_y[band])
     tap_on_g, tap_on_c = fit_shunt(freq[band], tap_on_y[band])
 
+    # GAIN-STEP GATES
+    # Each gate was driven from its drain with its source held; the source's current is the through admittance
+    # and the rest of the drain's is its side's, taken as the same at the source (vds = 0).
+    gate_freq = gate_table[:, 0]
+    gate_values = complex_columns(gate_table).T
+    gates = {}
+    for k, name in enumerate(GATES):
+        through, side = gate_values[2 * k], gate_values[2 * k + 1]
+        gates[name] = (*fit_shunt(gate_freq, through), *fit_shunt(gate_freq, side))
+
     # IN-SITU GAINS
     gains, errors = {}, {}
     for code, table in insitu.items():
@@ -338,7 +374,7 @@ def parameters_from_tables(blocks, insitu, opamps, temp, vdd, bq1_coupling_c=(0.
         temp=float(temp), vdd=float(vdd), resistors=resistors, mim=mim,
         bank_freq=bank[:, 0], bank_r=bank_r, bank_c=bank_c, bank_shunt_g=shunt.real, bank_shunt_c=shunt.imag / omega,
         input_freq=freq, input_g=input_y.real, input_c=input_y.imag / (2 * np.pi * freq), tap_g=tap_g, tap_c=tap_c, tap_on_g=tap_on_g, tap_on_c=tap_on_c,
-        noise_freq=noise[:, 0], noise_density=density, gains=gains, fit_errors=errors,
+        noise_freq=noise[:, 0], noise_density=density, gains=gains, gates=gates, fit_errors=errors,
         bq1_coupling_c=tuple(float(c) for c in bq1_coupling_c))
     parameters.check()
     return parameters
@@ -443,13 +479,19 @@ def draw_mismatch(rng, parameters):
 
 # CASCADE
 # Differential half-circuit, one node a row: the source pin, then x, a, y, b for each biquad (x and y the
-# inverting inputs of op-amps A and B, a and b their outputs). R3 crosses the pair, so it reaches y from -a.
+# inverting inputs of op-amps A and B, a and b their outputs), then the gain step's inner nodes. R3 crosses the
+# pair, so it reaches y from -a.
 
 PIN = 0
 
 
 def node(biquad, name):
     return 1 + 4 * biquad + "xayb".index(name)
+
+
+def check_step(step):
+    if step not in STEPS:
+        raise ModelError(f"gain step {step!r} is not 0 to {len(STEPS) - 1}")
 
 
 class Filter:
@@ -462,21 +504,46 @@ class Filter:
         self.stages = 3 if names >= set(OPAMPS) else 1 if names >= set(BQ1_OPAMPS) else 0
         if not self.stages:
             raise ModelError(f"the gains of BQ1's op-amps are missing: {sorted(names)}")
-        self.nodes = 1 + 4 * self.stages
+        self.nodes = 1 + 4 * self.stages + len(STEPS)
+
+    def inner(self, branch):
+        return 1 + 4 * self.stages + branch
 
     # NETWORK
 
-    def _elements(self, code, mismatch, input_tap=False):
+    def _gain_step(self, step, mismatch):
+        """BQ1's input network: every branch's rppd from the pin, its series gate to x and its shunt gate."""
+        p = self.parameters
+        x = node(0, "x")
+        elements = []
+        for k, branch in enumerate(GAIN_STEP):
+            inner = self.inner(k)
+            on, off = ("on", "off") if k == step else ("off", "on")
+            multiplier = mismatch.resistors[0, 0] if k == step else 1.0
+            g, c, side_g, side_c = p.gates[f"series{k}_{on}"]
+            elements += [(PIN, inner, conductance(resistor_value(p, branch["r"], multiplier)), True),
+                         (inner, x, shunt(g, c), True), (inner, None, shunt(side_g, side_c), True),
+                         (x, None, shunt(side_g, side_c), True)]
+            # The shunt joins the branch's two inner nodes, so it reaches the half-circuit's ground at twice
+            # its through admittance.
+            g, c, side_g, side_c = p.gates[f"shunt{k}_{off}"]
+            elements += [(inner, None, shunt(2 * g + side_g, 2 * c + side_c + BRANCH_WIRE_C[k]), True)]
+        return elements
+
+    def _elements(self, code, mismatch, input_tap=False, step=0):
         """(node i, node j or None, admittance function of freq, noisy) for every passive."""
+        check_step(step)
         p = self.parameters
         tap = shunt(p.tap_on_g, p.tap_on_c + PIN_C) if input_tap else shunt(p.tap_g, p.tap_c + PIN_C)
         elements = [(PIN, None, conductance(SOURCE_R), False), (PIN, None, tap, False)]
+        elements += self._gain_step(step, mismatch)
         for k, biquad in enumerate(BIQUADS[:self.stages]):
             x, a, y, b = (node(k, n) for n in "xayb")
-            source = PIN if k == 0 else node(k - 1, "b")
             r = [resistor_value(p, biquad[n], mismatch.resistors[k, j]) for j, n in enumerate(("r1", "r2", "r3", "r4"))]
-            elements += [(source, x, conductance(r[0]), True), (a, x, conductance(r[1]), True),
-                         (y, -a, conductance(r[2]), True), (b, x, conductance(r[3]), True)]
+            if k:
+                elements.append((node(k - 1, "b"), x, conductance(r[0]), True))
+            elements += [(a, x, conductance(r[1]), True), (y, -a, conductance(r[2]), True),
+                         (b, x, conductance(r[3]), True)]
             for cap, (out, vg) in enumerate(((a, x), (b, y))):
                 elements.append((out, vg, bank_through(p, code, mismatch.capacitors[k, cap, code]), True))
                 elements.append((vg, None, bank_shunt(p, code), False))
@@ -486,11 +553,11 @@ class Filter:
                 elements += [(a, x, shunt(0, p.bq1_coupling_c[0]), False), (b, y, shunt(0, p.bq1_coupling_c[1]), False)]
         return elements
 
-    def _solve(self, freq, code, mismatch, rhs_of, input_tap=False):
+    def _solve(self, freq, code, mismatch, rhs_of, input_tap=False, step=0):
         """Node voltages for each right-hand side, shape (freq, nodes, sides)."""
         freq = np.atleast_1d(np.asarray(freq, dtype=float))
         matrix = np.zeros((freq.size, self.nodes, self.nodes), dtype=complex)
-        for i, j, admittance, _ in self._elements(code, mismatch, input_tap):
+        for i, j, admittance, _ in self._elements(code, mismatch, input_tap, step):
             y = admittance(freq)
             matrix[:, i, i] += y
             if j is not None:
@@ -510,27 +577,32 @@ class Filter:
         rhs = rhs_of(freq, gains)
         return np.linalg.solve(matrix, rhs)
 
-    def voltages(self, freq, code, mismatch=NO_MISMATCH, input_tap=False):
+    def voltages(self, freq, code, mismatch=NO_MISMATCH, input_tap=False, step=0):
         """Half-circuit node voltages for a unit source behind the fixture's source resistor."""
         def rhs_of(freq, gains):
             rhs = np.zeros((freq.size, self.nodes, 1), dtype=complex)
             rhs[:, PIN, 0] = 1 / SOURCE_R
             return rhs
-        return self._solve(freq, code, mismatch, rhs_of, input_tap)[:, :, 0]
+        return self._solve(freq, code, mismatch, rhs_of, input_tap, step)[:, :, 0]
 
-    def transfer(self, freq, code, mismatch=NO_MISMATCH):
+    def transfer(self, freq, code, mismatch=NO_MISMATCH, step=0):
         if self.stages != 3:
             raise ModelError("the cascade's response needs the gains of all six op-amps")
-        return self.voltages(freq, code, mismatch)[:, node(2, "b")]
+        return self.voltages(freq, code, mismatch, step=step)[:, node(2, "b")]
 
     # FIGURES
 
     def sweep(self):
         return np.geomspace(5e6, 1e9, 400)
 
-    def f3db(self, code, mismatch=NO_MISMATCH):
+    def f3db(self, code, mismatch=NO_MISMATCH, step=0):
         freq = self.sweep()
-        return measure.f3db(freq, np.abs(self.transfer(freq, code, mismatch)))
+        return measure.f3db(freq, np.abs(self.transfer(freq, code, mismatch, step)))
+
+    def step_errors_db(self, code, mismatch=NO_MISMATCH, f=20e6, step_db=-4.0):
+        freq = np.array([f / 2, f, 1.5 * f])
+        steps = [np.abs(self.transfer(freq, code, mismatch, step)) for step in STEPS]
+        return measure.step_errors_db(freq, steps, f, step_db)
 
     def figures(self, code, mismatch=NO_MISMATCH):
         freq = self.sweep()
@@ -549,9 +621,10 @@ class Filter:
 
     # NOISE
 
-    def output_noise(self, freq, code, mismatch=NO_MISMATCH):
-        """Differential output noise density, V/rtHz: every noisy passive and every op-amp."""
-        noisy = [(i, j, admittance) for i, j, admittance, is_noisy in self._elements(code, mismatch) if is_noisy]
+    def output_noise(self, freq, code, mismatch=NO_MISMATCH, step=0):
+        """Differential output noise density, V/rtHz: every noisy passive and gate and every op-amp."""
+        noisy = [(i, j, admittance) for i, j, admittance, is_noisy in self._elements(code, mismatch, step=step)
+                 if is_noisy]
         output = node(2, "b")
 
         def rhs_of(freq, gains):
@@ -564,7 +637,7 @@ class Filter:
                 rhs[:, row, len(noisy) + n] = gain  # a differential unit at the op-amp's input
             return rhs
 
-        response = self._solve(freq, code, mismatch, rhs_of)[:, output, :]
+        response = self._solve(freq, code, mismatch, rhs_of, step=step)[:, output, :]
         kt4 = 4 * BOLTZMANN * self.kelvin
         power = np.zeros(freq.size)
         for n, (_, _, admittance) in enumerate(noisy):
@@ -578,10 +651,10 @@ class Filter:
         p = self.parameters
         return np.exp(np.interp(np.log(freq), np.log(p.noise_freq), np.log(p.noise_density)))
 
-    def input_noise_vrms(self, code, mismatch=NO_MISMATCH, lo=10e6, hi=250e6):
+    def input_noise_vrms(self, code, mismatch=NO_MISMATCH, lo=10e6, hi=250e6, step=0):
         freq = np.geomspace(5e6, 300e6, 200)
-        return measure.input_noise_vrms(freq, self.output_noise(freq, code, mismatch),
-                                        np.abs(self.transfer(freq, code, mismatch)), lo, hi)
+        return measure.input_noise_vrms(freq, self.output_noise(freq, code, mismatch, step),
+                                        np.abs(self.transfer(freq, code, mismatch, step)), lo, hi)
 
 
 def conductance(r):

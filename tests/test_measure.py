@@ -289,3 +289,74 @@ def test_biquad_fit_rejects_a_rising_response():
     freq = np.geomspace(10e6, 600e6, 40)
     with pytest.raises(MeasureError):
         measure.biquad_fit(freq, (freq / 10e6) ** 2)
+
+
+# GAIN STEP
+
+def stepped(offsets_db=(0, 0, 0, 0), corners=(250e6,) * 4):
+    return [10 ** ((-4 * k + offset) / 20) * butterworth6(FREQ, fc) for k, (offset, fc) in
+            enumerate(zip(offsets_db, corners))]
+
+
+def butterworth6_db(f, fc):
+    return -10 * math.log10(1 + (f / fc) ** 12)
+
+
+def test_step_errors_known_answer():
+    errors = measure.step_errors_db(FREQ, stepped((0, 0, 0.2, -0.3)))
+    assert errors == pytest.approx([0, 0.2, -0.3], abs=1e-6)
+    assert measure.step_errors_db(FREQ, stepped(), step_db=-2) == pytest.approx([-2, -4, -6], abs=1e-6)
+
+
+def test_step_errors_follow_the_first_step():
+    # A first step 0.5 dB high puts every later step 0.5 dB low.
+    assert measure.step_errors_db(FREQ, stepped((0.5, 0, 0, 0))) == pytest.approx([-0.5] * 3, abs=1e-6)
+
+
+def test_shape_deviation_known_answer():
+    steps = stepped(corners=(250e6, 250e6, 230e6, 260e6))
+    expected = [0.0] + [butterworth6_db(200e6, fc) - butterworth6_db(20e6, fc) - butterworth6_db(200e6, 250e6)
+                        + butterworth6_db(20e6, 250e6) for fc in (230e6, 260e6)]
+    deviations = measure.shape_deviations_db(FREQ, steps, 200e6)
+    assert deviations == pytest.approx(expected, abs=0.01)
+    assert deviations[1] < -0.4 and deviations[2] > 0.1
+
+
+def test_f3db_deviation_known_answer():
+    deviations = measure.f3db_deviations_pct(FREQ, stepped(corners=(250e6, 255e6, 245e6, 250e6)))
+    assert deviations == pytest.approx([2.0, -2.0, 0.0], abs=0.05)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([0.1, -0.4, 0.3], -0.4),
+    ([0.3, -0.4, 0.1], -0.4),
+    ([-0.1, 0.4], 0.4),
+    ([0.4, -0.1], 0.4),
+])
+def test_largest_keeps_the_sign_in_either_order(values, expected):
+    assert measure.largest(values) == expected
+
+
+@pytest.mark.parametrize("values", [[], [0.1, float("nan")], ["a", 1.0]])
+def test_largest_rejects_missing_or_garbled_values(values):
+    with pytest.raises(MeasureError):
+        measure.largest(values)
+
+
+@pytest.mark.parametrize("spoil", ["one step", "short step", "nan", "outside"])
+def test_gain_step_rejects_missing_or_garbled_steps(spoil):
+    steps = stepped()
+    freq = FREQ
+    if spoil == "one step":
+        steps = steps[:1]
+    elif spoil == "short step":
+        steps[2] = steps[2][:-1]
+    elif spoil == "nan":
+        steps[1] = steps[1].copy()
+        steps[1][100] = np.nan
+    else:
+        freq, steps = FREQ[FREQ > 30e6], [s[FREQ > 30e6] for s in steps]
+    for call in (lambda: measure.step_errors_db(freq, steps), lambda: measure.shape_deviations_db(freq, steps, 200e6),
+                 lambda: measure.f3db_deviations_pct(freq, steps)):
+        with pytest.raises(MeasureError):
+            call()

@@ -27,7 +27,17 @@ def plain_parameters(gain=IDEAL, names=model.OPAMPS, bank_c=1.386e-12):
         bank_shunt_g=np.zeros((8, 2)), bank_shunt_c=np.zeros((8, 2)),
         input_freq=np.array([1e4, 1e10]), input_g=np.zeros(2), input_c=-model.WIRE_C * np.ones(2), tap_g=0.0, tap_c=-model.PIN_C, tap_on_g=0.0, tap_on_c=-model.PIN_C,
         noise_freq=np.array([1e6, 2e9]), noise_density=np.array([2.5e-9, 2.5e-9]),
-        gains={0: {name: gain for name in names}, 7: {name: gain for name in names}})
+        gains={0: {name: gain for name in names}, 7: {name: gain for name in names}}, gates=ideal_gates())
+
+
+def ideal_gates(series_on=(), shunt_on=()):
+    """On gates of the given resistance (a micro-ohm when none is given), off gates open, no capacitance."""
+    gates = {}
+    for k in model.STEPS:
+        for device, ohms in (("series", series_on), ("shunt", shunt_on)):
+            gates[f"{device}{k}_on"] = (1 / ohms[k] if ohms else 1e6, 0.0, 0.0, 0.0)
+            gates[f"{device}{k}_off"] = (0.0, 0.0, 0.0, 0.0)
+    return gates
 
 
 def plain_resistors():
@@ -88,7 +98,8 @@ def test_ideal_biquad_matches_tow_thomas(k):
 
 def test_gain_bandwidth_raises_q_the_known_way():
     # Two integrators on single-pole op-amps: 1/Qa ~ 1/Q - 2 w0 / wt, so Q rises. The lossy integrator's three
-    # resistors raise its noise gain above that of an ideal integrator, so the rise comes out about 25% larger.
+    # resistors raise its noise gain above that of an ideal integrator, the more so with the gain step's 0 dB
+    # branch as R1 at less than a third of R2, so the rise comes out about half as large again.
     gbw = 20e9
     gain = Gain.from_poles(1e6, [gbw / 1e6])
     parameters = plain_parameters()
@@ -97,7 +108,7 @@ def test_gain_bandwidth_raises_q_the_known_way():
     _, q_read = f0_and_q(FREQ, h)
     expected = 1 / (1 / q - 2 * f0 / gbw)
     assert q_read > q
-    assert (q_read - q) == pytest.approx(expected - q, rel=0.35)
+    assert (q_read - q) == pytest.approx(1.5 * (expected - q), rel=0.1)
 
 
 def test_finite_dc_gain_lowers_the_biquad_gain():
@@ -208,14 +219,22 @@ def block_tables():
     insitu_freq = np.geomspace(1e6, 1.3e9, 60)
     column = Gain.from_poles(30.0, [90e6, 2.5e9])(insitu_freq)
     insitu = np.column_stack([insitu_freq] + [part for _ in model.OPAMPS for part in (column.real, column.imag)])
-    blocks = {"bank": bank, "passives": passives, "opamp_noise": noise, "opamp_open": opened}
+    gate_freq = np.geomspace(10e6, 1e9, 21)
+    gate_columns = [gate_freq]
+    for k, name in enumerate(model.GATES):
+        on = name.endswith("_on")
+        through = (1 / (50.0 + 10 * k) if on else 1e-9) + 2j * np.pi * gate_freq * (30e-15 if on else 8e-15)
+        side = 2j * np.pi * gate_freq * 20e-15 * (k + 1)
+        gate_columns += [through.real, through.imag, side.real, side.imag]
+    blocks = {"bank": bank, "passives": passives, "opamp_noise": noise, "opamp_open": opened,
+              "gates": np.column_stack(gate_columns)}
     return blocks, {0: insitu, 7: insitu.copy()}
 
 
 def test_tables_give_known_parameters():
     blocks, insitu = block_tables()
     parameters = model.parameters_from_tables(blocks, insitu, model.OPAMPS, 27, 1.2)
-    assert parameters.resistors[4.45] == pytest.approx(130 * 4.45)
+    assert parameters.resistors[4.30] == pytest.approx(130 * 4.30)
     r, c, g, shunt_c = parameters.bank(7, 270e6)
     assert c == pytest.approx(1e-12 * trim.bank_ratio(7), rel=1e-9)
     assert r == pytest.approx(5.0, rel=1e-9)
@@ -226,12 +245,23 @@ def test_tables_give_known_parameters():
     assert parameters.mim["unit"] == pytest.approx(70e-15)
     assert parameters.noise_density[10] == pytest.approx(2.5e-9, rel=1e-6)
     assert parameters.gains[0]["a1"].dc_gain == pytest.approx(30.0, rel=1e-3)
+    assert model.GATES.index("shunt1_on") == 6
+    g, c, side_g, side_c = parameters.gates["shunt1_on"]
+    assert 1 / g == pytest.approx(110.0, rel=1e-9)
+    assert c == pytest.approx(30e-15, rel=1e-9)
+    assert side_g == pytest.approx(0, abs=1e-12)
+    assert side_c == pytest.approx(140e-15, rel=1e-9)
+    assert parameters.gates["series3_off"][1] == pytest.approx(8e-15, rel=1e-9)
 
 
-@pytest.mark.parametrize("spoil", ["nan", "short", "columns", "missing"])
+@pytest.mark.parametrize("spoil", ["nan", "short", "columns", "missing", "gate columns", "gate off"])
 def test_tables_reject_garbled_or_missing_data(spoil):
     blocks, insitu = block_tables()
-    if spoil == "nan":
+    if spoil == "gate columns":
+        blocks["gates"] = blocks["gates"][:, :-4]
+    elif spoil == "gate off":
+        blocks["gates"][:, 1] = 0  # series0_on conducts nothing
+    elif spoil == "nan":
         blocks["bank"][1, 3] = np.nan
     elif spoil == "short":
         blocks["opamp_open"] = blocks["opamp_open"][:1]
@@ -256,22 +286,32 @@ def test_saved_parameters_round_trip_and_reject_garbling():
     data["input_c_f"][3] = float("nan")
     with pytest.raises(ModelError):
         model.Parameters.from_json(data)
+    data = json.loads(json.dumps(parameters.to_json()))
+    del data["gates"]["shunt2_off"]
+    with pytest.raises(ModelError):
+        model.Parameters.from_json(data)
 
 
 # NOISE
 
 def test_resistor_noise_known_answer_near_dc():
     # Ideal op-amps and no op-amp noise. Near DC a current into x reaches the biquad's output through R4, and one
-    # into y through R4 R3 / R2. BQ1's R1 also faces the source resistor, so only R1 / (R1 + Rs) of its current
-    # reaches x. Each pair counts twice, and later biquads scale it by their DC gain R4 / R1.
+    # into y through R4 R3 / R2. BQ1's R1 is the on branch of the gain step, whose off branches end on ground
+    # through their shunts. A current into the pin reaches x in the share G1 / G of the pin's conductance G, so
+    # only 1 - G1 / G of R1's own current reaches x. Each pair counts twice, and later biquads scale it by their
+    # DC gain R4 / R1.
     parameters = replace(plain_parameters(), noise_density=np.array([1e-30, 1e-30]))
     density = model.Filter(parameters).output_noise(np.array([1e5]), 4)[0]
     kt4 = 4 * model.BOLTZMANN * (27 + 273.15)
+    branches = [1 / parameters.resistors[branch["r"]] for branch in model.GAIN_STEP]
+    pin = 1 / model.SOURCE_R + sum(branches)
     expected, gain = 0.0, 1.0
     for k in (2, 1, 0):
         r1, r2, r3, r4 = (parameters.resistors[model.BIQUADS[k][n]] for n in ("r1", "r2", "r3", "r4"))
-        share = r1 / (r1 + model.SOURCE_R) if k == 0 else 1.0
+        share = 1 - branches[0] / pin if k == 0 else 1.0
         stage = (r4 * share) ** 2 / r1 + r4**2 / r2 + r4**2 / r4 + (r4 * r3 / r2) ** 2 / r3
+        if k == 0:
+            stage += sum(branch * (r4 * branches[0] / pin) ** 2 for branch in branches[1:])
         expected += 2 * kt4 * stage * gain**2
         gain *= r4 / r1
     assert density**2 == pytest.approx(expected, rel=1e-3)
@@ -311,8 +351,8 @@ def test_mismatch_draws_follow_the_kit_figures():
     parameters = plain_parameters()
     draws = [model.draw_mismatch(rng, parameters) for _ in range(4000)]
     spread = np.std([d.resistors[0, 2] for d in draws])
-    assert spread == pytest.approx(model.rppd_sigma(4.45) / math.sqrt(2), rel=0.05)
-    assert model.rppd_sigma(4.45) == pytest.approx(0.00578, rel=0.01)
+    assert spread == pytest.approx(model.rppd_sigma(3.05) / math.sqrt(2), rel=0.05)
+    assert model.rppd_sigma(3.05) == pytest.approx(0.00710, rel=0.01)
     assert model.cmim_sigma(6.71, 6.71) == pytest.approx(0.00149, rel=0.01)
 
 
@@ -407,6 +447,9 @@ def test_model_sizes_follow_the_schematics():
     for k, biquad in enumerate(model.BIQUADS):
         text = (root / "spice" / f"lpf_biquad{k + 1}.spice").read_text()
         for name, length in biquad.items():
+            if k == 0 and name == "r1":
+                assert length == model.GAIN_STEP[0]["r"]
+                continue
             for side in "pn":
                 found = re.search(rf"^x{name}{side} .* rppd w=(\S+)u l=(\S+)u", text, re.M)
                 assert found, f"x{name}{side} in lpf_biquad{k + 1}"
@@ -418,3 +461,61 @@ def test_model_sizes_follow_the_schematics():
     for bit, units in enumerate(model.UNITS_PER_BIT):
         sizes = re.findall(rf"^xc{bit}\w* x{bit} out cap_cmim w=(\S+)u l=(\S+)u", bank, re.M)
         assert [(float(w), float(l)) for w, l in sizes] == [model.MIM_UNITS["unit"]] * units
+
+
+def test_model_gain_step_follows_its_schematic():
+    text = (Path(__file__).parent.parent / "spice" / "lpf_gainstep.spice").read_text()
+    assert len(re.findall(r"^xr\d[pn] ", text, re.M)) == 2 * len(model.GAIN_STEP)
+    for k, branch in enumerate(model.GAIN_STEP):
+        for side in "pn":
+            found = re.search(rf"^xr{k}{side} inp? i{k}{side} vss rppd w=(\S+)u l=(\S+)u", text.replace("inn", "inp"), re.M)
+            assert found, f"xr{k}{side} in lpf_gainstep"
+            assert (float(found.group(1)), float(found.group(2))) == (model.RPPD_WIDTH_UM, branch["r"])
+            series = re.search(rf"^xs{k}{side} vg{side} g{k}b i{k}{side} vdd sg13_lv_pmos (.*?)\s*(;.*)?$", text, re.M)
+            assert series and series.group(1) == branch["series"], f"xs{k}{side} in lpf_gainstep"
+        shunt = re.search(rf"^xh{k} i{k}p g{k} i{k}n vdd sg13_lv_pmos (.*?)\s*(;.*)?$", text, re.M)
+        assert shunt and shunt.group(1) == branch["shunt"], f"xh{k} in lpf_gainstep"
+        wire = re.findall(rf"^Cwi{k}[pn] i{k}[pn] vss (\S+)$", text, re.M)
+        assert [model.spice_number(c) for c in wire] == pytest.approx([model.BRANCH_WIRE_C[k]] * 2, rel=1e-9)
+
+
+# GAIN STEP
+
+def pin_share(series, shunts, on):
+    """Current into x for a unit current into the pin: every branch loads the pin, the on one through its series
+    gate to x and the off ones through half their shunt."""
+    resistors = plain_resistors()
+    loads = [1 / (resistors[branch["r"]] + (series[k] if k == on else shunts[k] / 2))
+             for k, branch in enumerate(model.GAIN_STEP)]
+    return loads[on] / (1 / model.SOURCE_R + sum(loads))
+
+
+def test_ideal_gain_step_known_answer():
+    # With ideal op-amps x is a virtual ground, so each step scales the whole response by its branch's share of
+    # the pin's current. Gates of a micro-ohm leave the branches' plain resistor ratios.
+    filter_ = model.Filter(plain_parameters())
+    lengths = [branch["r"] for branch in model.GAIN_STEP]
+    expected = [20 * math.log10(lengths[0] / length) + 4 * k for k, length in enumerate(lengths)][1:]
+    assert filter_.step_errors_db(4) == pytest.approx(expected, abs=1e-4)
+    assert expected[2] == pytest.approx(-0.884, abs=1e-3)
+
+
+def test_gain_step_gates_known_answer():
+    series = [60.0, 90.0, 150.0, 240.0]
+    shunts = [30.0, 50.0, 80.0, 120.0]
+    parameters = replace(plain_parameters(), gates=ideal_gates(series, shunts))
+    errors = model.Filter(parameters).step_errors_db(2, f=50e6)
+    shares = [pin_share(series, shunts, k) for k in model.STEPS]
+    expected = [20 * math.log10(shares[k] / shares[0]) + 4 * k for k in model.STEPS][1:]
+    assert errors == pytest.approx(expected, abs=1e-4)
+    # the shunt reaches ground at twice its conductance, so counting it once moves every step
+    once = [pin_share(series, [2 * s for s in shunts], k) for k in model.STEPS]
+    assert max(abs(20 * math.log10(once[k] / once[0]) + 4 * k - e) for k, e in zip(range(1, 4), expected)) > 0.01
+
+
+def test_model_rejects_an_unknown_step():
+    filter_ = model.Filter(plain_parameters())
+    with pytest.raises(ModelError):
+        filter_.transfer(np.array([20e6]), 4, step=4)
+    with pytest.raises(ModelError):
+        filter_.voltages(np.array([20e6]), 4, step=-1)
