@@ -519,7 +519,7 @@ class Filter:
         for k, branch in enumerate(GAIN_STEP):
             inner = self.inner(k)
             on, off = ("on", "off") if k == step else ("off", "on")
-            multiplier = mismatch.resistors[0, 0] if k == step else 1.0
+            multiplier = mismatch.resistors[0, 0] if k == 0 else 1.0  # the draws hold the 0 dB branch alone
             g, c, side_g, side_c = p.gates[f"series{k}_{on}"]
             elements += [(PIN, inner, conductance(resistor_value(p, branch["r"], multiplier)), True),
                          (inner, x, shunt(g, c), True), (inner, None, shunt(side_g, side_c), True),
