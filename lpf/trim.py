@@ -112,10 +112,11 @@ def estimate_f0(readings, q=Q_DESIGN, f_lo=F_LO, f_hi=F_HI):
     return 1 / math.sqrt(valid[0])
 
 
-def check_step(readings, ratio=BQ1_RATIO_0DB, tolerance_db=STEP_TOLERANCE_DB):
-    """The readings unchanged when their 20 MHz BQ1-to-input ratio is the 0 dB step's, StepError otherwise."""
+def check_step(readings, ratio=None, tolerance_db=STEP_TOLERANCE_DB):
+    """The readings unchanged when their 20 MHz BQ1-to-input ratio is the 0 dB step's (BQ1_RATIO_0DB unless
+    given), StepError otherwise."""
     r = _checked(readings)
-    off_db = 20 * math.log10(r["bq1_lo"] / r["input_lo"] / ratio)
+    off_db = 20 * math.log10(r["bq1_lo"] / r["input_lo"] / (BQ1_RATIO_0DB if ratio is None else ratio))
     if abs(off_db) > tolerance_db:
         raise StepError(f"BQ1 reads {off_db:+.1f} dB against the 0 dB step at {F_LO / 1e6:g} MHz: "
                         "the filter is not at its 0 dB step")
