@@ -126,7 +126,7 @@ def read_sizes(path, subckt, devices):
             elements[name] = (model, params)
     missing = [name for name in devices if name not in elements]
     if missing:
-        raise SchematicError(f"{shown} has no {', '.join(missing)} in {subckt}, which the op-amp's layout draws.")
+        raise SchematicError(f"{shown} has no {', '.join(missing)} in {subckt}, which its layout draws.")
 
     sizes = {}
     for name, model in devices.items():

@@ -136,3 +136,42 @@ def test_command_writes_the_view_and_fails_on_a_missing_file(tmp_path, capsys):
     assert text.rstrip().endswith(".ends lpf_biquad1")
     assert merge_fingers.main([str(tmp_path / "none.spice"), str(CASES / "schematic.spice"), str(output)]) == 1
     assert "does not exist" in capsys.readouterr().err
+
+
+# GAIN STEP
+# Biquad 1's gain step: series gates from the virtual grounds to the child's inner nodes, and a shunt with both
+# ends on inner nodes, each drawn as fingers of alternating orientation.
+GAIN_SCHEMATIC = """
+.subckt lpf_gainstep inp inn vgp vgn g0 g0b vdd vss
+xs0p vgp g0b i0p vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 as=0.66p ad=0.48p ps=4.4u pd=3.4u
+xs0n vgn g0b i0n vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 as=0.66p ad=0.48p ps=4.4u pd=3.4u
+xh0 i0p g0 i0n vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 as=0.66p ad=0.48p ps=4.4u pd=3.4u
+.ends lpf_gainstep
+.subckt lpf_biquad1 inp inn xan xap g0 g0b vdd vss
+xgain inp inn xan xap g0 g0b vdd vss lpf_gainstep
+.ends lpf_biquad1
+"""
+GAIN_EXTRACTED = """* lpf_biquad1, extracted by Magic
+.subckt lpf_biquad1 inp inn xan xap g0 g0b vdd vss
+X0 xgain_i0p g0b xan vdd sg13_lv_pmos ad=0.24p pd=1.7u as=0.33p ps=2.2u w=1.2u l=0.13u pre_layout=0
+X1 xan g0b xgain_i0p vdd sg13_lv_pmos ad=0.24p pd=1.7u as=0.33p ps=2.2u w=1.2u l=0.13u pre_layout=0
+X2 xap g0b xgain_i0n vdd sg13_lv_pmos ad=0.24p pd=1.7u as=0.33p ps=2.2u w=1.2u l=0.13u pre_layout=0
+X3 xgain_i0n g0b xap vdd sg13_lv_pmos ad=0.24p pd=1.7u as=0.33p ps=2.2u w=1.2u l=0.13u pre_layout=0
+X4 xgain_i0n g0 xgain_i0p vdd sg13_lv_pmos ad=0.24p pd=1.7u as=0.33p ps=2.2u w=1.2u l=0.13u pre_layout=0
+X5 xgain_i0p g0 xgain_i0n vdd sg13_lv_pmos ad=0.24p pd=1.7u as=0.33p ps=2.2u w=1.2u l=0.13u pre_layout=0
+C0 xan vss 1.5f
+.ends lpf_biquad1
+"""
+
+
+def test_gain_step_fingers_join_their_schematic_devices():
+    found, kept = devices(GAIN_EXTRACTED, GAIN_SCHEMATIC)
+    assert sorted(found) == ["xgain_xh0", "xgain_xs0n", "xgain_xs0p"]
+    assert found["xgain_xs0p"][0] == ["xan", "g0b", "xgain_i0p", "vdd", "sg13_lv_pmos"]
+    assert found["xgain_xs0n"][0] == ["xap", "g0b", "xgain_i0n", "vdd", "sg13_lv_pmos"]
+    nodes, shunt = found["xgain_xh0"]
+    assert nodes == ["xgain_i0p", "g0", "xgain_i0n", "vdd", "sg13_lv_pmos"]
+    assert shunt["ng"] == "2" and number(shunt, "w") == pytest.approx(2.4e-6)
+    # one finger of each pair is flipped, so each node collects one drain side and one source side
+    assert number(shunt, "ad") == number(shunt, "as") == pytest.approx(0.57e-12)
+    assert kept == ["C0 xan vss 1.5f"]
