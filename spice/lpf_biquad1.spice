@@ -10,15 +10,17 @@ xopa xap xan aop aon anp ann vcm vbn vdd vss lpf_opamp
 
 * LOSSLESS INTEGRATOR
 * R3 crosses the pair, so the loop inverts once and the biquad inverts as a whole.
-xr3p anp xbp vss rppd w=2u l=3.05u  $ 429 ohm, R3 R4 of 610 ohm squared centres the bank's range over the corners
-xr3n ann xbn vss rppd w=2u l=3.05u
+xr3p anp xbp vss rppd w=2u l=3.22u  $ 451 ohm, R3 R4 of 610 ohm squared centres the bank's range over the corners
+xr3n ann xbn vss rppd w=2u l=3.22u
 xc2p outp xbn t0 t1 t2 vdd vss lpf_capbank
 xc2n outn xbp t0 t1 t2 vdd vss lpf_capbank
 xopb xbp xbn bop bon outp outn vcm vbn vdd vss lpf_opamp
 
 * LOOP RESISTOR
-xr4p outp xan vss rppd w=2u l=6.43u  $ 866 ohm, 0 dB from the source into the gain step's 410 ohm and its pin load
-xr4n outn xap vss rppd w=2u l=6.43u
+* The mixer's 200 ohm does not track the rppd and takes half of the 0 dB step's 825 ohm, so the passband gain
+* moves about 1.2 dB from ss_hot to ff_cold. R4 centres it at -0.5 dB at tt.
+xr4p outp xan vss rppd w=2u l=6.11u  $ 825 ohm, into the gain step's 410 ohm and its pin load
+xr4n outn xap vss rppd w=2u l=6.11u
 
 * WIRE LOADS
 Cwxap xap vss 5f

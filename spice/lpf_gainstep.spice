@@ -14,41 +14,41 @@
 xr0p inp i0p vss rppd w=2u l=1.84u  $ 273 ohm, 410 less the gate's 137 at tt
 xr0n inn i0n vss rppd w=2u l=1.84u
 xs0p vgp g0b i0p vdd sg13_lv_pmos w=72u l=0.13u ng=60 as=14.04p ad=13.68p ps=97.8u pd=94.8u  ; virtual-ground budget, 0.2 pF with the off gates
-xs0p_n vgp g0 i0p vss sg13_lv_nmos w=12u l=0.13u ng=20 as=2.46p ad=2.28p ps=21.4u pd=19.6u  ; a sixth of the PMOS, takes over at ff_cold's low vcm
+xs0p_n vgp g0 i0p vss sg13_lv_nmos w=24u l=0.13u ng=40 as=4.74p ad=4.56p ps=41u pd=39.2u  ; a third of the PMOS, takes over at ff_cold's low vcm
 xs0n vgn g0b i0n vdd sg13_lv_pmos w=72u l=0.13u ng=60 as=14.04p ad=13.68p ps=97.8u pd=94.8u
-xs0n_n vgn g0 i0n vss sg13_lv_nmos w=12u l=0.13u ng=20 as=2.46p ad=2.28p ps=21.4u pd=19.6u
+xs0n_n vgn g0 i0n vss sg13_lv_nmos w=24u l=0.13u ng=40 as=4.74p ad=4.56p ps=41u pd=39.2u
 xh0 i0p g0 i0n vdd sg13_lv_pmos w=36u l=0.13u ng=30 as=7.2p ad=6.84p ps=50.4u pd=47.4u
-xh0_n i0p g0b i0n vss sg13_lv_nmos w=6u l=0.13u ng=10 as=1.32p ad=1.14p ps=11.6u pd=9.8u
+xh0_n i0p g0b i0n vss sg13_lv_nmos w=12u l=0.13u ng=20 as=2.46p ad=2.28p ps=21.4u pd=19.6u
 
 * -4 DB
 xr1p inp i1p vss rppd w=2u l=3.08u  $ 433 ohm, 650 less the gate's 217
 xr1n inn i1n vss rppd w=2u l=3.08u
 xs1p vgp g1b i1p vdd sg13_lv_pmos w=45.6u l=0.13u ng=38 as=9.024p ad=8.664p ps=63.04u pd=60.04u  ; 72 um over 10^(1/5)
-xs1p_n vgp g1 i1p vss sg13_lv_nmos w=7.8u l=0.13u ng=13 as=1.572p ad=1.572p ps=13.64u pd=13.64u
+xs1p_n vgp g1 i1p vss sg13_lv_nmos w=15.6u l=0.13u ng=26 as=3.144p ad=2.964p ps=27.28u pd=25.48u
 xs1n vgn g1b i1n vdd sg13_lv_pmos w=45.6u l=0.13u ng=38 as=9.024p ad=8.664p ps=63.04u pd=60.04u
-xs1n_n vgn g1 i1n vss sg13_lv_nmos w=7.8u l=0.13u ng=13 as=1.572p ad=1.572p ps=13.64u pd=13.64u
+xs1n_n vgn g1 i1n vss sg13_lv_nmos w=15.6u l=0.13u ng=26 as=3.144p ad=2.964p ps=27.28u pd=25.48u
 xh1 i1p g1 i1n vdd sg13_lv_pmos w=22.8u l=0.13u ng=19 as=4.512p ad=4.512p ps=31.52u pd=31.52u
-xh1_n i1p g1b i1n vss sg13_lv_nmos w=3.6u l=0.13u ng=6 as=0.864p ad=0.684p ps=7.68u pd=5.88u
+xh1_n i1p g1b i1n vss sg13_lv_nmos w=7.8u l=0.13u ng=13 as=1.572p ad=1.572p ps=13.64u pd=13.64u
 
 * -8 DB
 xr2p inp i2p vss rppd w=2u l=5.04u  $ 687 ohm, 1030 less the gate's 343
 xr2n inn i2n vss rppd w=2u l=5.04u
 xs2p vgp g2b i2p vdd sg13_lv_pmos w=28.8u l=0.13u ng=24 as=5.832p ad=5.472p ps=40.92u pd=37.92u
-xs2p_n vgp g2 i2p vss sg13_lv_nmos w=4.8u l=0.13u ng=8 as=1.092p ad=0.912p ps=9.64u pd=7.84u
+xs2p_n vgp g2 i2p vss sg13_lv_nmos w=9.6u l=0.13u ng=16 as=2.004p ad=1.824p ps=17.48u pd=15.68u
 xs2n vgn g2b i2n vdd sg13_lv_pmos w=28.8u l=0.13u ng=24 as=5.832p ad=5.472p ps=40.92u pd=37.92u
-xs2n_n vgn g2 i2n vss sg13_lv_nmos w=4.8u l=0.13u ng=8 as=1.092p ad=0.912p ps=9.64u pd=7.84u
+xs2n_n vgn g2 i2n vss sg13_lv_nmos w=9.6u l=0.13u ng=16 as=2.004p ad=1.824p ps=17.48u pd=15.68u
 xh2 i2p g2 i2n vdd sg13_lv_pmos w=14.4u l=0.13u ng=12 as=3.096p ad=2.736p ps=21.96u pd=18.96u
-xh2_n i2p g2b i2n vss sg13_lv_nmos w=2.4u l=0.13u ng=4 as=0.636p ad=0.456p ps=5.72u pd=3.92u
+xh2_n i2p g2b i2n vss sg13_lv_nmos w=4.8u l=0.13u ng=8 as=1.092p ad=0.912p ps=9.64u pd=7.84u
 
 * -12 DB
 xr3p inp i3p vss rppd w=2u l=8.38u  $ 1117 ohm, 1632 less the gate's 515
 xr3n inn i3n vss rppd w=2u l=8.38u
 xs3p vgp g3b i3p vdd sg13_lv_pmos w=19.2u l=0.13u ng=16 as=4.008p ad=3.648p ps=28.28u pd=25.28u  ; whole fingers, the resistor takes the rest
-xs3p_n vgp g3 i3p vss sg13_lv_nmos w=3u l=0.13u ng=5 as=0.66p ad=0.66p ps=5.8u pd=5.8u
+xs3p_n vgp g3 i3p vss sg13_lv_nmos w=6u l=0.13u ng=10 as=1.32p ad=1.14p ps=11.6u pd=9.8u
 xs3n vgn g3b i3n vdd sg13_lv_pmos w=19.2u l=0.13u ng=16 as=4.008p ad=3.648p ps=28.28u pd=25.28u
-xs3n_n vgn g3 i3n vss sg13_lv_nmos w=3u l=0.13u ng=5 as=0.66p ad=0.66p ps=5.8u pd=5.8u
+xs3n_n vgn g3 i3n vss sg13_lv_nmos w=6u l=0.13u ng=10 as=1.32p ad=1.14p ps=11.6u pd=9.8u
 xh3 i3p g3 i3n vdd sg13_lv_pmos w=9.6u l=0.13u ng=8 as=2.184p ad=1.824p ps=15.64u pd=12.64u
-xh3_n i3p g3b i3n vss sg13_lv_nmos w=1.8u l=0.13u ng=3 as=0.432p ad=0.432p ps=3.84u pd=3.84u
+xh3_n i3p g3b i3n vss sg13_lv_nmos w=3u l=0.13u ng=5 as=0.66p ad=0.66p ps=5.8u pd=5.8u
 
 * VIRTUAL-GROUND DUMMIES
 * A lower step leaves op-amp A1 a higher source resistance, 533 ohm at 0 dB against 1733 at -12 dB at tt, and its
@@ -58,15 +58,15 @@ xh3_n i3p g3b i3n vss sg13_lv_nmos w=1.8u l=0.13u ng=3 as=0.432p ad=0.432p ps=3.
 xd1p vgp d1p vss rppd w=2u l=8.97u  $ 1194 ohm, 1782 a side less half the gate
 xd1n vgn d1n vss rppd w=2u l=8.97u
 xd1 d1p g1b d1n vdd sg13_lv_pmos w=8.4u l=0.13u ng=7 as=1.776p ad=1.776p ps=12.56u pd=12.56u
-xd1_n d1p g1 d1n vss sg13_lv_nmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u
+xd1_n d1p g1 d1n vss sg13_lv_nmos w=3u l=0.13u ng=5 as=0.66p ad=0.66p ps=5.8u pd=5.8u
 xd2p vgp d2p vss rppd w=2u l=4.86u  $ 663 ohm, 1006 a side
 xd2n vgn d2n vss rppd w=2u l=4.86u
 xd2 d2p g2b d2n vdd sg13_lv_pmos w=14.4u l=0.13u ng=12 as=3.096p ad=2.736p ps=21.96u pd=18.96u
-xd2_n d2p g2 d2n vss sg13_lv_nmos w=2.4u l=0.13u ng=4 as=0.636p ad=0.456p ps=5.72u pd=3.92u
+xd2_n d2p g2 d2n vss sg13_lv_nmos w=4.8u l=0.13u ng=8 as=1.092p ad=0.912p ps=9.64u pd=7.84u
 xd3p vgp d3p vss rppd w=2u l=3.70u  $ 513 ohm, 770 a side
 xd3n vgn d3n vss rppd w=2u l=3.70u
 xd3 d3p g3b d3n vdd sg13_lv_pmos w=19.2u l=0.13u ng=16 as=4.008p ad=3.648p ps=28.28u pd=25.28u
-xd3_n d3p g3 d3n vss sg13_lv_nmos w=3u l=0.13u ng=5 as=0.66p ad=0.66p ps=5.8u pd=5.8u
+xd3_n d3p g3 d3n vss sg13_lv_nmos w=6.6u l=0.13u ng=11 as=1.344p ad=1.344p ps=11.68u pd=11.68u
 
 * WIRE LOADS
 Cwi0p i0p vss 4f
