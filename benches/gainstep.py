@@ -4,7 +4,8 @@ import time
 import numpy as np
 
 from lpf import measure
-from lpf.bench import Corner, SimulationError, code_bits, deck, read_response, read_table, simulate, tester_trim
+from lpf.bench import (Corner, SimulationError, code_bits, deck, read_response, read_table, simulate, step_bits,
+                       tester_trim)
 
 STEPS = range(4)
 STEP_DB = -4.0
@@ -13,12 +14,6 @@ GAIN_AT = 20e6
 SHAPE_AT = (100e6, 200e6)
 STOPBAND_AT = 499.2e6
 SWEEP = "ac dec 100 1e6 2e9"  # the response bench's
-
-
-def step_bits(step):
-    if step not in STEPS:
-        raise SimulationError(f"gain step {step!r} is not 0 to 3")
-    return {"k0": step & 1, "k1": step >> 1}
 
 
 # DECKS

@@ -4,7 +4,8 @@ import sys
 import numpy as np
 
 from lpf import measure
-from lpf.bench import Corner, SimulationError, code_bits, deck, gain_gates, read_table, simulate, tester_trim
+from lpf.bench import (Corner, SimulationError, code_bits, deck, gain_gates, read_table, simulate, step_bits,
+                       tester_trim)
 
 TONE_VPP = 0.15
 
@@ -42,10 +43,6 @@ tran {step} {stop} 0 {step}
 let vo = v(outp)-v(outn)
 wrdata tones.txt vo
 """
-
-
-def step_bits(step, suffix=""):
-    return {f"k0{suffix}": step & 1, f"k1{suffix}": (step >> 1) & 1}
 
 
 def run(corner, f1, f2, start, stop, name, step, mixcm_offset, vpp=TONE_VPP, vpp2=None, extra=None,
@@ -90,6 +87,23 @@ def function(corner):
     print(f"rejection_db = {measure.db(wanted / adjacent):.2f}")
 
 
+def off_gate_extremes(gates, volts):
+    """Over a transient, the largest turn-on voltage of any gate that is off (V_SG of a PMOS whose gate sits
+    nearer its well than its source, V_GS of an NMOS likewise) and the largest forward bias of any source or drain
+    junction to its well or substrate, each in volts. volts maps every node to its samples."""
+    turn_on, forward, off = -np.inf, -np.inf, 0
+    for _, drain, gate, source, bulk, kind in gates:
+        sign = 1 if kind.endswith("pmos") else -1
+        outer = np.maximum(sign * volts[drain], sign * volts[source])
+        forward = max(forward, float(np.max(outer - sign * volts[bulk])))
+        if abs(np.mean(volts[gate] - volts[bulk])) < abs(np.mean(volts[source] - volts[bulk])):
+            off += 1
+            turn_on = max(turn_on, float(np.max(outer - sign * volts[gate])))
+    if not off:
+        raise SimulationError("no gain-step gate is off")
+    return turn_on, forward
+
+
 def im3_step(corner):
     """IM3 at the lowest step with the largest tones, and how far the gain-step gates are pushed meanwhile: the
     largest V_SG of a gate that is off, and the largest forward bias of any gate's junction to its well."""
@@ -104,17 +118,10 @@ def im3_step(corner):
     table = read_table(corner.folder / "gates.txt", 1 + len(nodes))
     volts = {node: table[:, 1 + k] for k, node in enumerate(nodes)}
     volts["0"] = np.zeros_like(table[:, 0])
-    v_sg_off, forward = -np.inf, -np.inf
-    for _, drain, gate, source, bulk in gates:
-        high = np.maximum(volts[drain], volts[source])
-        forward = max(forward, float(np.max(high - volts[bulk])))
-        if np.mean(volts[gate]) > 0.5 * np.mean(volts[bulk]):
-            v_sg_off = max(v_sg_off, float(np.max(high - volts[gate])))
-    if not np.isfinite(v_sg_off):
-        raise SimulationError("no gain-step gate is off at the lowest step")
+    turn_on, forward = off_gate_extremes(gates, volts)
     print(f"trim_code = {result.code}")
     print(f"im3_dbc = {measure.im3_dbc(time, vo, 90e6, 100e6, start, stop):.2f}")
-    print(f"off_gate_vsg_max_mv = {v_sg_off * 1e3:.1f}")
+    print(f"off_gate_vsg_max_mv = {turn_on * 1e3:.1f}")
     print(f"junction_forward_max_mv = {forward * 1e3:.1f}")
 
 
@@ -123,7 +130,8 @@ def gain_change(corner):
     settle, each from the change."""
     control = CONTROL.replace("wrdata tones.txt vo", "let cm = (v(outp)+v(outn))/2\nwrdata tones.txt vo cm")
     stop = CHANGE_AT + CHANGE_SPAN
-    extra = dict(step_bits(0), **step_bits(1, "_next"), gain_change=CHANGE_AT)
+    after = {f"{bit}_next": value for bit, value in step_bits(1).items()}
+    extra = dict(step_bits(0), **after, gain_change=CHANGE_AT)
     result = run(corner, CHANGE_TONE_HZ, CHANGE_TONE_HZ, 0, stop, "gain_change", STEP_EDGE, 0.0, vpp2=0,
                  extra=extra, control=control)
     time, vo, cm = read_table(corner.folder / "tones.txt", 3).T

@@ -63,6 +63,13 @@ def code_bits(code):
     return {"t0": code & 1, "t1": (code >> 1) & 1, "t2": (code >> 2) & 1}
 
 
+def step_bits(step):
+    """The fixture's gain bits k0 and k1 of gain step 0 (0 dB) to 3 (-12 dB)."""
+    if step not in range(4):
+        raise SimulationError(f"gain step {step!r} is not 0 to 3")
+    return {"k0": step & 1, "k1": step >> 1}
+
+
 def deck(corner, title, control, params=None, tester=False, dut=DUT):
     """A whole deck around lpf_top (or the given instance lines): the corner's models, our cells, the levels
     above them, the fixture."""
@@ -203,8 +210,8 @@ def _subcircuit(text, name):
 
 
 def gain_gates(text):
-    """Drain, gate, source and bulk nodes of every gain-step MOS, as a deck around lpf_top names them, from the
-    cells netlist: biquad 1 either flat (an extracted view, gain-step devices named xgain_...) or instantiating
+    """Name, drain, gate, source and bulk nodes and model of every gain-step MOS, the nodes as a deck around
+    lpf_top names them, from the cells netlist: biquad 1 either flat (an extracted view, gain-step devices named xgain_...) or instantiating
     lpf_gainstep (its schematic)."""
     ports, body = _subcircuit(text, "lpf_biquad1")
 
@@ -219,7 +226,7 @@ def gain_gates(text):
     for line in body:
         words = line.split()
         if words[0].startswith("xgain_") and len(words) > 5 and words[5] in MOS_MODELS:
-            gates.append((words[0], *map(bq1_node, words[1:5])))
+            gates.append((words[0], *map(bq1_node, words[1:5]), words[5]))
         elif words[0].startswith("x") and words[-1] == "lpf_gainstep":
             inner_ports, inner = _subcircuit(text, "lpf_gainstep")
             nets = [w for w in words[1:-1] if "=" not in w]
@@ -233,7 +240,7 @@ def gain_gates(text):
             for device in inner:
                 parts = device.split()
                 if len(parts) > 5 and parts[5] in MOS_MODELS:
-                    gates.append((f"{words[0]}.{parts[0]}", *map(inner_node, parts[1:5])))
+                    gates.append((f"{words[0]}.{parts[0]}", *map(inner_node, parts[1:5]), parts[5]))
     if not gates:
         raise SimulationError("biquad 1 holds no gain-step MOS")
     return gates

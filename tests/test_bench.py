@@ -148,6 +148,7 @@ FLAT_BQ1 = """
 .subckt lpf_biquad1 inp inn aop aon anp ann bop bon outp outn t0 t1 t2 g0 g1 g2 g3 g0b g1b g2b g3b vcm vbn vdd vss
 xgain_xs0p xan g0b xgain_i0p vdd sg13_lv_pmos w=72u l=0.13u ng=60
 xgain_xh0 xgain_i0p g0 xgain_i0n vdd sg13_lv_pmos w=96u l=0.13u ng=80
+xgain_xh0_n xgain_i0p g0b xgain_i0n vss sg13_lv_nmos w=12u l=0.13u ng=20
 xopa_xinp xopa_s1p xap xopa_tail vss sg13_lv_nmos w=217.6u l=0.3u ng=68
 .ends lpf_biquad1
 """
@@ -168,16 +169,21 @@ xgain inp inn xan xap g0 g1 g2 g3 g0b g1b g2b g3b vdd vss lpf_gainstep
 def test_gain_gates_of_a_flat_biquad():
     gates = bench.gain_gates(FLAT_BQ1)
     assert gates == [
-        ("xgain_xs0p", "xdut.xcore.xbq1.xan", "xdut.xcore.gsel_b0", "xdut.xcore.xbq1.xgain_i0p", "vdd"),
-        ("xgain_xh0", "xdut.xcore.xbq1.xgain_i0p", "xdut.xcore.gsel0", "xdut.xcore.xbq1.xgain_i0n", "vdd"),
+        ("xgain_xs0p", "xdut.xcore.xbq1.xan", "xdut.xcore.gsel_b0", "xdut.xcore.xbq1.xgain_i0p", "vdd", "sg13_lv_pmos"),
+        ("xgain_xh0", "xdut.xcore.xbq1.xgain_i0p", "xdut.xcore.gsel0", "xdut.xcore.xbq1.xgain_i0n", "vdd",
+         "sg13_lv_pmos"),
+        ("xgain_xh0_n", "xdut.xcore.xbq1.xgain_i0p", "xdut.xcore.gsel_b0", "xdut.xcore.xbq1.xgain_i0n", "0",
+         "sg13_lv_nmos"),
     ]
 
 
 def test_gain_gates_of_the_schematic_follow_the_ports():
     gates = bench.gain_gates(SCHEMATIC_BQ1)
     assert gates == [
-        ("xgain.xs0p", "xdut.xcore.xbq1.xan", "xdut.xcore.gsel_b0", "xdut.xcore.xbq1.xgain.i0p", "vdd"),
-        ("xgain.xh3", "xdut.xcore.xbq1.xgain.i3p", "xdut.xcore.gsel3", "xdut.xcore.xbq1.xgain.i3n", "vdd"),
+        ("xgain.xs0p", "xdut.xcore.xbq1.xan", "xdut.xcore.gsel_b0", "xdut.xcore.xbq1.xgain.i0p", "vdd",
+         "sg13_lv_pmos"),
+        ("xgain.xh3", "xdut.xcore.xbq1.xgain.i3p", "xdut.xcore.gsel3", "xdut.xcore.xbq1.xgain.i3n", "vdd",
+         "sg13_lv_pmos"),
     ]
 
 

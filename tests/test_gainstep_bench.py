@@ -16,7 +16,7 @@ def gainstep():
 
 
 def test_step_bits_follow_the_gain_pins():
-    bench = gainstep()
+    from lpf import bench
     assert [bench.step_bits(step) for step in range(4)] == [
         {"k0": 0, "k1": 0}, {"k0": 1, "k1": 0}, {"k0": 0, "k1": 1}, {"k0": 1, "k1": 1}]
     for step in (4, -1, "1"):
