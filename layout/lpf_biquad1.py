@@ -9,7 +9,7 @@ from lpf_opamp import Canvas, label, nm, span
 import lpf_capbank
 import lpf_opamp
 import schematic_sizes
-from schematic_sizes import PMOS, RPPD, SchematicError
+from schematic_sizes import NMOS, PMOS, RPPD, SchematicError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -19,16 +19,23 @@ ROW_GAP = 2.36      # between resistor rows
 BANK_EDGE = 62.0    # inner side of each bank from the axis, past the risers
 RESISTOR_ROWS = ["r1", "r2", "r4", "r3"]
 
-# GAIN STEP (biquad 1): each branch k is a row above op-amp A, its series gates at the virtual-ground risers and
-# its shunt on the axis, and its resistor pair in the column's first row, branch 0 innermost.
+# GAIN STEP (biquad 1)
+# Above op-amp A, one NWell holds a PMOS row for each branch and then one for each dummy, and the NMOS rows follow
+# in the same order. Each branch row has its series gates at the virtual-ground risers and its shunt on the axis,
+# each dummy row its gate on the axis. The branch resistor pairs and the dummy pairs outside them fill the
+# column's first row.
 GAIN_CELL = "lpf_gainstep"
-GAIN_ROW0 = 66.0     # lowest gate row
-GAIN_PITCH = 3.3     # well tie 1.2 um below each row, gate bar 0.62 um above its 1.2 um finger
+GAIN_ROW0 = 66.0     # lowest PMOS row
+GAIN_PITCH = 3.3     # well tie 1.2 um below each PMOS row, gate bar 0.62 um above its 1.2 um finger
+NMOS_GAP = 2.1       # from the NWell to the first NMOS row's substrate tie
+NMOS_PITCH = 3.0     # substrate tie 1.4 um below each NMOS row, gate bar 0.62 um above its 0.6 um finger
 GATE_EDGE = 52.4     # outer edge of the series gates, under the supply columns
-GATE_COLUMN = 48.5   # the series gates' gate columns
+GATE_COLUMN = 48.5   # the series PMOS's gate columns
 GAIN_PIN = 61.3      # gain-pin buses' outer ends, short of the banks
 BRANCH_PITCH = 3.0   # of the branch resistors across the column
+DUMMY_EDGE = 14.0    # inner edge of the first dummy resistor, past the inp/inn spines
 LANDING_ROOM = 0.4   # from a column to the end of the rail that it lands on
+LINK_X = -24.0       # first of the gate links between the PMOS and NMOS buses, 0.8 um apart
 
 
 def fail(message):
@@ -59,29 +66,55 @@ def resistor_lengths(name, rows=RESISTOR_ROWS):
 
 
 def gain_step(name):
-    """The branches of the gain step that the biquad's schematic instantiates, as (resistor, series gate, shunt)
-    sizes from spice/lpf_gainstep.spice, or None for a biquad with its plain R1."""
+    """The gain step that the biquad's schematic instantiates, as its branches and dummies with their sizes from
+    spice/lpf_gainstep.spice, or None for a biquad with its plain R1."""
     text = open(os.path.join(ROOT, "spice", f"{name}.spice")).read()
     calls = [line for line in schematic_sizes.subcircuit_lines(text, name) or []
              if line.lower().startswith("x") and schematic_sizes.parse_element(line)[1] == GAIN_CELL]
     if not calls:
         return None
     path = os.path.join(ROOT, "spice", f"{GAIN_CELL}.spice")
-    lines = schematic_sizes.subcircuit_lines(open(path).read(), GAIN_CELL) or []
-    branches = sorted({int(k) for k in re.findall(r"^xr(\d+)p\s", "\n".join(lines), re.I | re.M)})
+    lines = "\n".join(schematic_sizes.subcircuit_lines(open(path).read(), GAIN_CELL) or [])
+    branches = sorted({int(k) for k in re.findall(r"^xr(\d+)p\s", lines, re.I | re.M)})
+    dummies = sorted({int(k) for k in re.findall(r"^xd(\d+)p\s", lines, re.I | re.M)})
     ports = ["inp", "inn", "xan", "xap"] + [f"g{k}" for k in branches] + [f"g{k}b" for k in branches] + ["vdd", "vss"]
     nodes = calls[0].lower().split()[1:-1]
     if len(calls) > 1 or nodes != ports or branches != list(range(len(branches))):
         fail(f"{name} must instantiate {GAIN_CELL} once as '{' '.join(ports)}', with branches 0 to n-1 in "
              f"{GAIN_CELL}: the layout draws these nets.")
-    devices = {f"x{kind}{k}{side}": model for k in branches
-               for kind, model, sides in (("r", RPPD, "pn"), ("s", PMOS, "pn"), ("h", PMOS, [""])) for side in sides}
+    if not set(dummies) <= set(branches[1:]):
+        fail(f"{GAIN_CELL} has dummies {dummies}. The layout draws dummy k on the gain pins of branch k, so k must "
+             f"be one of the branches 1 to {len(branches) - 1}.")
+
+    devices = {}
+    for k in branches:
+        devices.update({f"xr{k}p": RPPD, f"xr{k}n": RPPD, f"xs{k}p": PMOS, f"xs{k}n": PMOS, f"xh{k}": PMOS,
+                        f"xs{k}p_n": NMOS, f"xs{k}n_n": NMOS, f"xh{k}_n": NMOS})
+    for k in dummies:
+        devices.update({f"xd{k}p": RPPD, f"xd{k}n": RPPD, f"xd{k}": PMOS, f"xd{k}_n": NMOS})
     try:
         sizes = schematic_sizes.read_sizes(path, GAIN_CELL, devices)
     except SchematicError as error:
         fail(str(error))
-    lpf_opamp.matched(sizes, [(f"x{kind}{k}p", f"x{kind}{k}n") for k in branches for kind in "rs"], GAIN_CELL)
-    return [(sizes[f"xr{k}p"], sizes[f"xs{k}p"], sizes[f"xh{k}"]) for k in branches]
+    pairs = [(f"x{kind}{k}p", f"x{kind}{k}n") for k in branches for kind in "rs"]
+    pairs += [(f"xs{k}p_n", f"xs{k}n_n") for k in branches] + [(f"xd{k}p", f"xd{k}n") for k in dummies]
+    lpf_opamp.matched(sizes, pairs, GAIN_CELL)
+    return {
+        "branches": [{"resistor": sizes[f"xr{k}p"], "pmos": (sizes[f"xs{k}p"], sizes[f"xh{k}"]),
+                      "nmos": (sizes[f"xs{k}p_n"], sizes[f"xh{k}_n"])} for k in branches],
+        "dummies": {k: {"resistor": sizes[f"xd{k}p"], "pmos": sizes[f"xd{k}"], "nmos": sizes[f"xd{k}_n"]}
+                    for k in dummies},
+    }
+
+
+def gain_rows(step):
+    """Heights of the gain step's rows: PMOS and NMOS rows of each branch, then of each dummy, by (kind, k)."""
+    order = [("branch", k) for k in range(len(step["branches"]))] + [("dummy", k) for k in step["dummies"]]
+    pmos = {row: GAIN_ROW0 + i * GAIN_PITCH for i, row in enumerate(order)}
+    well_top = GAIN_ROW0 + (len(order) - 1) * GAIN_PITCH + 1.51
+    first = round(well_top + NMOS_GAP + 1.4, 2)
+    nmos = {row: first + i * NMOS_PITCH for i, row in enumerate(order)}
+    return pmos, nmos, well_top
 
 
 def opamp_pitch(lengths, base=COLUMN_BASE):
@@ -92,92 +125,192 @@ def opamp_pitch(lengths, base=COLUMN_BASE):
     return max(OPAMP_B, math.ceil(jog + 0.3 + 1.0 + 2.8))
 
 
-def draw_gain_step(c, pin, branches, base):
-    """The gain step's rows below the column's base and its resistor pairs in the column's first row at base."""
-    for k, (resistor, gate, shunt) in enumerate(branches):
-        y = GAIN_ROW0 + k * GAIN_PITCH
-        inner = (y + 0.05, y + 0.40)   # the virtual grounds, away from the gate rails, and ikn on the shunt
-        outer = (y + 0.80, y + 1.15)   # the series gates' inner nodes, and ikp on the shunt
-        width = span(gate.l, gate.ng)
-        left = c.mos("pmos", gate.finger, gate.l, gate.ng, -GATE_EDGE, y, name=f"{GAIN_CELL} xs{k}p")
-        right = c.mos("pmos", gate.finger, gate.l, gate.ng, GATE_EDGE - width, y, name=f"{GAIN_CELL} xs{k}n")
-        width = span(shunt.l, shunt.ng)
-        middle = c.mos("pmos", shunt.finger, shunt.l, shunt.ng, -width / 2, y, name=f"{GAIN_CELL} xh{k}")
-        if right.x - middle.right < 0.7:
-            fail(f"{GAIN_CELL} xs{k}n and xh{k} come within 0.7 um in their row: the gate has room for "
-                 f"{GATE_EDGE - 0.7 - width / 2:.2f} um.")
-        # The shunt's odd stripes take ikp and its even ones ikn, as the schematic's drain and source areas have
-        # them; each series gate takes its inner node on its even stripes and the virtual ground on its odd ones.
-        left.rail("D", *inner)
-        left.rail("S", *outer)
-        middle.rail("D", *outer)
-        middle.rail("S", *inner)
-        right.rail("D", *inner)
-        right.rail("S", *outer)
-        # ikp runs straight into its gate, ikn jogs in M3 halfway between the shunt and its gate
-        jog = round((middle.right + right.x) / 2, 3)
-        c.box("Metal2", left.right - 0.05, outer[0], middle.x + 0.05, outer[1])
-        c.box("Metal2", middle.right - 0.05, inner[0], jog + 0.19, inner[1])
-        c.box("Metal2", jog - 0.19, outer[0], right.x + 0.05, outer[1])
-        lpf_opamp.column(c, jog, taps=[sum(inner) / 2, sum(outer) / 2])
-        for s in (-1, 1):
-            c.box("Metal2", s * 55.19, inner[0], s * (GATE_EDGE - 0.05), inner[1])
-            c.cuts("Via2", s * 55.0 - 0.095, sum(inner) / 2 - 0.095, s * 55.0 + 0.095, sum(inner) / 2 + 0.095)
+def pmos_bands(y):
+    """The inner and outer rails of a PMOS row, both on its 1.2 um finger."""
+    return (y + 0.05, y + 0.40), (y + 0.80, y + 1.15)
 
-        # gates: the series pair's bus crosses the biquad at its gate rails, the shunt's bus runs 0.9 um lower
-        for device, x in ((left, -GATE_COLUMN), (right, GATE_COLUMN), (middle, 0.0)):
-            device.lands("gate", x)
-        for x in (-GATE_COLUMN, GATE_COLUMN):
-            lpf_opamp.column(c, x, taps=[left.gate_y], buses=[left.gate_y])
-        lpf_opamp.column(c, 0.0, taps=[middle.gate_y], buses=[middle.gate_y - 0.9])
-        lpf_opamp.bus(c, left.gate_y, -GAIN_PIN, GATE_COLUMN + 0.3)
-        lpf_opamp.bus(c, middle.gate_y - 0.9, -GAIN_PIN, 0.3)
-        for net, gy in ((f"g{k}b", left.gate_y), (f"g{k}", middle.gate_y - 0.9)):
-            pin(net, "Metal4", -GAIN_PIN, gy - 0.3, -GAIN_PIN + 1.0, gy + 0.3)
 
-        # well tie below the row, at vdd on the supply columns
+def nmos_bands(y):
+    """The inner and outer rails of an NMOS row. The 0.6 um finger holds only the outer one, so the inner one
+    runs below the active area on the stripes of its terminal carried out in M1."""
+    return (y - 0.60, y - 0.25), (y + 0.125, y + 0.475)
+
+
+def attach(c, device, which, band):
+    y1, y2 = band
+    if y1 >= device.y:
+        return device.rail(which, y1, y2)
+    device.extend(which, y1)
+    for s in device.terminal(which):
+        c.box("Metal1", s - 0.105, y1, s + 0.105, y2)
+        c.cuts("Via1", s - 0.095, y1 + 0.05, s + 0.095, y2 - 0.05)
+    c.box("Metal2", device.x + 0.05, y1, device.right - 0.05, y2)
+    return (y1 + y2) / 2
+
+
+def branch_row(c, kind, k, y, gate, shunt):
+    """One row of a branch's gates: the series pair at the risers and the shunt on the axis."""
+    suffix = "" if kind == "pmos" else "_n"
+    inner, outer = (pmos_bands if kind == "pmos" else nmos_bands)(y)
+    width = span(gate.l, gate.ng)
+    left = c.mos(kind, gate.finger, gate.l, gate.ng, -GATE_EDGE, y, name=f"{GAIN_CELL} xs{k}p{suffix}")
+    right = c.mos(kind, gate.finger, gate.l, gate.ng, GATE_EDGE - width, y, name=f"{GAIN_CELL} xs{k}n{suffix}")
+    width = span(shunt.l, shunt.ng)
+    middle = c.mos(kind, shunt.finger, shunt.l, shunt.ng, -width / 2, y, name=f"{GAIN_CELL} xh{k}{suffix}")
+    if right.x - middle.right < 0.7:
+        fail(f"{GAIN_CELL} xs{k}n{suffix} and xh{k}{suffix} come within 0.7 um in their row: the gate has room "
+             f"for {GATE_EDGE - 0.7 - width / 2:.2f} um.")
+    # The shunt's odd stripes take ikp and its even ones ikn, as the schematic's drain and source areas have
+    # them; each series gate takes its inner node on its even stripes and the virtual ground on its odd ones.
+    attach(c, left, "D", inner)
+    attach(c, left, "S", outer)
+    attach(c, middle, "D", outer)
+    attach(c, middle, "S", inner)
+    attach(c, right, "D", inner)
+    attach(c, right, "S", outer)
+    # ikp runs straight into its gate, ikn jogs in M3 halfway between the shunt and its gate
+    jog = round((middle.right + right.x) / 2, 3)
+    c.box("Metal2", left.right - 0.05, outer[0], middle.x + 0.05, outer[1])
+    c.box("Metal2", middle.right - 0.05, inner[0], jog + 0.19, inner[1])
+    c.box("Metal2", jog - 0.19, outer[0], right.x + 0.05, outer[1])
+    lpf_opamp.column(c, jog, taps=[sum(inner) / 2, sum(outer) / 2])
+    for s in (-1, 1):
+        c.box("Metal2", s * 55.19, inner[0], s * (GATE_EDGE - 0.05), inner[1])
+        c.cuts("Via2", s * 55.0 - 0.095, sum(inner) / 2 - 0.095, s * 55.0 + 0.095, sum(inner) / 2 + 0.095)
+    return left, middle, jog, (sum(inner) / 2, sum(outer) / 2)
+
+
+def dummy_row(c, kind, k, y, gate, column):
+    """One dummy gate on the axis, its outer rail out to the d{k}p column and its inner rail to the d{k}n one."""
+    suffix = "" if kind == "pmos" else "_n"
+    inner, outer = (pmos_bands if kind == "pmos" else nmos_bands)(y)
+    width = span(gate.l, gate.ng)
+    device = c.mos(kind, gate.finger, gate.l, gate.ng, -width / 2, y, name=f"{GAIN_CELL} xd{k}{suffix}")
+    attach(c, device, "D", outer)
+    attach(c, device, "S", inner)
+    c.box("Metal2", -column - 0.19, outer[0], device.x + 0.05, outer[1])
+    c.box("Metal2", device.right - 0.05, inner[0], column + 0.19, inner[1])
+    device.lands("gate", 0.0)
+    lpf_opamp.column(c, 0.0, taps=[device.gate_y], buses=[device.gate_y - 0.9])
+    return device, (sum(inner) / 2, sum(outer) / 2)
+
+
+def well_tie(c, kind, y):
+    """The row's tie below it, on the supply column of its body."""
+    if kind == "pmos":
         c.ntap(-54.3, y - 1.2, 54.3, y - 0.7)
         for s in (-1, 1):
             c.stack("Metal1", "Metal3", s * 54.3, y - 1.2, s * 53.7, y - 0.7)
+    else:
+        c.ptap(-53.2, y - 1.4, 53.2, y - 0.9)
+        for s in (-1, 1):
+            c.stack("Metal1", "Metal3", s * 53.2, y - 1.4, s * 52.0, y - 0.9)
 
-        # RESISTOR PAIR
-        # Its inner node leaves at the bottom, on an M3 column down to the row's rail, and the pin at the top.
-        if 0.5 + k * BRANCH_PITCH + resistor.w / 2 + LANDING_ROOM > jog:
-            fail(f"{GAIN_CELL} xr{k}n's column no longer lands on the ikn rail of its row, which ends at {jog:.2f} um.")
-        for s, net in ((-1, "inp"), (1, "inn")):
+
+def draw_gain_step(c, pin, step, base, track):
+    """The gain step's rows below the column's base, and its resistor pairs in the column's first row at base,
+    the dummies' virtual-ground ends on the xan/xap track at track."""
+    pmos_y, nmos_y, well_top = gain_rows(step)
+    links = {}   # gain net: its buses as (y, left end or None for its link, right end)
+
+    # BRANCH ROWS
+    for k, branch in enumerate(step["branches"]):
+        resistor = branch["resistor"]
+        taps = {}
+        for kind, y, (gate, shunt) in (("pmos", pmos_y[("branch", k)], branch["pmos"]),
+                                       ("nmos", nmos_y[("branch", k)], branch["nmos"])):
+            left, middle, jog, (inner, outer) = branch_row(c, kind, k, y, gate, shunt)
+            taps[kind] = (inner, outer)
+            if 0.5 + k * BRANCH_PITCH + resistor.w / 2 + LANDING_ROOM > jog:
+                fail(f"{GAIN_CELL} xr{k}n's column no longer lands on the ikn rail of its {kind.upper()} row, "
+                     f"which ends at {jog:.2f} um.")
+            # The PMOS row's series bus (g{k}b) and shunt bus (g{k}) run out to the gain pins. The NMOS row takes
+            # the complements, its series gates on g{k} and its shunt on g{k}b, on buses that the links join.
+            series = GATE_COLUMN if kind == "pmos" else round(-sum(left.gate_span) / 2, 3)
+            for device, x in ((left, -series), (middle, 0.0)):
+                device.lands("gate", x)
+            for x in (-series, series):
+                lpf_opamp.column(c, x, taps=[left.gate_y], buses=[left.gate_y])
+            lpf_opamp.column(c, 0.0, taps=[middle.gate_y], buses=[middle.gate_y - 0.9])
+            outer_net, axis_net = (f"g{k}b", f"g{k}") if kind == "pmos" else (f"g{k}", f"g{k}b")
+            links.setdefault(outer_net, []).append((left.gate_y, -series - 0.3 if kind == "nmos" else -GAIN_PIN,
+                                                    series + 0.3))
+            links.setdefault(axis_net, []).append((middle.gate_y - 0.9, None if kind == "nmos" else -GAIN_PIN, 0.3))
+            if kind == "pmos":
+                for net, gy in ((f"g{k}b", left.gate_y), (f"g{k}", middle.gate_y - 0.9)):
+                    pin(net, "Metal4", -GAIN_PIN, gy - 0.3, -GAIN_PIN + 1.0, gy + 0.3)
+            well_tie(c, kind, y)
+
+        # BRANCH RESISTOR PAIR
+        # Its inner node leaves at the bottom, on an M3 column down through both rows, and the pin at the top.
+        for s in (-1, 1):
             x = s * (0.5 + k * BRANCH_PITCH) - (resistor.w if s < 0 else 0.0)
             c.pcell("rppd", {"w": f"{resistor.w:g}u", "l": f"{resistor.l:g}u", "b": "0", "ps": "0.18u"}, x, base)
             c.stack("Metal1", "Metal3", x + 0.02, base - 0.43, x + resistor.w - 0.02, base - 0.13)
-            rail = outer if s < 0 else inner
-            lpf_opamp.column(c, x + resistor.w / 2, taps=[sum(rail) / 2], ends=[base - 0.28])
+            rail = 1 if s < 0 else 0
+            lpf_opamp.column(c, x + resistor.w / 2, taps=[taps["pmos"][rail], taps["nmos"][rail]], ends=[base - 0.28])
             # The pin ends join on an M2 spine outside the pair's outermost resistors.
             top = base + resistor.l
-            spine = s * (0.5 + len(branches) * BRANCH_PITCH)
+            spine = s * (0.5 + len(step["branches"]) * BRANCH_PITCH)
             c.cuts("Via1", x + 0.07, top + 0.13, x + resistor.w - 0.07, top + 0.43)
             c.box("Metal2", spine + 0.2 * s, top + 0.13, x + (resistor.w - 0.02 if s < 0 else 0.02), top + 0.43)
-    tops = [base + resistor.l for resistor, _, _ in branches]
+    tops = [base + branch["resistor"].l for branch in step["branches"]]
     for s, net in ((-1, "inp"), (1, "inn")):
-        spine = s * (0.5 + len(branches) * BRANCH_PITCH)
+        spine = s * (0.5 + len(step["branches"]) * BRANCH_PITCH)
         c.box("Metal2", spine - 0.2, min(tops) + 0.13, spine + 0.2, max(tops) + 0.43)
         c.stack("Metal2", "Metal3", spine - 0.2, max(tops) - 0.57, spine + 0.2, max(tops) + 0.43)
         pin(net, "Metal3", spine - 0.2, max(tops) - 0.57, spine + 0.2, max(tops) + 0.43)
-    y = GAIN_ROW0 + (len(branches) - 1) * GAIN_PITCH
-    c.box("NWell", -54.61, GAIN_ROW0 - 1.51, 54.61, y + 1.51)
+
+    # DUMMIES
+    # Each dummy resistor pair sits outside the branch pairs, its virtual-ground end at the bottom on a short
+    # stub up to the xan/xap track, so that the virtual grounds gain no more than that stub. Its inner end
+    # leaves at the top on a column beside it, down to the dummy's two gates.
+    for i, (k, dummy) in enumerate(step["dummies"].items()):
+        resistor = dummy["resistor"]
+        column = DUMMY_EDGE - 0.5 + i * BRANCH_PITCH
+        p_gate, (p_inner, p_outer) = dummy_row(c, "pmos", k, pmos_y[("dummy", k)], dummy["pmos"], column)
+        n_gate, (n_inner, n_outer) = dummy_row(c, "nmos", k, nmos_y[("dummy", k)], dummy["nmos"], column)
+        well_tie(c, "pmos", pmos_y[("dummy", k)])
+        well_tie(c, "nmos", nmos_y[("dummy", k)])
+        links[f"g{k}b"].append((p_gate.gate_y - 0.9, None, 0.3))
+        links[f"g{k}"].append((n_gate.gate_y - 0.9, None, 0.3))
+        top = base + resistor.l
+        for s in (-1, 1):
+            x = s * (DUMMY_EDGE + i * BRANCH_PITCH) - (resistor.w if s < 0 else 0.0)
+            c.pcell("rppd", {"w": f"{resistor.w:g}u", "l": f"{resistor.l:g}u", "b": "0", "ps": "0.18u"}, x, base)
+            c.stack("Metal1", "Metal3", x + 0.02, base - 0.43, x + resistor.w - 0.02, base - 0.13)
+            lpf_opamp.column(c, x + resistor.w / 2, buses=[track], ends=[base - 0.28])
+            c.cuts("Via1", x + 0.07, top + 0.13, x + resistor.w - 0.07, top + 0.43)
+            c.box("Metal2", s * (column - 0.19), top + 0.13, s * (column + 0.5 + resistor.w - 0.02), top + 0.43)
+            rails = (p_outer, n_outer) if s < 0 else (p_inner, n_inner)
+            lpf_opamp.column(c, s * column, taps=[top + 0.28, *rails])
+
+    # GATE LINKS
+    # One M3 column for each gain net, left of the axis, joins its buses in the PMOS, NMOS and dummy rows.
+    for i, (net, buses) in enumerate(sorted(links.items())):
+        x = LINK_X - 0.8 * i
+        for y, x1, x2 in buses:
+            lpf_opamp.bus(c, y, x - 0.3 if x1 is None else x1, x2)
+        lpf_opamp.column(c, x, buses=[y for y, _, _ in buses])
+
+    c.box("NWell", -54.61, GAIN_ROW0 - 1.51, 54.61, well_top)
 
 
 def draw(layout, name):
     cell = layout.create_cell(name)
     c = Canvas(layout, cell)
     labels = []
-    # Biquad 1's gain step takes R1's row with its branch pairs, as tall as the longest, and its gate rows
+    # Biquad 1's gain step takes R1's row with its branch and dummy pairs, as tall as the longest, and its gate rows
     # below the column.
-    branches = gain_step(name)
-    rows = RESISTOR_ROWS if branches is None else ["gain"] + RESISTOR_ROWS[1:]
+    step = gain_step(name)
+    rows = RESISTOR_ROWS if step is None else ["gain"] + RESISTOR_ROWS[1:]
     lengths = resistor_lengths(name, [row for row in rows if row != "gain"])
     base = COLUMN_BASE
-    if branches is not None:
-        lengths["gain"] = (branches[0][0].w, max(resistor.l for resistor, _, _ in branches))
-        base = math.ceil(GAIN_ROW0 + (len(branches) - 1) * GAIN_PITCH + 1.82 + 2.0)
+    if step is not None:
+        resistors = [branch["resistor"] for branch in step["branches"]]
+        resistors += [dummy["resistor"] for dummy in step["dummies"].values()]
+        lengths["gain"] = (resistors[0].w, max(resistor.l for resistor in resistors))
+        base = math.ceil(max(gain_rows(step)[1].values()) + 1.22 + 2.0)
     b = opamp_pitch(lengths, base)
     routing = routes(base, b)
 
@@ -303,7 +436,7 @@ def draw(layout, name):
     y = base
     for row in rows:
         if row == "gain":
-            draw_gain_step(c, pin, branches, base)
+            draw_gain_step(c, pin, step, base, routing["a_input"][3])
             y += lengths[row][1] + ROW_GAP
             continue
         width, length = lengths[row]
