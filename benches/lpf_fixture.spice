@@ -54,11 +54,15 @@ rtrim1 dtrim1 trim1 1k
 rtrim2 dtrim2 trim2 1k
 rtsel0 dtsel0 tsel0 1k
 rtsel1 dtsel1 tsel1 1k
-* The gain bits step to k0_next and k1_next at gain_change, by default long after any run.
-vgain0 dgain0 0 dc {k0*vdd} pwl(0 {k0*vdd} {gain_change} {k0*vdd} {gain_change+100p} {k0_next*vdd})
-vgain1 dgain1 0 dc {k1*vdd} pwl(0 {k1*vdd} {gain_change} {k1*vdd} {gain_change+100p} {k1_next*vdd})
-rgain0 dgain0 gain0 1k
-rgain1 dgain1 gain1 1k
+* The gain bits step to k0_next and k1_next at gain_change, by default long after any run. The step rides on a
+* source of its own, so that a deck can alter the bits' dc levels even where the operating point falls back to
+* a transient one, which takes every source's value at time zero.
+vgain0 dgain0 0 dc {k0*vdd}
+vgain1 dgain1 0 dc {k1*vdd}
+vgchange0 dchange0 dgain0 dc 0 pwl(0 0 {gain_change} 0 {gain_change+100p} {(k0_next-k0)*vdd})
+vgchange1 dchange1 dgain1 dc 0 pwl(0 0 {gain_change} 0 {gain_change+100p} {(k1_next-k1)*vdd})
+rgain0 dchange0 gain0 1k
+rgain1 dchange1 gain1 1k
 
 * TEST PAD
 cpad tbus 0 2p

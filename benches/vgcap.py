@@ -42,7 +42,7 @@ def cut(text):
                 ends = set(words[1:3])
                 if ends & (inner | set(VIRTUAL_GROUNDS)) and ends <= allowed:
                     lines.append(line)
-    used = {net for line in lines for net in line.split()[1:3]}
+    used = {net for line in lines for net in line.split()[1:] if "=" not in net}
     if not set(VIRTUAL_GROUNDS) <= used:
         raise SimulationError("the cut reaches no virtual ground")
     header = ".subckt lpf_vgcut inp inn xan xap " + " ".join(GATE_PINS) + " vdd vss"

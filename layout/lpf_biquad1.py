@@ -34,6 +34,7 @@ GATE_COLUMN = 48.5   # the series PMOS's gate columns
 GAIN_PIN = 61.3      # gain-pin buses' outer ends, short of the banks
 BRANCH_PITCH = 3.0   # of the branch resistors across the column
 DUMMY_EDGE = 14.0    # inner edge of the first dummy resistor, past the inp/inn spines
+JOG_X = DUMMY_EDGE - 2.0  # each row's ikn jog, clear of the branch and dummy columns
 LANDING_ROOM = 0.4   # from a column to the end of the rail that it lands on
 LINK_X = -24.0       # first of the gate links between the PMOS and NMOS buses, 0.8 um apart
 
@@ -168,8 +169,11 @@ def branch_row(c, kind, k, y, gate, shunt):
     attach(c, middle, "S", inner)
     attach(c, right, "D", inner)
     attach(c, right, "S", outer)
-    # ikp runs straight into its gate, ikn jogs in M3 halfway between the shunt and its gate
-    jog = round((middle.right + right.x) / 2, 3)
+    # ikp runs straight into its gate, ikn jogs in M3 between the last branch column and the first dummy one
+    jog = JOG_X
+    if not middle.right + 0.7 <= jog <= right.x - 0.7:
+        fail(f"{GAIN_CELL} row {k} ({kind}) leaves no room for its ikn jog at {jog} um between xh{k}{suffix} and "
+             f"xs{k}n{suffix}.")
     c.box("Metal2", left.right - 0.05, outer[0], middle.x + 0.05, outer[1])
     c.box("Metal2", middle.right - 0.05, inner[0], jog + 0.19, inner[1])
     c.box("Metal2", jog - 0.19, outer[0], right.x + 0.05, outer[1])

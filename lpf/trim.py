@@ -16,9 +16,9 @@ TARGET_F0 = 247.0e6
 MAX_STEPS = 3
 
 # GAIN STEP
-# At 20 MHz the BQ1 tap reads R4 over the 0 dB branch times the input tap, 825 / 410 ohm at tt. Each step below
+# At 20 MHz the BQ1 tap reads R4 over the 0 dB branch times the input tap, 825 / 399 ohm at tt. Each step below
 # reads 4 dB less, so a reading more than half a step away is taken at another step.
-BQ1_RATIO_0DB = 825 / 410
+BQ1_RATIO_0DB = 825 / 399
 STEP_TOLERANCE_DB = 2.0
 
 

@@ -19,7 +19,7 @@ xopb xbp xbn bop bon outp outn vcm vbn vdd vss lpf_opamp
 * LOOP RESISTOR
 * The mixer's 200 ohm does not track the rppd and takes half of the 0 dB step's 825 ohm, so the passband gain
 * moves about 1.2 dB from ss_hot to ff_cold. R4 centres it at -0.5 dB at tt.
-xr4p outp xan vss rppd w=2u l=6.11u  $ 825 ohm, into the gain step's 410 ohm and its pin load
+xr4p outp xan vss rppd w=2u l=6.11u  $ 825 ohm, into the gain step's 399 ohm and its pin load
 xr4n outn xap vss rppd w=2u l=6.11u
 
 * WIRE LOADS
