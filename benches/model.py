@@ -61,12 +61,13 @@ def block_circuit(vdd):
     for name, (width, length) in model.MIM_UNITS.items():
         lines += [f"xmim{name} ma{name} mb{name} cap_cmim w={width}u l={length}u",
                   f"vma{name} ma{name} cm dc 0 ac 1", f"vmb{name} mb{name} cm dc 0"]
-    lines += ["", "* GAIN-STEP GATES, ON AND OFF, DRIVEN FROM THE DRAIN"]
+    lines += ["", "* GAIN-STEP TRANSMISSION GATES, ON AND OFF, DRIVEN FROM THE DRAIN"]
     for name in model.GATES:
-        device, state = name.split("_")
-        branch = model.GAIN_STEP[int(device[-1])]
-        lines += [f"xg{name} gd{name} {'0' if state == 'on' else 'vdd'} gs{name} vdd sg13_lv_pmos "
-                  f"{branch[device[:-1]]}",
+        gate, state = name.split("_")
+        pmos, nmos = model.gate_sizes(gate)
+        on = state == "on"
+        lines += [f"xg{name} gd{name} {'0' if on else 'vdd'} gs{name} vdd sg13_lv_pmos {pmos}",
+                  f"xg{name}_n gd{name} {'vdd' if on else '0'} gs{name} 0 sg13_lv_nmos {nmos}",
                   f"vgd{name} gd{name} cm dc 0 ac 1", f"vgs{name} gs{name} cm dc 0"]
     lines += [
         "",
@@ -210,11 +211,15 @@ wrdata response.txt h
 
 def step_control(vdd):
     # Three points about STEP_ERROR_AT, the middle one on it, at each gain step.
+    # Each gain pin's PWL is altered with its dc value. Where Newton fails (ss_cold), the operating point comes
+    # from a transient op, which takes the pins from their PWL and would leave every step at 0 dB.
     f = model.STEP_ERROR_AT
     lines = []
     for step in model.STEPS:
-        lines += [f"alter vgain0 dc={(step & 1) * vdd}", f"alter vgain1 dc={(step >> 1) * vdd}",
-                  f"ac lin 3 {f / 2} {1.5 * f}", "let h = v(outp)-v(outn)", f"wrdata step{step}.txt h"]
+        for pin, level in enumerate(((step & 1) * vdd, (step >> 1) * vdd)):
+            lines += [f"alter vgain{pin} dc={level}",
+                      f"alter @vgain{pin}[pwl] = [ 0 {level} 1 {level} 1.0000000001 {level} ]"]
+        lines += [f"ac lin 3 {f / 2} {1.5 * f}", "let h = v(outp)-v(outn)", f"wrdata step{step}.txt h"]
     return "\n".join(lines)
 
 

@@ -25,28 +25,51 @@ STEP_ERROR_AT = 20e6
 
 # CIRCUIT
 RPPD_WIDTH_UM = 2
-RPPD_LENGTHS_UM = (1.84, 1.97, 2.84, 3.05, 3.08, 3.24, 4.30, 4.96, 5.04, 6.43, 6.78, 8.11, 8.52)
+RPPD_LENGTHS_UM = (1.84, 1.97, 2.84, 3.08, 3.22, 3.24, 3.70, 4.30, 4.86, 4.96, 5.04, 6.11, 6.78, 8.38, 8.52, 8.97)
 BIQUADS = (  # rppd lengths in um of R1, R2, R3 and R4 of each biquad
-    {"r1": 1.84, "r2": 6.78, "r3": 3.05, "r4": 6.43},  # BQ1's R1 is the gain step's 0 dB branch
+    {"r1": 1.84, "r2": 6.78, "r3": 3.22, "r4": 6.11},  # BQ1's R1 is the gain step's 0 dB branch
     {"r1": 4.96, "r2": 3.24, "r3": 2.84, "r4": 8.52},
     {"r1": 4.30, "r2": 1.97, "r3": 4.30, "r4": 4.30},
 )
 MIM_UNITS = {"fixed": (20.48, 19.47), "unit": (6.71, 6.71)}  # width and length in um
 UNITS_PER_BIT = (1, 2, 4)
-# Each gain-step branch: its rppd length in um, then the series and the shunt PMOS as the schematic gives them.
+# Each gain-step branch: its rppd length in um, then the series and the shunt transmission gates, PMOS and NMOS
+# as the schematic gives them.
 GAIN_STEP = (
-    {"r": 1.84, "series": "w=72u l=0.13u ng=60 as=14.04p ad=13.68p ps=97.8u pd=94.8u",
-     "shunt": "w=96u l=0.13u ng=80 as=18.6p ad=18.24p ps=129.4u pd=126.4u"},
-    {"r": 3.08, "series": "w=45.6u l=0.13u ng=38 as=9.024p ad=8.664p ps=63.04u pd=60.04u",
-     "shunt": "w=60u l=0.13u ng=50 as=11.76p ad=11.4p ps=82u pd=79u"},
-    {"r": 5.04, "series": "w=28.8u l=0.13u ng=24 as=5.832p ad=5.472p ps=40.92u pd=37.92u",
-     "shunt": "w=38.4u l=0.13u ng=32 as=7.656p ad=7.296p ps=53.56u pd=50.56u"},
-    {"r": 8.11, "series": "w=18u l=0.13u ng=15 as=3.6p ad=3.6p ps=25.2u pd=25.2u",
-     "shunt": "w=24u l=0.13u ng=20 as=4.92p ad=4.56p ps=34.6u pd=31.6u"},
+    {"r": 1.84,
+     "series": ("w=72u l=0.13u ng=60 as=14.04p ad=13.68p ps=97.8u pd=94.8u",
+                "w=24u l=0.13u ng=40 as=4.74p ad=4.56p ps=41u pd=39.2u"),
+     "shunt": ("w=36u l=0.13u ng=30 as=7.2p ad=6.84p ps=50.4u pd=47.4u",
+               "w=12u l=0.13u ng=20 as=2.46p ad=2.28p ps=21.4u pd=19.6u")},
+    {"r": 3.08,
+     "series": ("w=45.6u l=0.13u ng=38 as=9.024p ad=8.664p ps=63.04u pd=60.04u",
+                "w=15.6u l=0.13u ng=26 as=3.144p ad=2.964p ps=27.28u pd=25.48u"),
+     "shunt": ("w=22.8u l=0.13u ng=19 as=4.512p ad=4.512p ps=31.52u pd=31.52u",
+               "w=7.8u l=0.13u ng=13 as=1.572p ad=1.572p ps=13.64u pd=13.64u")},
+    {"r": 5.04,
+     "series": ("w=28.8u l=0.13u ng=24 as=5.832p ad=5.472p ps=40.92u pd=37.92u",
+                "w=9.6u l=0.13u ng=16 as=2.004p ad=1.824p ps=17.48u pd=15.68u"),
+     "shunt": ("w=14.4u l=0.13u ng=12 as=3.096p ad=2.736p ps=21.96u pd=18.96u",
+               "w=4.8u l=0.13u ng=8 as=1.092p ad=0.912p ps=9.64u pd=7.84u")},
+    {"r": 8.38,
+     "series": ("w=19.2u l=0.13u ng=16 as=4.008p ad=3.648p ps=28.28u pd=25.28u",
+                "w=6u l=0.13u ng=10 as=1.32p ad=1.14p ps=11.6u pd=9.8u"),
+     "shunt": ("w=9.6u l=0.13u ng=8 as=2.184p ad=1.824p ps=15.64u pd=12.64u",
+               "w=3u l=0.13u ng=5 as=0.66p ad=0.66p ps=5.8u pd=5.8u")},
 )
 BRANCH_WIRE_C = (4e-15, 3e-15, 3e-15, 2e-15)  # each inner node, as in the gain step's schematic
-GATES = tuple(f"{device}{k}_{state}" for k in range(len(GAIN_STEP)) for device in ("series", "shunt")
-              for state in ("on", "off"))
+# Virtual-ground dummy k, on at step k alone: the rppd length in um of each side and its transmission gate.
+DUMMIES = {
+    1: {"r": 8.97, "gate": ("w=8.4u l=0.13u ng=7 as=1.776p ad=1.776p ps=12.56u pd=12.56u",
+                            "w=3u l=0.13u ng=5 as=0.66p ad=0.66p ps=5.8u pd=5.8u")},
+    2: {"r": 4.86, "gate": ("w=14.4u l=0.13u ng=12 as=3.096p ad=2.736p ps=21.96u pd=18.96u",
+                            "w=4.8u l=0.13u ng=8 as=1.092p ad=0.912p ps=9.64u pd=7.84u")},
+    3: {"r": 3.70, "gate": ("w=19.2u l=0.13u ng=16 as=4.008p ad=3.648p ps=28.28u pd=25.28u",
+                            "w=6.6u l=0.13u ng=11 as=1.344p ad=1.344p ps=11.68u pd=11.68u")},
+}
+GATES = (tuple(f"{device}{k}_{state}" for k in range(len(GAIN_STEP)) for device in ("series", "shunt")
+               for state in ("on", "off"))
+         + tuple(f"dummy{k}_{state}" for k in DUMMIES for state in ("on", "off")))
 STEPS = range(len(GAIN_STEP))
 OPAMPS = ("a1", "b1", "a2", "b2", "a3", "b3")
 BQ1_OPAMPS = ("a1", "b1")
@@ -67,6 +90,17 @@ CMIM_SMM = 0.01
 
 class ModelError(ValueError):
     pass
+
+
+def gate_sizes(gate):
+    """PMOS and NMOS sizes of a gain-step gate, named as in GATES without its state."""
+    found = re.fullmatch(r"(series|shunt|dummy)(\d)", gate)
+    device, index = (found.group(1), int(found.group(2))) if found else (None, None)
+    if device == "dummy" and index in DUMMIES:
+        return DUMMIES[index]["gate"]
+    if device in ("series", "shunt") and index in STEPS:
+        return GAIN_STEP[index][device]
+    raise ModelError(f"'{gate}' is not a gain-step gate")
 
 
 # CHECKS
@@ -197,7 +231,7 @@ class Parameters:
     noise_freq: np.ndarray
     noise_density: np.ndarray  # op-amp differential input noise, V/rtHz
     gains: dict  # code -> {op-amp -> Gain}
-    gates: dict  # gain-step PMOS and state -> G and C from drain to source, G and C of each side to ground
+    gates: dict  # gain-step gate and state -> G and C from drain to source, G and C of each side to ground
     fit_errors: dict = field(default_factory=dict)
     bq1_coupling_c: tuple = (0.0, 0.0)  # drawn BQ1's own C from op-amp A's and B's outputs to their inputs
 
@@ -292,7 +326,7 @@ class Parameters:
         if set(self.gates) != set(GATES) or any(len(v) != 4 or not all(math.isfinite(x) for x in v)
                                                   for v in self.gates.values()):
             raise ModelError("the gain step's gates are missing or not finite")
-        if any(self.gates[f"{device}{k}_on"][0] <= 0 for k in STEPS for device in ("series", "shunt")):
+        if any(self.gates[name][0] <= 0 for name in GATES if name.endswith("_on")):
             raise ModelError("a gain-step gate conducts nothing when on")
         if len(self.gains) < 2 or any(set(g) != set(next(iter(self.gains.values()))) for g in self.gains.values()):
             raise ModelError("in-situ gains need the same op-amps at two codes or more")
@@ -347,8 +381,9 @@ def parameters_from_tables(blocks, insitu, opamps, temp, vdd, bq1_coupling_c=(0.
     tap_on_g, tap_on_c = fit_shunt(freq[band], tap_on_y[band])
 
     # GAIN-STEP GATES
-    # Each gate was driven from its drain with its source held; the source's current is the through admittance
-    # and the rest of the drain's is its side's, taken as the same at the source (vds = 0).
+    # Each transmission gate, its PMOS and NMOS together, was driven from its drain with its source held. The
+    # source's current is the through admittance and the rest of the drain's is its side's, taken as the same at
+    # the source (vds = 0).
     gate_freq = gate_table[:, 0]
     gate_values = complex_columns(gate_table).T
     gates = {}
@@ -479,8 +514,8 @@ def draw_mismatch(rng, parameters):
 
 # CASCADE
 # Differential half-circuit, one node a row: the source pin, then x, a, y, b for each biquad (x and y the
-# inverting inputs of op-amps A and B, a and b their outputs), then the gain step's inner nodes. R3 crosses the
-# pair, so it reaches y from -a.
+# inverting inputs of op-amps A and B, a and b their outputs), then the gain step's inner nodes and the
+# dummies' tails. R3 crosses the pair, so it reaches y from -a.
 
 PIN = 0
 
@@ -504,15 +539,19 @@ class Filter:
         self.stages = 3 if names >= set(OPAMPS) else 1 if names >= set(BQ1_OPAMPS) else 0
         if not self.stages:
             raise ModelError(f"the gains of BQ1's op-amps are missing: {sorted(names)}")
-        self.nodes = 1 + 4 * self.stages + len(STEPS)
+        self.nodes = 1 + 4 * self.stages + len(STEPS) + len(DUMMIES)
 
     def inner(self, branch):
         return 1 + 4 * self.stages + branch
 
+    def tail(self, dummy):
+        return 1 + 4 * self.stages + len(STEPS) + dummy - 1
+
     # NETWORK
 
     def _gain_step(self, step, mismatch):
-        """BQ1's input network: every branch's rppd from the pin, its series gate to x and its shunt gate."""
+        """BQ1's input network: every branch's rppd from the pin, its series gate to x and its shunt gate, and the
+        dummies from x."""
         p = self.parameters
         x = node(0, "x")
         elements = []
@@ -528,6 +567,13 @@ class Filter:
             # its through admittance.
             g, c, side_g, side_c = p.gates[f"shunt{k}_{off}"]
             elements += [(inner, None, shunt(2 * g + side_g, 2 * c + side_c + BRANCH_WIRE_C[k]), True)]
+
+        # A dummy's gate joins its two tails as a shunt does. An off dummy leaves x its rppd into the gate's C.
+        for k, dummy in DUMMIES.items():
+            g, c, side_g, side_c = p.gates[f"dummy{k}_{'on' if k == step else 'off'}"]
+            tail = self.tail(k)
+            elements += [(x, tail, conductance(resistor_value(p, dummy["r"])), True),
+                         (tail, None, shunt(2 * g + side_g, 2 * c + side_c), True)]
         return elements
 
     def _elements(self, code, mismatch, input_tap=False, step=0):

@@ -30,12 +30,14 @@ def plain_parameters(gain=IDEAL, names=model.OPAMPS, bank_c=1.386e-12):
         gains={0: {name: gain for name in names}, 7: {name: gain for name in names}}, gates=ideal_gates())
 
 
-def ideal_gates(series_on=(), shunt_on=()):
-    """On gates of the given resistance (a micro-ohm when none is given), off gates open, no capacitance."""
+def ideal_gates(series_on=(), shunt_on=(), dummy_on=()):
+    """On gates of the given resistance (a micro-ohm when none is given, dummies from step 1), off gates open, no
+    capacitance."""
     gates = {}
-    for k in model.STEPS:
-        for device, ohms in (("series", series_on), ("shunt", shunt_on)):
-            gates[f"{device}{k}_on"] = (1 / ohms[k] if ohms else 1e6, 0.0, 0.0, 0.0)
+    for device, ohms, indices in (("series", series_on, model.STEPS), ("shunt", shunt_on, model.STEPS),
+                                  ("dummy", dummy_on, model.DUMMIES)):
+        for n, k in enumerate(indices):
+            gates[f"{device}{k}_on"] = (1 / ohms[n] if ohms else 1e6, 0.0, 0.0, 0.0)
             gates[f"{device}{k}_off"] = (0.0, 0.0, 0.0, 0.0)
     return gates
 
@@ -252,15 +254,19 @@ def test_tables_give_known_parameters():
     assert side_g == pytest.approx(0, abs=1e-12)
     assert side_c == pytest.approx(140e-15, rel=1e-9)
     assert parameters.gates["series3_off"][1] == pytest.approx(8e-15, rel=1e-9)
+    assert model.GATES.index("dummy3_off") == 21
+    assert parameters.gates["dummy3_off"][3] == pytest.approx(440e-15, rel=1e-9)
 
 
-@pytest.mark.parametrize("spoil", ["nan", "short", "columns", "missing", "gate columns", "gate off"])
+@pytest.mark.parametrize("spoil", ["nan", "short", "columns", "missing", "gate columns", "gate off", "dummy off"])
 def test_tables_reject_garbled_or_missing_data(spoil):
     blocks, insitu = block_tables()
     if spoil == "gate columns":
         blocks["gates"] = blocks["gates"][:, :-4]
     elif spoil == "gate off":
         blocks["gates"][:, 1] = 0  # series0_on conducts nothing
+    elif spoil == "dummy off":
+        blocks["gates"][:, 1 + 4 * model.GATES.index("dummy2_on")] = 0
     elif spoil == "nan":
         blocks["bank"][1, 3] = np.nan
     elif spoil == "short":
@@ -358,7 +364,7 @@ def test_mismatch_draws_follow_the_kit_figures():
     parameters = plain_parameters()
     draws = [model.draw_mismatch(rng, parameters) for _ in range(4000)]
     spread = np.std([d.resistors[0, 2] for d in draws])
-    assert spread == pytest.approx(model.rppd_sigma(3.05) / math.sqrt(2), rel=0.05)
+    assert spread == pytest.approx(model.rppd_sigma(model.BIQUADS[0]["r3"]) / math.sqrt(2), rel=0.05)
     assert model.rppd_sigma(3.05) == pytest.approx(0.00710, rel=0.01)
     assert model.cmim_sigma(6.71, 6.71) == pytest.approx(0.00149, rel=0.01)
 
@@ -470,20 +476,76 @@ def test_model_sizes_follow_the_schematics():
         assert [(float(w), float(l)) for w, l in sizes] == [model.MIM_UNITS["unit"]] * units
 
 
+def gain_step_device(text, name, nodes):
+    """Sizes of one gain-step MOS of the schematic, with its nodes and model checked."""
+    found = re.search(rf"^{name} {nodes} (sg13_lv_[np]mos) (.*?)\s*(;.*)?$", text, re.M)
+    assert found, f"{name} on {nodes} in lpf_gainstep"
+    return found.group(1), found.group(2)
+
+
 def test_model_gain_step_follows_its_schematic():
     text = (Path(__file__).parent.parent / "spice" / "lpf_gainstep.spice").read_text()
     assert len(re.findall(r"^xr\d[pn] ", text, re.M)) == 2 * len(model.GAIN_STEP)
+    assert len(re.findall(r"^xd\d[pn] ", text, re.M)) == 2 * len(model.DUMMIES)
+    mos = re.findall(r"^x\w+ .* sg13_lv_[np]mos ", text, re.M)
+    assert len(mos) == 6 * len(model.GAIN_STEP) + 2 * len(model.DUMMIES)
     for k, branch in enumerate(model.GAIN_STEP):
         for side in "pn":
             found = re.search(rf"^xr{k}{side} inp? i{k}{side} vss rppd w=(\S+)u l=(\S+)u", text.replace("inn", "inp"), re.M)
             assert found, f"xr{k}{side} in lpf_gainstep"
             assert (float(found.group(1)), float(found.group(2))) == (model.RPPD_WIDTH_UM, branch["r"])
-            series = re.search(rf"^xs{k}{side} vg{side} g{k}b i{k}{side} vdd sg13_lv_pmos (.*?)\s*(;.*)?$", text, re.M)
-            assert series and series.group(1) == branch["series"], f"xs{k}{side} in lpf_gainstep"
-        shunt = re.search(rf"^xh{k} i{k}p g{k} i{k}n vdd sg13_lv_pmos (.*?)\s*(;.*)?$", text, re.M)
-        assert shunt and shunt.group(1) == branch["shunt"], f"xh{k} in lpf_gainstep"
+            pmos, nmos = branch["series"]
+            assert gain_step_device(text, f"xs{k}{side}", f"vg{side} g{k}b i{k}{side} vdd") == ("sg13_lv_pmos", pmos)
+            assert gain_step_device(text, f"xs{k}{side}_n", f"vg{side} g{k} i{k}{side} vss") == ("sg13_lv_nmos", nmos)
+        pmos, nmos = branch["shunt"]
+        assert gain_step_device(text, f"xh{k}", f"i{k}p g{k} i{k}n vdd") == ("sg13_lv_pmos", pmos)
+        assert gain_step_device(text, f"xh{k}_n", f"i{k}p g{k}b i{k}n vss") == ("sg13_lv_nmos", nmos)
         wire = re.findall(rf"^Cwi{k}[pn] i{k}[pn] vss (\S+)$", text, re.M)
         assert [model.spice_number(c) for c in wire] == pytest.approx([model.BRANCH_WIRE_C[k]] * 2, rel=1e-9)
+    for k, dummy in model.DUMMIES.items():
+        for side in "pn":
+            found = re.search(rf"^xd{k}{side} vg{side} d{k}{side} vss rppd w=(\S+)u l=(\S+)u", text, re.M)
+            assert found, f"xd{k}{side} in lpf_gainstep"
+            assert (float(found.group(1)), float(found.group(2))) == (model.RPPD_WIDTH_UM, dummy["r"])
+        pmos, nmos = dummy["gate"]
+        assert gain_step_device(text, f"xd{k}", f"d{k}p g{k}b d{k}n vdd") == ("sg13_lv_pmos", pmos)
+        assert gain_step_device(text, f"xd{k}_n", f"d{k}p g{k} d{k}n vss") == ("sg13_lv_nmos", nmos)
+
+
+def model_bench():
+    path = Path(__file__).parent.parent / "benches" / "model.py"
+    spec = importlib.util.spec_from_file_location("model_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_block_run_drives_each_gate_as_a_pair():
+    # Both devices of a gate share its drain and source, and both conduct or neither does.
+    deck = model_bench().block_circuit(1.2)
+    for name in model.GATES:
+        pmos, nmos = model.gate_sizes(name.split("_")[0])
+        on = name.endswith("_on")
+        assert f"xg{name} gd{name} {0 if on else 'vdd'} gs{name} vdd sg13_lv_pmos {pmos}" in deck.splitlines()
+        assert f"xg{name}_n gd{name} {'vdd' if on else 0} gs{name} 0 sg13_lv_nmos {nmos}" in deck.splitlines()
+    assert len(re.findall(r"^xg\w+ ", deck, re.M)) == 2 * len(model.GATES)
+    assert model.gate_sizes("dummy2") == model.DUMMIES[2]["gate"]
+    assert model.gate_sizes("shunt3") == model.GAIN_STEP[3]["shunt"]
+    for wrong in ("dummy0", "series4", "shunt"):
+        with pytest.raises(ModelError):
+            model.gate_sizes(wrong)
+
+
+def test_step_sweeps_set_both_gain_pins_for_every_operating_point():
+    lines = model_bench().step_control(1.08).splitlines()
+    for step in model.STEPS:
+        sweep = lines.index(f"wrdata step{step}.txt h")
+        before = lines[sweep - 6:sweep - 2]
+        levels = [1.08 * (step & 1), 1.08 * (step >> 1)]
+        assert before == [text for pin, level in enumerate(levels)
+                          for text in (f"alter vgain{pin} dc={level}",
+                                       f"alter @vgain{pin}[pwl] = [ 0 {level} 1 {level} 1.0000000001 {level} ]")]
+        assert lines[sweep - 2] == "ac lin 3 10000000.0 30000000.0"
 
 
 # GAIN STEP
@@ -504,7 +566,7 @@ def test_ideal_gain_step_known_answer():
     lengths = [branch["r"] for branch in model.GAIN_STEP]
     expected = [20 * math.log10(lengths[0] / length) + 4 * k for k, length in enumerate(lengths)][1:]
     assert filter_.step_errors_db(4) == pytest.approx(expected, abs=1e-4)
-    assert expected[2] == pytest.approx(-0.884, abs=1e-3)
+    assert expected[2] == pytest.approx(-1.169, abs=1e-3)
 
 
 def test_gain_step_gates_known_answer():
@@ -526,3 +588,31 @@ def test_model_rejects_an_unknown_step():
         filter_.transfer(np.array([20e6]), 4, step=4)
     with pytest.raises(ModelError):
         filter_.voltages(np.array([20e6]), 4, step=-1)
+
+
+def test_dummies_hold_the_source_resistance_of_op_amp_a1(monkeypatch):
+    # Dummy k is sized here to give x at step k the conductance that the source network gives it at 0 dB. x then
+    # sees the same admittance in every step, so on a slow op-amp each step is its branch's resistor ratio at every
+    # frequency. Dummies that miss (too weak, or their gates at half the resistance) let the step shape BQ1. The
+    # branches' wire loads differ, so they are taken out here.
+    monkeypatch.setattr(model, "BRANCH_WIRE_C", (0.0,) * len(model.GAIN_STEP))
+    resistors = plain_resistors()
+    branches = [resistors[branch["r"]] for branch in model.GAIN_STEP]
+
+    def source_g(step):
+        pin = 1 / model.SOURCE_R + sum(1 / r for k, r in enumerate(branches) if k != step)
+        return 1 / (branches[step] + 1 / pin)
+
+    gates = [2 * (1 / (source_g(0) - source_g(k)) - resistors[dummy["r"]]) for k, dummy in model.DUMMIES.items()]
+    assert min(gates) > 10
+    freq = np.geomspace(10e6, 600e6, 40)
+    expected = [branches[0] / r for r in branches[1:]]
+    spreads = []
+    for dummy_on in (gates, [1e3] * 3, [g / 2 for g in gates]):
+        parameters = replace(plain_parameters(Gain.from_poles(1e4, [5e5]), names=model.BQ1_OPAMPS),
+                             gates=ideal_gates(dummy_on=dummy_on))
+        filter_ = model.Filter(parameters)
+        bq1 = [filter_.voltages(freq, 4, step=step)[:, model.node(0, "b")] for step in model.STEPS]
+        spreads.append(max(np.max(np.abs(h / bq1[0] / share - 1)) for h, share in zip(bq1[1:], expected)))
+    assert spreads[0] < 1e-7
+    assert min(spreads[1:]) > 1e-3
