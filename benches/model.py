@@ -211,14 +211,11 @@ wrdata response.txt h
 
 def step_control(vdd):
     # Three points about STEP_ERROR_AT, the middle one on it, at each gain step.
-    # Each gain pin's PWL is altered with its dc value. Where Newton fails (ss_cold), the operating point comes
-    # from a transient op, which takes the pins from their PWL and would leave every step at 0 dB.
     f = model.STEP_ERROR_AT
     lines = []
     for step in model.STEPS:
         for pin, level in enumerate(((step & 1) * vdd, (step >> 1) * vdd)):
-            lines += [f"alter vgain{pin} dc={level}",
-                      f"alter @vgain{pin}[pwl] = [ 0 {level} 1 {level} 1.0000000001 {level} ]"]
+            lines.append(f"alter vgain{pin} dc={level}")
         lines += [f"ac lin 3 {f / 2} {1.5 * f}", "let h = v(outp)-v(outn)", f"wrdata step{step}.txt h"]
     return "\n".join(lines)
 

@@ -2,8 +2,8 @@
 
 * LOSSY INTEGRATOR
 xgain inp inn xan xap g0 g1 g2 g3 g0b g1b g2b g3b vdd vss lpf_gainstep
-xr2p anp xan vss rppd w=2u l=6.78u  $ 911 ohm, Q of 1.932 at ss_hot against the op-amps' in-situ gain
-xr2n ann xap vss rppd w=2u l=6.78u
+xr2p anp xan vss rppd w=2u l=6.61u  $ 889 ohm, Q of 1.932 at ss_hot against the op-amps' in-situ gain
+xr2n ann xap vss rppd w=2u l=6.61u
 xc1p anp xan t0 t1 t2 vdd vss lpf_capbank
 xc1n ann xap t0 t1 t2 vdd vss lpf_capbank
 xopa xap xan aop aon anp ann vcm vbn vdd vss lpf_opamp

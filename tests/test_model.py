@@ -236,7 +236,7 @@ def block_tables():
 def test_tables_give_known_parameters():
     blocks, insitu = block_tables()
     parameters = model.parameters_from_tables(blocks, insitu, model.OPAMPS, 27, 1.2)
-    assert parameters.resistors[4.30] == pytest.approx(130 * 4.30)
+    assert parameters.resistors[4.33] == pytest.approx(130 * 4.33)
     r, c, g, shunt_c = parameters.bank(7, 270e6)
     assert c == pytest.approx(1e-12 * trim.bank_ratio(7), rel=1e-9)
     assert r == pytest.approx(5.0, rel=1e-9)
@@ -540,12 +540,19 @@ def test_step_sweeps_set_both_gain_pins_for_every_operating_point():
     lines = model_bench().step_control(1.08).splitlines()
     for step in model.STEPS:
         sweep = lines.index(f"wrdata step{step}.txt h")
-        before = lines[sweep - 6:sweep - 2]
+        before = lines[sweep - 4:sweep - 2]
         levels = [1.08 * (step & 1), 1.08 * (step >> 1)]
-        assert before == [text for pin, level in enumerate(levels)
-                          for text in (f"alter vgain{pin} dc={level}",
-                                       f"alter @vgain{pin}[pwl] = [ 0 {level} 1 {level} 1.0000000001 {level} ]")]
+        assert before == [f"alter vgain{pin} dc={level}" for pin, level in enumerate(levels)]
         assert lines[sweep - 2] == "ac lin 3 10000000.0 30000000.0"
+
+
+def test_gain_bits_hold_a_dc_alter_under_a_transient_op():
+    # Where Newton fails (ss_cold) the operating point comes from a transient op, which takes every source at
+    # time zero: the bits' own sources carry no time function, so their altered dc values hold.
+    fixture = (Path(__file__).parent.parent / "benches" / "lpf_fixture.spice").read_text().splitlines()
+    for pin in (0, 1):
+        source = [line for line in fixture if line.split()[:1] == [f"vgain{pin}"]]
+        assert source == [f"vgain{pin} dgain{pin} 0 dc {{k{pin}*vdd}}"]
 
 
 # GAIN STEP
@@ -566,7 +573,7 @@ def test_ideal_gain_step_known_answer():
     lengths = [branch["r"] for branch in model.GAIN_STEP]
     expected = [20 * math.log10(lengths[0] / length) + 4 * k for k, length in enumerate(lengths)][1:]
     assert filter_.step_errors_db(4) == pytest.approx(expected, abs=1e-4)
-    assert expected[2] == pytest.approx(-1.169, abs=1e-3)
+    assert expected[2] == pytest.approx(-0.685, abs=1e-3)
 
 
 def test_gain_step_gates_known_answer():
