@@ -1,3 +1,4 @@
+import argparse
 import sys
 import time
 
@@ -18,7 +19,7 @@ SWEEP = "ac dec 100 1e6 2e9"  # the response bench's
 
 # DECKS
 # The noise run needs a deck of its own at each step: ngspice names every later noise plot apart, so one
-# setplot cannot find them. The AC sweeps of the end codes share a deck and step the gain pins by alter.
+# setplot cannot find them. The AC sweeps of a code share a deck and step the gain pins by alter.
 
 def noise_control():
     return f"""
@@ -42,19 +43,18 @@ def sweep_control(vdd):
     return "\n".join(lines)
 
 
-def run_trimmed(corner, code):
-    """Response and noise of each step at the tester's code."""
-    responses, noise = [], []
+def run_noise(corner, code):
+    """Input-referred noise of each step at the tester's code."""
+    noise = []
     for step in STEPS:
         folder = corner.folder / f"code{code}_step{step}"
         folder.mkdir(exist_ok=True)
         text = deck(corner, f"gain step {step} at {corner.name}, code {code}", noise_control(),
                     params={**code_bits(code), **step_bits(step)})
         simulate(text, "gainstep", folder)
-        freq, h, noise_freq, output_density, gain_at_noise = read_response(folder)
-        responses.append((freq, h))
+        _, _, noise_freq, output_density, gain_at_noise = read_response(folder)
         noise.append(measure.input_noise_vrms(noise_freq, output_density, gain_at_noise))
-    return same_sweep(responses), noise
+    return noise
 
 
 def run_code(corner, code):
@@ -94,17 +94,19 @@ def write_figures(path, figures):
     path.write_text("\n".join(lines) + "\n")
 
 
-def main():
-    start = time.monotonic()
-    corner = Corner.from_environment()
+def noise(corner):
     trimmed = tester_trim(corner).code
+    print(f"trim_code = {trimmed}")
+    for step, value in zip(STEPS, run_noise(corner, trimmed)):
+        print(f"noise_step{step}_uvrms = {value * 1e6:.1f}")
 
-    (freq, steps), noise = run_trimmed(corner, trimmed)
-    sweeps = {trimmed: (freq, steps)}
-    for code in CODES:
-        if code not in sweeps:
-            sweeps[code] = run_code(corner, code)
-    write_table(corner.folder / "gainstep_response.txt", freq, steps)
+
+def steps(corner):
+    start = time.monotonic()
+    trimmed = tester_trim(corner).code
+    sweeps = {code: run_code(corner, code) for code in dict.fromkeys((trimmed, *CODES))}
+    freq, magnitudes = sweeps[trimmed]
+    write_table(corner.folder / "gainstep_response.txt", freq, magnitudes)
 
     errors, shapes, stopband, f3db, figures = [], [], [], [], {}
     for code, (freq_code, steps_code) in sweeps.items():
@@ -118,8 +120,8 @@ def main():
         f3db += columns[4]
         figures[code] = list(zip(*columns))
     write_figures(corner.folder / "gainstep_figures.txt", figures)
-    rejection = [measure.rejection_db(freq, magnitude) for magnitude in steps]
-    ripple = [measure.ripple_db(freq, magnitude) for magnitude in steps]
+    rejection = [measure.rejection_db(freq, magnitude) for magnitude in magnitudes]
+    ripple = [measure.ripple_db(freq, magnitude) for magnitude in magnitudes]
 
     print(f"trim_code = {trimmed}")
     print(f"step_error_db = {measure.largest(errors):.3f}")
@@ -130,10 +132,15 @@ def main():
         print(f"rejection_step{step}_db = {rejection[step]:.2f}")
     print(f"ripple_max_db = {max(ripple):.3f}")
     print(f"f3db_deviation_pct = {measure.largest(f3db):.2f}")
-    for step, value in zip(STEPS, noise):
-        print(f"noise_step{step}_uvrms = {value * 1e6:.1f}")
-    print(f"gain_0db_db = {measure.level_db(freq, steps[0], GAIN_AT):.3f}")
+    print(f"gain_0db_db = {measure.level_db(freq, magnitudes[0], GAIN_AT):.3f}")
     print(f"bench_minutes = {(time.monotonic() - start) / 60:.1f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("test", choices=("steps", "noise"))
+    args = parser.parse_args(argv)
+    {"steps": steps, "noise": noise}[args.test](Corner.from_environment())
     return 0
 
 
