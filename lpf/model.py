@@ -25,9 +25,9 @@ STEP_ERROR_AT = 20e6
 
 # CIRCUIT
 RPPD_WIDTH_UM = 2
-RPPD_LENGTHS_UM = (1.69, 1.99, 2.04, 2.67, 2.87, 2.91, 3.22, 3.28, 4.33, 4.63, 5.01, 6.11, 6.61, 7.28, 7.65, 8.60)
+RPPD_LENGTHS_UM = (1.61, 1.99, 2.04, 2.67, 2.69, 2.87, 3.22, 3.28, 4.33, 4.43, 5.01, 6.11, 6.61, 7.18, 7.65, 8.60)
 BIQUADS = (  # rppd lengths in um of R1, R2, R3 and R4 of each biquad
-    {"r1": 1.69, "r2": 6.61, "r3": 3.22, "r4": 6.11},  # BQ1's R1 is the gain step's 0 dB branch
+    {"r1": 1.61, "r2": 6.61, "r3": 3.22, "r4": 6.11},  # BQ1's R1 is the gain step's 0 dB branch
     {"r1": 5.01, "r2": 3.28, "r3": 2.87, "r4": 8.60},
     {"r1": 4.33, "r2": 1.99, "r3": 4.33, "r4": 4.33},
 )
@@ -36,26 +36,26 @@ UNITS_PER_BIT = (1, 2, 4)
 # Each gain-step branch: its rppd length in um, then the series and the shunt transmission gates, PMOS and NMOS
 # as the schematic gives them.
 GAIN_STEP = (
-    {"r": 1.69,
-     "series": ("w=62.4u l=0.13u ng=52 as=12.22p ad=11.86p ps=85.16u pd=82.16u",
+    {"r": 1.61,
+     "series": ("w=57.6u l=0.13u ng=48 as=11.3p ad=10.94p ps=78.84u pd=75.84u",
                 "w=19.2u l=0.13u ng=32 as=3.828p ad=3.648p ps=33.16u pd=31.36u"),
-     "shunt": ("w=31.2u l=0.13u ng=26 as=6.288p ad=5.928p ps=44.08u pd=41.08u",
+     "shunt": ("w=28.8u l=0.13u ng=24 as=5.832p ad=5.472p ps=40.92u pd=37.92u",
                "w=9.6u l=0.13u ng=16 as=2.004p ad=1.824p ps=17.48u pd=15.68u")},
-    {"r": 2.91,
-     "series": ("w=40.8u l=0.13u ng=34 as=8.112p ad=7.752p ps=56.72u pd=53.72u",
-                "w=13.2u l=0.13u ng=22 as=2.688p ad=2.508p ps=23.36u pd=21.56u"),
-     "shunt": ("w=20.4u l=0.13u ng=17 as=4.056p ad=4.056p ps=28.36u pd=28.36u",
-               "w=6.6u l=0.13u ng=11 as=1.344p ad=1.344p ps=11.68u pd=11.68u")},
-    {"r": 4.63,
-     "series": ("w=24u l=0.13u ng=20 as=4.92p ad=4.56p ps=34.6u pd=31.6u",
-                "w=9.6u l=0.13u ng=16 as=2.004p ad=1.824p ps=17.48u pd=15.68u"),
+    {"r": 2.69,
+     "series": ("w=36u l=0.13u ng=30 as=7.2p ad=6.84p ps=50.4u pd=47.4u",
+                "w=12u l=0.13u ng=20 as=2.46p ad=2.28p ps=21.4u pd=19.6u"),
+     "shunt": ("w=18u l=0.13u ng=15 as=3.6p ad=3.6p ps=25.2u pd=25.2u",
+               "w=6u l=0.13u ng=10 as=1.32p ad=1.14p ps=11.6u pd=9.8u")},
+    {"r": 4.43,
+     "series": ("w=22.8u l=0.13u ng=19 as=4.512p ad=4.512p ps=31.52u pd=31.52u",
+                "w=7.8u l=0.13u ng=13 as=1.572p ad=1.572p ps=13.64u pd=13.64u"),
      "shunt": ("w=12u l=0.13u ng=10 as=2.64p ad=2.28p ps=18.8u pd=15.8u",
-               "w=4.8u l=0.13u ng=8 as=1.092p ad=0.912p ps=9.64u pd=7.84u")},
-    {"r": 7.28,
+               "w=3.6u l=0.13u ng=6 as=0.864p ad=0.684p ps=7.68u pd=5.88u")},
+    {"r": 7.18,
      "series": ("w=14.4u l=0.13u ng=12 as=3.096p ad=2.736p ps=21.96u pd=18.96u",
-                "w=6u l=0.13u ng=10 as=1.32p ad=1.14p ps=11.6u pd=9.8u"),
+                "w=4.8u l=0.13u ng=8 as=1.092p ad=0.912p ps=9.64u pd=7.84u"),
      "shunt": ("w=7.2u l=0.13u ng=6 as=1.728p ad=1.368p ps=12.48u pd=9.48u",
-               "w=3u l=0.13u ng=5 as=0.66p ad=0.66p ps=5.8u pd=5.8u")},
+               "w=2.4u l=0.13u ng=4 as=0.636p ad=0.456p ps=5.72u pd=3.92u")},
 )
 BRANCH_WIRE_C = (4e-15, 3e-15, 3e-15, 2e-15)  # each inner node, as in the gain step's schematic
 # Virtual-ground dummy k, on at step k alone: the rppd length in um of each side and its transmission gate.

@@ -573,7 +573,7 @@ def test_ideal_gain_step_known_answer():
     lengths = [branch["r"] for branch in model.GAIN_STEP]
     expected = [20 * math.log10(lengths[0] / length) + 4 * k for k, length in enumerate(lengths)][1:]
     assert filter_.step_errors_db(4) == pytest.approx(expected, abs=1e-4)
-    assert expected[2] == pytest.approx(-0.685, abs=1e-3)
+    assert expected[2] == pytest.approx(-0.986, abs=1e-3)
 
 
 def test_gain_step_gates_known_answer():
