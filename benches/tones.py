@@ -14,8 +14,8 @@ TONE_VPP = 0.15
 # where the two widest branches switch, in the middle of a 100 MHz tone.
 STEP_TONE_VPP = 0.6
 STEP_LOWEST = 3
-CHANGE_AT = 100e-9
-CHANGE_SPAN = 150e-9
+CHANGE_AT = 60e-9
+CHANGE_SPAN = 110e-9
 CHANGE_TONE_HZ = 100e6
 CM_TOLERANCE = 0.01
 TONE_TOLERANCE = 0.01
@@ -108,7 +108,7 @@ def im3_step(corner):
     """IM3 at the lowest step with the largest tones, and how far the gain-step gates are pushed meanwhile: the
     largest V_SG of a gate that is off, and the largest forward bias of any gate's junction to its well."""
     gates = gain_gates(corner.netlist.read_text())
-    nodes = sorted({node for gate in gates for node in gate[1:] if node != "0"})
+    nodes = sorted({node for gate in gates for node in gate[1:5] if node != "0"})
     control = CONTROL.replace("save outp outn", "save outp outn " + " ".join(nodes)).replace(
         "wrdata tones.txt vo", "wrdata tones.txt vo\nwrdata gates.txt " + " ".join(f"v({node})" for node in nodes))
     start, stop = SETTLE, SETTLE + 100e-9
@@ -132,7 +132,7 @@ def gain_change(corner):
     stop = CHANGE_AT + CHANGE_SPAN
     after = {f"{bit}_next": value for bit, value in step_bits(1).items()}
     extra = dict(step_bits(0), **after, gain_change=CHANGE_AT)
-    result = run(corner, CHANGE_TONE_HZ, CHANGE_TONE_HZ, 0, stop, "gain_change", STEP_EDGE, 0.0, vpp2=0,
+    result = run(corner, CHANGE_TONE_HZ, CHANGE_TONE_HZ, 0, stop, "gain_change", STEP_IM3, 0.0, vpp2=0,
                  extra=extra, control=control)
     time, vo, cm = read_table(corner.folder / "tones.txt", 3).T
     final_cm = float(np.mean(cm[time >= stop - 30e-9]))

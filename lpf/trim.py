@@ -11,8 +11,8 @@ Q_DESIGN = 1.932  # BQ1
 CODE_READ = 4
 CODES = range(8)
 # BQ1 f0 at 27 C and 1.2 V: scripts/trim_target.py, replaying the walk on the merged extracted views, accepts
-# 241.7 to 255.6 MHz and takes the lowest that holds.
-TARGET_F0 = 247.0e6
+# 245.3 to 257.3 MHz and takes the lowest that holds.
+TARGET_F0 = 245.5e6
 MAX_STEPS = 3
 
 # GAIN STEP

@@ -8,14 +8,22 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "tests"))
 import trim_target  # noqa: E402
-from test_model import plain_parameters  # noqa: E402
+from test_model import plain_parameters, plain_step  # noqa: E402, F401
 from trim_target import TargetError  # noqa: E402
 
 from lpf import model, trim  # noqa: E402
 
 CASES = ROOT / "tests/cases/trim_target"  # per-finger views, the tester reads only the codes its walk needed
 WALK = ROOT / "tests/cases/trim_target_walk"  # merged views, the bench reads both neighbours of its code
+GAIN_STEP = ROOT / "tests/cases/trim_target_gainstep"  # merged views with the gain step, at 0 dB
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+
+
+@pytest.fixture(autouse=True)
+def readings_before_the_gain_step(monkeypatch):
+    """The cases of CASES and WALK were read before the gain step, where BQ1 read R4 over R1 (610 over 410 ohm)
+    against its input at 20 MHz, so the tester's step check takes that design's ratio."""
+    monkeypatch.setattr(trim, "BQ1_RATIO_0DB", 610 / 410)
 
 
 def runs(cases=CASES):
@@ -199,6 +207,25 @@ def test_runs_of_a_corner_at_two_codes_fail():
         trim_target.merged([ff, trim_target.Run(ff.name, 6, ff.f0_read, ff.f3db, ff.readings)])
 
 
+# THE GAIN STEP
+
+def test_target_with_the_gain_step(monkeypatch):
+    monkeypatch.setattr(trim, "BQ1_RATIO_0DB", 825 / 399)
+    gain_step = runs(GAIN_STEP)
+    assert [run.code for run in gain_step] == [4, 1, 1, 7]
+    assert [trim_target.replayed_code(run, 245.5e6) for run in gain_step] == [4, 1, 1, 7]
+    assert trim_target.choose_target(gain_step) == pytest.approx(245.5e6)
+    lowest, highest = trim_target.target_bounds(gain_step)
+    assert lowest == pytest.approx(245.28e6, abs=0.05e6)
+    assert highest == pytest.approx(257.32e6, abs=0.05e6)
+
+
+def test_readings_of_the_design_before_the_gain_step_are_refused_at_its_ratio(monkeypatch):
+    monkeypatch.setattr(trim, "BQ1_RATIO_0DB", 825 / 399)
+    with pytest.raises(trim.StepError):
+        trim_target.replayed_code(trim_target.read_run(WALK / "tt"), 247e6)
+
+
 # MISMATCH DRAWS
 
 def plain_draws(name="tt"):
@@ -206,7 +233,7 @@ def plain_draws(name="tt"):
     return trim_target.Draws(name, filter_, [model.NO_MISMATCH, model.NO_MISMATCH])
 
 
-def test_draws_hold_only_their_own_code():
+def test_draws_hold_only_their_own_code(plain_step):
     sample = plain_draws()
     code = sample.codes(250e6)[0]
     assert sample.codes(250e6) == [code, code]
@@ -216,7 +243,7 @@ def test_draws_hold_only_their_own_code():
         trim_target.draws_hold([trim_target.Run("ff_cold", code, 1, 1, {})], [sample], 250e6)
 
 
-def test_draws_counted_by_code():
+def test_draws_counted_by_code(plain_step):
     sample = plain_draws()
     code = sample.codes(250e6)[0]
     assert trim_target.draw_counts(sample, 250e6) == f"tt draws: code {code}: 2 of 2"
