@@ -4,13 +4,14 @@ from lpf import measure
 from lpf.bench import Corner, SimulationError, code_bits, deck, read_table, simulate
 
 AMPS = ("a1", "b1", "a2", "b2", "a3", "b3")
+BIQUADS = {1: ("a1", "b1"), 2: ("a2", "b2"), 3: ("a3", "b3")}
 CODES = (0, 7)
 PHASES = {"180": False, "0": True}  # probe phase on the negative side: antiphase is the differential mode
 
 
 # DECKS
-# One run per trim code, which loads the models once for all six probe pairs. Every run holds all six, so the
-# loops that pass through the idle probes stay closed.
+# One run per trim code and biquad keeps each ngspice run short. Every run holds all six probe pairs,
+# so the loops that pass through the idle probes stay closed.
 
 def probed_core():
     ports = " ".join(f"op_{amp} on_{amp} np_{amp} nn_{amp}" for amp in AMPS[:-1]) + " op_b3 on_b3"
@@ -22,7 +23,8 @@ def probed_core():
     return "\n".join(lines)
 
 
-def probe_control(code, amps=AMPS):
+def probe_control(code, biquad):
+    amps = BIQUADS[biquad]
     saved = " ".join(f"op_{amp} on_{amp} i(vpp_{amp}) i(vpn_{amp})" for amp in amps)
     lines = ["set wr_singlescale", "set wr_vecnames", f"save {saved}",
              "alter vs1p acmag = 0", "alter vs1n acmag = 0"]
@@ -67,11 +69,13 @@ def report(folder, found):
 
 def main():
     corner = Corner.from_environment()
+    runs = [(code, biquad) for code in CODES for biquad in BIQUADS]
+
     # One run at a time, because signoff already runs the corners side by side.
-    for code in CODES:
-        text = deck(corner, f"loop gains at code {code}", probe_control(code), params=code_bits(code),
-                    dut=probed_core())
-        simulate(text, f"stability_code{code}", corner.folder)
+    for code, biquad in runs:
+        text = deck(corner, f"loop gains of biquad {biquad} at code {code}", probe_control(code, biquad),
+                    params=code_bits(code), dut=probed_core())
+        simulate(text, f"stability_code{code}_bq{biquad}", corner.folder)
     report(corner.folder, margins(corner.folder))
     return 0
 

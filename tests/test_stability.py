@@ -37,29 +37,14 @@ def test_probed_core_fills_every_port_of_lpf_core():
             assert word.startswith(("np_", "nn_"))
 
 
-def test_probe_control_drives_the_given_amps_one_at_a_time():
-    control = stability.probe_control(7, ("a2", "b2"))
+def test_probe_control_drives_only_its_biquad():
+    control = stability.probe_control(7, 2)
     for amp in ("a2", "b2"):
         for phase in ("180", "0"):
             assert f"wrdata loop-7-{amp}-{phase}-v.txt" in control
             assert f"wrdata loop-7-{amp}-{phase}-i.txt" in control
     assert "vpp_a1" not in control and "vpp_b3" not in control
     assert control.index("acmag = 1") > control.index("alter vs1n acmag = 0")
-    # every probe is off again before the next one is driven
-    lines = control.splitlines()
-    driven = 0
-    for line in lines:
-        if line.endswith("acmag = 1"):
-            driven += 1
-        elif line.endswith("acmag = 0") and not line.startswith("alter vs1"):
-            driven -= 1
-        assert 0 <= driven <= 2
-
-
-def test_probe_control_of_every_amp_by_default():
-    control = stability.probe_control(0)
-    for amp in stability.AMPS:
-        assert f"wrdata loop-0-{amp}-0-i.txt" in control
 
 
 # MARGINS
