@@ -100,6 +100,7 @@ RUN ?= build/signoff/lpf/spec
 plots: layout
 	$(PYTHON) scripts/plot_response.py $(RUN) doc/response.png
 	$(PYTHON) scripts/plot_noise.py $(RUN) doc/noise.png
+	$(PYTHON) scripts/plot_steps.py $(RUN) doc/gain_steps.png
 	$(PYTHON) scripts/plot_codes.py $(BUILD)/model_family_tt.csv doc/trim_codes.png
 	for n in 1 2 3; do \
 		klayout -zz -r scripts/plot_layout.py \

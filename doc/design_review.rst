@@ -7,7 +7,8 @@ first cut missed the noise row, 6 dB of gain was trial-run in BQ1 and then in BQ
 BQ1 was read once more against the requirements (cases 12 to 15). The placement in BQ2 was trial-run after that
 reading and was not read again. Cases 16 and 17 come from a reading of the sign-off records once the whole
 specification was built. Cases 18 to 21 come from a reading of the drawn cascade and its notes, and cases 24
-and 25 from a reading of the plan for the merged extracted views and the tester's new walk. The table
+and 25 from a reading of the plan for the merged extracted views and the tester's new walk. Cases 22, 23 and 26
+come from a reading of the plan for the gain step, and cases 27 and 28 from building it. The table
 keeps each failing case, how serious it was, what the plan does about it and which test or run now covers it.
 Where the covering run still misses, signoff/pending says so.
 
@@ -158,9 +159,12 @@ Where the covering run still misses, signoff/pending says so.
      - medium
      - A tt crossing at 85 C and 1.08 V; the f-3dB range over each corner's code window, from the neighbours'
        own readings, in the datasheet beside each corner's figure. Centring the trim range so that ss with wcs
-       passives and ff with bcs passives each keep half a step is left to the gain step, which moves the bank.
+       passives and ff with bcs passives each keep half a step is not built yet: with the gain step the dies' own
+       codes lie at about 1.2 (ss) and 7.4 (ff_cold), 6.2 steps apart, so half a step either side needs a bank
+       range of about 7.2 steps against the bank's 7.
      - make crossings on the final design (doc/crossings.md, with the code windows of each crossing);
-       scripts/datasheet_table.py's code windows from the sign-off run; response.trim_code at every corner
+       scripts/datasheet_table.py's code windows from the sign-off run; response.trim_code at every corner;
+       signoff/pending trim_range_centring
    * - 20
      - No bench drove the mixer's allowed common mode of vcm +- 50 mV: +50 mV leaves op-amp A1's pair about
        15 mV of V_DS margin at ss_hot (33 at vcm), and -50 mV takes about 18 mV from its tail.
@@ -205,6 +209,45 @@ Where the covering run still misses, signoff/pending says so.
      - tests/test_trim.py tie cases (neighbours 7.5 and 7.1 MHz either side of the target, in both orders and
        from both sides); response.trim_code and model.f3db_error_pct at every corner; the 10-sample f-3dB row
        at tt
+   * - 22
+     - Gain step: an off branch gate bridges the pin to the virtual ground through about 0.2 pF, so the off
+       branches feed the input forward, and a trim at a step other than 0 dB would read f0 16 to 23% high.
+     - high
+     - Each branch is a T, with a shunt that holds its inner nodes while it is off; the tester trims at 0 dB
+       only and refuses a 20 MHz BQ1-to-input ratio more than half a step from the 0 dB step's.
+     - the gain-step bench at every step, codes 0 and 7 and the tester's code, every corner (step error, shape at
+       100, 200 and 499.2 MHz, rejection, ripple, f-3dB); tests/test_trim.py step cases in both orders and
+       garbled readings
+   * - 23
+     - Gain step: at -18 dB two 1.2 Vpp tones take the pin above the supply at ss, so off gates with their wells
+       on a signal node conduct on every peak, and -18 dB buys no input range over -12 dB at the slow corners.
+     - high
+     - Steps of 0, -4, -8 and -12 dB; every gate's wells at the rails; each step's largest input in the
+       datasheet.
+     - im3_step at every corner (IM3 at -12 dB with two 600 mVpp tones, source at vcm + 50 mV, with the largest
+       V_SG of an off gate and the largest forward bias of a gate junction)
+   * - 26
+     - Gain-step error: the branches subtract about 255 ohm that does not track the rppd sheet, so by hand
+       ff_cold reads +0.37 dB at -12 dB against +-0.3.
+     - medium
+     - Every branch stays on the pins, so their load is the same in every step and the mixer's 200 ohm cancels
+       in the ratios; each gate is scaled with its branch, so the on-resistance cancels as well.
+     - the gain-step bench at every corner (step error -0.09 to +0.15 dB)
+   * - 27
+     - Gain step, found while it was built: the T's off branches load the pin, so branches of R x 10^(k/5) less
+       the mixer's 200 ohm give steps of 5.4, 9.1 and 13.9 dB; an inner node held at vcm would take 0.3 mA of the
+       mixer's common-mode offset into the vcm replica; a shunt stronger than its series gate changes the pins'
+       load with the step.
+     - high
+     - Branch totals in exact on-chip ratios with R4 at 825 ohm for 0 dB through the pins' load; the shunt joins
+       the branch's two inner nodes, half as wide as the series gate.
+     - the gain-step bench's step error at every corner; biquad1_passband_gain at tt, ss_hot and ff_cold
+   * - 28
+     - Gain step, found while it was built: a lower step raises op-amp A1's source resistance from 533 to 1733
+       ohm, so BQ1's f0 and Q move through A1's finite gain-bandwidth and the cascade's f-3dB moves 2.2 to 3.1%.
+     - medium
+     - Three switched dummies across the virtual grounds hold A1's source resistance in every step.
+     - the gain-step bench's f-3dB and shape rows at every corner; tests/test_model.py dummy known answers
 
 The first reading left two questions to the design. The headroom stack at ss_cold and 1.08 V is judged by the
 tail and pair margins that opamp_loaded prints at every corner (the tail row stays open, see signoff/pending).

@@ -6,6 +6,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
+from plot_response import finish
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
@@ -29,16 +30,10 @@ def main():
         axis.semilogx(freq / 1e6, density * 1e9, label=corner)
 
     axis.axvspan(10, 250, color="0.9", lw=0, label="10 to 250 MHz")
-    axis.set_xlim(5, 300)
     axis.set_ylim(bottom=0)
-    axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("input noise density (nV/rtHz)")
-    axis.set_title("Input-referred noise density after trim, from .noise, three biquads extracted,\n"
-                   "response bench of the signoff run in .ci/run, plotted by scripts/plot_noise.py", fontsize=7)
-    axis.grid(True, which="both", lw=0.3)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(args.png)
+    finish(figure, axis, args.png, "input noise density (nV/rtHz)",
+           "Input-referred noise density after trim, from .noise, three biquads extracted,\n"
+           "response bench of the signoff run in .ci/run, plotted by scripts/plot_noise.py", xlim=(5, 300))
 
 
 if __name__ == "__main__":

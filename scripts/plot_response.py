@@ -10,6 +10,18 @@ import numpy as np
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
 
+def finish(figure, axis, png, ylabel, title, xlim=(5, 2000)):
+    """The axes, labels and legend that every plot of a run shares, and the file."""
+    axis.set_xlim(*xlim)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=7)
+    axis.grid(True, which="both", lw=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(png)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Plot the trimmed responses of a signoff run")
     parser.add_argument("run", type=Path, help="spec folder of the run, e.g. build/signoff/lpf/spec")
@@ -28,16 +40,10 @@ def main():
     axis.plot([275, 275], [-3, -60], "k:", lw=0.8)
     axis.plot([499.2], [-28], "kv", ms=6, label="28 dB at 499.2 MHz")
 
-    axis.set_xlim(5, 2000)
     axis.set_ylim(-60, 6)
-    axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("gain re 10 MHz (dB)")
-    axis.set_title("Trimmed response, three biquads extracted, response bench of the signoff run in .ci/run\n"
-                   "plotted by scripts/plot_response.py", fontsize=7)
-    axis.grid(True, which="both", lw=0.3)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(args.png)
+    finish(figure, axis, args.png, "gain re 10 MHz (dB)",
+           "Trimmed response, three biquads extracted, response bench of the signoff run in .ci/run\n"
+           "plotted by scripts/plot_response.py")
 
 
 if __name__ == "__main__":

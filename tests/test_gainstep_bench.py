@@ -1,18 +1,12 @@
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+from bench_module import load
 from lpf.bench import SimulationError
 
 
 def gainstep():
-    path = Path(__file__).parent.parent / "benches" / "gainstep.py"
-    spec = importlib.util.spec_from_file_location("gainstep", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load("benches/gainstep.py", "gainstep")
 
 
 def test_step_bits_follow_the_gain_pins():

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from bench_module import load
 from lpf import model, trim
 from lpf.model import Gain, ModelError
 
@@ -513,11 +514,7 @@ def test_model_gain_step_follows_its_schematic():
 
 
 def model_bench():
-    path = Path(__file__).parent.parent / "benches" / "model.py"
-    spec = importlib.util.spec_from_file_location("model_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load("benches/model.py", "model_bench")
 
 
 def test_block_run_drives_each_gate_as_a_pair():

@@ -1,18 +1,12 @@
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+from bench_module import load
 from lpf.bench import SimulationError
 
 
 def tones():
-    path = Path(__file__).parent.parent / "benches" / "tones.py"
-    spec = importlib.util.spec_from_file_location("tones", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load("benches/tones.py", "tones")
 
 
 TIME = np.linspace(0, 10e-9, 101)
