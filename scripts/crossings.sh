@@ -4,7 +4,7 @@ set -uo pipefail
 cd "$(dirname "$0")/.."
 
 corners="ss_cold_typical,tt_hot_low,ff_hot_low,ss_hot_bcs,ff_cold_wcs"
-benches="opamp_loaded capbank testbus headroom startup stability response"
+benches="opamp_loaded capbank testbus headroom startup stability response gainstep"
 command="signoff sim benches/crossings.toml $benches --corner $corners -j 5 --samples 0 --out build/crossings"
 
 # The extraction of the biquads leaves out their banks' well capacitance, which their schematics hold, so the

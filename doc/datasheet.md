@@ -8,12 +8,12 @@ flat passband to 250 MHz and at least 28 dB of rejection at 499.2 MHz, the adjac
 on the trim pins scales every integrating capacitor together, and a production tester chooses it through the test
 bus at 27 C and 1.2 V. The code is then held over supply and temperature.
 
-The passband gain from the mixer's source voltage is 4.5 dB (1.68), all of it in BQ2 (R4/R1 = 1136/676 ohm). The
-gain lowers the input-referred noise of BQ3, the noisiest stage. It is less than the 6 dB that was planned. With
-6 dB, two in-band tones of 150 mVpp would take BQ2's outputs to about 215 mV per side near 214 MHz at ss_cold, where
-the op-amps leave saturation 200 mV above vcm; with 4.5 dB they reach about 192 mV. BQ1 stays at unity gain, so
-its peaking does not reach the op-amps' swing and the tester's readings on the input and BQ1 taps are those of a
-unity-gain filter. The output tap carries the filter's gain.
+A gain step ahead of BQ1 sets 0, -4, -8 or -12 dB on the gain pins, so that the receiver's gain control can keep
+a strong input inside the op-amps' swing. At the 0 dB step the passband gain from the mixer's source voltage is
+about 3 dB: BQ2 carries 4.5 dB (R4/R1 = 1146/682 ohm), which lowers the input-referred noise of BQ3, the noisiest
+stage, and BQ1 sits at -0.5 dB at tt. With 6 dB in BQ2, two in-band tones of 150 mVpp would take BQ2's outputs to
+about 215 mV per side near 214 MHz at ss_cold, where the op-amps leave saturation 200 mV above vcm; with 4.5 dB
+they reach about 192 mV. BQ1 keeps no gain of its own, so its peaking does not reach the op-amps' swing.
 
 ## Pins
 
@@ -26,6 +26,7 @@ unity-gain filter. The output tap carries the filter's gain.
 | iref | input | 50 uA PTAT bias reference at 27 C, pulled out of the pin |
 | trim[2:0] | input | trim code, CMOS levels, trim0 is the LSB |
 | tsel[1:0] | input | test-bus select, CMOS levels |
+| gain[1:0] | input | gain step, CMOS levels: 0 for 0 dB, 1 for -4 dB, 2 for -8 dB, 3 for -12 dB |
 | tbus | output | test-bus pad, 2 pF |
 
 ## Operating conditions
@@ -135,27 +136,57 @@ is 227.6 MHz, ss transistors with bcs passives at 85 C and 1.08 V on code 7.
 
 ![Layout of biquad 3, drawn by layout/lpf_biquad3.py with biquad 1's script](layout_biquad3.png)
 
+## Gain step
+
+BQ1's input resistor is four branches from each pin, one for each step, and gain[1:0] selects one of them through
+lpf_ctrl. An off branch stays on the pins through a shunt that joins its two inner nodes, so the pins' load and
+the mixer's divider into it are the same in every step, and each step is the on-chip ratio of its branch to the
+0 dB one. Three dummies across BQ1's virtual grounds hold op-amp A1's source resistance in every step, so the
+steps keep BQ1's f0 and Q. The tester trims at the 0 dB step only: it refuses readings whose 20 MHz BQ1-to-input
+ratio lies more than 2 dB from the 0 dB step's (825/399 at tt). The pins may change while the filter runs.
+
+| gain[1:0] | step | largest input, each of two tones | its row |
+|---|---|---|---|
+| 0 | 0 dB | 150 mVpp | IM3 at 90 and 100 MHz, -40 dBc or less |
+| 1 | -4 dB | 238 mVpp | scaled from the 0 dB step, not run |
+| 2 | -8 dB | 377 mVpp | scaled from the 0 dB step, not run |
+| 3 | -12 dB | 600 mVpp | IM3 at 90 and 100 MHz, -40 dBc or less |
+
+The step stops at -12 dB because the mixer does: two tones of 600 mVpp each peak 0.3 V per side above its common
+mode of 0.79 V (ss_hot, vcm + 50 mV), which reaches the 1.08 V supply, so a deeper step would buy no input range
+at the slow corners. The largest inputs of the -4 and -8 dB steps are the 0 dB step's scaled by the step. The
+step's own rows are in the characteristics table: the step error at 20 MHz against the 0 dB step, within
++-0.3 dB; the level at 100 and 200 MHz against the 0 dB step's, within 0.3 dB; the rejection and ripple of every
+step at the specification's limits; the f-3dB of every step within 2% of the 0 dB step's at the same code, at
+the tester's code and at codes 0 and 7; the capacitance that the gain step adds at each virtual ground, 0.3 pF
+or less; and a change from 0 to -4 dB in the middle of a 100 MHz tone, after which the output's common mode
+must be back within 10 mV and the tone within 1% in 50 ns. The input-referred noise of each step is reported.
+
+![Trimmed response at the four gain steps at tt](gain_steps.png)
+
 ## Trim
 
 Each capacitor bank is C(k) = Cmid (1 + (k - 3.5)/14) with Cmid = 890 fF, so f0 moves in steps of 9.5% at the low
 codes and 6.1% at the high ones. C1 and C2 scale together, so the procedure predicts f0 at another code as
 f0 C(k)/C(k'), not with a square root. The procedure (lpf/trim.py) runs at 27 C and 1.2 V:
 
-1. With the code at 4 it reads tbus at 20 MHz and 500 MHz, first on the filter input (tsel = 1) and then on BQ1
-   (tsel = 2), and divides each BQ1 reading by the input reading at the same frequency.
+1. With the gain at 0 dB and the code at 4 it reads tbus at 20 MHz and 500 MHz, first on the filter input
+   (tsel = 1) and then on BQ1 (tsel = 2), and divides each BQ1 reading by the input reading at the same
+   frequency.
 2. It inverts BQ1's exact magnitude, 1/sqrt((1 - x^2)^2 + (x/Q)^2) with the design Q of 1.932, for f0. Readings
    that fit no such response stop it with an error.
-3. It takes the code whose predicted f0 is nearest the target of 247.0 MHz as its first guess. The target is the
+3. It takes the code whose predicted f0 is nearest the target of 245.5 MHz as its first guess. The target is the
    lowest on a 0.5 MHz grid at which every corner's die, replayed on its own readings, and every one of the
-   model's mismatch draws keep their codes over +-1.3% of the target (241.7 to 255.6 MHz are accepted,
+   model's mismatch draws keep their codes over +-1.3% of the target (245.3 to 257.3 MHz are accepted,
    scripts/trim_target.py), with f-3dB within its limits over each code's window. BQ1's f0 at the 1.08 V corners
    falls below the tester's reading, and a lower f-3dB at typical gives more rejection at 499.2 MHz.
 4. It reads the guessed code, then the neighbour towards the target, and goes on until two neighbouring codes
    read on either side of the target or the bank ends; it keeps the nearer of the two. It never reads a code
    twice. Where the 1/C law would have stopped on the right code this costs one reading more; where it would
    have stopped short (it misses the op-amps' loss by 2 to 3% a code), the walk goes on to the nearer code.
-5. A reading that is missing, not a number or not positive, or a target more than one step beyond either end of
-   the bank, stops the procedure with an error. A target within one step beyond an end clips the code to 0 or 7
+5. A reading that is missing, not a number or not positive, a reading whose 20 MHz BQ1-to-input ratio lies more
+   than 2 dB from the 0 dB step's, or a target more than one step beyond either end of the bank, stops the
+   procedure with an error. A target within one step beyond an end clips the code to 0 or 7
    and flags it.
 
 In the model (doc/model_records.md), the f0 that the procedure reads at code 4 lies 1.62 to 1.82% above BQ1's

@@ -870,3 +870,79 @@ on both. The design on the merged view keeps every binding row on the per-finger
 - **CI with the walk and the common-mode offsets.** The clean-clone .ci/run at 1eb805a took 883 s (lpf 802 s,
   spec rows 470 s, faults 332 s) and read every figure of the release run at c06d736 to the last digit. The
   response bench's extra readings of the neighbours cost one or two tester decks a corner.
+
+## Gain step
+
+BQ1's input resistor is now four branches from each pin, one for each step of gain[1:0] (0, -4, -8 and -12 dB).
+Each branch is a rppd from the pin to an inner node, a series transmission gate from the inner node to BQ1's
+virtual ground, and a shunt transmission gate that joins the branch's two inner nodes while the branch is off.
+lpf_ctrl decodes gain[1:0] one-hot with complements beside tsel, and every gate has its wells at the rails.
+
+- **The branches as the plan gave them.** The plan sized branch k as R x 10^(k/5) less the mixer's 200 ohm and
+  the gate, as if only the on branch loaded the pin. With the shunts every off branch still hangs on the pin,
+  so the pin sees all four branches in every step and the source reaches BQ1 through a fixed divider. By hand,
+  410, 767, 1332 and 2228 ohm would have given steps of 5.4, 9.1 and 13.9 dB and -2.5 dB at 0 dB. We made the
+  branch totals (resistor and gate) exact on-chip ratios of 10^(k/5) instead. The step then depends on those
+  ratios alone, and the mixer's 200 ohm cancels in them. The pins' load of 180 ohm a side in every step takes
+  R4 to 825 ohm (R3 to 451 ohm, so that R3 R4 stays 610 ohm squared) for 0 dB from the source.
+- **Shunt to vcm.** The plan held an off branch's inner node at vcm. Through the off branches (about 320 ohm a
+  side at 0 dB), the mixer's allowed 50 mV of common-mode offset would drive about 0.3 mA into the vcm replica,
+  which runs on 75 uA. The shunt joins the branch's two inner nodes instead. For the differential signal this is
+  the same ground, and it draws no common-mode current.
+- **Shunt too strong.** The first shunts were a fifth of the branch pair, so an off branch loaded the pin through
+  52 ohm where an on branch has its 139 ohm gate. The pins' load then grew about 8% from 0 to -12 dB, and the
+  step error read -0.32 to -0.46 dB over the corners (gain-step bench, biquad 1 on its schematic). Each shunt is
+  now half as wide as its series gate. It reaches the half circuit's ground at twice its conductance, so an off
+  branch loads the pin exactly as an on one does, and the step error fell to -0.16 to +0.04 dB.
+- **A1's noise gain moved with the step.** A lower step gives op-amp A1 a higher source resistance, 533 ohm at
+  0 dB against 1733 ohm at -12 dB at tt. Through A1's finite gain-bandwidth, BQ1's f0 and Q then moved with the
+  step. The cascade's f-3dB moved 2.2 to 3.1% (limit 2%), and the passband shape at 200 MHz moved up to 0.84 dB at
+  ss_hot (limit 0.3 dB). With A1 ideal, the model keeps every step's f-3dB within 0.01%. Three dummies now join
+  the virtual grounds, dummy k at step k only, each a rppd a side and a transmission gate in the middle at the
+  virtual grounds' common mode. They make up the missing conductance, so A1 sees 533 ohm in every step, and the
+  f-3dB now moves at most 0.43%.
+- **PMOS gates at ff_cold.** With PMOS-only gates the on-resistance of the 0 dB gate was 107 ohm at ss_hot, 139
+  at tt, 175 at ss_cold and 273 at ff_cold, where vcm is 0.58 V under wells at 1.32 V. Biquad 1's passband gain
+  from the source read -2.9 dB at ff_cold against the biquad 1 row's -1 dB. Each gate now has an NMOS partner of
+  about a third of the PMOS's width, which carries the gate at ff_cold and does nothing at the slow corners.
+- **The mixer's 200 ohm in the passband gain.** The mixer's 200 ohm takes half of the 0 dB step's 825 ohm and
+  does not track the rppd, so BQ1's passband gain now moves 1 dB over the corners where it moved 0.3 dB before.
+  R4 centres it at -0.5 dB at tt: biquad 1 alone reads -0.53 dB at tt, +0.27 dB at ss_hot and -0.67 dB at
+  ff_cold (signoff run signoff/biquad1.toml, merged extracted view).
+- **Virtual-ground capacitance.** With the transmission gates and the dummies the gain step added 308 fF at a
+  virtual ground of the extracted biquad at tt, against 300 fF. The series gates are now 15% narrower and the
+  dummy gates a little over half of each dummy, and the vgcap bench reads 242 to 253 fF over the corners. Its
+  figure counts the gain step's devices, the capacitors from a virtual ground to the gain step's nets, the pins,
+  the gain lines and the rails, and the virtual ground's whole wiring to the substrate, so it stands above the
+  gain step's own share.
+- **Step error at the cold corners.** With the gates' fingers rounded (the PMOS of the -12 dB branch at 4.3
+  times the 0 dB one's on-resistance where 3.98 was wanted, the NMOS up to 20% off its ratio), the PMOS and NMOS
+  shares of each branch differed. The steps then moved with the corner, -0.24 dB at ss_cold, where the NMOS is
+  off, and +0.23 dB at ff_cold, where it carries the gate. With fingers of 48, 30, 19 and 12 (PMOS) and 32, 20,
+  13 and 8 (NMOS) every ratio is within 2%, and the step error reads -0.09 to +0.15 dB.
+- **The layout of smaller gates.** Redrawn to smaller sizes, the gain step first shorted the dummies' inner nodes
+  to a branch's inner node in LVS, and then broke the Metal3 spacing where a row's ikn jog met a dummy column.
+  Each row's ikn jog now sits at a fixed place between the last branch column and the first dummy column, and the
+  script stops when a row leaves it no room. Changing the parity of some finger counts at the same time shorted
+  nets too; the sizes kept keep the parities the script was first drawn with.
+- **Gain pins under a transient operating point.** At ss_cold every operating point falls back to ngspice's
+  transient one, which takes each source's value at time zero. The gain bits' sources carried the step change's
+  PWL, so an altered dc level did not reach the circuit there, and the end codes' sweeps read every step at 0 dB
+  (step errors of exactly 4, 8 and 12 dB). The step change now rides on a source of its own in series with each
+  bit's dc source.
+- **Noise.** The divider at the pins costs noise: every noise current at BQ1's virtual ground counts with R4,
+  which went from 610 to 825 ohm. At 0 dB the input-referred noise went from 266.8 to 319.7 uVrms at tt and from
+  304.4 to 343.2 uVrms at ss_hot, within the 400 uVrms row.
+- **Predistortion and target with the gain step.** `scripts/predistort.py --stagger 0.98 1.14` on the model
+  bench's ss_hot parameters (biquad 1 on its schematic with the gain step) asked for BQ1's R2 at 0.975, since
+  the gain step's capacitance at the virtual grounds raised BQ1's Q to 1.996, and for BQ2's and BQ3's resistors
+  at 1.009 and 1.007; all three were applied. `scripts/trim_target.py` on the response runs and the model's 300
+  draws at the four corners of `signoff run signoff/lpf.toml --only spec` at 0d70a11 (merged extracted views)
+  accepts 245.3 to 257.3 MHz and gives 245.5 MHz, where every corner keeps its code (tt 4, ss_hot and ss_cold 1,
+  ff_cold 7) and so does every draw. tests/cases/trim_target_gainstep holds those runs' readings.
+- **CI time.** With the gain step's benches the spec rows of that run took 1003 s on 8 cores. The stability
+  bench, whose every operating point needs source stepping (and at ss_cold the transient operating point), took
+  309 to 628 s a corner. One deck a code in place of one a code and biquad was tried and took longer at tt (165 s
+  a code against about 40 s a biquad), so the decks stay as they were. The step-change transient was shortened
+  to 170 ns at 80 ps, and the noise of each step runs on a bench of its own, so that the planted gain-step fault
+  reruns the step sweeps alone.
