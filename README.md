@@ -8,7 +8,9 @@ Low-Power Sharp-Rejection Active-RC LPF for IEEE 802.15.4a UWB WPAN" (Phan, Farr
 with the op-amp's gain boosted by a cross-coupled PMOS load as in its section II.D. Every capacitor sits in a 3-bit
 switched MIM bank, and a production tester picks the trim code through an on-chip test bus. BQ2 carries 4.5 dB of
 passband gain (R4/R1 = 1.68), which lowers the input-referred noise of BQ3 while BQ2's outputs stay within the
-op-amps' swing.
+op-amps' swing. A gain step ahead of BQ1 sets 0, -4, -8 or -12 dB on gain[1:0]: BQ1's input resistor is four
+switched branches that all stay on the pins, so the steps are on-chip resistor ratios, and switched dummies keep
+BQ1's f0 and Q the same in every step.
 
 ```
  trim[2:0] ───────────────┬───────────────┬────────────────┐   (every bank)
@@ -16,7 +18,7 @@ op-amps' swing.
  inp/inn ──(mixer)──► [BQ1 Q=1.93] ─► [BQ2 Q=0.71] ─► [BQ3 Q=0.52] ─► outp/outn ──► ADC
           │tap 1          │tap 2                           │tap 3
           └───────────────┴──► lpf_testbus (mux, AC coupling, follower) ──► tbus pad
- tsel[1:0] ──► lpf_ctrl (kit cells) ──► tap and follower enables
+ tsel[1:0], gain[1:0] ──► lpf_ctrl (kit cells) ──► tap and follower enables, BQ1's gain branches
  iref (PTAT) ──► lpf_bias ──► tail bias to 6 op-amps, vcm to every CMFB and to the vcm pin
 ```
 
@@ -24,91 +26,101 @@ op-amps' swing.
 
 | figure | specification | worst (corner) | typical | status |
 |---|---|---|---|---|
-| rejection of 499.2 MHz against 62.4 MHz, whole circuit in transient, source at vcm - 50 mV | 28 dB or more | 33.9 dB (ff_cold) | 36.4 dB | met |
-| f-3dB after trim | 225 to 275 MHz | 242.5 (tt) to 262.0 MHz (ss_cold) | 242.5 MHz | met |
-| rejection at 499.2 MHz against 10 MHz | 28 dB or more | 33.7 dB (ff_cold) | 36.3 dB | met |
-| rejection at 499.2 MHz at typical (stretch) | 35 dB or more | | 36.3 dB | met |
-| passband ripple, 10 to 200 MHz | 3 dB or less | 0.92 dB (ss_cold) | 0.55 dB | met |
-| input-referred noise, 10 to 250 MHz | 400 uVrms or less | 304 uVrms (ss_hot) | 267 uVrms | met |
-| input-referred noise (stretch) | 250 uVrms or less | 304 uVrms (ss_hot) | 267 uVrms | missed at tt and ss_hot |
-| IM3, 90 and 100 MHz, 150 mVpp each, source at vcm + 50 mV | -40 dBc or less | -54.5 dBc (ss_hot) | -70.4 dBc | met |
+| rejection of 499.2 MHz against 62.4 MHz, whole circuit in transient, source at vcm - 50 mV | 28 dB or more | 34.4 dB (ff_cold) | 36.8 dB | met |
+| f-3dB after trim | 225 to 275 MHz | 237.6 (tt) to 258.2 MHz (ss_cold) | 237.6 MHz | met |
+| rejection at 499.2 MHz against 10 MHz | 28 dB or more | 34.2 dB (ff_cold) | 36.7 dB | met |
+| rejection at 499.2 MHz at typical (stretch) | 35 dB or more | | 36.7 dB | met |
+| passband ripple, 10 to 200 MHz | 3 dB or less | 0.78 dB (ss_cold) | 0.77 dB | met |
+| input-referred noise, 10 to 250 MHz | 400 uVrms or less | 343 uVrms (ss_hot) | 320 uVrms | met |
+| input-referred noise (stretch) | 250 uVrms or less | 343 uVrms (ss_hot) | 320 uVrms | missed at every corner |
+| IM3, 90 and 100 MHz, 150 mVpp each, source at vcm + 50 mV | -40 dBc or less | -53.4 dBc (ss_hot) | -70.8 dBc | met |
 | supply current at 1.2 V, test bus off | 46 mA or less | | 43.7 mA | met |
-| differential loop phase margin, six op-amps, codes 0 and 7 | 45 deg or more | 54.4 deg (tt) | 54.4 deg | met |
-| common-mode loop phase margin, six op-amps, codes 0 and 7 | 45 deg or more | 76.4 deg (ff_cold) | 81.6 deg | met |
+| differential loop phase margin, six op-amps, codes 0 and 7 | 45 deg or more | 54.3 deg (tt) | 54.3 deg | met |
+| common-mode loop phase margin, six op-amps, codes 0 and 7 | 45 deg or more | 76.6 deg (ff_cold) | 81.7 deg | met |
 | op-amp output common-mode error after a supply ramp, source at vcm - 50 mV | 50 mV or less | 18.9 mV (ff_cold) | 9.2 mV | met |
-| differential op-amp output after a supply ramp and an input kick | 50 mV or less | 0.0012 mV (ss_cold) | 0.0003 mV | met |
-| model f-3dB against the transistors, each after its own trim | 4% or less | 2.22% (tt) | 2.22% | met |
+| differential op-amp output after a supply ramp and an input kick | 50 mV or less | 0.0009 mV (ss_cold) | 0.0002 mV | met |
+| model f-3dB against the transistors, each after its own trim | 4% or less | 2.19% (tt) | 2.19% | met |
 | decoder bench and reset test: failures, unknown outputs | 0 | 0, 0 | | met |
-| decoder after the stock flow: setup and hold slack at slow and fast with a 5% derate, route violations | 0 ns or more, 0 | 3.23 ns, 0.23 ns, 0 | | met |
-| untrimmed output offset, 10 mismatch samples at tt | reported | 0.19 to 25.4 mV | | reported |
-| f-3dB spread left after trim, model over 300 mismatch draws at each corner | reported | 0.52% (ff_cold) | 0.50% | reported |
-| model noise against the transistors' (stretch) | reported | 2.4% (ff_cold) | 2.1% | reported |
-| lowest in-filter gain-bandwidth of the six op-amps (stretch) | 2.2 GHz or more | 2.30 GHz (ss_hot) | 2.90 GHz | met |
-| IM3, 230 and 240 MHz, 150 mVpp each, source at vcm + 50 mV (stretch) | -40 dBc or less | -39.4 dBc (ss_hot) | -52.2 dBc | missed at ss_hot |
+| decoder after the stock flow: setup and hold slack at slow and fast with a 5% derate, route violations | 0 ns or more, 0 | 3.21 ns, 0.23 ns, 0 | | met |
+| gain step: error of the -4, -8 and -12 dB steps at 20 MHz against 0 dB, codes 0, 7 and the tester's | +-0.3 dB | +0.15 dB (ff_cold) | +0.05 dB | met |
+| gain step: level at 100 and 200 MHz against the 0 dB step's | +-0.3 dB | +0.06 dB (ss_cold) | -0.03 dB | met |
+| gain step: rejection and ripple of the four steps after trim | 28 dB or more, 3 dB or less | 34.2 dB (ff_cold), 0.79 dB (tt) | 36.7 dB, 0.79 dB | met |
+| gain step: f-3dB of each step against the 0 dB step's, same code | +-2% | -0.43% (ff_cold) | -0.17% | met |
+| gain step: IM3 at -12 dB, 90 and 100 MHz, 600 mVpp each, source at vcm + 50 mV | -40 dBc or less | -46.3 dBc (ss_cold) | -61.1 dBc | met |
+| gain step: capacitance added at each virtual ground of BQ1, extracted | 0.3 pF or less | 253 fF (ff_cold) | 242 fF | met |
+| gain step: a change from 0 to -4 dB in a 100 MHz tone, output common mode within 10 mV, tone within 1% | 50 ns or less | 0 ns, 10 ns | 0 ns, 10 ns | met |
+| gain step: input-referred noise at 0, -4, -8 and -12 dB | reported | 343, 550, 883, 1409 uVrms (ss_hot) | 320, 509, 809, 1286 uVrms | reported |
+| untrimmed output offset, 10 mismatch samples at tt | reported | 2.5 to 22.1 mV | | reported |
+| f-3dB spread left after trim, model over 300 mismatch draws at each corner | reported | 0.53% (ff_cold) | 0.51% | reported |
+| model noise against the transistors' (stretch) | reported | 2.0% (ff_cold) | 1.0% | reported |
+| lowest in-filter gain-bandwidth of the six op-amps (stretch) | 2.2 GHz or more | 2.31 GHz (ss_hot) | 2.91 GHz | met |
+| IM3, 230 and 240 MHz, 150 mVpp each, source at vcm + 50 mV (stretch) | -40 dBc or less | -40.8 dBc (ss_hot) | -54.4 dBc | met |
 | op-amp output swing per side, block bench (stretch) | 240 mV or more | 104 mV (ss_hot) | 305 mV | missed at ss_hot and ss_cold |
 | trim code chosen by the tester (transistors and model alike) | | 1 (ss_hot, ss_cold), 7 (ff_cold) | 4 | |
-| f-3dB of the dies that keep each corner's code, over the code's window | 225 to 275 MHz | 230.0 (ss_hot) to 265.7 MHz (ss_cold) | 236.5 to 251.3 MHz | reported |
-| op-amp A1's pair and tail, V_DS - V_DSAT at rest, source at vcm + 50 and vcm - 50 mV (stretch) | reported | 15.6 mV (pair, ss_hot), 57.3 mV (tail, ss_hot) | 230.1, 72.5 mV | reported |
+| f-3dB of the dies that keep each corner's code, over the code's window | 225 to 275 MHz | 225.2 (ss_hot) to 262.4 MHz (ss_cold) | 231.9 to 246.4 MHz | reported |
+| op-amp A1's pair and tail, V_DS - V_DSAT at rest, source at vcm + 50 and vcm - 50 mV (stretch) | reported | 12.5 mV (pair, ss_hot), 55.6 mV (tail, ss_hot) | 228.3, 71.0 mV | reported |
 
 Every figure above comes from the whole `signoff run signoff/lpf.toml` of `.ci/run` on a clean clone at commit
-1eb805a (corners tt, ss_hot, ss_cold and ff_cold, 10 mismatch samples at tt where a row asks for them), after
-the tester's trim at 27 C and 1.2 V with its target of 247.0 MHz. The tester reads the neighbouring code towards
-the target until two neighbouring codes bracket it, and keeps the nearer. The benches that judge headroom take the
-harmful end of the mixer's common-mode range, vcm +- 50 mV, as the rows above say; the tester trims at vcm. The
-code windows come from the response bench's readings of both neighbours (scripts/trim_target.py). The three biquads are extracted from their
-layouts (capacitance only) and simulated as merged views, Magic's one-finger devices joined back into the
-schematic's multi-finger devices by `make views`. The bias, the test bus and the decoder are simulated on their
-schematics with kit transistors, rppd, cap_cmim and estimated wire loads. The model rows come from the Python
-model (lpf/model.py), whose parameters the model bench takes from block runs at the same corner on the same
-views, set against the transistors in the same bench. The decoder's rows come from Icarus (RTL and gate netlist)
-and from the routed decoder of the stock OpenROAD flow. The datasheet's characteristics table (doc/datasheet.md)
-comes from the same run. The rows that are not met are listed in `signoff/pending`, which CI prints, each with
-its best figure and its attempts in doc/design_notes.md, and CI fails when a stretch row that the run reports
-missed has no pending row of its own.
+24b6707 (corners tt, ss_hot, ss_cold and ff_cold, 10 mismatch samples at tt where a row asks for them), after
+the tester's trim at 27 C and 1.2 V at the 0 dB step with its target of 245.5 MHz. The specification's rows run at
+the 0 dB step, and the gain step's rows at all four steps. The tester reads the neighbouring code towards the
+target until two neighbouring codes bracket it, keeps the nearer, and refuses readings that are not at the 0 dB
+step. The benches that judge headroom take the harmful end of the mixer's common-mode range, vcm +- 50 mV, as the
+rows above say; the tester trims at vcm. The code windows come from the response bench's readings of both
+neighbours (scripts/trim_target.py). The three biquads are extracted from their layouts (capacitance only) and
+simulated as merged views, Magic's one-finger devices joined back into the schematic's multi-finger devices by
+`make views`. The bias, the test bus and the decoder are simulated on their schematics with kit transistors,
+rppd, cap_cmim and estimated wire loads. The model rows come from the Python model (lpf/model.py), whose
+parameters the model bench takes from block runs at the same corner on the same views, set against the
+transistors in the same bench. The decoder's rows come from Icarus (RTL and gate netlist) and from the routed
+decoder of the stock OpenROAD flow. The datasheet's characteristics table (doc/datasheet.md) comes from the same
+run. The rows that are not met are listed in `signoff/pending`, which CI prints, each with its best figure and
+its attempts in doc/design_notes.md, and CI fails when a stretch row that the run reports missed has no pending
+row of its own.
 
 In that run `signoff run` ended SIGNOFF PASS for biquad1, biquad2 and biquad3 and SIGNOFF OPEN for lpf. Every
-spec row of lpf passed at every corner, and the two faults that are not caught stand in `signoff/pending`.
-`signoff run signoff/lpf.toml --release`, run once at c06d736 (whose circuits, benches and limits 1eb805a keeps;
-it changes only records and the pending list's wording), met all 18 spec rows and ended:
+spec row of lpf passed at every corner, and the two faults that are not caught stand in `signoff/pending`. At a
+release nothing may stay open, so `signoff run signoff/lpf.toml --release` cannot pass while they do; it was
+last run at c06d736, before the gain step, and ended:
 
     SIGNOFF FAIL lpf (not signed off): 2 passed; failed: faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
-At a release nothing may stay open, and the two faults that cannot be drawn are open.
-
-Seven of the nine planted faults are caught in the same run. In the filter's circuits, the CMFB's control diode
+Eight of the ten planted faults are caught in the same run. In the filter's circuits, the CMFB's control diode
 at ten times its width fails the start-up common-mode row at every corner, and the bias line's source at twice
-its fingers fails the supply row (it moves the model's f-3dB and gain-bandwidth too). A slip in the model's copy
-of BQ3's resistor lengths fails the model's agreement, the BQ1 and output taps decoded from each other's tsel
-fail the decoder's bench, and each biquad's own layout fault (a dropped via in biquad 1, vdd shorted to vss in
-biquad 2, a dropped via at R1 in biquad 3) fails its LVS. The op-amp's layout takes its sizes from the
-schematics of the op-amp and its CMFB, so a schematic slip reaches the drawn filter. The two op-amp slips of
-the fault list, a Miller MIM at twice its width and a cross-coupled pair ten times too wide, no longer fit the
-drawing, so the layout script stops and their builds fail, which is no catch. Both stay in the fault list as
-pending misses.
+its fingers fails the supply row (it moves the model's f-3dB and gain-bandwidth too). The -12 dB branch's shunt
+driven with its series gate's polarity, in the gain step's schematic and in the layout that follows it, fails the
+gain-step error row. A slip in the model's copy of BQ3's resistor lengths fails the model's agreement, the BQ1
+and output taps decoded from each other's tsel fail the decoder's bench, and each biquad's own layout fault (a
+dropped via in biquad 1, vdd shorted to vss in biquad 2, a dropped via at R1 in biquad 3) fails its LVS. The
+op-amp's layout takes its sizes from the schematics of the op-amp and its CMFB, so a schematic slip reaches the
+drawn filter. The two op-amp slips of the fault list, a Miller MIM at twice its width and a cross-coupled pair
+ten times too wide, no longer fit the drawing, so the layout script stops and their builds fail, which is no
+catch. Both stay in the fault list as pending misses.
 
-The merged views replaced Magic's one-finger netlists in every bench. `make views-record` runs the response,
-function and stability benches on both views at the four corners, and doc/extracted_views.md holds the
-figures. The crossings of the specification's ranges outside the four corners (ss at -40 C with typical
-passives, tt at 85 C and 1.08 V, ff at 85 C and 1.08 V with bcs passives, ss transistors with bcs passives and ff
-transistors with wcs passives) were recorded by `make crossings` in doc/crossings.md at commit c06d736, on the
-merged views of the three biquads: every row of the benches it runs is met there, f-3dB 234.0 to 265.3 MHz, and
-the lowest f-3dB over a code's window is 227.6 MHz (ss transistors, bcs passives, 85 C, 1.08 V, code 7).
+The merged views replaced Magic's one-finger netlists in every bench. `make views-record` ran the response,
+function and stability benches on both views at the four corners before the gain step, and
+doc/extracted_views.md holds those figures. The crossings of the specification's ranges outside the four
+corners (ss at -40 C with typical passives, tt at 85 C and 1.08 V, ff at 85 C and 1.08 V with bcs passives, ss
+transistors with bcs passives and ff transistors with wcs passives) are recorded by `make crossings` in
+doc/crossings.md, on the merged views of the three biquads.
 
 Each biquad on its own passes `signoff run signoff/biquadN.toml` (SIGNOFF PASS in the same CI run): zero DRC
 errors, an LVS match, a capacitance-only extraction simulated as its merged view, and its gain rows at tt,
-ss_hot and ff_cold, driven by the previous biquad and loaded by its next stage.
+ss_hot and ff_cold, driven by the previous biquad and loaded by its next stage. Biquad 1 runs at its 0 dB step.
 
 | each biquad alone, extracted, trim code 4 | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| biquad 1, gain at 20 MHz from the mixer source into BQ2 | -1 to +0.5 dB | -0.14 dB | +0.09 dB | -0.46 dB |
-| biquad 1, gain at 500 MHz | -4 dB or less | -10.4 dB | -14.4 dB | -6.1 dB |
+| biquad 1, gain at 20 MHz from the mixer source into BQ2 | -1 to +0.5 dB | -0.53 dB | +0.27 dB | -0.67 dB |
+| biquad 1, gain at 500 MHz | -4 dB or less | -11.0 dB | -14.5 dB | -6.7 dB |
 | biquad 2, gain at 20 MHz from BQ1 into BQ3 | +3 to +4.5 dB | +3.89 dB | +3.63 dB | +3.96 dB |
-| biquad 2, gain at 500 MHz | -3.5 dB or less | -9.6 dB | -13.2 dB | -6.1 dB |
-| biquad 3, gain at 20 MHz from BQ2 into the output load | -1.2 to 0 dB | -0.45 dB | -0.69 dB | -0.36 dB |
-| biquad 3, gain at 500 MHz | -8 dB or less | -13.1 dB | -16.3 dB | -10.0 dB |
-| area of each | | 44,291 um2 (BQ1, BQ3), 44,525 um2 (BQ2) | | |
+| biquad 2, gain at 500 MHz | -3.5 dB or less | -9.7 dB | -13.4 dB | -6.3 dB |
+| biquad 3, gain at 20 MHz from BQ2 into the output load | -1.2 to 0 dB | -0.45 dB | -0.69 dB | -0.35 dB |
+| biquad 3, gain at 500 MHz | -8 dB or less | -13.1 dB | -16.4 dB | -10.1 dB |
+| area of each | | 56,215 um2 (BQ1, with the gain step), 44,525 um2 (BQ2), 44,291 um2 (BQ3) | | |
 
 ![Trimmed response at the four corners, three biquads extracted, from the response bench of the same run](doc/response.png)
+
+![Trimmed response at the four gain steps at tt, from the gain-step bench of the same run](doc/gain_steps.png)
 
 ![Layout of biquad 1, drawn by layout/lpf_biquad1.py](doc/layout_biquad1.png)
 
@@ -130,10 +142,10 @@ Run the tests:
 
 `.ci/run` installs the Python packages, builds, runs the tests and then `signoff run` on every configuration in
 signoff/ (lpf.toml and biquad1.toml to biquad3.toml), the whole sign-off at every corner, and checks each
-report's missed stretch rows against `signoff/pending`. On 8 cores with nothing else running it took
-15 minutes (883 s, a load average of 0.04 at its start) on a clean clone at commit 1eb805a, within the 30
-minutes aimed at. The three biquads' sign-offs took 18 to 19 s each and the lpf sign-off 802 s, of which its
-spec rows took 470 s and its planted faults 332 s.
+report's missed stretch rows against `signoff/pending`. On 8 cores it took 26.5 minutes (1587 s, a load
+average of 1.7 at its start) on a clean clone at commit 24b6707, within the 30 minutes aimed at. The three
+biquads' sign-offs took 17 to 21 s each and the lpf sign-off 1503 s, of which its spec rows took 896 s and its
+planted faults 607 s.
 
 Records too long for CI are make targets, and their results are committed in doc/:
 
@@ -142,7 +154,7 @@ Records too long for CI are make targets, and their results are committed in doc
 | `make model-records` | the model bench at the four corners, then every trim code at every corner, the trim residual over 3000 mismatch draws and the tester's reading offset, into doc/model_records.md |
 | `make views-record` | the response, function and stability benches at the four corners on the merged views and on Magic's one-finger netlists, side by side in doc/extracted_views.md |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, with each crossing's code window, into doc/crossings.md |
-| `make plots RUN=<spec folder>` | doc/response.png, doc/noise.png and doc/trim_codes.png from a whole run and the model records, doc/layout_biquad1.png to doc/layout_biquad3.png from the layouts |
+| `make plots RUN=<spec folder>` | doc/response.png, doc/noise.png, doc/gain_steps.png and doc/trim_codes.png from a whole run and the model records, doc/layout_biquad1.png to doc/layout_biquad3.png from the layouts |
 | `make datasheet RUN=<spec folder>` | the characteristics table of doc/datasheet.md from signoff's own table of a whole run, and the code windows from its response bench |
 
 ## Tools
@@ -161,9 +173,9 @@ Records too long for CI are make targets, and their results are committed in doc
 
 | path | what it holds |
 |---|---|
-| spice/ | one subcircuit a file: lpf_opamp, lpf_cmfb, lpf_bias, lpf_capbank, lpf_tgate, lpf_testbus, lpf_biquad1 to 3, lpf_core, lpf_top |
+| spice/ | one subcircuit a file: lpf_opamp, lpf_cmfb, lpf_bias, lpf_capbank, lpf_tgate, lpf_gainstep, lpf_testbus, lpf_biquad1 to 3, lpf_core, lpf_top |
 | layout/ | the KLayout script of the biquads (lpf_biquad1.py, which places the op-amp of lpf_opamp.py and the bank of lpf_capbank.py), and the scripts of biquads 2 and 3, which call it with their own resistor lengths. The op-amp is drawn to the device sizes of its and its CMFB's schematics, and biquad 1's gain step to those of spice/lpf_gainstep.spice, read by schematic_sizes.py, and a size that its layout cannot hold stops the build. views.toml names the drawn biquads for Magic's extraction, which `make views` merges |
-| rtl/lpf_ctrl.sv | the test-bus decoder, mapped onto the kit's cells by `make ctrl` |
+| rtl/lpf_ctrl.sv | the test-bus and gain-step decoders, mapped onto the kit's cells by `make ctrl` |
 | tb/ | the decoder's self-checking testbench with its reset test |
 | flow/ | the decoder's configuration, constraints and timing script for the stock OpenROAD flow |
 | lpf/ | the model of the cascade (model.py), the tester's trim procedure (trim.py), the measurements (measure.py) and the deck runner (bench.py) |

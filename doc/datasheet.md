@@ -56,53 +56,72 @@ one-finger netlists read f-3dB about 3% higher and are recorded in doc/extracted
 <!-- characteristics: written by scripts/datasheet_table.py from a signoff run's spec/table.md -->
 | row | limit | worst | corner | range over the runs | source | status |
 |---|---|---|---|---|---|---|
-| Whole circuit in transient after trim: 499.2 MHz tone below a 62.4 MHz tone | at least 28 dB | 36.42 dB | tt |  | transistors, three biquads extracted | met |
-| Whole circuit in transient after trim, every corner | at least 28 dB | 33.91 dB | ff_cold | 33.91 to 36.5 dB | transistors, three biquads extracted | met |
-| f-3dB after trim, biquad 1 extracted | at least 225, at most 275 MHz | 262.02 MHz | ss_cold | 242.49 to 262.02 MHz | transistors, three biquads extracted | met |
-| Rejection at 499.2 MHz relative to 10 MHz, after trim | at least 28 dB | 33.74 dB | ff_cold | 33.74 to 36.39 dB | transistors, three biquads extracted | met |
-| Rejection at 499.2 MHz at typical after trim (stretch) | at least 35 dB | 36.26 dB | tt |  | transistors, three biquads extracted | met (stretch) |
-| Passband ripple from 10 to 200 MHz, after trim | at most 3 dB | 0.92 dB | ss_cold | 0.306 to 0.92 dB | transistors, three biquads extracted | met |
-| Input-referred noise, 10 to 250 MHz, differential, from .noise | at most 400 uVrms | 304.4 uVrms | ss_hot | 231.9 to 304.4 uVrms | transistors, three biquads extracted | met |
-| Input-referred noise, 10 to 250 MHz (stretch) | at most 250 uVrms | 304.4 uVrms | ss_hot | 231.9 to 304.4 uVrms | transistors, three biquads extracted | missed (stretch) |
-| IM3, tones at 90 and 100 MHz of 150 mVpp differential each, after trim | at most -40 dBc | -54.5 dBc | ss_hot | -75.54 to -54.5 dBc | transistors, three biquads extracted | met |
-| Supply current at 1.2 V with the test bus off | at most 46 mA | 43.694 mA | tt |  | transistors, three biquads extracted | met |
-| Worst differential loop phase margin of the six op-amps inside their biquads | at least 45 deg | 54.37 deg | tt | 54.37 to 58.91 deg | transistors, three biquads extracted | met |
-| Worst common-mode loop phase margin of the six op-amps inside their biquads | at least 45 deg | 76.41 deg | ff_cold | 76.41 to 94.26 deg | transistors, three biquads extracted | met |
-| Worst op-amp output common-mode error after a supply ramp | at most 50 mV | 18.871 mV | ff_cold | 7.1492 to 18.871 mV | transistors, three biquads extracted | met |
-| Largest differential op-amp output after a supply ramp with no signal | at most 50 mV | 0.0012314 mV | ss_cold | 7.1055e-05 to 0.0012314 mV | transistors, three biquads extracted | met |
-| Untrimmed output offset over 10 fixed-seed mismatch samples (reported) | no limit | 13.049 mV | tt sample 1 | 0.18627 to 25.356 mV | transistors, three biquads extracted | measured (stretch) |
-| Model f-3dB against the transistors after trim, magnitude | at most 4 % | 2.22 % | tt | 1.64 to 2.22 % | model from block runs, against transistors with the three biquads extracted | met |
-| Spread of the cutoff error left after the tester's trim, model over mismatch draws (reported) | no limit | 0.5 % | tt | 0.46 to 0.52 % | model from block runs, against transistors with the three biquads extracted | measured (stretch) |
+| Whole circuit in transient after trim: 499.2 MHz tone below a 62.4 MHz tone | at least 28 dB | 36.84 dB | tt |  | transistors, three biquads extracted | met |
+| Whole circuit in transient after trim, every corner | at least 28 dB | 34.41 dB | ff_cold | 34.41 to 37.01 dB | transistors, three biquads extracted | met |
+| f-3dB after trim, biquad 1 extracted | at least 225, at most 275 MHz | 237.6 MHz | tt | 237.6 to 258.21 MHz | transistors, three biquads extracted | met |
+| Rejection at 499.2 MHz relative to 10 MHz, after trim | at least 28 dB | 34.24 dB | ff_cold | 34.24 to 36.92 dB | transistors, three biquads extracted | met |
+| Rejection at 499.2 MHz at typical after trim (stretch) | at least 35 dB | 36.69 dB | tt |  | transistors, three biquads extracted | met (stretch) |
+| Passband ripple from 10 to 200 MHz, after trim | at most 3 dB | 0.782 dB | ss_cold | 0.455 to 0.782 dB | transistors, three biquads extracted | met |
+| Input-referred noise, 10 to 250 MHz, differential, from .noise | at most 400 uVrms | 343.2 uVrms | ss_hot | 272.3 to 343.2 uVrms | transistors, three biquads extracted | met |
+| Input-referred noise, 10 to 250 MHz (stretch) | at most 250 uVrms | 343.2 uVrms | ss_hot | 272.3 to 343.2 uVrms | transistors, three biquads extracted | missed (stretch) |
+| IM3, tones at 90 and 100 MHz of 150 mVpp differential each, after trim | at most -40 dBc | -53.4 dBc | ss_hot | -76.75 to -53.4 dBc | transistors, three biquads extracted | met |
+| Supply current at 1.2 V with the test bus off | at most 46 mA | 43.692 mA | tt |  | transistors, three biquads extracted | met |
+| Worst differential loop phase margin of the six op-amps inside their biquads | at least 45 deg | 54.27 deg | tt | 54.27 to 58.76 deg | transistors, three biquads extracted | met |
+| Worst common-mode loop phase margin of the six op-amps inside their biquads | at least 45 deg | 76.61 deg | ff_cold | 76.61 to 94.33 deg | transistors, three biquads extracted | met |
+| Worst op-amp output common-mode error after a supply ramp | at most 50 mV | 18.871 mV | ff_cold | 7.5615 to 18.871 mV | transistors, three biquads extracted | met |
+| Largest differential op-amp output after a supply ramp with no signal | at most 50 mV | 0.00086099 mV | ss_cold | 6.0266e-05 to 0.00086099 mV | transistors, three biquads extracted | met |
+| Untrimmed output offset over 10 fixed-seed mismatch samples (reported) | no limit | 9.7047 mV | tt sample 1 | 2.4632 to 22.066 mV | transistors, three biquads extracted | measured (stretch) |
+| Model f-3dB against the transistors after trim, magnitude | at most 4 % | 2.19 % | tt | 1.53 to 2.19 % | model from block runs, against transistors with the three biquads extracted | met |
+| Spread of the cutoff error left after the tester's trim, model over mismatch draws (reported) | no limit | 0.51 % | tt | 0.47 to 0.53 % | model from block runs, against transistors with the three biquads extracted | measured (stretch) |
 | Failures of the self-checking logic bench and its reset test | at most 0 | 0 | none |  | RTL and gate netlist in Icarus | met |
 | Outputs left unknown by the reset test in Icarus | at most 0 | 0 | none |  | RTL and gate netlist in Icarus | met |
-| Worst setup slack of the routed logic, slow and fast, 5% derate | at least 0 ns | 3.2284 ns | none |  | routed decoder, OpenROAD | met |
-| Worst hold slack of the routed logic, slow and fast, 5% derate | at least 0 ns | 0.2273 ns | none |  | routed decoder, OpenROAD | met |
+| Worst setup slack of the routed logic, slow and fast, 5% derate | at least 0 ns | 3.205 ns | none |  | routed decoder, OpenROAD | met |
+| Worst hold slack of the routed logic, slow and fast, 5% derate | at least 0 ns | 0.2277 ns | none |  | routed decoder, OpenROAD | met |
 | Violations left in the routed logic | at most 0 | 0 | none |  | routed decoder, OpenROAD | met |
-| Lowest loaded gain-bandwidth of the six op-amps in the filter, \|A\| f at 250 MHz | at least 2.2 GHz | 2.298 GHz | ss_hot | 2.298 to 3.248 GHz | transistors, three biquads extracted | met (stretch) |
-| Highest loaded gain-bandwidth of the six op-amps in the filter, for the spread over corners | no limit | 3.624 GHz | tt | 2.899 to 4.102 GHz | transistors, three biquads extracted | measured (stretch) |
-| Lowest DC gain of the six op-amps in their biquad loads | at least 30 dB | 26.13 dB | ss_hot | 26.13 to 30.57 dB | transistors, three biquads extracted | missed (stretch) |
+| Lowest loaded gain-bandwidth of the six op-amps in the filter, \|A\| f at 250 MHz | at least 2.2 GHz | 2.306 GHz | ss_hot | 2.306 to 3.258 GHz | transistors, three biquads extracted | met (stretch) |
+| Highest loaded gain-bandwidth of the six op-amps in the filter, for the spread over corners | no limit | 3.63 GHz | tt | 2.904 to 4.106 GHz | transistors, three biquads extracted | measured (stretch) |
+| Lowest DC gain of the six op-amps in their biquad loads | at least 30 dB | 26.18 dB | ss_hot | 26.18 to 30.62 dB | transistors, three biquads extracted | missed (stretch) |
 | Loaded gain-bandwidth of one op-amp in an integrator with op-amp B's load | at least 2.2 GHz | 2.6049 GHz | ss_hot | 2.6049 to 3.7342 GHz | op-amp schematic | met (stretch) |
 | DC gain of one op-amp in an integrator with op-amp B's load | at least 35 dB | 27.49 dB | ss_hot | 27.49 to 32.214 dB | op-amp schematic | missed (stretch) |
 | Worst branch R_on C of the trim bank, 1/(2 pi 5 GHz) at most | at most 31.8 ps | 28.886 ps | ss_cold | 23.255 to 28.886 ps | bank schematic | met (stretch) |
 | Worst difference between the test path's responses from its taps, at 20 and 500 MHz | at most 0.1 dB | 0.02751 dB | ff_cold | 0.0011083 to 0.02751 dB | test-bus schematic | met (stretch) |
 | Third harmonic of the test path at twice the tester's level | at most -40 dBc | -49.151 dBc | ss_cold | -69.327 to -49.151 dBc | test-bus schematic | met (stretch) |
-| IM3, tones at 230 and 240 MHz of 150 mVpp differential each, after trim | at most -40 dBc | -39.36 dBc | ss_hot | -53.53 to -39.36 dBc | transistors, three biquads extracted | missed (stretch) |
+| IM3, tones at 230 and 240 MHz of 150 mVpp differential each, after trim | at most -40 dBc | -40.79 dBc | ss_hot | -55.69 to -40.79 dBc | transistors, three biquads extracted | met (stretch) |
 | Output excursion per side about vcm before the first device leaves saturation, integrator with op-amp B's load | at least 240 mV | 103.7 mV | ss_hot | 103.7 to 374.1 mV | op-amp schematic | missed (stretch) |
-| Model input-referred noise against the transistors' .noise estimate, magnitude (reported) | no limit | 2.1 % | tt | 1.8 to 2.4 % | model from block runs, against transistors with the three biquads extracted | measured (stretch) |
-| Op-amp A1's input pair, V_DS - V_DSAT at rest, lower side, mixer common mode at vcm + 50 mV (reported) | no limit | 230.14 mV | tt | 15.576 to 467.51 mV | transistors, three biquads extracted | measured (stretch) |
-| Op-amp A1's tail, V_DS - V_DSAT at rest, mixer common mode at vcm - 50 mV (reported) | no limit | 72.494 mV | tt | 57.322 to 72.494 mV | transistors, three biquads extracted | measured (stretch) |
+| Model input-referred noise against the transistors' .noise estimate, magnitude (reported) | no limit | 1 % | tt | 0.4 to 2 % | model from block runs, against transistors with the three biquads extracted | measured (stretch) |
+| Op-amp A1's input pair, V_DS - V_DSAT at rest, lower side, mixer common mode at vcm + 50 mV (reported) | no limit | 228.31 mV | tt | 12.471 to 465.9 mV | transistors, three biquads extracted | measured (stretch) |
+| Op-amp A1's tail, V_DS - V_DSAT at rest, mixer common mode at vcm - 50 mV (reported) | no limit | 70.995 mV | tt | 55.593 to 70.995 mV | transistors, three biquads extracted | measured (stretch) |
+| IM3 at the -12 dB step, tones at 90 and 100 MHz of 600 mVpp differential each, source at vcm + 50 mV, after trim | at most -40 dBc | -46.25 dBc | ss_cold | -68.83 to -46.25 dBc | transistors, three biquads extracted | met |
+| Largest V_SG of an off gain-step gate over the -12 dB two-tone transient (reported) | no limit | -439.5 mV | tt | -573.9 to -252.9 mV | transistors, three biquads extracted | measured (stretch) |
+| Largest forward bias of a gain-step gate's junction to its well over the -12 dB two-tone transient (reported) | no limit | -439.5 mV | tt | -573.9 to -253 mV | transistors, three biquads extracted | measured (stretch) |
+| Capacitance the gain step adds at either virtual ground of biquad 1, worst step, the virtual ground's wiring to the substrate included | at most 300 fF | 252.7 fF | ff_cold | 241.7 to 252.7 fF | gain step cut from the extracted biquad 1 | met |
+| Output common mode back within 10 mV of its final value after a 0 to -4 dB step in a 100 MHz tone | at most 50 ns | 0 ns | tt |  | transistors, three biquads extracted | met |
+| Tone amplitude back within 1% of its final value after a 0 to -4 dB step in a 100 MHz tone | at most 50 ns | 10 ns | tt |  | transistors, three biquads extracted | met |
+| Worst error of the -4, -8 and -12 dB steps at 20 MHz against the 0 dB step, signed | at least -0.3, at most 0.3 dB | 0.147 dB | ff_cold | -0.093 to 0.147 dB | transistors, three biquads extracted | met |
+| Worst change of a step's level at 100 and 200 MHz relative to its own at 20 MHz, against the 0 dB step's | at least -0.3, at most 0.3 dB | 0.06 dB | ss_cold | -0.048 to 0.06 dB | transistors, three biquads extracted | met |
+| The same change at 499.2 MHz, signed (reported) | no limit | 0.016 dB | tt | -0.147 to 0.118 dB | transistors, three biquads extracted | measured (stretch) |
+| Lowest rejection at 499.2 MHz relative to 10 MHz over the four steps, after trim | at least 28 dB | 34.24 dB | ff_cold | 34.24 to 36.91 dB | transistors, three biquads extracted | met |
+| Highest passband ripple from 10 to 200 MHz over the four steps, after trim | at most 3 dB | 0.791 dB | tt | 0.478 to 0.791 dB | transistors, three biquads extracted | met |
+| Worst f-3dB of a step against the 0 dB step's at the same code, signed | at least -2, at most 2 % | -0.43 % | ff_cold | -0.43 to 0.16 % | transistors, three biquads extracted | met |
+| Gain of the 0 dB step at 20 MHz from the source, after trim (reported) | no limit | 2.92 dB | tt | 2.65 to 3.229 dB | transistors, three biquads extracted | measured (stretch) |
+| Input-referred noise at the 0 dB step, 10 to 250 MHz, after trim (reported) | no limit | 319.7 uVrms | tt | 272.3 to 343.2 uVrms | transistors, three biquads extracted | measured (stretch) |
+| Input-referred noise at the -4 dB step, 10 to 250 MHz, after trim (reported) | no limit | 509.1 uVrms | tt | 431.5 to 549.5 uVrms | transistors, three biquads extracted | measured (stretch) |
+| Input-referred noise at the -8 dB step, 10 to 250 MHz, after trim (reported) | no limit | 809.2 uVrms | tt | 685.2 to 882.6 uVrms | transistors, three biquads extracted | measured (stretch) |
+| Input-referred noise at the -12 dB step, 10 to 250 MHz, after trim (reported) | no limit | 1286.1 uVrms | tt | 1088.1 to 1408.7 uVrms | transistors, three biquads extracted | measured (stretch) |
+| Model step error at 20 MHz less the transistors', worst of the three steps, at the transistors' code (reported) | no limit | -0.032 dB | tt | -0.032 to 0.065 dB | model from block runs, against transistors with the three biquads extracted | measured (stretch) |
 | Stage 1's differential load factor over mismatch, worse side: cross pair gm over the diode gm and every gds at its output | at most 1 | 0.7504 | tt sample 1 | 0.69587 to 0.7504 | op-amp schematic | met (stretch) |
-| f-3dB after the tester's trim, each of 10 mismatch samples at tt | at least 225, at most 275 MHz | 240.09 MHz | tt sample 1 | 240.09 to 242.78 MHz | transistors, three biquads extracted | met (stretch) |
+| f-3dB after the tester's trim, each of 10 mismatch samples at tt | at least 225, at most 275 MHz | 235.52 MHz | tt sample 10 | 235.52 to 238.93 MHz | transistors, three biquads extracted | met (stretch) |
 <!-- end of characteristics -->
 
 The table comes from the whole `signoff run signoff/lpf.toml` of `.ci/run` on a clean clone at commit
-1eb805a, which ended SIGNOFF OPEN with two planted faults that the layout cannot draw on the pending list.
+24b6707, which ended SIGNOFF OPEN with two planted faults that the layout cannot draw on the pending list. The
+specification's rows run at the 0 dB step, and the gain step's rows at all four steps.
 The op-amp rows that stay open in signoff/pending (DC gain, gain-bandwidth spread, swing and tail margin) hold
 the op-amp to the plan's block budgets, not to the specification. The first three stand in the table as
 stretch rows, and the tail margin is printed by the opamp_loaded bench and, for op-amp A1 in the filter at the
 mixer's common-mode limits, by the headroom bench. The two plots of the response and the
-noise density come from the response bench of the same run, and the family of trim codes from the model
-records made from its model bench (doc/model_records.md, where every code at every corner and 3000 mismatch
+noise density come from the response bench of the same run, the gain steps from its gain-step bench, and the
+family of trim codes from the model records made from its model bench (doc/model_records.md, where every code at every corner and 3000 mismatch
 draws are listed).
 
 ### Code windows
@@ -110,7 +129,7 @@ draws are listed).
 A die keeps its code at the tester's target while its read f0 lies between the midpoints to its neighbours'
 readings. Over that window its f-3dB moves with its read f0, so each corner's dies that keep its code span the
 range below, beside the corner's own figure (scripts/datasheet_table.py through scripts/trim_target.py, from the
-response bench of the same run at 1eb805a, transistors with the three biquads extracted, with the neighbours'
+response bench of the same run at 24b6707, transistors with the three biquads extracted, with the neighbours'
 own readings). The crossings of the
 specification's ranges, tt at 85 C and 1.08 V among them, have their own windows in doc/crossings.md: the lowest
 is 227.6 MHz, ss transistors with bcs passives at 85 C and 1.08 V on code 7.
@@ -118,10 +137,10 @@ is 227.6 MHz, ss transistors with bcs passives at 85 C and 1.08 V on code 7.
 <!-- code windows: written by scripts/datasheet_table.py from the run's response benches -->
 | corner | code | BQ1 f0 read | f-3dB | f-3dB over the code's window |
 |---|---|---|---|---|
-| tt | 4 | 244.98 MHz | 242.49 MHz | 236.5 to 251.3 MHz |
-| ss_hot | 1 | 252.18 MHz | 244.10 MHz | 230.0 to 247.5 MHz |
-| ss_cold | 1 | 252.18 MHz | 262.02 MHz | 246.9 to 265.7 MHz |
-| ff_cold | 7 | 253.51 MHz | 255.43 MHz | 242.9 to 255.8 MHz |
+| tt | 4 | 243.33 MHz | 237.60 MHz | 231.9 to 246.4 MHz |
+| ss_hot | 1 | 250.09 MHz | 238.43 MHz | 225.2 to 242.3 MHz |
+| ss_cold | 1 | 250.09 MHz | 258.21 MHz | 243.9 to 262.4 MHz |
+| ff_cold | 7 | 251.12 MHz | 250.11 MHz | 238.7 to 251.3 MHz |
 <!-- end of code windows -->
 
 ![Trimmed response at the four corners](response.png)

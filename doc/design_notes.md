@@ -876,7 +876,10 @@ on both. The design on the merged view keeps every binding row on the per-finger
 BQ1's input resistor is now four branches from each pin, one for each step of gain[1:0] (0, -4, -8 and -12 dB).
 Each branch is a rppd from the pin to an inner node, a series transmission gate from the inner node to BQ1's
 virtual ground, and a shunt transmission gate that joins the branch's two inner nodes while the branch is off.
-lpf_ctrl decodes gain[1:0] one-hot with complements beside tsel, and every gate has its wells at the rails.
+lpf_ctrl decodes gain[1:0] one-hot with complements beside tsel, and every gate has its wells at the rails. The
+figures of the kept design below come from the clean-clone .ci/run at 24b6707 (merged extracted views); those of
+the attempts on the way from single bench runs (`signoff sim ... --corner C`), with biquad 1 on its schematic
+until its layout followed, as each item says.
 
 - **The branches as the plan gave them.** The plan sized branch k as R x 10^(k/5) less the mixer's 200 ohm and
   the gate, as if only the on branch loaded the pin. With the shunts every off branch still hangs on the pin,
@@ -911,7 +914,8 @@ lpf_ctrl decodes gain[1:0] one-hot with complements beside tsel, and every gate 
   ff_cold (signoff run signoff/biquad1.toml, merged extracted view).
 - **Virtual-ground capacitance.** With the transmission gates and the dummies the gain step added 308 fF at a
   virtual ground of the extracted biquad at tt, against 300 fF. The series gates are now 15% narrower and the
-  dummy gates a little over half of each dummy, and the vgcap bench reads 242 to 253 fF over the corners. Its
+  dummy gates a little over half of each dummy, and the vgcap bench reads 242 to 253 fF over the corners on the
+  extracted biquad. Its
   figure counts the gain step's devices, the capacitors from a virtual ground to the gain step's nets, the pins,
   the gain lines and the rails, and the virtual ground's whole wiring to the substrate, so it stands above the
   gain step's own share.
