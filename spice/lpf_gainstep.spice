@@ -51,9 +51,9 @@ xh3 i3p g3 i3n vdd sg13_lv_pmos w=7.2u l=0.13u ng=6 as=1.728p ad=1.368p ps=12.48
 xh3_n i3p g3b i3n vss sg13_lv_nmos w=2.4u l=0.13u ng=4 as=0.636p ad=0.456p ps=5.72u pd=3.92u
 
 * VIRTUAL-GROUND DUMMIES
-* A lower step leaves op-amp A1 a higher source resistance, 533 ohm at 0 dB against 1733 at -12 dB at tt, and its
-* noise gain and so BQ1's f0 and Q would move with the step. Dummy k joins the virtual grounds at step k and makes
-* up the difference, so A1 sees 533 ohm in every step. Its gate sits in the middle, at the virtual grounds'
+* A lower step leaves op-amp A1 a higher source resistance, about 530 ohm at 0 dB against 1700 at -12 dB at tt,
+* and its noise gain and so BQ1's f0 and Q would move with the step. Dummy k joins the virtual grounds at step k
+* and makes up the difference, so A1 sees about 530 ohm in every step. Its gate sits in the middle, at the virtual grounds'
 * common mode, with the branches' bias. The gates are small, a little over half of each dummy, because their
 * capacitance reaches the virtual grounds through the resistors in every step.
 xd1p vgp d1p vss rppd w=2u l=7.65u  $ 1024 ohm, 1782 a side less half the gate
