@@ -102,7 +102,11 @@ function and stability benches on both views at the four corners before the gain
 doc/extracted_views.md holds those figures. The crossings of the specification's ranges outside the four
 corners (ss at -40 C with typical passives, tt at 85 C and 1.08 V, ff at 85 C and 1.08 V with bcs passives, ss
 transistors with bcs passives and ff transistors with wcs passives) are recorded by `make crossings` in
-doc/crossings.md, on the merged views of the three biquads.
+doc/crossings.md, on the merged views of the three biquads with the gain step. Every row of the benches it runs
+is met there, the gain-step rows among them, with f-3dB from 228.5 to 260.1 MHz. Over the code windows of two
+crossings, ss transistors with bcs passives and tt, both at 85 C and 1.08 V, the dies that keep the crossing's
+code reach 220.9 and 223.1 MHz, below the specification's 225 MHz; the trim range is not centred yet and
+`signoff/pending` lists it.
 
 Each biquad on its own passes `signoff run signoff/biquadN.toml` (SIGNOFF PASS in the same CI run): zero DRC
 errors, an LVS match, a capacitance-only extraction simulated as its merged view, and its gain rows at tt,

@@ -131,8 +131,10 @@ readings. Over that window its f-3dB moves with its read f0, so each corner's di
 range below, beside the corner's own figure (scripts/datasheet_table.py through scripts/trim_target.py, from the
 response bench of the same run at 24b6707, transistors with the three biquads extracted, with the neighbours'
 own readings). The crossings of the
-specification's ranges, tt at 85 C and 1.08 V among them, have their own windows in doc/crossings.md: the lowest
-is 227.6 MHz, ss transistors with bcs passives at 85 C and 1.08 V on code 7.
+specification's ranges, tt at 85 C and 1.08 V among them, have their own windows in doc/crossings.md. Two of
+them reach below the specification's 225 MHz: ss transistors with bcs passives at 85 C and 1.08 V on code 7
+(220.9 to 232.5 MHz) and tt at 85 C and 1.08 V on code 4 (223.1 to 236.9 MHz). The crossings' own dies read
+231.8 and 228.5 MHz. The trim range is not yet centred (signoff/pending, trim_range_centring).
 
 <!-- code windows: written by scripts/datasheet_table.py from the run's response benches -->
 | corner | code | BQ1 f0 read | f-3dB | f-3dB over the code's window |

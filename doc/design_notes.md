@@ -950,3 +950,13 @@ until its layout followed, as each item says.
   a code against about 40 s a biquad), so the decks stay as they were. The step-change transient was shortened
   to 170 ns at 80 ps, and the noise of each step runs on a bench of its own, so that the planted gain-step fault
   reruns the step sweeps alone.
+- **Crossings with the gain step.** `make crossings` with the gain step (doc/crossings.md) meets every row of the
+  benches it runs at the five crossings, the gain-step rows among them (step error -0.02 to +0.08 dB, f-3dB of
+  the steps within 0.47%). The crossings' own dies read f-3dB from 228.5 MHz (tt at 85 C and 1.08 V) to
+  260.1 MHz. Their code windows reach lower than before the gain step: 220.9 MHz for ss transistors with bcs
+  passives and 223.1 MHz for tt, both at 85 C and 1.08 V, where the lowest was 227.6 MHz at c06d736. The
+  target moved from 247.0 to 245.5 MHz, and every window with it. With the crossings' runs among its inputs the
+  target rule needs at least 250.0 MHz for those windows, but above 249 MHz the tt die at code 4 (243.3 MHz read,
+  its tie with code 3 at 252.2 MHz) no longer holds its code over +-1.3%, so no target holds. Both ends need the
+  trim range centred with a wider bank, which is not built (signoff/pending, trim_range_centring).
+
