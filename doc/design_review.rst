@@ -161,7 +161,8 @@ Where the covering run still misses, signoff/pending says so.
        own readings, in the datasheet beside each corner's figure. Centring the trim range so that ss with wcs
        passives and ff with bcs passives each keep half a step is not built yet: with the gain step the dies' own
        codes lie at about 1.2 (ss) and 7.4 (ff_cold), 6.2 steps apart, so half a step either side needs a bank
-       range of about 7.2 steps against the bank's 7.
+       range of about 7.2 steps against the bank's 7. Until then the code windows of two crossings at 85 C and
+       1.08 V reach 220.9 and 223.1 MHz.
      - make crossings on the final design (doc/crossings.md, with the code windows of each crossing);
        scripts/datasheet_table.py's code windows from the sign-off run; response.trim_code at every corner;
        signoff/pending trim_range_centring
