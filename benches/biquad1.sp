@@ -29,7 +29,8 @@ cmixp inp 0 200f
 cmixn inn 0 200f
 
 * BIQUAD 1 INTO BIQUAD 2
-* Each op-amp output is joined to the network node it drives, as the core does.
+* Each op-amp output is joined to the network node it drives, as the core does. Biquad 1's gain step is at
+* 0 dB.
 xbq1 inp inn a1p a1n a1p a1n b1p b1n b1p b1n t0 t1 t2 vdd 0 0 0 0 vdd vdd vdd vcm vbn vdd 0 lpf_biquad1
 xbq2 b1p b1n a2p a2n a2p a2n b2p b2n b2p b2n t0 t1 t2 vcm vbn vdd 0 lpf_biquad2
 

@@ -30,8 +30,8 @@ cmixp inp 0 200f
 cmixn inn 0 200f
 
 * BIQUAD 1 INTO BIQUAD 2 INTO BIQUAD 3
-* Each op-amp output is joined to the network node it drives, as the core does. Biquad 1's output is the
-* source, and the gain is taken from biquad 2's own input nodes.
+* Each op-amp output is joined to the network node it drives, as the core does. Biquad 1's output, with its
+* gain step at 0 dB, is the source, and the gain is taken from biquad 2's own input nodes.
 xbq1 inp inn a1p a1n a1p a1n b1p b1n b1p b1n t0 t1 t2 vdd 0 0 0 0 vdd vdd vdd vcm vbn vdd 0 lpf_biquad1
 xbq2 b1p b1n a2p a2n a2p a2n b2p b2n b2p b2n t0 t1 t2 vcm vbn vdd 0 lpf_biquad2
 xbq3 b2p b2n a3p a3n a3p a3n b3p b3n b3p b3n t0 t1 t2 vcm vbn vdd 0 lpf_biquad3
