@@ -51,8 +51,8 @@ def run(corner, f1, f2, start, stop, name, step, mixcm_offset, vpp=TONE_VPP, vpp
     tester trims with the source at vcm, at the 0 dB step; the transient has its common mode at vcm +
     mixcm_offset."""
     result = tester_trim(corner)
-    params = dict(code_bits(result.code), tone1_vpp=vpp, tone1_hz=f1, tone2_vpp=vpp if vpp2 is None else vpp2, tone2_hz=f2,
-                  mixcm_offset=mixcm_offset, **(extra or {}))
+    params = dict(code_bits(result.code), tone1_vpp=vpp, tone1_hz=f1, tone2_vpp=vpp if vpp2 is None else vpp2,
+                  tone2_hz=f2, mixcm_offset=mixcm_offset, **(extra or {}))
     text = deck(corner, f"{name} at {corner.name}, code {result.code}",
                 control.format(stop=f"{stop + 1e-9:.6g}", step=step), params=params)
     simulate(text, name, corner.folder)
@@ -130,8 +130,8 @@ def gain_change(corner):
     settle, each from the change."""
     control = CONTROL.replace("wrdata tones.txt vo", "let cm = (v(outp)+v(outn))/2\nwrdata tones.txt vo cm")
     stop = CHANGE_AT + CHANGE_SPAN
-    after = {f"{bit}_next": value for bit, value in step_bits(1).items()}
-    extra = dict(step_bits(0), **after, gain_change=CHANGE_AT)
+    next_bits = {f"{bit}_next": value for bit, value in step_bits(1).items()}
+    extra = dict(step_bits(0), **next_bits, gain_change=CHANGE_AT)
     result = run(corner, CHANGE_TONE_HZ, CHANGE_TONE_HZ, 0, stop, "gain_change", STEP_IM3, 0.0, vpp2=0,
                  extra=extra, control=control)
     time, vo, cm = read_table(corner.folder / "tones.txt", 3).T

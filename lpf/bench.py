@@ -211,8 +211,8 @@ def _subcircuit(text, name):
 
 def gain_gates(text):
     """Name, drain, gate, source and bulk nodes and model of every gain-step MOS, the nodes as a deck around
-    lpf_top names them, from the cells netlist: biquad 1 either flat (an extracted view, gain-step devices named xgain_...) or instantiating
-    lpf_gainstep (its schematic)."""
+    lpf_top names them, from the cells netlist: biquad 1 either flat (an extracted view, gain-step devices named
+    xgain_...) or instantiating lpf_gainstep (its schematic)."""
     ports, body = _subcircuit(text, "lpf_biquad1")
 
     def bq1_node(net):
