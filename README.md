@@ -147,9 +147,12 @@ Run the tests:
 `.ci/run` installs the Python packages, builds, runs the tests and then `signoff run` on every configuration in
 signoff/ (lpf.toml and biquad1.toml to biquad3.toml), the whole sign-off at every corner, and checks each
 report's missed stretch rows against `signoff/pending`. On 8 cores it took 26.5 minutes (1587 s, a load
-average of 1.7 at its start) on a clean clone at commit 24b6707, within the 30 minutes aimed at. The three
-biquads' sign-offs took 17 to 21 s each and the lpf sign-off 1503 s, of which its spec rows took 896 s and its
-planted faults 607 s.
+average of 1.7 at its start) on a clean clone at commit 24b6707, and 31.8 minutes (1908 s, load 0.2) at 071165f,
+whose benches and circuits are the same. The three biquads' sign-offs took 17 to 21 s each. The lpf sign-off
+took 1503 and 1818 s: its spec rows 896 and 891 s, and its planted faults 607 and 926 s. The faults' runs share
+the cores unevenly, and the gain step's fault and the model's fault, which rerun the gain-step and model
+benches at every corner, set their length; the 30 minutes aimed at are met in the first run and missed by
+1.8 minutes in the second.
 
 Records too long for CI are make targets, and their results are committed in doc/:
 
