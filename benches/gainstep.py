@@ -10,7 +10,7 @@ from lpf.bench import (Corner, SimulationError, code_bits, deck, read_response, 
 
 STEPS = range(4)
 STEP_DB = -4.0
-CODES = (0, 7)  # besides the tester's own
+CODES = (0, 7)  # the bank's ends, besides the tester's own
 GAIN_AT = 20e6
 SHAPE_AT = (100e6, 200e6)
 STOPBAND_AT = 499.2e6
@@ -101,13 +101,9 @@ def noise(corner):
         print(f"noise_step{step}_uvrms = {value * 1e6:.1f}")
 
 
-def steps(corner):
-    start = time.monotonic()
-    trimmed = tester_trim(corner).code
-    sweeps = {code: run_code(corner, code) for code in dict.fromkeys((trimmed, *CODES))}
-    freq, magnitudes = sweeps[trimmed]
-    write_table(corner.folder / "gainstep_response.txt", freq, magnitudes)
-
+def step_figures(sweeps):
+    """Step errors, shape deviations at 100 and 200 MHz and at 499.2 MHz, and f-3dB deviations of every code's
+    steps, each a flat list over the codes, and the table of each code's rows."""
     errors, shapes, stopband, f3db, figures = [], [], [], [], {}
     for code, (freq_code, steps_code) in sweeps.items():
         columns = [measure.step_errors_db(freq_code, steps_code, GAIN_AT, STEP_DB)]
@@ -119,28 +115,49 @@ def steps(corner):
         stopband += columns[3]
         f3db += columns[4]
         figures[code] = list(zip(*columns))
+    return errors, shapes, stopband, f3db, figures
+
+
+def print_steps(errors, shapes, stopband, f3db):
+    print(f"step_error_db = {measure.largest(errors):.3f}")
+    print(f"shape_deviation_db = {measure.largest(shapes):.3f}")
+    print(f"stopband_deviation_db = {measure.largest(stopband):.3f}")
+    print(f"f3db_deviation_pct = {measure.largest(f3db):.2f}")
+
+
+def steps(corner):
+    """Every step at the tester's code, after its trim at 0 dB."""
+    start = time.monotonic()
+    trimmed = tester_trim(corner).code
+    freq, magnitudes = run_code(corner, trimmed)
+    write_table(corner.folder / "gainstep_response.txt", freq, magnitudes)
+    *found, figures = step_figures({trimmed: (freq, magnitudes)})
     write_figures(corner.folder / "gainstep_figures.txt", figures)
     rejection = [measure.rejection_db(freq, magnitude) for magnitude in magnitudes]
     ripple = [measure.ripple_db(freq, magnitude) for magnitude in magnitudes]
 
     print(f"trim_code = {trimmed}")
-    print(f"step_error_db = {measure.largest(errors):.3f}")
-    print(f"shape_deviation_db = {measure.largest(shapes):.3f}")
-    print(f"stopband_deviation_db = {measure.largest(stopband):.3f}")
+    print_steps(*found)
     print(f"rejection_min_db = {min(rejection):.2f}")
     for step in STEPS:
         print(f"rejection_step{step}_db = {rejection[step]:.2f}")
     print(f"ripple_max_db = {max(ripple):.3f}")
-    print(f"f3db_deviation_pct = {measure.largest(f3db):.2f}")
     print(f"gain_0db_db = {measure.level_db(freq, magnitudes[0], GAIN_AT):.3f}")
     print(f"bench_minutes = {(time.monotonic() - start) / 60:.1f}")
 
 
+def codes(corner):
+    """Every step at the bank's end codes, which need no trim."""
+    *found, figures = step_figures({code: run_code(corner, code) for code in CODES})
+    write_figures(corner.folder / "gainstep_figures.txt", figures)
+    print_steps(*found)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("test", choices=("steps", "noise"))
+    parser.add_argument("test", choices=("steps", "codes", "noise"))
     args = parser.parse_args(argv)
-    {"steps": steps, "noise": noise}[args.test](Corner.from_environment())
+    {"steps": steps, "codes": codes, "noise": noise}[args.test](Corner.from_environment())
     return 0
 
 

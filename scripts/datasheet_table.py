@@ -20,6 +20,7 @@ SOURCES = {
     "im3_edge": "transistors, three biquads extracted", "function": "transistors, three biquads extracted",
     "stability": "transistors, three biquads extracted", "supply": "transistors, three biquads extracted",
     "headroom": "transistors, three biquads extracted", "gainstep": "transistors, three biquads extracted",
+    "gainstep_codes": "transistors, three biquads extracted",
     "gainstep_noise": "transistors, three biquads extracted", "im3_step": "transistors, three biquads extracted",
     "gain_change": "transistors, three biquads extracted",
     "vgcap": "gain step cut from the extracted biquad 1",
