@@ -949,7 +949,12 @@ until its layout followed, as each item says.
   309 to 628 s a corner. One deck a code in place of one a code and biquad was tried and took longer at tt (165 s
   a code against about 40 s a biquad), so the decks stay as they were. The step-change transient was shortened
   to 170 ns at 80 ps, and the noise of each step runs on a bench of its own, so that the planted gain-step fault
-  reruns the step sweeps alone.
+  reruns the step sweeps alone. Two clean-clone runs with the same benches then took 1587 s (24b6707) and
+  1908 s (071165f), the planted faults 607 and 926 s: the gain step's fault and the model's fault rerun their
+  benches at every corner, and every operating point at ss_cold takes the transient fallback. A sweep of 40
+  points a decade instead of 100 saved nothing at ss_cold (4.1 minutes alone), since the operating points take
+  the time. The end codes 0 and 7 now run on a bench of their own (gainstep_codes), which needs no trim, and the
+  gain step's fault reruns that one.
 - **Crossings with the gain step.** `make crossings` with the gain step (doc/crossings.md) meets every row of the
   benches it runs at the five crossings, the gain-step rows among them (step error -0.02 to +0.08 dB, f-3dB of
   the steps within 0.47%). The crossings' own dies read f-3dB from 228.5 MHz (tt at 85 C and 1.08 V) to
