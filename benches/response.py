@@ -41,10 +41,13 @@ def main():
     corner = Corner.from_environment()
     result = tester_trim(corner)
     # The tester's target rule (scripts/trim_target.py) replays the walk on the readings of both neighbours of the
-    # kept code, so the ones the walk did not read are read here too. They are not used by this bench.
+    # kept code, so the ones the walk did not read are read here too; the code's neighbours also give the die's
+    # place in the bank.
+    readings = dict(result.readings)
     for code in (result.code - 1, result.code + 1):
-        if code in trim.CODES and code not in result.readings:
-            tester_reading(corner, code)
+        if code in trim.CODES and code not in readings:
+            readings[code] = tester_reading(corner, code)
+    f0_read = {code: trim.estimate_f0(reading) for code, reading in readings.items()}
     text = deck(corner, f"response at {corner.name}, code {result.code}", CONTROL, params=code_bits(result.code))
     simulate(text, "response", corner.folder)
 
@@ -59,6 +62,8 @@ def main():
 
     print(f"trim_code = {result.code}")
     print(f"bq1_f0_read_mhz = {result.f0 / 1e6:.2f}")
+    print(f"trim_position = {measure.code_position(f0_read, result.code, trim.TARGET_F0):.2f}")
+    print(f"trim_spare_steps = {measure.trim_spare_steps(f0_read, result.code, trim.TARGET_F0):.2f}")
     print(f"f3db_mhz = {measure.f3db(freq, np.abs(h)) / 1e6:.2f}")
     print(f"rejection_db = {measure.rejection_db(freq, np.abs(h)):.2f}")
     print(f"ripple_db = {measure.ripple_db(freq, np.abs(h)):.3f}")

@@ -7,6 +7,10 @@ KIT_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/li
 sys.path += [KIT_PYTHON, os.path.join(KIT_PYTHON, "pycell4klayout-api/source/python")]
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import schematic_sizes  # noqa: E402
+from schematic_sizes import CMIM, SchematicError  # noqa: E402
+
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
     "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
@@ -18,12 +22,12 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 
 # GEOMETRY (um)
-UNIT = 6.71                  # one trim unit, as in the schematic
-FIXED = 20.48                # width; the height is FIXED_HEIGHT
-FIXED_HEIGHT = 19.47         # as in the schematic
+# The MIMs' sizes come from the schematic (mim_sizes). The columns below were set for units 6.71 um wide
+# and a fixed MIM 20.48 um wide; their heights are free up to the column's.
+SCHEMATIC = os.path.join(schematic_sizes.ROOT, "spice", "lpf_capbank.spice")
+UNITS = ["xc0", "xc1a", "xc1b", "xc2a", "xc2b", "xc2c", "xc2d"]
 GAP = 1.4                    # between MIMs, so that neighbouring top plates keep TM1.b
 STRIP = 3.0                  # dummy strips: the PCell's top plate is too narrow for TM1.a below 3 um
-ROW_PITCH = UNIT + GAP
 MARGIN = 2.6                 # bottom plate beyond the array, for the dummies' ties and the out vias
 ENCLOSURE = 0.6              # bottom plate around a MIM elsewhere (MIM.c)
 CHANNEL = 4.51               # gap in the bottom dummies for the vg exit of the fixed plate
@@ -225,17 +229,30 @@ def moved(pins, trans):
 
 
 # ARRAY
+def mim_sizes(path=SCHEMATIC):
+    """Width and height (um) of the fixed MIM and of the unit that every bit repeats, from the bank's schematic."""
+    sizes = schematic_sizes.read_sizes(path, "lpf_capbank", {name: CMIM for name in ["xcfix"] + UNITS})
+    units = sorted({(sizes[name].w, sizes[name].l) for name in UNITS})
+    if len(units) != 1:
+        raise SchematicError(f"lpf_capbank's units are not all one size ({units}), and the layout draws one unit.")
+    return (sizes["xcfix"].w, sizes["xcfix"].l), units[0]
+
+
 def draw_array(layout, canvas):
     """MIMs, bottom plate and top plate exits; returns the out port, the exits' heights and the centre."""
+    (fixed_w, fixed_h), (unit_w, unit_h) = mim_sizes()
+    if fixed_h > 4 * unit_h + 3 * GAP:
+        raise SchematicError(f"lpf_capbank's fixed MIM is {fixed_h} um tall, taller than the column of four "
+                             f"{unit_h} um units beside it, which leaves no room for its dummies.")
     x0, y0 = ARRAY_X, ARRAY_Y
-    left = (x0, x0 + UNIT)
-    centre = (left[1] + GAP, left[1] + GAP + FIXED)
-    right = (centre[1] + GAP, centre[1] + GAP + UNIT)
-    rows = [y0 + STRIP + GAP + r * ROW_PITCH for r in range(4)]
-    column_top = rows[-1] + UNIT
+    left = (x0, x0 + unit_w)
+    centre = (left[1] + GAP, left[1] + GAP + fixed_w)
+    right = (centre[1] + GAP, centre[1] + GAP + unit_w)
+    rows = [y0 + STRIP + GAP + r * (unit_h + GAP) for r in range(4)]
+    column_top = rows[-1] + unit_h
     top_strip = column_top + GAP
     top = top_strip + STRIP
-    fixed_y = (rows[0] + column_top) / 2 - FIXED_HEIGHT / 2
+    fixed_y = (rows[0] + column_top) / 2 - fixed_h / 2
     middle = (centre[0] + centre[1]) / 2
 
     plates = []    # x1, y1, x2, y2 and (exit side, net) of every MIM
@@ -246,17 +263,17 @@ def draw_array(layout, canvas):
         plates.append((x1, y1, x1 + width, y1 + height, tie))
 
     for r in range(4):
-        cap(left[0], rows[r], UNIT, UNIT, ("left", LEFT_UNITS[r]))
-        cap(right[0], rows[r], UNIT, UNIT, ("right", RIGHT_UNITS[r]))
-    cap(centre[0], fixed_y, FIXED, FIXED_HEIGHT, ("down", "vg"))
+        cap(left[0], rows[r], unit_w, unit_h, ("left", LEFT_UNITS[r]))
+        cap(right[0], rows[r], unit_w, unit_h, ("right", RIGHT_UNITS[r]))
+    cap(centre[0], fixed_y, fixed_w, fixed_h, ("down", "vg"))
     for column in (left, right):
-        cap(column[0], y0, UNIT, STRIP, ("down", "out"))
-        cap(column[0], top_strip, UNIT, STRIP, ("up", "out"))
+        cap(column[0], y0, unit_w, STRIP, ("down", "out"))
+        cap(column[0], top_strip, unit_w, STRIP, ("up", "out"))
     below = fixed_y - GAP - y0
-    piece = (FIXED - CHANNEL) / 2
+    piece = (fixed_w - CHANNEL) / 2
     cap(centre[0], y0, piece, below, ("down", "out"))
     cap(centre[1] - piece, y0, piece, below, ("down", "out"))
-    cap(centre[0], fixed_y + FIXED_HEIGHT + GAP, FIXED, top - (fixed_y + FIXED_HEIGHT + GAP), ("up", "out"))
+    cap(centre[0], fixed_y + fixed_h + GAP, fixed_w, top - (fixed_y + fixed_h + GAP), ("up", "out"))
 
     # bottom plate sheet, with a notch under the vg exit
     sheet = db.Region(box(left[0] - ENCLOSURE, y0 - MARGIN, right[1] + ENCLOSURE, top + MARGIN))

@@ -328,3 +328,38 @@ def largest(values):
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise MeasureError("no worst of an empty list or of a value that is not a finite number")
     return float(values[np.argmax(np.abs(values))])
+
+
+# TRIM RANGE
+# f0 maps each code that the tester read to the BQ1 f0 it read there, in Hz; f0 falls as the code rises.
+
+def _falling_pair(f0, low):
+    """The step from code low to low + 1, as the log of their f0 ratio."""
+    for code in (low, low + 1):
+        if code not in f0:
+            raise MeasureError(f"no f0 read at code {code}")
+        value = f0[code]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"f0 at code {code} is not a positive number: {value!r}")
+    if f0[low + 1] >= f0[low]:
+        raise MeasureError(f"f0 does not fall from code {low} to {low + 1}: {f0[low]:g} and {f0[low + 1]:g} Hz")
+    return math.log(f0[low] / f0[low + 1])
+
+
+def code_position(f0, code, target, last_code=7):
+    """The code, with its fraction, at which the die would read the target: log f0 taken as straight between the
+    kept code and its neighbour towards the target, and carried past an end code with the step to its neighbour."""
+    if not isinstance(target, (int, float)) or not math.isfinite(target) or target <= 0:
+        raise MeasureError(f"target is not a positive number: {target!r}")
+    if code not in f0:
+        raise MeasureError(f"no f0 read at the kept code {code}")
+    upward = f0[code] >= target
+    low = code if upward else code - 1
+    low = min(max(low, 0), last_code - 1)
+    return code + math.log(f0[code] / target) / _falling_pair(f0, low)
+
+
+def trim_spare_steps(f0, code, target, last_code=7):
+    """Steps from the die's code_position to the nearer end code (0 or last_code); negative past an end."""
+    position = code_position(f0, code, target, last_code)
+    return min(position, last_code - position)

@@ -31,7 +31,7 @@ BIQUADS = (  # rppd lengths in um of R1, R2, R3 and R4 of each biquad
     {"r1": 5.01, "r2": 3.28, "r3": 2.87, "r4": 8.60},
     {"r1": 4.33, "r2": 1.99, "r3": 4.33, "r4": 4.33},
 )
-MIM_UNITS = {"fixed": (20.48, 19.47), "unit": (6.71, 6.71)}  # width and length in um
+MIM_UNITS = {"fixed": (20.48, 19.96), "unit": (6.71, 7.43)}  # width and length in um
 UNITS_PER_BIT = (1, 2, 4)
 # Each gain-step branch: its rppd length in um, then the series and the shunt transmission gates, PMOS and NMOS
 # as the schematic gives them.

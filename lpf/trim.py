@@ -11,8 +11,8 @@ Q_DESIGN = 1.932  # BQ1
 CODE_READ = 4
 CODES = range(8)
 # BQ1 f0 at 27 C and 1.2 V: scripts/trim_target.py, replaying the walk on the merged extracted views, accepts
-# 245.3 to 257.3 MHz and takes the lowest that holds.
-TARGET_F0 = 245.5e6
+# 248.6 to 259.3 MHz and takes the lowest that holds.
+TARGET_F0 = 249.0e6
 MAX_STEPS = 3
 
 # GAIN STEP
@@ -61,6 +61,8 @@ class TrimResult:
 
 
 # BANK
+# The procedure's law: C(k) over C at mid code. The bank's own unit is 1/13.6 of it; the walk reads the
+# neighbours, so the law only makes the first guess and the range check.
 def bank_ratio(code):
     return 1 + (code - 3.5) / 14
 

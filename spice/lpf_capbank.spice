@@ -1,23 +1,31 @@
 .subckt lpf_capbank out vg t0 t1 t2 vdd vss
 
+* RANGE
+* At the tester's 27 C and 1.2 V the dies of ss transistors with wcs passives and of ff with bcs passives need
+* C in the ratio 1.51. The fixed MIM sets the level and the unit the range: 690 fF at code 0 and 68.3 fF a code
+* put the ss dies 0.73 of a step above code 0 and the ff dies 0.81 below code 7, and keep every corner's die on
+* its code over +-1.3% of the tester's target. A larger unit gives more room at the ends but moves the tt die
+* towards code 3.5 and its f-3dB up; from 7.44 to 7.79 um the PCell's top plate comes within TM1.b of the next.
+* Both MIMs keep the widths that the drawn bank's columns were set for.
+
 * FIXED PART
-xcfix vg out cap_cmim w=20.48u l=19.47u    ; code 0 with the off branches and the drawn couplings
+xcfix vg out cap_cmim w=20.48u l=19.96u    ; code 0 with the off branches and the drawn couplings, 74% of Cmid
 
 * BIT 0
-xc0 x0 out cap_cmim w=6.71u l=6.71u    ; one unit, 7.1% of Cmid
+xc0 x0 out cap_cmim w=6.71u l=7.43u    ; one unit, 7.4% of Cmid
 xs0 x0 vg te0 tb0 vdd vss lpf_tgate
 
 * BIT 1
-xc1a x1 out cap_cmim w=6.71u l=6.71u
-xc1b x1 out cap_cmim w=6.71u l=6.71u
+xc1a x1 out cap_cmim w=6.71u l=7.43u
+xc1b x1 out cap_cmim w=6.71u l=7.43u
 xs1a x1 vg te1 tb1 vdd vss lpf_tgate
 xs1b x1 vg te1 tb1 vdd vss lpf_tgate
 
 * BIT 2
-xc2a x2 out cap_cmim w=6.71u l=6.71u
-xc2b x2 out cap_cmim w=6.71u l=6.71u
-xc2c x2 out cap_cmim w=6.71u l=6.71u
-xc2d x2 out cap_cmim w=6.71u l=6.71u
+xc2a x2 out cap_cmim w=6.71u l=7.43u
+xc2b x2 out cap_cmim w=6.71u l=7.43u
+xc2c x2 out cap_cmim w=6.71u l=7.43u
+xc2d x2 out cap_cmim w=6.71u l=7.43u
 xs2a x2 vg te2 tb2 vdd vss lpf_tgate
 xs2b x2 vg te2 tb2 vdd vss lpf_tgate
 xs2c x2 vg te2 tb2 vdd vss lpf_tgate
@@ -77,5 +85,5 @@ Cwte0 te0 vss 2f
 Cwte1 te1 vss 3f
 Cwte2 te2 vss 5f
 Cwvg vg vss 70f                                                     ; vg strip, gate lines and the switch well
-Cwout out vss 22f                                                   ; bottom plate sheet and out strip
+Cwout out vss 23f                                                   ; bottom plate sheet and out strip
 .ends lpf_capbank

@@ -422,3 +422,47 @@ def test_gain_step_rejects_missing_or_garbled_steps(spoil):
                  lambda: measure.f3db_deviations_pct(freq, steps)):
         with pytest.raises(MeasureError):
             call()
+
+
+# TRIM RANGE
+
+def test_code_position_known_answers():
+    # An ss die of the earlier bank: 250.09 MHz read at code 1 and 230 MHz at code 2 against a 245.5 MHz target.
+    below = {0: 272.6e6, 1: 250.09e6, 2: 230.0e6}
+    assert measure.code_position(below, 1, 245.5e6) == pytest.approx(1.2212, abs=1e-3)
+    # From code 2, read under the target, the same die lies 0.78 of a step below it.
+    assert measure.code_position(below, 2, 245.5e6) == pytest.approx(1.2212, abs=1e-3)
+    # An ff die of the earlier bank, past the last code: the step from code 6 carries on beyond code 7.
+    above = {6: 265.7e6, 7: 251.12e6}
+    assert measure.code_position(above, 7, 245.5e6) == pytest.approx(7.4010, abs=1e-3)
+    assert measure.trim_spare_steps(above, 7, 245.5e6) == pytest.approx(-0.4010, abs=1e-3)
+
+
+def test_code_position_below_code_0_uses_the_step_to_code_1():
+    f0 = {0: 240e6, 1: 220e6}
+    expected = math.log(240 / 245.5) / math.log(240 / 220)
+    assert measure.code_position(f0, 0, 245.5e6) == pytest.approx(expected, rel=1e-9)
+    assert expected < 0
+
+
+@pytest.mark.parametrize("f0, code, expected", [
+    ({0: 260e6, 1: 240e6}, 0, math.log(260 / 245.5) / math.log(260 / 240)),          # near code 0: its distance
+    ({6: 250e6, 7: 235e6}, 6, 1 - math.log(250 / 245.5) / math.log(250 / 235)),      # near code 7: 7 less it
+])
+def test_trim_spare_takes_the_nearer_end_at_either_end(f0, code, expected):
+    assert measure.trim_spare_steps(f0, code, 245.5e6) == pytest.approx(expected, rel=1e-9)
+    assert 0 < expected < 1
+
+
+@pytest.mark.parametrize("f0, code, target", [
+    ({1: 250e6}, 1, 245.5e6),                         # no neighbour towards the target
+    ({1: 250e6, 2: 230e6}, 3, 245.5e6),                # the kept code was not read
+    ({1: 250e6, 2: 260e6}, 1, 245.5e6),                # f0 rises with the code
+    ({1: 250e6, 2: float("nan")}, 1, 245.5e6),
+    ({1: 250e6, 2: -230e6}, 1, 245.5e6),
+    ({1: 250e6, 2: "230"}, 1, 245.5e6),
+    ({1: 250e6, 2: 230e6}, 1, 0.0),
+])
+def test_code_position_rejects_missing_or_garbled_readings(f0, code, target):
+    with pytest.raises(MeasureError):
+        measure.code_position(f0, code, target)
