@@ -158,14 +158,13 @@ Where the covering run still misses, signoff/pending says so.
        never run, and ff_cold already uses code 7.
      - medium
      - A tt crossing at 85 C and 1.08 V; the f-3dB range over each corner's code window, from the neighbours'
-       own readings, in the datasheet beside each corner's figure. Centring the trim range so that ss with wcs
-       passives and ff with bcs passives each keep half a step is not built yet: with the gain step the dies' own
-       codes lie at about 1.2 (ss) and 7.4 (ff_cold), 6.2 steps apart, so half a step either side needs a bank
-       range of about 7.2 steps against the bank's 7. Until then the code windows of two crossings at 85 C and
-       1.08 V reach 220.9 and 223.1 MHz.
+       own readings, in the datasheet beside each corner's figure. The trim range is centred: a larger bank unit
+       (68.3 fF a code) at a new level (690 fF at code 0), with the tester's target at 249.0 MHz, puts the ss
+       dies with wcs passives 0.73 of a step above code 0 and the ff dies with bcs passives 0.81 of a step below
+       code 7, each read from its code's neighbours.
      - make crossings on the final design (doc/crossings.md, with the code windows of each crossing);
-       scripts/datasheet_table.py's code windows from the sign-off run; response.trim_code at every corner;
-       signoff/pending trim_range_centring
+       scripts/datasheet_table.py's code windows from the sign-off run; response.trim_code and the row
+       trim_range_spare (response.trim_spare_steps, half a step or more) at every corner
    * - 20
      - No bench drove the mixer's allowed common mode of vcm +- 50 mV: +50 mV leaves op-amp A1's pair about
        15 mV of V_DS margin at ss_hot (33 at vcm), and -50 mV takes about 18 mV from its tail.

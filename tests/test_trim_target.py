@@ -11,11 +11,12 @@ import trim_target  # noqa: E402
 from test_model import plain_parameters, plain_step  # noqa: E402, F401
 from trim_target import TargetError  # noqa: E402
 
-from lpf import model, trim  # noqa: E402
+from lpf import measure, model, trim  # noqa: E402
 
 CASES = ROOT / "tests/cases/trim_target"  # per-finger views, the tester reads only the codes its walk needed
 WALK = ROOT / "tests/cases/trim_target_walk"  # merged views, the bench reads both neighbours of its code
 GAIN_STEP = ROOT / "tests/cases/trim_target_gainstep"  # merged views with the gain step, at 0 dB
+CENTRED = ROOT / "tests/cases/trim_target_centred"  # and the trim range centred
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
 
@@ -209,15 +210,17 @@ def test_runs_of_a_corner_at_two_codes_fail():
 
 # THE GAIN STEP
 
-def test_target_with_the_gain_step(monkeypatch):
+@pytest.mark.parametrize("cases, codes, target, bounds", [
+    (GAIN_STEP, [4, 1, 1, 7], 245.5e6, (245.28e6, 257.32e6)),
+    (CENTRED, [3, 1, 1, 6], 249.0e6, (248.62e6, 259.30e6)),    # and the trim range centred
+])
+def test_target_with_the_gain_step(monkeypatch, cases, codes, target, bounds):
     monkeypatch.setattr(trim, "BQ1_RATIO_0DB", 825 / 399)
-    gain_step = runs(GAIN_STEP)
-    assert [run.code for run in gain_step] == [4, 1, 1, 7]
-    assert [trim_target.replayed_code(run, 245.5e6) for run in gain_step] == [4, 1, 1, 7]
-    assert trim_target.choose_target(gain_step) == pytest.approx(245.5e6)
-    lowest, highest = trim_target.target_bounds(gain_step)
-    assert lowest == pytest.approx(245.28e6, abs=0.05e6)
-    assert highest == pytest.approx(257.32e6, abs=0.05e6)
+    found = runs(cases)
+    assert [run.code for run in found] == codes
+    assert [trim_target.replayed_code(run, target) for run in found] == codes
+    assert trim_target.choose_target(found) == pytest.approx(target)
+    assert trim_target.target_bounds(found) == pytest.approx(bounds, abs=0.05e6)
 
 
 def test_readings_of_the_design_before_the_gain_step_are_refused_at_its_ratio(monkeypatch):
@@ -257,3 +260,14 @@ def test_garbled_parameters_fail(tmp_path):
     path.write_text('{"corner": "tt", "tester": {}}')
     with pytest.raises(TargetError, match="saved parameters"):
         trim_target.Draws.from_parameters(path)
+
+
+# THE TRIM RANGE CENTRED
+
+def test_centred_dies_keep_half_a_step_inside_the_end_codes(monkeypatch):
+    monkeypatch.setattr(trim, "BQ1_RATIO_0DB", 825 / 399)
+    spare = {}
+    for run in runs(CENTRED):
+        f0 = {code: trim.estimate_f0(reading) for code, reading in run.readings.items()}
+        spare[run.name] = measure.trim_spare_steps(f0, run.code, 249.0e6)
+    assert spare == pytest.approx({"tt": 3.08, "ss_hot": 0.73, "ss_cold": 0.73, "ff_cold": 0.81}, abs=0.006)

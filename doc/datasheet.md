@@ -130,11 +130,15 @@ A die keeps its code at the tester's target while its read f0 lies between the m
 readings. Over that window its f-3dB moves with its read f0, so each corner's dies that keep its code span the
 range below, beside the corner's own figure (scripts/datasheet_table.py through scripts/trim_target.py, from the
 response bench of the same run at 24b6707, transistors with the three biquads extracted, with the neighbours'
-own readings). The crossings of the
-specification's ranges, tt at 85 C and 1.08 V among them, have their own windows in doc/crossings.md. Two of
-them reach below the specification's 225 MHz: ss transistors with bcs passives at 85 C and 1.08 V on code 7
-(220.9 to 232.5 MHz) and tt at 85 C and 1.08 V on code 4 (223.1 to 236.9 MHz). The crossings' own dies read
-231.8 and 228.5 MHz. The trim range is not yet centred (signoff/pending, trim_range_centring).
+own readings). The window takes the corner die's ratio of f-3dB to read f0 over the whole window. At ss_hot that
+ratio falls with f0 (0.953 at 250.1 MHz read, 0.944 at 243.6 MHz and 0.937 at 239.2 MHz in three runs of the design
+notes, Trim range centred), so the low end of ss_hot's window lies nearer 222.4 MHz than the 225.3 MHz shown. That
+end holds the dies that read below the ss_hot die at code 1, slower than ss transistors with wcs passives, which
+only mismatch can give (0.5% of f-3dB after trim, one sigma, in the model's draws). The
+crossings of the specification's ranges, tt at 85 C and 1.08 V among them, have their own windows in
+doc/crossings.md. One of them reaches below the specification's 225 MHz: ss transistors with bcs passives at
+85 C and 1.08 V on code 6 (223.3 to 234.8 MHz), whose own die reads 231.56 MHz (signoff/pending,
+crossing_code_window). tt at 85 C and 1.08 V spans 228.0 to 244.0 MHz on code 3.
 
 <!-- code windows: written by scripts/datasheet_table.py from the run's response benches -->
 | corner | code | BQ1 f0 read | f-3dB | f-3dB over the code's window |
@@ -187,18 +191,22 @@ must be back within 10 mV and the tone within 1% in 50 ns. The input-referred no
 
 ## Trim
 
-Each capacitor bank is C(k) = Cmid (1 + (k - 3.5)/14) with Cmid = 890 fF, so f0 moves in steps of 9.5% at the low
-codes and 6.1% at the high ones. C1 and C2 scale together, so the procedure predicts f0 at another code as
-f0 C(k)/C(k'), not with a square root. The procedure (lpf/trim.py) runs at 27 C and 1.2 V:
+Each capacitor bank gives 690 fF at code 0 and 68.3 fF a code (929 fF at mid code; bank bench at tt on the
+schematic, outside CI, at 4b72eff), so f0 moves in steps of 9.8% at the low codes and 6.1% at the high ones. The
+range is centred: at the tester's target the dies of ss transistors with wcs passives lie 0.73 of a step above
+code 0 and those of ff with bcs passives 0.81 of a step below code 7, read from their codes' neighbours by the
+response bench (trim_position and trim_spare_steps; the row trim_range_spare holds half a step or more at every
+corner). C1 and C2 scale together, so the procedure predicts f0 at another code as f0 C(k)/C(k'), not with a
+square root, with the law C(k) = Cmid (1 + (k - 3.5)/14). The procedure (lpf/trim.py) runs at 27 C and 1.2 V:
 
 1. With the gain at 0 dB and the code at 4 it reads tbus at 20 MHz and 500 MHz, first on the filter input
    (tsel = 1) and then on BQ1 (tsel = 2), and divides each BQ1 reading by the input reading at the same
    frequency.
 2. It inverts BQ1's exact magnitude, 1/sqrt((1 - x^2)^2 + (x/Q)^2) with the design Q of 1.932, for f0. Readings
    that fit no such response stop it with an error.
-3. It takes the code whose predicted f0 is nearest the target of 245.5 MHz as its first guess. The target is the
+3. It takes the code whose predicted f0 is nearest the target of 249.0 MHz as its first guess. The target is the
    lowest on a 0.5 MHz grid at which every corner's die, replayed on its own readings, and every one of the
-   model's mismatch draws keep their codes over +-1.3% of the target (245.3 to 257.3 MHz are accepted,
+   model's mismatch draws keep their codes over +-1.3% of the target (248.6 to 259.3 MHz are accepted,
    scripts/trim_target.py), with f-3dB within its limits over each code's window. BQ1's f0 at the 1.08 V corners
    falls below the tester's reading, and a lower f-3dB at typical gives more rejection at 499.2 MHz.
 4. It reads the guessed code, then the neighbour towards the target, and goes on until two neighbouring codes

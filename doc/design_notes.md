@@ -965,3 +965,50 @@ until its layout followed, as each item says.
   its tie with code 3 at 252.2 MHz) no longer holds its code over +-1.3%, so no target holds. Both ends need the
   trim range centred with a wider bank, which is not built (signoff/pending, trim_range_centring).
 
+
+## Trim range centred
+
+The plan's fix for the f-3dB window (design review, case 19) centres the trim range so that the dies of ss
+transistors with wcs passives and of ff with bcs passives each keep half a step inside the end codes. The figures
+below come from single response and model runs at the four corners (`signoff sim signoff/lpf.toml response
+model --corner tt,ss_hot,ss_cold,ff_cold --samples 0`) on the merged extracted views at 4b72eff and on the
+bank's sizes of each attempt, as each item says.
+
+- **ff past the last code.** With 673 fF at code 0 and 61 fF a code, ss_hot and ss_cold trimmed to code 1
+  (250.09 MHz read) and ff_cold to code 7, 2.3% above the 245.5 MHz target: by the readings of the neighbours
+  the dies lay at codes 1.22 and 7.40. The earlier hand calculation counted the codes as equal steps of C and
+  asked for a bank range of 7.2 steps. f0 goes as 1/C and the codes are equal steps of C, so a level alone
+  (every C of the bank 5.6% larger) moves the dies to 0.57 and 6.43 of the same steps.
+- **Level alone, target kept.** Both MIMs 5.6% larger (708 fF at code 0, 65.2 fF a code) put ss at 0.70 and ff
+  at 6.41, but ss now read 239.22 MHz at code 1, 2.6% under the 245.5 MHz target, and ss_hot's f-3dB fell to
+  224.22 MHz, under the 225 MHz limit. f-3dB over BQ1's read f0 falls with f0 at the slow corners (0.953 at
+  250 MHz read, 0.937 at 239 MHz at ss_hot), so the target rule's code windows, which take the corner run's
+  ratio over the whole window, had put ss_hot's code 1 at 225.2 MHz and up where its dies at the low edge read
+  about 220 MHz. On these runs the rule accepts 249.6 to 261.5 MHz, and no target there holds ss's code over
+  +-1.3%.
+- **Level and range with the target.** A target of 249 MHz and units of 69.2 fF (a level of 687 fF) put ss at
+  0.74, tt at 3.05 and ff at 6.08, with ss_hot at 229.84 MHz and tt's rejection at 35.26 dB. The PCell's top
+  plate of a 7.52 um unit comes 1.36 um from the next (TM1.b); from 7.44 to 7.79 um it does, and 7.435 um puts the
+  unit's centre off the 5 nm grid (TM1.a on its exit). The kept bank has 7.43 um units (68.3 fF a code) and a
+  19.96 um fixed MIM (690 fF at code 0), both at their earlier widths. A 7.8 um unit would keep more room at the
+  ends but would take tt to code 3.1 and its rejection to about 35.0 dB by hand.
+- **Kept.** At 249.0 MHz ss_hot and ss_cold keep code 1 (243.62 MHz read, 0.73 of a step above code 0), tt code
+  3 (250.43 MHz read, at 3.08) and ff_cold code 6 (251.34 MHz read, 0.81 of a step below code 7); f-3dB 246.76,
+  229.86, 248.99 and 249.95 MHz, rejection 35.13 dB at tt. `scripts/trim_target.py` on these runs and the model
+  bench's 300 draws a corner accepts 248.6 to 259.3 MHz, takes 249.0 MHz, and every draw keeps its corner's code.
+  The response bench now prints the die's place in the bank from its code's neighbours (trim_position) and its
+  distance to the nearer end code (trim_spare_steps), which the row trim_range_spare holds at half a step or more.
+- **Bank's wiring.** The extraction of the drawn bank alone (`signoff extract` on lpf_capbank.py's own cell)
+  gives 23.2 fF from out to vss where the schematic held 22 fF, since the bottom-plate sheet is 2.9 um taller;
+  the other couplings are within 0.4 fF of the schematic's. Cwout is now 23 fF.
+- **Layout from the schematic.** The bank's script held the MIM sizes as its own numbers. It now reads them from
+  the bank's subcircuit and refuses units of unequal size. The Makefile did not rebuild the biquads when only the
+  bank's schematic changed, which left the old layout in build/; it now does.
+- **Crossings with the range centred.** `make crossings` at 4b72eff (doc/crossings.md) meets every row of the
+  benches it runs at the five crossings; their own dies read f-3dB from 231.56 MHz (ss transistors with bcs
+  passives at 85 C and 1.08 V, code 6, 0.79 of a step inside code 7) to 251.65 MHz. Over the code windows the tt
+  crossing at 85 C and 1.08 V now reaches 228.0 MHz (223.1 before), and ss with bcs passives 223.3 MHz (220.9
+  before), still below 225 MHz. With the crossings' runs among its inputs the target rule needs at least
+  250.9 MHz for that window, and there the ss dies at code 1 no longer keep their code over +-1.3%: the ss and
+  ff-with-bcs dies lie 5.5 steps apart in a bank of 7, and raising the target moves ss towards its tie with
+  code 0. signoff/pending lists it (crossing_code_window).
