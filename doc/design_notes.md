@@ -1012,3 +1012,9 @@ bank's sizes of each attempt, as each item says.
   250.9 MHz for that window, and there the ss dies at code 1 no longer keep their code over +-1.3%: the ss and
   ff-with-bcs dies lie 5.5 steps apart in a bank of 7, and raising the target moves ss towards its tie with
   code 0. signoff/pending lists it (crossing_code_window).
+- **Fault builds side by side.** In the clean-clone .ci/run at 0adf738 the build of cmfb_diode_decimal failed
+  before it drew anything: the kit's PCell library writes each preprocessed PCell source to a fixed name in the
+  temporary folder and deletes it after loading, and the fault builds, which signoff runs side by side, deleted
+  each other's file (FileNotFoundError for /tmp/bondpad_code_pre.py). A failed build is no catch. The op-amp's and
+  the bank's scripts now give the kit's library a temporary folder of their own. Three parallel `make -j3 layout`
+  runs then drew all three biquads.
