@@ -26,43 +26,44 @@ BQ1's f0 and Q the same in every step.
 
 | figure | specification | worst (corner) | typical | status |
 |---|---|---|---|---|
-| rejection of 499.2 MHz against 62.4 MHz, whole circuit in transient, source at vcm - 50 mV | 28 dB or more | 34.4 dB (ff_cold) | 36.8 dB | met |
-| f-3dB after trim | 225 to 275 MHz | 237.6 (tt) to 258.2 MHz (ss_cold) | 237.6 MHz | met |
-| rejection at 499.2 MHz against 10 MHz | 28 dB or more | 34.2 dB (ff_cold) | 36.7 dB | met |
-| rejection at 499.2 MHz at typical (stretch) | 35 dB or more | | 36.7 dB | met |
-| passband ripple, 10 to 200 MHz | 3 dB or less | 0.78 dB (ss_cold) | 0.77 dB | met |
-| input-referred noise, 10 to 250 MHz | 400 uVrms or less | 343 uVrms (ss_hot) | 320 uVrms | met |
-| input-referred noise (stretch) | 250 uVrms or less | 343 uVrms (ss_hot) | 320 uVrms | missed at every corner |
-| IM3, 90 and 100 MHz, 150 mVpp each, source at vcm + 50 mV | -40 dBc or less | -53.4 dBc (ss_hot) | -70.8 dBc | met |
+| rejection of 499.2 MHz against 62.4 MHz, whole circuit in transient, source at vcm - 50 mV | 28 dB or more | 34.4 dB (ff_cold) | 35.3 dB | met |
+| f-3dB after trim | 225 to 275 MHz | 229.9 (ss_hot) to 250.0 MHz (ff_cold) | 246.8 MHz | met |
+| rejection at 499.2 MHz against 10 MHz | 28 dB or more | 34.2 dB (ff_cold) | 35.1 dB | met |
+| rejection at 499.2 MHz at typical (stretch) | 35 dB or more | | 35.1 dB | met |
+| passband ripple, 10 to 200 MHz | 3 dB or less | 0.98 dB (ss_hot) | 0.50 dB | met |
+| input-referred noise, 10 to 250 MHz | 400 uVrms or less | 345 uVrms (ss_hot) | 319 uVrms | met |
+| input-referred noise (stretch) | 250 uVrms or less | 345 uVrms (ss_hot) | 319 uVrms | missed at every corner |
+| IM3, 90 and 100 MHz, 150 mVpp each, source at vcm + 50 mV | -40 dBc or less | -53.4 dBc (ss_hot) | -70.9 dBc | met |
 | supply current at 1.2 V, test bus off | 46 mA or less | | 43.7 mA | met |
-| differential loop phase margin, six op-amps, codes 0 and 7 | 45 deg or more | 54.3 deg (tt) | 54.3 deg | met |
-| common-mode loop phase margin, six op-amps, codes 0 and 7 | 45 deg or more | 76.6 deg (ff_cold) | 81.7 deg | met |
+| differential loop phase margin, six op-amps, codes 0 and 7 | 45 deg or more | 53.2 deg (tt) | 53.2 deg | met |
+| common-mode loop phase margin, six op-amps, codes 0 and 7 | 45 deg or more | 76.7 deg (ff_cold) | 81.7 deg | met |
 | op-amp output common-mode error after a supply ramp, source at vcm - 50 mV | 50 mV or less | 18.9 mV (ff_cold) | 9.2 mV | met |
-| differential op-amp output after a supply ramp and an input kick | 50 mV or less | 0.0009 mV (ss_cold) | 0.0002 mV | met |
-| model f-3dB against the transistors, each after its own trim | 4% or less | 2.19% (tt) | 2.19% | met |
+| differential op-amp output after a supply ramp and an input kick | 50 mV or less | 0.0010 mV (ss_cold) | 0.0003 mV | met |
+| model f-3dB against the transistors, each after its own trim | 4% or less | 1.96% (tt) | 1.96% | met |
 | decoder bench and reset test: failures, unknown outputs | 0 | 0, 0 | | met |
 | decoder after the stock flow: setup and hold slack at slow and fast with a 5% derate, route violations | 0 ns or more, 0 | 3.21 ns, 0.23 ns, 0 | | met |
 | gain step: error of the -4, -8 and -12 dB steps at 20 MHz against 0 dB, codes 0, 7 and the tester's | +-0.3 dB | +0.15 dB (ff_cold) | +0.05 dB | met |
 | gain step: level at 100 and 200 MHz against the 0 dB step's | +-0.3 dB | +0.06 dB (ss_cold) | -0.03 dB | met |
-| gain step: rejection and ripple of the four steps after trim | 28 dB or more, 3 dB or less | 34.2 dB (ff_cold), 0.79 dB (tt) | 36.7 dB, 0.79 dB | met |
+| gain step: rejection and ripple of the four steps after trim | 28 dB or more, 3 dB or less | 34.2 dB (ff_cold), 1.03 dB (ss_hot) | 35.1 dB, 0.53 dB | met |
 | gain step: f-3dB of each step against the 0 dB step's, same code | +-2% | -0.43% (ff_cold) | -0.17% | met |
 | gain step: IM3 at -12 dB, 90 and 100 MHz, 600 mVpp each, source at vcm + 50 mV | -40 dBc or less | -46.3 dBc (ss_cold) | -61.1 dBc | met |
 | gain step: capacitance added at each virtual ground of BQ1, extracted | 0.3 pF or less | 253 fF (ff_cold) | 242 fF | met |
 | gain step: a change from 0 to -4 dB in a 100 MHz tone, output common mode within 10 mV, tone within 1% | 50 ns or less | 0 ns, 10 ns | 0 ns, 10 ns | met |
-| gain step: input-referred noise at 0, -4, -8 and -12 dB | reported | 343, 550, 883, 1409 uVrms (ss_hot) | 320, 509, 809, 1286 uVrms | reported |
+| gain step: input-referred noise at 0, -4, -8 and -12 dB | reported | 345, 552, 887, 1415 uVrms (ss_hot) | 319, 508, 807, 1283 uVrms | reported |
 | untrimmed output offset, 10 mismatch samples at tt | reported | 2.5 to 22.1 mV | | reported |
-| f-3dB spread left after trim, model over 300 mismatch draws at each corner | reported | 0.53% (ff_cold) | 0.51% | reported |
-| model noise against the transistors' (stretch) | reported | 2.0% (ff_cold) | 1.0% | reported |
-| lowest in-filter gain-bandwidth of the six op-amps (stretch) | 2.2 GHz or more | 2.31 GHz (ss_hot) | 2.91 GHz | met |
-| IM3, 230 and 240 MHz, 150 mVpp each, source at vcm + 50 mV (stretch) | -40 dBc or less | -40.8 dBc (ss_hot) | -54.4 dBc | met |
+| f-3dB spread left after trim, model over 300 mismatch draws at each corner | reported | 0.53% (ff_cold) | 0.52% | reported |
+| model noise against the transistors' (stretch) | reported | 1.9% (ff_cold) | 0.9% | reported |
+| lowest in-filter gain-bandwidth of the six op-amps (stretch) | 2.2 GHz or more | 2.30 GHz (ss_hot) | 2.91 GHz | met |
+| IM3, 230 and 240 MHz, 150 mVpp each, source at vcm + 50 mV (stretch) | -40 dBc or less | -41.6 dBc (ss_hot) | -54.0 dBc | met |
 | op-amp output swing per side, block bench (stretch) | 240 mV or more | 104 mV (ss_hot) | 305 mV | missed at ss_hot and ss_cold |
-| trim code chosen by the tester (transistors and model alike) | | 1 (ss_hot, ss_cold), 7 (ff_cold) | 4 | |
-| f-3dB of the dies that keep each corner's code, over the code's window | 225 to 275 MHz | 225.2 (ss_hot) to 262.4 MHz (ss_cold) | 231.9 to 246.4 MHz | reported |
+| trim code chosen by the tester (transistors and model alike) | | 1 (ss_hot, ss_cold), 6 (ff_cold) | 3 | |
+| trim range: steps from the code at which the die reads the tester's target to the nearer end code | 0.5 or more | 0.73 (ss_hot, ss_cold), 0.81 (ff_cold) | 3.08 | met |
+| f-3dB of the dies that keep each corner's code, over the code's window | 225 to 275 MHz | 225.3 (ss_hot) to 264.1 MHz (ss_cold) | 237.1 to 253.8 MHz | reported |
 | op-amp A1's pair and tail, V_DS - V_DSAT at rest, source at vcm + 50 and vcm - 50 mV (stretch) | reported | 12.5 mV (pair, ss_hot), 55.6 mV (tail, ss_hot) | 228.3, 71.0 mV | reported |
 
 Every figure above comes from the whole `signoff run signoff/lpf.toml` of `.ci/run` on a clean clone at commit
-24b6707 (corners tt, ss_hot, ss_cold and ff_cold, 10 mismatch samples at tt where a row asks for them), after
-the tester's trim at 27 C and 1.2 V at the 0 dB step with its target of 245.5 MHz. The specification's rows run at
+14d8415 (corners tt, ss_hot, ss_cold and ff_cold, 10 mismatch samples at tt where a row asks for them), after
+the tester's trim at 27 C and 1.2 V at the 0 dB step with its target of 249.0 MHz. The specification's rows run at
 the 0 dB step, and the gain step's rows at all four steps. The tester reads the neighbouring code towards the
 target until two neighbouring codes bracket it, keeps the nearer, and refuses readings that are not at the 0 dB
 step. The benches that judge headroom take the harmful end of the mixer's common-mode range, vcm +- 50 mV, as the
@@ -102,11 +103,11 @@ function and stability benches on both views at the four corners before the gain
 doc/extracted_views.md holds those figures. The crossings of the specification's ranges outside the four
 corners (ss at -40 C with typical passives, tt at 85 C and 1.08 V, ff at 85 C and 1.08 V with bcs passives, ss
 transistors with bcs passives and ff transistors with wcs passives) are recorded by `make crossings` in
-doc/crossings.md, on the merged views of the three biquads with the gain step. Every row of the benches it runs
-is met there, the gain-step rows among them, with f-3dB from 228.5 to 260.1 MHz. Over the code windows of two
-crossings, ss transistors with bcs passives and tt, both at 85 C and 1.08 V, the dies that keep the crossing's
-code reach 220.9 and 223.1 MHz, below the specification's 225 MHz; the trim range is not centred yet and
-`signoff/pending` lists it.
+doc/crossings.md (at 4b72eff), on the merged views of the three biquads with the gain step and the trim range
+centred. Every row of the benches it runs is met there, the gain-step rows among them, with f-3dB from 231.6 to
+251.7 MHz. Over the code window of one crossing, ss transistors with bcs passives at 85 C and 1.08 V, the dies
+that keep the crossing's code reach 223.3 MHz, below the specification's 225 MHz; `signoff/pending` lists it
+(crossing_code_window). The tt crossing at 85 C and 1.08 V spans 228.0 to 244.0 MHz over its window.
 
 Each biquad on its own passes `signoff run signoff/biquadN.toml` (SIGNOFF PASS in the same CI run): zero DRC
 errors, an LVS match, a capacitance-only extraction simulated as its merged view, and its gain rows at tt,
@@ -114,13 +115,13 @@ ss_hot and ff_cold, driven by the previous biquad and loaded by its next stage. 
 
 | each biquad alone, extracted, trim code 4 | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| biquad 1, gain at 20 MHz from the mixer source into BQ2 | -1 to +0.5 dB | -0.53 dB | +0.27 dB | -0.67 dB |
-| biquad 1, gain at 500 MHz | -4 dB or less | -11.0 dB | -14.5 dB | -6.7 dB |
+| biquad 1, gain at 20 MHz from the mixer source into BQ2 | -1 to +0.5 dB | -0.52 dB | +0.27 dB | -0.67 dB |
+| biquad 1, gain at 500 MHz | -4 dB or less | -11.9 dB | -15.3 dB | -7.6 dB |
 | biquad 2, gain at 20 MHz from BQ1 into BQ3 | +3 to +4.5 dB | +3.89 dB | +3.63 dB | +3.96 dB |
-| biquad 2, gain at 500 MHz | -3.5 dB or less | -9.7 dB | -13.4 dB | -6.3 dB |
-| biquad 3, gain at 20 MHz from BQ2 into the output load | -1.2 to 0 dB | -0.45 dB | -0.69 dB | -0.35 dB |
-| biquad 3, gain at 500 MHz | -8 dB or less | -13.1 dB | -16.4 dB | -10.1 dB |
-| area of each | | 56,215 um2 (BQ1, with the gain step), 44,525 um2 (BQ2), 44,291 um2 (BQ3) | | |
+| biquad 2, gain at 500 MHz | -3.5 dB or less | -10.5 dB | -14.1 dB | -7.0 dB |
+| biquad 3, gain at 20 MHz from BQ2 into the output load | -1.2 to 0 dB | -0.45 dB | -0.70 dB | -0.36 dB |
+| biquad 3, gain at 500 MHz | -8 dB or less | -13.8 dB | -17.0 dB | -10.7 dB |
+| area of each | | 56,888 um2 (BQ1, with the gain step), 45,198 um2 (BQ2), 44,964 um2 (BQ3) | | |
 
 ![Trimmed response at the four corners, three biquads extracted, from the response bench of the same run](doc/response.png)
 
@@ -146,13 +147,12 @@ Run the tests:
 
 `.ci/run` installs the Python packages, builds, runs the tests and then `signoff run` on every configuration in
 signoff/ (lpf.toml and biquad1.toml to biquad3.toml), the whole sign-off at every corner, and checks each
-report's missed stretch rows against `signoff/pending`. On 8 cores it took 26.5 minutes (1587 s, a load
-average of 1.7 at its start) on a clean clone at commit 24b6707, and 31.8 minutes (1908 s, load 0.2) at 071165f,
-whose benches and circuits are the same. The three biquads' sign-offs took 17 to 21 s each. The lpf sign-off
-took 1503 and 1818 s: its spec rows 896 and 891 s, and its planted faults 607 and 926 s. The faults' runs share
-the cores unevenly, and the gain step's fault and the model's fault, which rerun the gain-step and model
-benches at every corner, set their length; the 30 minutes aimed at are met in the first run and missed by
-1.8 minutes in the second.
+report's missed stretch rows against `signoff/pending`. On 8 cores it took 27.5 minutes (1651 s, a load average
+of 0.3 at its start) on a clean clone at commit 14d8415, the run that the figures above come from. The three
+biquads' sign-offs took 16 to 20 s each. The lpf sign-off took 1568 s: its spec rows 935 s and its planted faults
+632 s. Earlier runs with the gain step took 26.5 minutes at 24b6707, 31.8 minutes at 071165f and 27.1 minutes at
+3a607aa (the gain step's fault on a bench of its own with the end codes; other runs shared the machine for part
+of it).
 
 Records too long for CI are make targets, and their results are committed in doc/:
 
@@ -181,7 +181,7 @@ Records too long for CI are make targets, and their results are committed in doc
 | path | what it holds |
 |---|---|
 | spice/ | one subcircuit a file: lpf_opamp, lpf_cmfb, lpf_bias, lpf_capbank, lpf_tgate, lpf_gainstep, lpf_testbus, lpf_biquad1 to 3, lpf_core, lpf_top |
-| layout/ | the KLayout script of the biquads (lpf_biquad1.py, which places the op-amp of lpf_opamp.py and the bank of lpf_capbank.py), and the scripts of biquads 2 and 3, which call it with their own resistor lengths. The op-amp is drawn to the device sizes of its and its CMFB's schematics, and biquad 1's gain step to those of spice/lpf_gainstep.spice, read by schematic_sizes.py, and a size that its layout cannot hold stops the build. views.toml names the drawn biquads for Magic's extraction, which `make views` merges |
+| layout/ | the KLayout script of the biquads (lpf_biquad1.py, which places the op-amp of lpf_opamp.py and the bank of lpf_capbank.py), and the scripts of biquads 2 and 3, which call it with their own resistor lengths. The op-amp is drawn to the device sizes of its and its CMFB's schematics, biquad 1's gain step to those of spice/lpf_gainstep.spice and every bank's MIMs to those of spice/lpf_capbank.spice, read by schematic_sizes.py, and a size that its layout cannot hold stops the build. views.toml names the drawn biquads for Magic's extraction, which `make views` merges |
 | rtl/lpf_ctrl.sv | the test-bus and gain-step decoders, mapped onto the kit's cells by `make ctrl` |
 | tb/ | the decoder's self-checking testbench with its reset test |
 | flow/ | the decoder's configuration, constraints and timing script for the stock OpenROAD flow |

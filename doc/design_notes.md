@@ -1018,3 +1018,6 @@ bank's sizes of each attempt, as each item says.
   each other's file (FileNotFoundError for /tmp/bondpad_code_pre.py). A failed build is no catch. The op-amp's and
   the bank's scripts now give the kit's library a temporary folder of their own. Three parallel `make -j3 layout`
   runs then drew all three biquads.
+- **In CI.** The clean-clone .ci/run at 14d8415 (1651 s) gives the same codes, positions and figures as the
+  single runs above: trim_range_spare 0.73 at ss_hot and ss_cold, 0.81 at ff_cold and 3.08 at tt, every row of
+  the specification and of the gain step met at every corner, and the tt rejection at 35.13 dB.
