@@ -150,7 +150,8 @@ signoff/ (lpf.toml and biquad1.toml to biquad3.toml), the whole sign-off at ever
 report's missed stretch rows against `signoff/pending`. On 8 cores it took 27.5 minutes (1651 s, a load average
 of 0.3 at its start) on a clean clone at commit 14d8415, the run that the figures above come from. The three
 biquads' sign-offs took 16 to 20 s each. The lpf sign-off took 1568 s: its spec rows 935 s and its planted faults
-632 s. Earlier runs with the gain step took 26.5 minutes at 24b6707, 31.8 minutes at 071165f and 27.1 minutes at
+632 s. The run at e178161, whose circuits and benches are the same, took 28.3 minutes (1700 s) and printed the
+same figures. Earlier runs with the gain step took 26.5 minutes at 24b6707, 31.8 minutes at 071165f and 27.1 minutes at
 3a607aa (the gain step's fault on a bench of its own with the end codes; other runs shared the machine for part
 of it).
 
