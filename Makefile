@@ -37,7 +37,7 @@ $(BUILD)/stdcells.spice:
 # subcircuit's children ahead of it.
 LVS_CHILDREN := spice/lpf_tgate.spice spice/lpf_capbank.spice spice/lpf_gainstep.spice spice/lpf_cmfb.spice spice/lpf_opamp.spice
 LVS_OPAMP    := spice/lpf_cmfb.spice spice/lpf_opamp.spice
-OPAMP_DRAW   := layout/lpf_opamp.py layout/schematic_sizes.py spice/lpf_opamp.spice spice/lpf_cmfb.spice
+OPAMP_DRAW   := layout/lpf_opamp.py layout/kit_pcells.py layout/schematic_sizes.py spice/lpf_opamp.spice spice/lpf_cmfb.spice
 BIQUADS      := lpf_biquad1 lpf_biquad2 lpf_biquad3
 BIQUAD_DRAW  := layout/lpf_biquad1.py layout/lpf_capbank.py spice/lpf_capbank.spice spice/lpf_gainstep.spice $(OPAMP_DRAW)
 

@@ -353,9 +353,7 @@ def code_position(f0, code, target, last_code=7):
         raise MeasureError(f"target is not a positive number: {target!r}")
     if code not in f0:
         raise MeasureError(f"no f0 read at the kept code {code}")
-    upward = f0[code] >= target
-    low = code if upward else code - 1
-    low = min(max(low, 0), last_code - 1)
+    low = min(max(code if f0[code] >= target else code - 1, 0), last_code - 1)
     return code + math.log(f0[code] / target) / _falling_pair(f0, low)
 
 

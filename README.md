@@ -182,7 +182,7 @@ Records too long for CI are make targets, and their results are committed in doc
 | path | what it holds |
 |---|---|
 | spice/ | one subcircuit a file: lpf_opamp, lpf_cmfb, lpf_bias, lpf_capbank, lpf_tgate, lpf_gainstep, lpf_testbus, lpf_biquad1 to 3, lpf_core, lpf_top |
-| layout/ | the KLayout script of the biquads (lpf_biquad1.py, which places the op-amp of lpf_opamp.py and the bank of lpf_capbank.py), and the scripts of biquads 2 and 3, which call it with their own resistor lengths. The op-amp is drawn to the device sizes of its and its CMFB's schematics, biquad 1's gain step to those of spice/lpf_gainstep.spice and every bank's MIMs to those of spice/lpf_capbank.spice, read by schematic_sizes.py, and a size that its layout cannot hold stops the build. views.toml names the drawn biquads for Magic's extraction, which `make views` merges |
+| layout/ | the KLayout script of the biquads (lpf_biquad1.py, which places the op-amp of lpf_opamp.py and the bank of lpf_capbank.py), and the scripts of biquads 2 and 3, which call it with their own resistor lengths. The op-amp is drawn to the device sizes of its and its CMFB's schematics, biquad 1's gain step to those of spice/lpf_gainstep.spice and every bank's MIMs to those of spice/lpf_capbank.spice, read by schematic_sizes.py (kit_pcells.py registers the kit's PCells for them), and a size that its layout cannot hold stops the build. views.toml names the drawn biquads for Magic's extraction, which `make views` merges |
 | rtl/lpf_ctrl.sv | the test-bus and gain-step decoders, mapped onto the kit's cells by `make ctrl` |
 | tb/ | the decoder's self-checking testbench with its reset test |
 | flow/ | the decoder's configuration, constraints and timing script for the stock OpenROAD flow |

@@ -135,8 +135,8 @@ readings. Over that window its f-3dB moves with its read f0, so each corner's di
 range below, beside the corner's own figure (scripts/datasheet_table.py through scripts/trim_target.py, from the
 response bench of the same run at 14d8415, transistors with the three biquads extracted, with the neighbours'
 own readings). The window takes the corner die's ratio of f-3dB to read f0 over the whole window. At ss_hot that
-ratio falls with f0 (0.953 at 250.1 MHz read, 0.944 at 243.6 MHz and 0.937 at 239.2 MHz in three runs of the design
-notes, Trim range centred), so the low end of ss_hot's window lies nearer 222.4 MHz than the 225.3 MHz shown. That
+ratio falls with f0 (0.953 at 250.1 MHz read, 0.944 at 243.6 MHz and 0.937 at 239.2 MHz in three response runs on
+transistors with the three biquads extracted, listed in the design notes, Trim range centred), so the low end of ss_hot's window lies nearer 222.4 MHz than the 225.3 MHz shown. That
 end holds the dies that read below the ss_hot die at code 1, slower than ss transistors with wcs passives, which
 only mismatch can give (0.5% of f-3dB after trim, one sigma, in the model's draws). The
 crossings of the specification's ranges, tt at 85 C and 1.08 V among them, have their own windows in

@@ -989,7 +989,9 @@ bank's sizes of each attempt, as each item says.
 - **Level and range with the target.** A target of 249 MHz and units of 69.2 fF (a level of 687 fF) put ss at
   0.74, tt at 3.05 and ff at 6.08, with ss_hot at 229.84 MHz and tt's rejection at 35.26 dB. The PCell's top
   plate of a 7.52 um unit comes 1.36 um from the next (TM1.b); from 7.44 to 7.79 um it does, and 7.435 um puts the
-  unit's centre off the 5 nm grid (TM1.a on its exit). The kept bank has 7.43 um units (68.3 fF a code) and a
+  unit's centre off the 5 nm grid (TM1.a on its exit). A fixed MIM 20.595 um tall, the first try at the level
+  alone, put its own centre and its dummies' edges off the grid (mim_drw_Offgrid); 20.6 um cured it. Each was seen
+  in `signoff run signoff/biquadN.toml --only drc,lvs` on the three biquads, and the kept sizes pass it. The kept bank has 7.43 um units (68.3 fF a code) and a
   19.96 um fixed MIM (690 fF at code 0), both at their earlier widths. A 7.8 um unit would keep more room at the
   ends but would take tt to code 3.1 and its rejection to about 35.0 dB by hand.
 - **Kept.** At 249.0 MHz ss_hot and ss_cold keep code 1 (243.62 MHz read, 0.73 of a step above code 0), tt code
@@ -1015,9 +1017,9 @@ bank's sizes of each attempt, as each item says.
 - **Fault builds side by side.** In the clean-clone .ci/run at 0adf738 the build of cmfb_diode_decimal failed
   before it drew anything: the kit's PCell library writes each preprocessed PCell source to a fixed name in the
   temporary folder and deletes it after loading, and the fault builds, which signoff runs side by side, deleted
-  each other's file (FileNotFoundError for /tmp/bondpad_code_pre.py). A failed build is no catch. The op-amp's and
-  the bank's scripts now give the kit's library a temporary folder of their own. Three parallel `make -j3 layout`
-  runs then drew all three biquads.
+  each other's file (FileNotFoundError for /tmp/bondpad_code_pre.py). A failed build is no catch. The layout
+  scripts now register the kit's library through layout/kit_pcells.py, which gives it a temporary folder of its
+  own. Three parallel `make -j3 layout` runs then drew all three biquads.
 - **In CI.** The clean-clone .ci/run at 14d8415 (1651 s) gives the same codes, positions and figures as the
   single runs above: trim_range_spare 0.73 at ss_hot and ss_cold, 0.81 at ff_cold and 3.08 at tt, every row of
   the specification and of the gain step met at every corner, and the tt rejection at 35.13 dB.
