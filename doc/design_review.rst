@@ -248,6 +248,12 @@ Where the covering run still misses, signoff/pending says so.
      - medium
      - Three switched dummies across the virtual grounds hold A1's source resistance in every step.
      - the gain-step bench's f-3dB and shape rows at every corner; tests/test_model.py dummy known answers
+   * - 29
+     - Datasheet reading: two-tone levels named no plane; 150 mVpp at the pins needs 2.2 times the source
+       voltage, failing in-band IM3 at ss_hot.
+     - medium
+     - Both documents name the mixer's source voltage.
+     - im3, im3_edge, im3_step: tones at the source
 
 The first reading left two questions to the design. The headroom stack at ss_cold and 1.08 V is judged by the
 tail and pair margins that opamp_loaded prints at every corner (the tail row stays open, see signoff/pending).

@@ -48,9 +48,11 @@ and simulated as merged views, in which Magic's one-finger devices are joined ba
 multi-finger devices. The bias, the test bus and the decoder are simulated on their schematics with estimated
 wire loads. The extraction leaves out the banks' well capacitance (about 49 fF on each virtual ground), which
 the schematics hold. The noise is estimated from .noise with the mixer's and the ADC's resistors noiseless.
-The two-tone rows (IM3 in band and at the band edge) run with the source's common mode at vcm + 50 mV, and the
-transient function and start-up rows at vcm - 50 mV, the ends of the pins' range that take margin from op-amp
-A1's input pair and from its tail; the tester trims at vcm. Stretch rows gate nothing. The same benches on Magic's
+The two-tone rows (IM3 in band, at the band edge and at the -12 dB step) give each tone's level at the mixer's
+source voltage, behind its 200 ohm per side, and run with the source's common mode at vcm + 50 mV. Applied at
+the pins instead, 150 mVpp per tone fails the in-band row at ss_hot. The transient function and start-up rows
+run with the source's common mode at vcm - 50 mV; these two ends of the pins' range take margin from op-amp A1's
+input pair and from its tail. The tester trims at vcm. Stretch rows gate nothing. The same benches on Magic's
 one-finger netlists read f-3dB about 3% higher and are recorded in doc/extracted_views.md.
 
 <!-- characteristics: written by scripts/datasheet_table.py from a signoff run's spec/table.md -->
@@ -174,7 +176,7 @@ the mixer's divider into it are the same in every step, and each step is the on-
 steps keep BQ1's f0 and Q. The tester trims at the 0 dB step only: it refuses readings whose 20 MHz BQ1-to-input
 ratio lies more than 2 dB from the 0 dB step's (825/399 at tt). The pins may change while the filter runs.
 
-| gain[1:0] | step | largest input, each of two tones | its row |
+| gain[1:0] | step | largest source voltage, each of two tones | its row |
 |---|---|---|---|
 | 0 | 0 dB | 150 mVpp | IM3 at 90 and 100 MHz, -40 dBc or less |
 | 1 | -4 dB | 238 mVpp | scaled from the 0 dB step, not run |
@@ -183,13 +185,13 @@ ratio lies more than 2 dB from the 0 dB step's (825/399 at tt). The pins may cha
 
 The step stops at -12 dB because the mixer does: two tones of 600 mVpp each peak 0.3 V per side above its common
 mode of 0.79 V (ss_hot, vcm + 50 mV), which reaches the 1.08 V supply, so a deeper step would buy no input range
-at the slow corners. The largest inputs of the -4 and -8 dB steps are the 0 dB step's scaled by the step. The
-step's own rows are in the characteristics table: the step error at 20 MHz against the 0 dB step, within
-+-0.3 dB; the level at 100 and 200 MHz against the 0 dB step's, within 0.3 dB; the rejection and ripple of every
-step at the specification's limits; the f-3dB of every step within 2% of the 0 dB step's at the same code, at
-the tester's code and at codes 0 and 7; the capacitance that the gain step adds at each virtual ground, 0.3 pF
-or less; and a change from 0 to -4 dB in the middle of a 100 MHz tone, after which the output's common mode
-must be back within 10 mV and the tone within 1% in 50 ns. The input-referred noise of each step is reported.
+at the slow corners. The largest source voltages of the -4 and -8 dB steps are the 0 dB step's scaled by the
+step. The step's own rows are in the characteristics table: the step error at 20 MHz against the 0 dB step,
+within +-0.3 dB; the level at 100 and 200 MHz against the 0 dB step's, within 0.3 dB; the rejection and ripple of
+every step at the specification's limits; the f-3dB of every step within 2% of the 0 dB step's at the same code,
+at the tester's code and at codes 0 and 7; the capacitance that the gain step adds at each virtual ground, 0.3 pF
+or less; and a change from 0 to -4 dB in the middle of a 100 MHz tone, after which the output's common mode must
+be back within 10 mV and the tone within 1% in 50 ns. The input-referred noise of each step is reported.
 
 ![Trimmed response at the four gain steps at tt](gain_steps.png)
 
