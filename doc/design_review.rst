@@ -249,10 +249,10 @@ Where the covering run still misses, signoff/pending says so.
      - Three switched dummies across the virtual grounds hold A1's source resistance in every step.
      - the gain-step bench's f-3dB and shape rows at every corner; tests/test_model.py dummy known answers
    * - 29
-     - Datasheet reading: two-tone levels named no plane; 150 mVpp at the pins needs 2.2 times the source
-       voltage, failing in-band IM3 at ss_hot.
+     - Two-tone levels named no plane; 150 mVpp at the pins takes 2.1 times that from the mixer (200 ohm into
+       175 at tt).
      - medium
-     - Both documents name the mixer's source voltage.
+     - Documents name the mixer's source voltage.
      - im3, im3_edge, im3_step: tones at the source
 
 The first reading left two questions to the design. The headroom stack at ss_cold and 1.08 V is judged by the

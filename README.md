@@ -33,7 +33,7 @@ BQ1's f0 and Q the same in every step.
 | passband ripple, 10 to 200 MHz | 3 dB or less | 0.98 dB (ss_hot) | 0.50 dB | met |
 | input-referred noise, 10 to 250 MHz | 400 uVrms or less | 345 uVrms (ss_hot) | 319 uVrms | met |
 | input-referred noise (stretch) | 250 uVrms or less | 345 uVrms (ss_hot) | 319 uVrms | missed at every corner |
-| IM3, 90 and 100 MHz, 150 mVpp each at the mixer's source voltage, source at vcm + 50 mV | -40 dBc or less | -53.4 dBc (ss_hot) | -70.9 dBc | met |
+| IM3, 90 and 100 MHz, 150 mVpp each at the mixer's source voltage, its common mode at vcm + 50 mV | -40 dBc or less | -53.4 dBc (ss_hot) | -70.9 dBc | met |
 | supply current at 1.2 V, test bus off | 46 mA or less | | 43.7 mA | met |
 | differential loop phase margin, six op-amps, codes 0 and 7 | 45 deg or more | 53.2 deg (tt) | 53.2 deg | met |
 | common-mode loop phase margin, six op-amps, codes 0 and 7 | 45 deg or more | 76.7 deg (ff_cold) | 81.7 deg | met |
@@ -46,7 +46,7 @@ BQ1's f0 and Q the same in every step.
 | gain step: level at 100 and 200 MHz against the 0 dB step's | +-0.3 dB | +0.06 dB (ss_cold) | -0.03 dB | met |
 | gain step: rejection and ripple of the four steps after trim | 28 dB or more, 3 dB or less | 34.2 dB (ff_cold), 1.03 dB (ss_hot) | 35.1 dB, 0.53 dB | met |
 | gain step: f-3dB of each step against the 0 dB step's, same code | +-2% | -0.43% (ff_cold) | -0.17% | met |
-| gain step: IM3 at -12 dB, 90 and 100 MHz, 600 mVpp each at the mixer's source voltage, source at vcm + 50 mV | -40 dBc or less | -46.3 dBc (ss_cold) | -61.1 dBc | met |
+| gain step: IM3 at -12 dB, 90 and 100 MHz, 600 mVpp each at the mixer's source voltage, its common mode at vcm + 50 mV | -40 dBc or less | -46.3 dBc (ss_cold) | -61.1 dBc | met |
 | gain step: capacitance added at each virtual ground of BQ1, extracted | 0.3 pF or less | 253 fF (ff_cold) | 242 fF | met |
 | gain step: a change from 0 to -4 dB in a 100 MHz tone, output common mode within 10 mV, tone within 1% | 50 ns or less | 0 ns, 10 ns | 0 ns, 10 ns | met |
 | gain step: input-referred noise at 0, -4, -8 and -12 dB | reported | 345, 552, 887, 1415 uVrms (ss_hot) | 319, 508, 807, 1283 uVrms | reported |
@@ -54,7 +54,7 @@ BQ1's f0 and Q the same in every step.
 | f-3dB spread left after trim, model over 300 mismatch draws at each corner | reported | 0.53% (ff_cold) | 0.52% | reported |
 | model noise against the transistors' (stretch) | reported | 1.9% (ff_cold) | 0.9% | reported |
 | lowest in-filter gain-bandwidth of the six op-amps (stretch) | 2.2 GHz or more | 2.30 GHz (ss_hot) | 2.91 GHz | met |
-| IM3, 230 and 240 MHz, 150 mVpp each at the mixer's source voltage, source at vcm + 50 mV (stretch) | -40 dBc or less | -41.6 dBc (ss_hot) | -54.0 dBc | met |
+| IM3, 230 and 240 MHz, 150 mVpp each at the mixer's source voltage, its common mode at vcm + 50 mV (stretch) | -40 dBc or less | -41.6 dBc (ss_hot) | -54.0 dBc | met |
 | op-amp output swing per side, block bench (stretch) | 240 mV or more | 104 mV (ss_hot) | 305 mV | missed at ss_hot and ss_cold |
 | trim code chosen by the tester (transistors and model alike) | | 1 (ss_hot, ss_cold), 6 (ff_cold) | 3 | |
 | trim range: steps from the code at which the die reads the tester's target to the nearer end code | 0.5 or more | 0.73 (ss_hot, ss_cold), 0.81 (ff_cold) | 3.08 | met |
